@@ -1,0 +1,444 @@
+import argparse
+import os
+from concurrent.futures import ThreadPoolExecutor
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ("ta", "pfd", "pump", "filter", "vco", "bias", "divider", "outbuf", "tdc")
+
+REFERENCE_PERIOD = 20e-9
+RATIO = 20
+TARGET = RATIO / REFERENCE_PERIOD
+PUMP_CODE = 58
+KVCO_NOMINAL = 400e6
+WINDOW = (0.45, 1.25)
+MIDDLE = 0.85
+INITIAL_ERROR = 1e-9
+START_ERROR = 100e-12
+TRANSISTOR_CYCLES = 10
+LOCK_CYCLES = 20
+
+# the pad input crosses vdd/2 half a ramp plus one rc after the source starts
+REFERENCE_RAMP = 0.5e-9
+REFERENCE_LAG = REFERENCE_RAMP / 2 + 50 * 1e-12
+CLEAR_RELEASE = 1e-9
+# the stand-in's two output inverters
+STANDIN_BUFFER_DELAY = 60e-12
+
+# ring start-up: two ring nodes are held apart through the operating point
+KICK = (("ring1", 0.0), ("ring2", 1.0))
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def top_ports():
+    for line in logical_lines((ROOT / "analog/nunta.spice").read_text()):
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "nunta":
+            return words[2:]
+    raise SimulationError("analog/nunta.spice has no nunta subcircuit")
+
+
+def top_body(standins, oscillator=None):
+    """The nunta subcircuit with the named blocks replaced by their stand-ins."""
+    unknown = set(standins) - set(BLOCKS)
+    if unknown:
+        raise SimulationError(f"no stand-in for {sorted(unknown)}")
+    if "divider" in standins and "vco" not in standins:
+        raise SimulationError("the divider stands in only together with the vco, as one divided oscillator")
+    if "vco" in standins and oscillator is None:
+        raise SimulationError("the oscillator stand-in needs its fitted tuning curve")
+    body = []
+    for line in logical_lines((ROOT / "analog/nunta.spice").read_text()):
+        if line.lower().startswith(".include"):
+            continue
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] in standins:
+            block = words[-1]
+            if block == "divider":
+                continue
+            if block == "vco":
+                values = dict(oscillator)
+                if "divider" in standins:
+                    values["ratio"] = RATIO
+                    nodes = "vdd vss vtune osc div"
+                else:
+                    values["ratio"] = 1
+                    nodes = "vdd vss vtune unused osc"
+                parameters = " ".join(f"{key}={value:.12g}" for key, value in values.items())
+                line = f"xoscillator {nodes} oscillator_standin {parameters}"
+            else:
+                line = " ".join(words[:-1]) + f" {block}_standin"
+        body.append(line)
+    return "\n".join(body) + "\n"
+
+
+def controls(vdd, band, code=PUMP_CODE, through=0, boost=0, hold=0):
+    levels = {"enable": 1, "through": through, "boost": boost, "hold": hold, "tune_sel0": 0, "tune_sel1": 0}
+    for bit in range(4):
+        levels[f"band{bit}"] = (band >> bit) & 1
+    divide = RATIO // 2 - 8
+    for bit in range(3):
+        levels[f"p{bit}"] = (divide >> bit) & 1
+    for bit in range(7):
+        levels[f"pump{bit}"] = (code >> bit) & 1
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"vset_{name} set_{name} 0 {vdd * level:g}")
+        lines.append(f"rset_{name} set_{name} {name} 1k")
+    # the detector is cleared through the operating point and released before the first edge
+    lines.append(f"vset_clear set_clear 0 pwl(0 {vdd:g} {CLEAR_RELEASE - 0.2e-9:.6g} {vdd:g} {CLEAR_RELEASE:.6g} 0)")
+    lines.append("rset_clear set_clear clear 1k")
+    return "\n".join(lines) + "\n"
+
+
+def filter_areas(cells):
+    """Plate areas of the filter's capacitors to vss, by the net they load."""
+    areas = {"vctrl": 0.0, "zero": 0.0}
+    inside = False
+    for line in logical_lines(cells):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "filter"
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and any(word.startswith("sky130_fd_pr__cap_mim_m3") for word in words):
+            parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            area = float(parameters["w"]) * float(parameters["l"]) * float(parameters.get("m", 1))
+            plates = set(words[1:3])
+            for net in areas:
+                if plates == {net, "vss"}:
+                    areas[net] += area
+    if not all(areas.values()):
+        raise SimulationError(f"the filter's capacitors to vss were not found: {areas}")
+    return areas
+
+
+# model checks off and hspice-style parameters, as the kit expects; a run without them expands the netlist ten times slower
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\n"
+
+
+def simulate(text, folder, name):
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    with open(folder / f"{name}.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    log += f"\nchild cpu seconds = {usage.ru_utime + usage.ru_stime:.3f}\n"
+    (folder / f"{name}.log").write_text(log)
+    fatal = re.search(r"(?im)^.*\b(error|aborted|singular matrix|timestep too small|could not find)\b.*$", log)
+    if code != 0 or fatal:
+        reason = fatal.group(0).strip() if fatal else f"exit {code}"
+        raise SimulationError(f"{name}: ngspice failed: {reason}")
+    return log
+
+
+def deck(title, circuit, control, osdi=None):
+    lines = [title, f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}",
+             f".include {ROOT / 'model/standin.spice'}", circuit, ".control", "set num_threads=1"]
+    if osdi:
+        lines.append(f"pre_osdi {osdi}")
+    lines += [control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def compile_oscillator(folder):
+    target = folder / "oscillator.osdi"
+    result = subprocess.run(["openvaf", str(ROOT / "model/oscillator.va"), "-o", str(target)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise SimulationError("openvaf failed on model/oscillator.va: " + result.stdout + result.stderr)
+    return target
+
+
+SCAN_START = 5e-9
+SCAN_SETTLE = 3e-9
+
+
+def steps(values, length):
+    """A source that holds each value for one segment, after a start-up lead."""
+    points = [f"0 {values[0]:.6g}"]
+    for index, value in enumerate(values):
+        start = SCAN_START + index * length
+        points += [f"{start + 0.2e-9:.6g} {value:.6g}", f"{start + length:.6g} {value:.6g}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def kick(prefix, vdd):
+    return ".ic " + " ".join(f"v({prefix}xvco.{node})={level * vdd:g}" for node, level in KICK) + "\n"
+
+
+def tuning_scan(folder, vdd, bands, tunes, length, name):
+    """Frequency of the transistor ring, loaded as in the loop, in each step of bands and control voltages."""
+    lines = ["vdd vdd 0 {vdd}", f"vtune_source tune_source 0 {steps(tunes, length)}",
+             "rtune tune_source vtune 2k", "cw_vtune vtune 0 15f"]
+    for bit in range(4):
+        levels = [vdd * ((band >> bit) & 1) for band in bands]
+        lines += [f"vband{bit} band{bit}_source 0 {steps(levels, length)}", f"rband{bit} band{bit}_source band{bit} 1k"]
+    divide = RATIO // 2 - 8
+    for bit in range(3):
+        lines.append(f"vp{bit} p{bit} 0 {vdd * ((divide >> bit) & 1):g}")
+    lines += ["xvco vdd 0 vtune band0 band1 band2 band3 osc vco", "xdivider vdd 0 osc p0 p1 p2 div divider",
+              "xoutbuf vdd 0 osc clk_out outbuf", "cw_osc osc 0 7.5f", "cw_div div 0 21f", "cw_clk_out clk_out 0 3f",
+              "cload clk_out 0 100f"]
+    circuit = "\n".join(lines) + "\n" + kick("", vdd)
+    stop = SCAN_START + len(tunes) * length
+    control = f"save v(osc)\nset numdgt=12\noption method=trap\noption klu\ntran 10p {stop:.6g}\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt v(osc)"
+    simulate(deck(f"nunta {name}", circuit, control), folder, name)
+    table = measure.read_wrdata(folder / f"{name}.txt")
+    edges = measure.crossings(table["time"], table["v(osc)"], vdd / 2)
+    result = []
+    for index in range(len(tunes)):
+        start = SCAN_START + index * length + SCAN_SETTLE
+        inside = edges[(edges >= start) & (edges < start - SCAN_SETTLE + length)]
+        if inside.size < 4:
+            raise SimulationError(f"{name} step {index}: the ring gave {inside.size} edges")
+        result.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(result)
+
+
+def fit_curve(tunes, curve, target=TARGET, middle=MIDDLE, window=WINDOW):
+    """Cubic tuning curve about the middle of the window, and the control voltage that gives the target."""
+    tunes, curve = np.asarray(tunes, dtype=float), np.asarray(curve, dtype=float)
+    if tunes.size < 5 or tunes.size != curve.size or not np.all(np.isfinite(curve)) or np.any(curve <= 0):
+        raise SimulationError(f"a tuning curve needs five or more positive frequencies: {curve}")
+    if np.any(np.diff(curve) <= 0):
+        raise SimulationError(f"the tuning curve is not monotonic: {curve}")
+    offsets = tunes - middle
+    k3, k2, k1, f0 = np.polyfit(offsets, curve, 3)
+    roots = np.roots([k3, k2, k1, f0 - target])
+    inside = [root.real + middle for root in roots
+              if abs(root.imag) < 1e-6 * abs(root) + 1e-12 and window[0] <= root.real + middle <= window[1]]
+    if not inside:
+        raise SimulationError(f"the curve does not reach {target / 1e9:g} GHz inside the window: {curve}")
+    lock = min(inside, key=lambda value: abs(value - middle))
+    residual = float(np.max(np.abs(np.polyval([k3, k2, k1, f0], offsets) / curve - 1)))
+    kvco = float(np.polyval([3 * k3, 2 * k2, k1], lock - middle))
+    return {"lock": float(lock), "f0": float(f0), "k1": float(k1), "k2": float(k2), "k3": float(k3),
+            "residual": residual, "kvco": kvco}
+
+
+def nearest_band(frequencies, target=TARGET):
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size != 16 or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise SimulationError(f"a band scan needs 16 positive frequencies: {frequencies}")
+    return int(np.argmin(np.abs(np.log(frequencies / target))))
+
+
+def fit_tuning(folder, vdd):
+    """Band nearest the target at mid-window, and a cubic fit of its tuning curve."""
+    middle = tuning_scan(folder, vdd, list(range(16)), [MIDDLE] * 16, 10e-9, "bands")
+    band = nearest_band(middle)
+    tunes = list(np.linspace(*WINDOW, 7))
+    curve = tuning_scan(folder, vdd, [band] * len(tunes), tunes, 10e-9, "curve")
+    fit = fit_curve(tunes, curve)
+    return {"band": band, "code": pump_code(fit["kvco"])} | fit
+
+
+def pump_code(kvco):
+    """The code that the bandwidth trim would set: the nominal code scaled against the measured gain."""
+    if not kvco > 0:
+        raise SimulationError(f"oscillator gain {kvco} is not positive")
+    return int(min(127, max(1, round(PUMP_CODE * KVCO_NOMINAL / kvco))))
+
+
+def bench_circuit(vdd, fit, reference_delay, standins, oscillator, prefix="xnunta."):
+    lines = ["vdd vdd 0 {vdd}"]
+    if reference_delay is None:
+        lines.append("vreference reference_source 0 0")
+    else:
+        high = REFERENCE_PERIOD / 2 - REFERENCE_RAMP
+        lines.append(f"vreference reference_source 0 pulse(0 {vdd:g} {reference_delay:.12g} {REFERENCE_RAMP:g} "
+                     f"{REFERENCE_RAMP:g} {high:.6g} {REFERENCE_PERIOD:g})")
+    lines += ["rreference reference_source ref_in 50", "cpad ref_in 0 1p", "cload clk_out 0 100f"]
+    lines.append(controls(vdd, fit["band"], fit["code"]))
+    lines.append(top_body(standins, oscillator))
+    ports = top_ports()
+    lines.append("xnunta " + " ".join("0" if port == "vss" else port for port in ports) + " nunta")
+    lines.append(f".ic v({prefix}vctrl)={fit['lock']:.6g} v({prefix}xfilter.zero)={fit['lock']:.6g}")
+    if "vco" not in standins:
+        lines.append(kick(prefix, vdd))
+    return "\n".join(lines) + "\n"
+
+
+def transient(folder, name, circuit, stop, vectors, osdi, step):
+    saved = " ".join(vectors)
+    control = (f"save {saved}\nset numdgt=12\noption method=trap\noption klu\noption bypass=0\ntran {step} {stop:.9g}\nrusage all\n"
+               f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {saved}")
+    log = simulate(deck(f"nunta {name}", circuit, control, osdi), folder, name)
+    return measure.read_wrdata(folder / f"{name}.txt"), log
+
+
+def first_divided_edge(folder, vdd, fit, standins, oscillator, osdi, after, name):
+    """The first divided edge after a time, with the reference held low, to place the reference against it."""
+    circuit = bench_circuit(vdd, fit, None, standins, oscillator)
+    table, _ = transient(folder, name, circuit, after + 1.6 * REFERENCE_PERIOD, ["v(div)"], osdi, step(standins))
+    edges = measure.crossings(table["time"], table["v(div)"], vdd / 2)
+    if edges.size < 2 or edges[0] <= after:
+        raise SimulationError(f"{name}: divided edges at {np.round(edges * 1e9, 3)} ns, wanted two after {after * 1e9:g} ns")
+    period = edges[1] - edges[0]
+    if abs(period / REFERENCE_PERIOD - 1) > 0.05:
+        raise SimulationError(f"{name}: divided period {period * 1e9:.3f} ns, not near {REFERENCE_PERIOD * 1e9:g} ns")
+    return edges[0]
+
+
+def step(standins):
+    """Largest time step: 50 a cycle of the fastest clock that transistors carry."""
+    return "50p" if {"vco", "divider"} <= set(standins) else "20p"
+
+
+def cpu_figures(log):
+    figures = {}
+    for key, pattern in (("cpu_s", r"child cpu seconds = ([0-9.]+)"),
+                         ("analysis_s", r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)"),
+                         ("time_points", r"Transient timepoints\s*=\s*([0-9.eE+-]+)"),
+                         ("iterations", r"Transient iterations\s*=\s*([0-9.eE+-]+)")):
+        match = re.search(pattern, log)
+        if match:
+            figures[key] = float(match.group(1))
+    return figures
+
+
+def edges_of(table, vdd):
+    reference = measure.crossings(table["time"], table["v(ref_in)"], vdd / 2)
+    divided = measure.crossings(table["time"], table["v(div)"], vdd / 2)
+    return reference, divided
+
+
+def settling(folder, vdd, fit, standins, osdi, stop, name="settling"):
+    """Closed loop from the preset band, pump code and vctrl, and a 1 ns initial phase error."""
+    oscillator = None
+    if "vco" in standins:
+        oscillator = {key: fit[key] for key in ("f0", "k1", "k2", "k3")} | {"v0": MIDDLE}
+    if {"vco", "divider"} <= set(standins):
+        # the divided stand-in starts at phase zero and first rises three quarters of a period in
+        lead = 0.75 * REFERENCE_PERIOD + STANDIN_BUFFER_DELAY
+    else:
+        lead = first_divided_edge(folder, vdd, fit, standins, oscillator, osdi, INITIAL_ERROR + 1e-9, name + "_edges")
+    delay = lead - INITIAL_ERROR - REFERENCE_LAG
+    circuit = bench_circuit(vdd, fit, delay, standins, oscillator)
+    table, log = transient(folder, name, circuit, stop, ["v(ref_in)", "v(div)", "v(xnunta.vctrl)"], osdi, step(standins))
+    reference, divided = edges_of(table, vdd)
+    errors = measure.phase_errors(reference, divided)
+    locked = measure.locked(reference, divided, table["time"], table["v(xnunta.vctrl)"], cycles=LOCK_CYCLES)
+    inside = np.abs(errors) <= 100e-12
+    settle = np.nan
+    for index in range(errors.size):
+        if inside[index:].all():
+            settle = reference[index]
+            break
+    return {"locked": int(locked), "initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
+            "settle_ns": settle * 1e9, "cycles": errors.size} | cpu_figures(log), errors
+
+
+def transistor_cycles(folder, vdd, fit, osdi):
+    """Ten reference cycles on transistors alone, started in lock with a small phase error."""
+    lead = first_divided_edge(folder, vdd, fit, (), None, osdi, START_ERROR + 1e-9, "transistor_edges")
+    delay = lead - START_ERROR - REFERENCE_LAG
+    circuit = bench_circuit(vdd, fit, delay, (), None)
+    stop = delay + (TRANSISTOR_CYCLES + 0.5) * REFERENCE_PERIOD
+    vectors = ["v(ref_in)", "v(div)", "v(xnunta.osc)", "v(xnunta.vctrl)", "v(xnunta.xfilter.zero)", "i(vdd)"]
+    table, log = transient(folder, "transistor", circuit, stop, vectors, osdi, step(()))
+    reference, divided = edges_of(table, vdd)
+    reference = reference[reference < stop - 0.5 * REFERENCE_PERIOD]
+    if reference.size < TRANSISTOR_CYCLES:
+        raise SimulationError(f"transistor run: {reference.size} reference edges")
+    oscillator_edges = measure.crossings(table["time"], table["v(xnunta.osc)"], vdd / 2)
+
+    span = divided[(divided >= reference[0] - REFERENCE_PERIOD / 2) & (divided < reference[-1] + REFERENCE_PERIOD / 2)]
+    per_divided = measure.cycle_counts(oscillator_edges, span)
+    # windows centred on the reference edges, so a phase error of either sign counts once
+    per_reference = measure.cycle_counts(divided, reference - REFERENCE_PERIOD / 2)
+    count_ok = bool(np.all(per_divided == RATIO) and np.all(per_reference == 1))
+
+    areas = filter_areas(Path(setting("SIGNOFF_NETLIST")).read_text())
+    errors = measure.phase_errors(reference, divided)
+    samples_zero = np.interp(reference, table["time"], table["v(xnunta.xfilter.zero)"])
+    samples_control = np.interp(reference, table["time"], table["v(xnunta.vctrl)"])
+    charges = areas["zero"] * np.diff(samples_zero) + areas["vctrl"] * np.diff(samples_control)
+    correction_ok = measure.correction_ok(errors[:-1], charges, 20e-12)
+
+    power = measure.average_power(table["time"], -table["i(vdd)"], vdd, reference[0], reference[-1])
+    return {"count_ok": int(count_ok), "correction_ok": int(correction_ok), "power_mw": power * 1e3,
+            "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12,
+            "counts_min": int(per_divided.min()), "counts_max": int(per_divided.max())} | cpu_figures(log)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--standin", default="vco,divider",
+                        help="blocks replaced by stand-ins in the settling run (comma list, or none)")
+    parser.add_argument("--settle-us", type=float, default=2.5)
+    parser.add_argument("--skip-transistor", action="store_true")
+    parser.add_argument("--nominal", action="store_true",
+                        help="a nominal tuning curve in place of the transistor ring's, for stand-in runs only")
+    arguments = parser.parse_args()
+    standins = () if arguments.standin == "none" else tuple(arguments.standin.split(","))
+
+    folder = Path(setting("SIGNOFF_DIR"))
+    vdd = float(setting("SIGNOFF_VDD"))
+    osdi = compile_oscillator(folder)
+
+    if arguments.nominal:
+        if "vco" not in standins or not arguments.skip_transistor:
+            raise SimulationError("a nominal tuning curve serves only a stand-in oscillator without the transistor run")
+        fit = {"band": 7, "code": PUMP_CODE, "lock": MIDDLE, "f0": TARGET, "k1": 0.4 * TARGET, "k2": 0.0, "k3": 0.0, "residual": 0.0,
+               "kvco": 0.4 * TARGET}
+    else:
+        fit = fit_tuning(folder, vdd)
+    print(f"band = {fit['band']}")
+    print(f"pump_code = {fit['code']}")
+    print(f"vctrl_lock = {fit['lock']:.4f}")
+    print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.1f}")
+    print(f"fit_residual_pct = {fit['residual'] * 100:.3f}")
+
+    # the two runs are independent, so they run side by side, one ngspice process each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settled = pool.submit(settling, folder, vdd, fit, standins, osdi, arguments.settle_us * 1e-6)
+        cycles = None if arguments.skip_transistor else pool.submit(transistor_cycles, folder, vdd, fit, osdi)
+        figures, errors = settled.result()
+        np.savetxt(folder / "settling_errors.txt", errors)
+        for key, value in figures.items():
+            print(f"{key if key == 'locked' else 'settling_' + key} = {value:.6g}")
+        if cycles is not None:
+            for key, value in cycles.result().items():
+                print(f"{key if key in ('count_ok', 'correction_ok', 'power_mw') else 'transistor_' + key} = {value:.6g}")
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

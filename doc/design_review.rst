@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification and the plan, and each finding below was worked through with the plan's own numbers before it was accepted. R1 to R12 come from the first reading, S1 to S3 from a second reading of the plan and the specification. No finding eased a limit. The last column says whether the test or run that covers the finding exists in this repository now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 15 5
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - exists
+   * - R1
+     - The gain count on the divided clock already scales as 1/N, so a pump code of K·N/Δcount left the bandwidth proportional to N (×0.8 at N = 16, ×1.2 at N = 24).
+     - bandwidth rows
+     - Count the gain with the divider forced to ÷16 and set code = ⌊K·N/Δcount⌋.
+     - model bench at every N, logic bench trims at N = 16 and 24
+     - no
+   * - R2
+     - Bandwidth was not defined and the budget was centred on 2 MHz. The nominal loop crossed over at 1.94 MHz while its closed-loop −3 dB point was 2.81 MHz.
+     - bandwidth_high
+     - Bandwidth is the open-loop crossover with the −3 dB point printed beside it. The target is 1.91 MHz, the geometric centre of the window, with a ±0.342 stack.
+     - model bench, rows bandwidth_low and bandwidth_high
+     - no
+   * - R3
+     - With a receiver on ref_in alone, its delay and its dependence on the reference edge rate are not divided by A. Two inverters at the slow corner take 120 ps against 68 ps of budget.
+     - static phase error
+     - Identical receivers and loads on ref_in and div_in, and 30 ps of budget for the edge-rate difference.
+     - offset bench, reference through 50 Ω with 0.5 ns edges into 1 pF
+     - no
+   * - R4
+     - The whole transistor loop was planned at 1.5 µs in 25 minutes. Edges every few tens of picoseconds force sub-20 ps steps, close to an hour a corner, and 1.5 µs leaves few cycles to show that lock holds.
+     - lock rows by time-out
+     - Time the whole loop once. Above 25 minutes a corner, CI uses the settling run with a fitted oscillator and divider plus ten transistor cycles started in lock, and the whole loop is the 2.5 µs target ``make loop-full``.
+     - loop bench and ``make loop-full``
+     - yes
+   * - R5
+     - The oscillator's jitter line integrated open-loop phase noise above 2 MHz. Through the real high-pass at 1.3 MHz and 125 °C it is 7.8 ps, 10.6 ps with a 1 MHz flicker corner.
+     - jitter with strong flicker
+     - Budget the oscillator at the slow corner and the lowest bandwidth with L(1 MHz) ≤ −95 dBc/Hz including flicker, and give the ring 6 mW.
+     - model bench jitter_ps with flicker from .noise
+     - no
+   * - R6
+     - The filter was precharged from the vtrim_mid tap, which sources only I_b. 28 pF at 10 to 20 µA takes 1.2 to 2.4 µs, so the first band decisions saw vtune 0.3 to 0.4 V low.
+     - cold start
+     - The pump's unity-gain buffer drives vctrl to vtrim_mid while hold is set, and band search waits 1 µs.
+     - pump bench hold settling, logic bench cold start
+     - pump bench only
+   * - R7
+     - Taps hung I_b·R from a rail, so vtrim_mid moved from 0.85 V to about 1.2 V hot and 0.6 V cold, and a band passed by a fixed 15 % test could need vtune of 1.61 V at N = 24.
+     - lock at the temperature ends
+     - vtrim_mid from a buffered divider of vdd with the taps around it, the neighbouring band counted and the nearer kept, and a reach test on the two gain counts.
+     - bias bench over temperature, tuning and model benches at slow and fast, logic bench band-edge case
+     - bias and tuning benches only
+   * - R8
+     - Rewriting N from 16 to 24, or a large drift, left the loop in a band it could not reach, restarting acquisition forever with cal_fail clear.
+     - lock
+     - Accepted writes of N or an override restart band search, acquisition times out after 4 µs into band search and trim, and a second failure sets cal_fail.
+     - logic bench cases for a rewrite while locked and an unreachable target
+     - no
+   * - R9
+     - Chain inputs fed from replicas of the enable buffer leave a mismatch δ that gives gain 2A−1 or 1 for \|Δ\| < δ, which moves the crossover anywhere from 0.46 to 3.4 MHz at the lock point.
+     - linear range, bandwidth, lock
+     - One buffered enable net per flag drives its own chain input and the other path's tri-states.
+     - amplifier bench, Δ in 2 ps steps through zero
+     - yes
+   * - R10
+     - The zero follows R·C1, 27 % low at the fast corner. Trimmed to 1.3 MHz there, the phase margin was 58° and the peaking 2.5 dB.
+     - margin, stretch peaking row
+     - R ≈ 18 kΩ, C1 ≈ 33 pF and C2 ≈ 1 pF give 64 to 70° and at most 1.54 dB over corners and trim spread.
+     - model bench peaking_db at every corner and N
+     - no
+   * - R11
+     - The idle-branch buffer with standard-Vt pairs could not follow vctrl from 0.55 to 0.83 V cold. A 0.28 V idle error dumps about 5.6 fC a cycle, 108 to 267 ps of static phase error.
+     - static phase error
+     - Complementary nfet_01v8_lvt and pfet_01v8_lvt input pairs.
+     - pump bench buffer error over the window, offset bench at vctrl 0.45 and 1.25 V
+     - pump bench only
+   * - R12
+     - No bench loaded the amplifier with both the detector and the TDC, so gain, linearity and offset were judged on a lighter, symmetric load.
+     - margin
+     - The amplifier and offset benches carry the TDC's input stage, and the monitor bench carries the detector.
+     - amplifier bench
+     - yes
+   * - S1
+     - The frequency monitor subtracts two readings of a 10-bit counter taken 1024 reference cycles apart. In lock the count is 1024, which wraps to 0, and a stopped divided clock also reads 0. The TDC is sampled by the lagging output, which never comes, so it keeps an in-range code. locked stays high, loss_of_lock stays low and the pump drives vctrl to the rail.
+     - loss of lock undetected
+     - Sum the counter's per-cycle differences in a 12-bit accumulator in the reference domain, so that a stopped clock reads −1024, and treat a missing lagging edge as out of range.
+     - logic bench stopped-clock case
+     - no
+   * - S2
+     - The acquisition and track tests were given in picoseconds, but the logic sees TDC taps of about 19 ps fast and 60 ps slow. A threshold of 4 codes chosen at typical is 75 ps at the fast corner, where pass-through leaves the pump's offsets undivided by A (about 102 ps at the TDC), so a fast part times out twice and sets cal_fail.
+     - cold start at the fast corner
+     - Thresholds are set in TDC codes from the fast corner's tap delay and the largest static error that each mode can carry, the track test is judged about the code's running mean, and acquisition is run in the model at the fast corner with the full undivided pump offset.
+     - model fast-corner acquisition case, logic bench thresholds
+     - no
+   * - S3
+     - The trim runs once and the pump code then stays fixed. With the beta multiplier's current in both the trim span and the pump unit current, I·R rises 2.03 times from −40 to 125 °C, so a bandwidth trimmed cold reaches about 3.4 MHz hot (limit 2.8 MHz) and one trimmed hot falls to about 1 MHz cold (limit 1.3 MHz).
+     - bandwidth over temperature
+     - The pump unit current and the trim-tap current both come from a supply-divider voltage across res_high_po, so the trim span is a resistor ratio times a fraction of vdd. The beta multiplier biases the amplifiers only.
+     - bias bench span over temperature, model runs trimmed at one temperature end and measured at the other
+     - bias bench only
