@@ -13,8 +13,9 @@ xmode_dummy vdd vss through div_edge dummy dummy_b ta_latch
 xflag_ref vdd vss ref_edge clear clear_b ref_flag ref_flag_b ta_flag
 xflag_div vdd vss div_edge clear clear_b div_flag div_flag_b ta_flag
 
-* One enable net per flag starts its own chains and slows the other path, so
-* start and slow-down differ only by the mismatch of two identical buffers.
+* One enable net per flag starts its own chains and slows the other path.
+* enable_b leads enable by about 33 ps at tt, which balances the true and
+* complement chains where the other path's cut overlaps a chain's start.
 xenable_ref vdd vss ref_flag ref_enable ref_enable_b ta_enable
 xenable_div vdd vss div_flag div_enable div_enable_b ta_enable
 
@@ -145,8 +146,8 @@ xrise2_p rise2 rise1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as
 xrise3_n enable rise2 vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=12 ad=3.625 as=4.2292 pd=28.48 ps=33.2267 $ 32 p enables and a cell, about 0.3 pF
 xrise3_p enable rise2 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=24 ad=7.25 as=7.8542 pd=56.96 ps=61.7067 $ 32 p enables and a cell, about 0.3 pF
 * 32 n enables of the other path and the complement chain input
-xfall1_n fall1 first vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, lines enable_b up with enable
-xfall1_p fall1 first vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ weak, lines enable_b up with enable
+xfall1_n fall1 first vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ sets the enable_b skew that flattens the gain near zero
+xfall1_p fall1 first vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ sets the enable_b skew that flattens the gain near zero
 xfall2_n enable_b fall1 vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=6 ad=1.885 as=2.5133 pd=14.74 ps=19.6533 $ 32 n enables and a cell, about 0.17 pF
 xfall2_p enable_b fall1 vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=12 ad=3.77 as=4.3983 pd=29.48 ps=34.3933 $ 32 n enables and a cell, about 0.17 pF
 .ends

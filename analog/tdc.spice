@@ -14,9 +14,9 @@ xdiv_driver div_c div_b vdd vss tdc_inverter wn=1.68 wp=3.36 l=0.15
 * minimum cross-coupled pair, the first request wins
 xref_first ref_b div_first ref_first vdd vss tdc_nor wn=0.42 wp=0.84 l=0.15
 xdiv_first div_b ref_first div_first vdd vss tdc_nor wn=0.42 wp=0.84 l=0.15
-* kit flip-flops, the second one loads div_first as the first loads ref_first
-xsign clock_odd ref_first vss vss vdd vdd sign sky130_fd_sc_hd__dfxtp_1
-xsign_load clock_odd div_first vss vss vdd vdd sign_load sky130_fd_sc_hd__dfxtp_1
+* the second flip-flop loads div_first as the first loads ref_first
+xsign ref_first clock_odd sign vdd vss tdc_flop
+xsign_load div_first clock_odd sign_load vdd vss tdc_flop
 
 * start
 * The start is taken from the arbiter outputs, of which only one ever rises. A gate fed by both
@@ -24,8 +24,12 @@ xsign_load clock_odd div_first vss vss vdd vdd sign_load sky130_fd_sc_hd__dfxtp_
 * minimum halves with swapped inputs
 xfirst_ref ref_first div_first first_b vdd vss tdc_nor wn=0.42 wp=0.84 l=0.15
 xfirst_div div_first ref_first first_b vdd vss tdc_nor wn=0.42 wp=0.84 l=0.15
+* The odd samplers decide some 50 ps after their clock edge. Two long-channel inverters hold
+* the start back to match and put the first threshold near half a tap.
+xstart_early first_b start_a vdd vss tdc_inverter wn=0.42 wp=0.84 l=0.3
+xstart_late start_a start_b vdd vss tdc_inverter wn=0.42 wp=0.84 l=0.3
 * minimum, drives the first tap
-xstart first_b start vdd vss tdc_inverter wn=0.42 wp=0.84 l=0.15
+xstart start_b start vdd vss tdc_inverter wn=0.42 wp=0.84 l=0.15
 
 * sample clock
 * minimum halves with swapped inputs
@@ -35,12 +39,16 @@ xlast_div div_b ref_b last vdd vss tdc_nor wn=0.42 wp=0.84 l=0.15
 xclock_pre last clock_b vdd vss tdc_inverter wn=0.42 wp=0.84 l=0.2
 * odd taps and the sign, 26 clock pins
 xclock_odd clock_b clock_odd vdd vss tdc_inverter wn=1.3 wp=2.6 l=0.15
-* Even taps fall when passed, and the flip-flop needs several picoseconds more setup for a
-* falling input. A smaller driver makes the even clock that much later, so the steps stay even.
-xclock_even clock_b clock_even vdd vss tdc_inverter wn=1.1 wp=2.2 l=0.15
+* Even taps fall when passed. The sampler takes a rising input until about 50 ps after its
+* clock edge but needs a falling one about 75 ps before it, so the even clock runs about
+* 130 ps behind the odd clock. The long channels set that delay and keep the steps even.
+xclock_even_early clock_b even_a vdd vss tdc_inverter wn=0.42 wp=0.84 l=0.3
+xclock_even_late even_a even_b vdd vss tdc_inverter wn=0.42 wp=0.84 l=0.3
+* same size as the odd driver, 24 clock pins
+xclock_even even_b clock_even vdd vss tdc_inverter wn=1.3 wp=2.6 l=0.15
 
 * delay line
-* about 33 ps a tap at tt with the next tap and a flip-flop input as load
+* about 35 ps a tap at tt with the next tap and a sampler input as load
 xtap0 start tap0 vdd vss tdc_inverter wn=0.6 wp=1.2 l=0.15
 xtap1 tap0 tap1 vdd vss tdc_inverter wn=0.6 wp=1.2 l=0.15
 xtap2 tap1 tap2 vdd vss tdc_inverter wn=0.6 wp=1.2 l=0.15
@@ -92,55 +100,55 @@ xtap47 tap46 tap47 vdd vss tdc_inverter wn=0.6 wp=1.2 l=0.15
 * the last tap sees the same load as the others
 xtap_end tap47 tap_end vdd vss tdc_inverter wn=0.6 wp=1.2 l=0.15
 
-* samplers, kit flip-flops
-xsample0 clock_even tap0 vss vss vdd vdd code0 sky130_fd_sc_hd__dfxtp_1
-xsample1 clock_odd tap1 vss vss vdd vdd code1 sky130_fd_sc_hd__dfxtp_1
-xsample2 clock_even tap2 vss vss vdd vdd code2 sky130_fd_sc_hd__dfxtp_1
-xsample3 clock_odd tap3 vss vss vdd vdd code3 sky130_fd_sc_hd__dfxtp_1
-xsample4 clock_even tap4 vss vss vdd vdd code4 sky130_fd_sc_hd__dfxtp_1
-xsample5 clock_odd tap5 vss vss vdd vdd code5 sky130_fd_sc_hd__dfxtp_1
-xsample6 clock_even tap6 vss vss vdd vdd code6 sky130_fd_sc_hd__dfxtp_1
-xsample7 clock_odd tap7 vss vss vdd vdd code7 sky130_fd_sc_hd__dfxtp_1
-xsample8 clock_even tap8 vss vss vdd vdd code8 sky130_fd_sc_hd__dfxtp_1
-xsample9 clock_odd tap9 vss vss vdd vdd code9 sky130_fd_sc_hd__dfxtp_1
-xsample10 clock_even tap10 vss vss vdd vdd code10 sky130_fd_sc_hd__dfxtp_1
-xsample11 clock_odd tap11 vss vss vdd vdd code11 sky130_fd_sc_hd__dfxtp_1
-xsample12 clock_even tap12 vss vss vdd vdd code12 sky130_fd_sc_hd__dfxtp_1
-xsample13 clock_odd tap13 vss vss vdd vdd code13 sky130_fd_sc_hd__dfxtp_1
-xsample14 clock_even tap14 vss vss vdd vdd code14 sky130_fd_sc_hd__dfxtp_1
-xsample15 clock_odd tap15 vss vss vdd vdd code15 sky130_fd_sc_hd__dfxtp_1
-xsample16 clock_even tap16 vss vss vdd vdd code16 sky130_fd_sc_hd__dfxtp_1
-xsample17 clock_odd tap17 vss vss vdd vdd code17 sky130_fd_sc_hd__dfxtp_1
-xsample18 clock_even tap18 vss vss vdd vdd code18 sky130_fd_sc_hd__dfxtp_1
-xsample19 clock_odd tap19 vss vss vdd vdd code19 sky130_fd_sc_hd__dfxtp_1
-xsample20 clock_even tap20 vss vss vdd vdd code20 sky130_fd_sc_hd__dfxtp_1
-xsample21 clock_odd tap21 vss vss vdd vdd code21 sky130_fd_sc_hd__dfxtp_1
-xsample22 clock_even tap22 vss vss vdd vdd code22 sky130_fd_sc_hd__dfxtp_1
-xsample23 clock_odd tap23 vss vss vdd vdd code23 sky130_fd_sc_hd__dfxtp_1
-xsample24 clock_even tap24 vss vss vdd vdd code24 sky130_fd_sc_hd__dfxtp_1
-xsample25 clock_odd tap25 vss vss vdd vdd code25 sky130_fd_sc_hd__dfxtp_1
-xsample26 clock_even tap26 vss vss vdd vdd code26 sky130_fd_sc_hd__dfxtp_1
-xsample27 clock_odd tap27 vss vss vdd vdd code27 sky130_fd_sc_hd__dfxtp_1
-xsample28 clock_even tap28 vss vss vdd vdd code28 sky130_fd_sc_hd__dfxtp_1
-xsample29 clock_odd tap29 vss vss vdd vdd code29 sky130_fd_sc_hd__dfxtp_1
-xsample30 clock_even tap30 vss vss vdd vdd code30 sky130_fd_sc_hd__dfxtp_1
-xsample31 clock_odd tap31 vss vss vdd vdd code31 sky130_fd_sc_hd__dfxtp_1
-xsample32 clock_even tap32 vss vss vdd vdd code32 sky130_fd_sc_hd__dfxtp_1
-xsample33 clock_odd tap33 vss vss vdd vdd code33 sky130_fd_sc_hd__dfxtp_1
-xsample34 clock_even tap34 vss vss vdd vdd code34 sky130_fd_sc_hd__dfxtp_1
-xsample35 clock_odd tap35 vss vss vdd vdd code35 sky130_fd_sc_hd__dfxtp_1
-xsample36 clock_even tap36 vss vss vdd vdd code36 sky130_fd_sc_hd__dfxtp_1
-xsample37 clock_odd tap37 vss vss vdd vdd code37 sky130_fd_sc_hd__dfxtp_1
-xsample38 clock_even tap38 vss vss vdd vdd code38 sky130_fd_sc_hd__dfxtp_1
-xsample39 clock_odd tap39 vss vss vdd vdd code39 sky130_fd_sc_hd__dfxtp_1
-xsample40 clock_even tap40 vss vss vdd vdd code40 sky130_fd_sc_hd__dfxtp_1
-xsample41 clock_odd tap41 vss vss vdd vdd code41 sky130_fd_sc_hd__dfxtp_1
-xsample42 clock_even tap42 vss vss vdd vdd code42 sky130_fd_sc_hd__dfxtp_1
-xsample43 clock_odd tap43 vss vss vdd vdd code43 sky130_fd_sc_hd__dfxtp_1
-xsample44 clock_even tap44 vss vss vdd vdd code44 sky130_fd_sc_hd__dfxtp_1
-xsample45 clock_odd tap45 vss vss vdd vdd code45 sky130_fd_sc_hd__dfxtp_1
-xsample46 clock_even tap46 vss vss vdd vdd code46 sky130_fd_sc_hd__dfxtp_1
-xsample47 clock_odd tap47 vss vss vdd vdd code47 sky130_fd_sc_hd__dfxtp_1
+* samplers
+xsample0 tap0 clock_even code0 vdd vss tdc_flop
+xsample1 tap1 clock_odd code1 vdd vss tdc_flop
+xsample2 tap2 clock_even code2 vdd vss tdc_flop
+xsample3 tap3 clock_odd code3 vdd vss tdc_flop
+xsample4 tap4 clock_even code4 vdd vss tdc_flop
+xsample5 tap5 clock_odd code5 vdd vss tdc_flop
+xsample6 tap6 clock_even code6 vdd vss tdc_flop
+xsample7 tap7 clock_odd code7 vdd vss tdc_flop
+xsample8 tap8 clock_even code8 vdd vss tdc_flop
+xsample9 tap9 clock_odd code9 vdd vss tdc_flop
+xsample10 tap10 clock_even code10 vdd vss tdc_flop
+xsample11 tap11 clock_odd code11 vdd vss tdc_flop
+xsample12 tap12 clock_even code12 vdd vss tdc_flop
+xsample13 tap13 clock_odd code13 vdd vss tdc_flop
+xsample14 tap14 clock_even code14 vdd vss tdc_flop
+xsample15 tap15 clock_odd code15 vdd vss tdc_flop
+xsample16 tap16 clock_even code16 vdd vss tdc_flop
+xsample17 tap17 clock_odd code17 vdd vss tdc_flop
+xsample18 tap18 clock_even code18 vdd vss tdc_flop
+xsample19 tap19 clock_odd code19 vdd vss tdc_flop
+xsample20 tap20 clock_even code20 vdd vss tdc_flop
+xsample21 tap21 clock_odd code21 vdd vss tdc_flop
+xsample22 tap22 clock_even code22 vdd vss tdc_flop
+xsample23 tap23 clock_odd code23 vdd vss tdc_flop
+xsample24 tap24 clock_even code24 vdd vss tdc_flop
+xsample25 tap25 clock_odd code25 vdd vss tdc_flop
+xsample26 tap26 clock_even code26 vdd vss tdc_flop
+xsample27 tap27 clock_odd code27 vdd vss tdc_flop
+xsample28 tap28 clock_even code28 vdd vss tdc_flop
+xsample29 tap29 clock_odd code29 vdd vss tdc_flop
+xsample30 tap30 clock_even code30 vdd vss tdc_flop
+xsample31 tap31 clock_odd code31 vdd vss tdc_flop
+xsample32 tap32 clock_even code32 vdd vss tdc_flop
+xsample33 tap33 clock_odd code33 vdd vss tdc_flop
+xsample34 tap34 clock_even code34 vdd vss tdc_flop
+xsample35 tap35 clock_odd code35 vdd vss tdc_flop
+xsample36 tap36 clock_even code36 vdd vss tdc_flop
+xsample37 tap37 clock_odd code37 vdd vss tdc_flop
+xsample38 tap38 clock_even code38 vdd vss tdc_flop
+xsample39 tap39 clock_odd code39 vdd vss tdc_flop
+xsample40 tap40 clock_even code40 vdd vss tdc_flop
+xsample41 tap41 clock_odd code41 vdd vss tdc_flop
+xsample42 tap42 clock_even code42 vdd vss tdc_flop
+xsample43 tap43 clock_odd code43 vdd vss tdc_flop
+xsample44 tap44 clock_even code44 vdd vss tdc_flop
+xsample45 tap45 clock_odd code45 vdd vss tdc_flop
+xsample46 tap46 clock_even code46 vdd vss tdc_flop
+xsample47 tap47 clock_odd code47 vdd vss tdc_flop
 
 .ends
 
@@ -155,4 +163,31 @@ xna out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29}
 xnb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xpa out a stack vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb stack b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* True single-phase clock flip-flop on the rising clock edge. The second and third stages
+* float for up to 10 ns, which leakage at ss and 125 C does not upset.
+.subckt tdc_flop d clock q vdd vss
+* narrow, a light load on the tap
+xdata_p data_stack d vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* opens the first stage while the clock is low
+xdata_clock_p first clock data_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum
+xdata_n first d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum, ten nanoseconds to precharge
+xprecharge second clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum stack
+xevaluate second first evaluate_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum stack
+xevaluate_clock evaluate_stack clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* twice minimum against the nfet stack
+xthird_p third second vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* minimum stack
+xthird_clock third clock third_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum stack
+xthird_n third_stack second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* drives 17 fF of wire and logic input
+xout_n q third vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* drives 17 fF of wire and logic input
+xout_p q third vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -14,7 +14,7 @@ LAST_WIDTH = 14e-9
 WARM_UP = 2
 # sweeps of the deck in order: name, cycles, measured input that they must reach below and above, programmed step
 SWEEPS = (
-    ("fine", 41, -20e-12, 20e-12, 2e-12),
+    ("fine", 63, -20e-12, 20e-12, 2e-12),
     ("mid", 85, -300e-12, 300e-12, 10e-12),
     ("negative", 16, -1.9e-9, -0.6e-9, 100e-12),
     ("positive", 16, 0.6e-9, 1.9e-9, 100e-12),

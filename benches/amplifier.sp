@@ -9,13 +9,13 @@ vdd vdd 0 {vdd}
 vmeter vdd vdd_ta 0
 
 * Pulse trains in series give one reference edge a cycle, each train alone in
-* its own time. fine: 43 cycles of 12 ns from 0. mid: 85 cycles of 12 ns from
-* 516 ns. coarse: 32 cycles of 14 ns from 1536 ns. pass: 17 cycles of 12 ns
-* from 1984 ns, in pass-through.
-vref_fine ref_source ref_mid pulse(0 {vdd} 3n 0.5n 0.5n 5.5n 12n 43)
-vref_mid ref_mid ref_coarse pulse(0 {vdd} 519n 0.5n 0.5n 5.5n 12n 85)
-vref_coarse ref_coarse ref_pass pulse(0 {vdd} 1540n 0.5n 0.5n 5.5n 14n 32)
-vref_pass ref_pass 0 pulse(0 {vdd} 1987n 0.5n 0.5n 5.5n 12n 17)
+* its own time. fine: 65 cycles of 12 ns from 0. mid: 85 cycles of 12 ns from
+* 780 ns. coarse: 32 cycles of 14 ns from 1800 ns. pass: 17 cycles of 12 ns
+* from 2248 ns, in pass-through.
+vref_fine ref_source ref_mid pulse(0 {vdd} 3n 0.5n 0.5n 5.5n 12n 65)
+vref_mid ref_mid ref_coarse pulse(0 {vdd} 783n 0.5n 0.5n 5.5n 12n 85)
+vref_coarse ref_coarse ref_pass pulse(0 {vdd} 1804n 0.5n 0.5n 5.5n 14n 32)
+vref_pass ref_pass 0 pulse(0 {vdd} 2251n 0.5n 0.5n 5.5n 12n 17)
 * reference, 50 ohm with 0.5 ns edges into the pad
 rref_source ref_source ref_in 50
 cref_pad ref_in 0 1p
@@ -23,13 +23,13 @@ cref_pad ref_in 0 1p
 * The divided edge steps against the reference by the difference of the
 * periods. A delay of 145 ps after the reference's pulse start puts it on the
 * reference crossing at tt, through the driver below. Programmed steps are 2 ps
-* from -44 ps (two warm-up cycles), 10 ps from -420 ps, 100 ps over -2 to
+* from -64 ps (two warm-up cycles), 10 ps from -420 ps, 100 ps over -2 to
 * -0.5 ns and 0.5 to 2 ns, and 10 ps from -80 ps in pass-through.
-vdiv_fine div_source div_mid pulse(0 {vdd} 3.101n 100p 100p 5n 12.002n 43)
-vdiv_mid div_mid div_negative pulse(0 {vdd} 518.725n 100p 100p 5n 12.01n 85)
-vdiv_negative div_negative div_positive pulse(0 {vdd} 1538.145n 100p 100p 5n 14.1n 16)
-vdiv_positive div_positive div_pass pulse(0 {vdd} 1764.645n 100p 100p 5n 14.1n 16)
-vdiv_pass div_pass 0 pulse(0 {vdd} 1987.065n 100p 100p 5n 12.01n 17)
+vdiv_fine div_source div_mid pulse(0 {vdd} 3.081n 100p 100p 5n 12.002n 65)
+vdiv_mid div_mid div_negative pulse(0 {vdd} 782.725n 100p 100p 5n 12.01n 85)
+vdiv_negative div_negative div_positive pulse(0 {vdd} 1802.145n 100p 100p 5n 14.1n 16)
+vdiv_positive div_positive div_pass pulse(0 {vdd} 2028.645n 100p 100p 5n 14.1n 16)
+vdiv_pass div_pass 0 pulse(0 {vdd} 2251.065n 100p 100p 5n 12.01n 17)
 
 * divider output stage
 xdriver1_n div_pre div_source 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -40,7 +40,7 @@ xdriver2_p div_in div_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 
 cdiv_counter div_in 0 2f
 
 * pass-through from the last train on, set while the reference is low
-vthrough through 0 pwl(0 0 1984n 0 1984.1n {vdd})
+vthrough through 0 pwl(0 0 2248n 0 2248.1n {vdd})
 
 xta vdd_ta 0 ref_in div_in through ta_ref ta_div ta
 
@@ -79,11 +79,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ref_in) v(div_in) v(ta_ref) v(ta_div) i(vmeter)
-tran 10p 2188n 0 20p
+* The 20 ps maximum step holds the output scatter near 2.5 ps rms at tt.
+* A 100 ps step took half the CPU time but scattered by several ps.
+tran 10p 2452n 0 20p
 
 * Supply energy of ten fine cycles around zero input, given as the power of
 * one edge pair every 20 ns of the 50 MHz reference.
-meas tran ta_current avg i(vmeter) from=204n to=324n
+meas tran ta_current avg i(vmeter) from=327n to=447n
 let ta_power_uw = 1e6 * ta_current * @vdd[dc] * 12 / 20
 print ta_power_uw
 

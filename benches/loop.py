@@ -30,6 +30,8 @@ LOCK_CYCLES = 20
 REFERENCE_RAMP = 0.5e-9
 REFERENCE_LAG = REFERENCE_RAMP / 2 + 50 * 1e-12
 CLEAR_RELEASE = 1e-9
+# ibias at tt, the pump's reference diode
+BIAS_LEVEL = 0.59
 # the stand-in's two output inverters
 STANDIN_BUFFER_DELAY = 60e-12
 
@@ -257,12 +259,16 @@ def nearest_band(frequencies, target=TARGET):
     return int(np.argmin(np.abs(np.log(frequencies / target))))
 
 
+# a segment holds five cycles of the slowest ring after its settling time
+SCAN_LENGTH = 16e-9
+
+
 def fit_tuning(folder, vdd):
     """Band nearest the target at mid-window, and a cubic fit of its tuning curve."""
-    middle = tuning_scan(folder, vdd, list(range(16)), [MIDDLE] * 16, 10e-9, "bands")
+    middle = tuning_scan(folder, vdd, list(range(16)), [MIDDLE] * 16, SCAN_LENGTH, "bands")
     band = nearest_band(middle)
     tunes = list(np.linspace(*WINDOW, 7))
-    curve = tuning_scan(folder, vdd, [band] * len(tunes), tunes, 10e-9, "curve")
+    curve = tuning_scan(folder, vdd, [band] * len(tunes), tunes, SCAN_LENGTH, "curve")
     fit = fit_curve(tunes, curve)
     return {"band": band, "code": pump_code(fit["kvco"])} | fit
 
@@ -288,6 +294,10 @@ def bench_circuit(vdd, fit, reference_delay, standins, oscillator, prefix="xnunt
     ports = top_ports()
     lines.append("xnunta " + " ".join("0" if port == "vss" else port for port in ports) + " nunta")
     lines.append(f".ic v({prefix}vctrl)={fit['lock']:.6g} v({prefix}xfilter.zero)={fit['lock']:.6g}")
+    if "bias" not in standins:
+        # The whole loop's operating point leaves the beta multiplier off, and its start-up takes
+        # about a microsecond, so ibias starts at its running level and is then left free.
+        lines.append(f".ic v({prefix}ibias)={BIAS_LEVEL:g}")
     if "vco" not in standins:
         lines.append(kick(prefix, vdd))
     return "\n".join(lines) + "\n"
@@ -295,7 +305,7 @@ def bench_circuit(vdd, fit, reference_delay, standins, oscillator, prefix="xnunt
 
 def transient(folder, name, circuit, stop, vectors, osdi, step):
     saved = " ".join(vectors)
-    control = (f"save {saved}\nset numdgt=12\noption method=trap\noption klu\noption bypass=0\ntran {step} {stop:.9g}\nrusage all\n"
+    control = (f"save {saved}\nset numdgt=12\noption method=trap\noption klu\noption bypass=1\ntran 20p {stop:.9g} 0 {step}\nrusage all\n"
                f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {saved}")
     log = simulate(deck(f"nunta {name}", circuit, control, osdi), folder, name)
     return measure.read_wrdata(folder / f"{name}.txt"), log
@@ -304,9 +314,11 @@ def transient(folder, name, circuit, stop, vectors, osdi, step):
 def first_divided_edge(folder, vdd, fit, standins, oscillator, osdi, after, name):
     """The first divided edge after a time, with the reference held low, to place the reference against it."""
     circuit = bench_circuit(vdd, fit, None, standins, oscillator)
-    table, _ = transient(folder, name, circuit, after + 1.6 * REFERENCE_PERIOD, ["v(div)"], osdi, step(standins))
+    # the divider's first cycle depends on its operating point and may be long, so the run holds two periods after it
+    table, _ = transient(folder, name, circuit, after + 2.6 * REFERENCE_PERIOD, ["v(div)"], osdi, step(standins))
     edges = measure.crossings(table["time"], table["v(div)"], vdd / 2)
-    if edges.size < 2 or edges[0] <= after:
+    edges = edges[edges > after]
+    if edges.size < 2:
         raise SimulationError(f"{name}: divided edges at {np.round(edges * 1e9, 3)} ns, wanted two after {after * 1e9:g} ns")
     period = edges[1] - edges[0]
     if abs(period / REFERENCE_PERIOD - 1) > 0.05:
@@ -315,8 +327,8 @@ def first_divided_edge(folder, vdd, fit, standins, oscillator, osdi, after, name
 
 
 def step(standins):
-    """Largest time step: 50 a cycle of the fastest clock that transistors carry."""
-    return "50p" if {"vco", "divider"} <= set(standins) else "20p"
+    """Largest time step, 10 a cycle of the oscillator when transistors carry it."""
+    return "50p" if {"vco", "divider"} <= set(standins) else "100p"
 
 
 def cpu_figures(log):
@@ -400,7 +412,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--standin", default="vco,divider",
                         help="blocks replaced by stand-ins in the settling run (comma list, or none)")
-    parser.add_argument("--settle-us", type=float, default=2.5)
+    parser.add_argument("--settle-us", type=float, default=1.5)
     parser.add_argument("--skip-transistor", action="store_true")
     parser.add_argument("--nominal", action="store_true",
                         help="a nominal tuning curve in place of the transistor ring's, for stand-in runs only")

@@ -157,18 +157,22 @@ foreach size 10 -10 30 -30 100 -100 300 -300 600 -600 900 -900 1500 -1500 10
 end
 * A 100 ps step limit with trtol=1 and reltol=2e-4 keeps tap crossings within 0.3 ps of a run
 * limited to 5 ps steps, at a fifth of its time. Plain 20 ps steps are 2% off on the tap delay.
-tran 5p 302n 0 100p
+tran 5p 304n 0 100p
 meas tran supply_level find v(vdd) at=1n
 let half = supply_level/2
 
 let bubbles = 0
 let wrong_sign = 0
 let reset_errors = 0
+let hold_errors = 0
+let hold_droop = 0
 let counts = vector(15)
 let run = 0
 while run lt 15
   let value = deltas[run]
   let read_time = 16n + 20n*run
+* just before the next cycle's edges
+  let hold_time = 23.95n + 20n*run
 
 * thermometer count, even taps read 0 and odd taps 1 once passed
   let passed = 0
@@ -177,6 +181,14 @@ while run lt 15
   while k lt 48
     meas tran level find v(code$&k) at=read_time
     let bit = level gt half
+    meas tran late_level find v(code$&k) at=hold_time
+    if (late_level gt half) ne bit
+      let hold_errors = hold_errors + 1
+    end
+    let droop = abs(late_level - bit*supply_level)
+    if droop gt hold_droop
+      let hold_droop = droop
+    end
     if k - 2*floor(k/2) eq 0
       let bit = 1 - bit
     end
@@ -191,6 +203,14 @@ while run lt 15
 
   meas tran sign_level find v(sign) at=read_time
   let sign_bit = sign_level gt half
+  meas tran late_level find v(sign) at=hold_time
+  if (late_level gt half) ne sign_bit
+    let hold_errors = hold_errors + 1
+  end
+  let droop = abs(late_level - sign_bit*supply_level)
+  if droop gt hold_droop
+    let hold_droop = droop
+  end
   if sign_bit ne (value gt 0)
     let wrong_sign = wrong_sign + 1
   end
@@ -209,6 +229,9 @@ end
 echo "bubbles = $&bubbles"
 echo "wrong_sign = $&wrong_sign"
 echo "reset_errors = $&reset_errors"
+echo "hold_errors = $&hold_errors"
+let hold_droop_mv = 1000*hold_droop
+echo "hold_droop_mv = $&hold_droop_mv"
 
 meas tran tap_first when v(xtdc.tap0)=half fall=1
 meas tran tap_last when v(xtdc.tap47)=half rise=1

@@ -64,9 +64,9 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - R9
      - Chain inputs fed from replicas of the enable buffer leave a mismatch δ that gives gain 2A−1 or 1 for \|Δ\| < δ, which moves the crossover anywhere from 0.46 to 3.4 MHz at the lock point.
      - linear range, bandwidth, lock
-     - One buffered enable net per flag drives its own chain input and the other path's tri-states.
+     - One buffered enable net per flag drives its own chain input and the other path's tri-states. A chain starts at its first cell's threshold and the other path is cut at the enable devices' threshold, so enable_b leads enable by about 33 ps to balance the true and complement chains (doc/notes/ta.md).
      - amplifier bench, Δ in 2 ps steps through zero
-     - yes
+     - yes, the linear range is not met yet
    * - R10
      - The zero follows R·C1, 27 % low at the fast corner. Trimmed to 1.3 MHz there, the phase margin was 58° and the peaking 2.5 dB.
      - margin, stretch peaking row

@@ -3,14 +3,19 @@
 NUNTA is a 0.8 to 1.2 GHz integer-N charge-pump PLL on SKY130 at 1.8 V, for the core clock of a many-core accelerator. A dual-delay inverter-chain time amplifier of gain 6 sits ahead of the phase-frequency detector, so the pump current and its noise are cut by six while the loop dynamics stay put. The amplifier's outputs also feed a delay-line TDC that monitors the static phase error.
 
 ```
-               through                         tune_sel, vtrim taps
-                  |                                     |
- ref_in --+--> [ ta ] --ta_ref--> [ pfd ] --up/dn--> [ pump ] --vctrl--> [ filter ] --vtune--> [ vco ] --osc--+--> [ outbuf ] --> clk_out
-          |     ^  |  --ta_div-->  ^  |                  ^                                        ^            |
-          |     |  +---> [ tdc ] --+  +-- clear          | ibias, code, boost, hold               | band       |
-          |     |        code, sign                      |                                        |            |
-          |     +------------------ div <------------------------------------------------------- [ divider ] <-+
-          |                                               [ bias ] --ibias, vtrim_lo/mid/hi            p0..p2
+               through          clear      code, boost, hold      tune_sel            band
+                  |               |               |                   |                 |
+ref_in ----> +------+ ta_ref -> +-----+ up, dn -> +------+ vctrl -> +--------+ vtune -> +-----+ osc --+--> +--------+
+             |  ta  | ta_div -> | pfd |           | pump |          | filter |          | vco |       |    | outbuf | --> clk_out
+       +---> +------+    |      +-----+           +------+          +--------+          +-----+       |    +--------+
+       |                 |                           ^ ibias           ^ vtrim taps                   |
+       |                 +----> +-----+              |                 |                              |
+       |                        | tdc | --> code0..code47, sign   +------+                            |
+       |                        +-----+                           | bias |                            |
+       |                                                          +------+                            |
+       +------------------------ div <----- +---------+ <---------------------------------------------+
+                                            | divider | <-- p0 p1 p2
+                                            +---------+
 ```
 
 The nine analog blocks are hand-written SPICE subcircuits on sky130_fd_pr devices, one a file in analog/, and analog/nunta.spice joins them with estimated wire loads. The start-up logic, band search, trim, lock detection and monitor are not built yet, so every code into the analog blocks is preset by the benches.
@@ -33,7 +38,64 @@ The project needs ngspice, OpenVAF, GNU make, Python 3 with numpy, scipy, matplo
 
 ## Results
 
-RESULTS
+Every figure below comes from a bench run on the schematic netlists (transistors, no layout extracted), through `signoff`. The run named signoff run is one `signoff run signoff/nunta.toml` of the benches as they stand, except that its loop bench ran before ibias was preset. Block benches ran through `signoff sim` with a design configuration of the block.
+
+### Specification rows
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| tuning_low, lowest band at 0.45 V | at most 0.8 GHz | 0.518 | 0.419 | 0.651 | tuning bench, signoff run |
+| tuning_high, highest band at 1.25 V | at least 1.2 GHz | 1.741 | 1.394 | 2.099 | tuning bench, signoff run |
+| band_overlap | at least 25 % | 82.6 | 80.1 | 85.4 | tuning bench, signoff run |
+| ta_gain | 5.1 to 6.9 | 5.19 | 5.46 | 4.87 | amplifier bench, signoff run |
+| ta_linear_range | at least 200 ps | 48.6 | 41.7 | 43.5 | amplifier bench, signoff run |
+| ta_saturation_sign | 1 | 1 | 1 | 1 | amplifier bench, signoff run |
+| lock_typical, lock_corners | 1 | 1 | stopped | 1 | loop bench, signoff sim at each corner |
+| loop_count | 1 | 1 | stopped | 1 | loop bench, as above |
+| loop_correction | 1 | 0 | stopped | 0 | loop bench, as above |
+| power_analog, in lock at 1.0 GHz | at most 20 mW | 7.59 | | | loop bench, transistor run at tt |
+
+The amplifier misses its gain at fast and its linear range at every corner (doc/notes/ta.md). The loop locks at tt and fast, but its ten transistor cycles do not yet show a correction of the right sign, and at the slow corner the bench stops before the transistor run (doc/notes/loop.md). Every other row of the specification waits for a bench that is not built yet. All of these stand in signoff/pending with their reasons.
+
+### Loop bench
+
+The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fits a cubic tuning curve to the nearest band, presets the band, a pump code scaled from the measured gain and vctrl at the fitted lock voltage, and starts the reference 1 ns ahead of the divided clock. The settling run has the oscillator and divider as fitted behavioural stand-ins and every other block on transistors, for 1.5 µs. The transistor run has every block on transistors and starts 100 ps off lock for ten reference cycles. Both run side by side.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band, pump code | 9, 36 | 13, 41 | 4, 33 |
+| fitted lock vctrl, Kvco | 0.863 V, 641 MHz/V | 0.821 V, 565 MHz/V | 0.864 V, 696 MHz/V |
+| locked | 1 | stopped | 1 |
+| inside ±100 ps from, settling run | 214 ns | | 714 ns |
+| final error, settling run | 16.2 ps | | −11.1 ps |
+| error at the start and after ten cycles, transistor run | 99.7 and 248.8 ps | | 81.2 and 224.6 ps |
+| oscillator cycles in each divided cycle, transistor run | 20 | | 20 |
+| supply power, transistor run | 7.59 mW | | 9.54 mW |
+| CPU time, settling and transistor run | 1681 s and 763 s | | 1866 s and 1150 s |
+
+The columns come from `signoff sim signoff/nunta.toml loop` at each corner, the command of `make loop`, after ibias was preset. The slow run stopped because the divided period before the reference starts was 21.07 ns at the preset vctrl. The slow band and fit come from an earlier run of the same bench at slow.
+
+### Whole transistor loop
+
+`make loop-full` runs the whole loop on transistors for 2.5 µs at tt from the same preset state, with 1866 devices and 86 wire capacitors. It ran once, before ibias was preset, so the loop started with the bias off and ran with a starved pump until the bias start-up had raised ibias. It locked. The error came inside ±100 ps at 1615 ns and stayed there, and the last error was −0.14 ps. The run took 117,540 time points and 6267 s of CPU (104 minutes, one thread), more than 25 minutes, so the loop bench uses the settling run and the ten transistor cycles that the specification allows.
+
+### Blocks
+
+| block | figure | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| vco | oscillator power at 1 GHz | 5.97 mW | 4.61 mW | 7.80 mW | tuning bench |
+| outbuf | power at 1 GHz | 0.58 mW | 0.53 mW | 0.63 mW | tuning bench |
+| divider | N = 16 to 24 divided correctly | all | all | all | divider bench |
+| divider | power at 1 GHz, N = 20 | 0.174 mW | 0.163 mW | 0.188 mW | divider bench |
+| pump | power, amplify | 69.6 µW | 68.5 µW | 70.8 µW | pump bench |
+| bias | ibias | 1.995 µA | 1.596 µA | 2.487 µA | bias bench |
+| bias | power | 54.6 µW | 47.3 µW | 63.8 µW | bias bench |
+| pfd | reset pulse | 421.5 ps | | | pfd bench |
+| tdc | tap delay | 34.79 ps | 45.72 ps | 27.30 ps | tdc bench |
+| tdc | power at 50 MHz | 132 µW | 122 µW | 153 µW | tdc bench |
+| ta | power at 50 MHz | 584 µW | | | amplifier bench, signoff run |
+
+Each block's note in doc/notes/ gives its design, ports and the rest of its figures.
 
 ## Documents
 
