@@ -35,6 +35,10 @@ The first run with the TDC and the transistor divider stopped before the loop cl
 
 ngspice caps the time step at the print step unless a maximum is given, so the transistor runs were held at 20 ps. A 40 ns window of the loop with the TDC and divider on transistors took 127 s with that cap and device bypass off, 108 s with bypass on, and 82 s with bypass on and a 100 ps cap (2146 and 1362 time points). The runs from swap7 on use bypass and a cap of 100 ps when the oscillator is on transistors, 50 ps otherwise.
 
+### Tuning scan too short at the slow corner
+
+The loop bench stopped at the slow corner in its band scan, with three ring edges in a segment. At slow the lowest band runs at 0.544 GHz at 0.85 V, and the 10 ns segments left 7 ns after settling, too few for the four edges the scan needs. The segments are now 16 ns.
+
 ### Pump bias still settling in the transistor run
 
 With ibias preset the settling run locks at tt, but the ten transistor cycles do not correct their error (loop bench at tt: 100 ps at the start, 249 ps after ten cycles, two cycles with charge against the error), and at the slow corner the divided period before the reference starts is 21.07 ns at the preset vctrl, so the bench stops. A 40 ns copy of the settling run with ibias preset shows the pump's source gate at 0.760 V and sink gate at 0.951 V at the operating point, 0.768 V and 0.542 V after 20 ns, against 0.787 V and 0.540 V in swap7, whose operating point had the bias on. The ibias preset therefore does not bring the pump's mirrors and cascode diodes to their running state, and the source and sink currents differ while they settle. This is not fixed yet. The next step is an operating point of the bias, pump and filter alone at the preset codes, whose node voltages then seed the whole loop's operating point, and a stronger bias start-up.

@@ -126,7 +126,7 @@ The step from code to code was checked by fine sweeps of the input difference in
 
 The steps are even within the sweep's resolution at tt and fast. At the slow corner the even samplers decide about 17 ps after the odd ones, so the steps alternate between about 28 and 63 ps. The kit flip-flop version also had uneven steps at the slow corner. No full sweep of the input difference has been run, so the differential nonlinearity over the whole range is not measured.
 
-The block holds 150 transistors in its gates and 50 samplers of 11 transistors, 700 in all, against 1342 with the kit flip-flops. benches/tdc.sp at tt took 365 s of CPU time (/usr/bin/time around `signoff sim` at tt), against 1010 s for the kit flip-flop version in the same deck. The closed-loop transient with this TDC has not been run here.
+The block holds 150 transistors in its gates and 50 samplers of 11 transistors, 700 in all, against 1342 with the kit flip-flops. benches/tdc.sp at tt took 365 s of CPU time (the time command around `signoff sim` at tt), against 1010 s for the kit flip-flop version in the same deck. The loop with this TDC on transistors is in doc/notes/loop.md (swap7 and the loop bench).
 
 ## Design notes
 
