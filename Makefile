@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all model loop loop-full swaps tuning amplifier pytest signoff test clean
+.PHONY: all model loop loop-full loop-step swaps tuning amplifier pytest signoff test clean
 
 all: model
 
@@ -20,6 +20,12 @@ tuning amplifier:
 
 loop-full: model
 	signoff sim benches/long.toml loop_full --corner tt
+
+loop-step: model
+	signoff sim benches/long.toml cycles --corner tt
+	signoff sim benches/long.toml cycles_half_step --corner tt
+	signoff sim benches/long.toml settling --corner tt
+	signoff sim benches/long.toml settling_half_step --corner tt
 
 swaps: model
 	for stage in 0 1 2 3 4 5 6 7 8; do signoff sim benches/long.toml swap$$stage --corner tt || exit 1; done

@@ -30,8 +30,6 @@ LOCK_CYCLES = 20
 REFERENCE_RAMP = 0.5e-9
 REFERENCE_LAG = REFERENCE_RAMP / 2 + 50 * 1e-12
 CLEAR_RELEASE = 1e-9
-# ibias at tt, the pump's reference diode
-BIAS_LEVEL = 0.59
 # the stand-in's two output inverters
 STANDIN_BUFFER_DELAY = 60e-12
 
@@ -102,7 +100,7 @@ def top_body(standins, oscillator=None):
     return "\n".join(body) + "\n"
 
 
-def controls(vdd, band, code=PUMP_CODE, through=0, boost=0, hold=0):
+def controls(vdd, band, code=PUMP_CODE, through=0, boost=0, hold=0, release=True):
     levels = {"enable": 1, "through": through, "boost": boost, "hold": hold, "tune_sel0": 0, "tune_sel1": 0}
     for bit in range(4):
         levels[f"band{bit}"] = (band >> bit) & 1
@@ -116,33 +114,128 @@ def controls(vdd, band, code=PUMP_CODE, through=0, boost=0, hold=0):
         lines.append(f"vset_{name} set_{name} 0 {vdd * level:g}")
         lines.append(f"rset_{name} set_{name} {name} 1k")
     # the detector is cleared through the operating point and released before the first edge
-    lines.append(f"vset_clear set_clear 0 pwl(0 {vdd:g} {CLEAR_RELEASE - 0.2e-9:.6g} {vdd:g} {CLEAR_RELEASE:.6g} 0)")
+    if release:
+        lines.append(f"vset_clear set_clear 0 pwl(0 {vdd:g} {CLEAR_RELEASE - 0.2e-9:.6g} {vdd:g} {CLEAR_RELEASE:.6g} 0)")
+    else:
+        lines.append(f"vset_clear set_clear 0 {vdd:g}")
     lines.append("rset_clear set_clear clear 1k")
     return "\n".join(lines) + "\n"
 
 
-def filter_areas(cells):
-    """Plate areas of the filter's capacitors to vss, by the net they load."""
-    areas = {"vctrl": 0.0, "zero": 0.0}
-    inside = False
-    for line in logical_lines(cells):
-        words = line.split()
-        if not words:
+# blocks whose operating point is taken from a run of them alone, and the oscillator's bias nets
+SEED_BLOCKS = ("bias", "pump", "filter", "vco")
+OSCILLATOR_BIAS = ("sum", "tune_source", "floor_source", "nbias", "pbias")
+# two frequencies for the capacitance at vctrl: far below the zero and well above the pole
+LOW_FREQUENCY = 1e3
+HIGH_FREQUENCY = 50e6
+
+
+def printed_values(log):
+    """Every 'name = number' line of an ngspice log, by lower-case name."""
+    values = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][\w.#()\[\]:]*)\s*=\s*(\S+)\s*", line)
+        if not match:
             continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == "filter"
-        elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and any(word.startswith("sky130_fd_pr__cap_mim_m3") for word in words):
-            parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            area = float(parameters["w"]) * float(parameters["l"]) * float(parameters.get("m", 1))
-            plates = set(words[1:3])
-            for net in areas:
-                if plates == {net, "vss"}:
-                    areas[net] += area
-    if not all(areas.values()):
-        raise SimulationError(f"the filter's capacitors to vss were not found: {areas}")
-    return areas
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            continue
+    return values
+
+
+def seed_nodes(values, blocks):
+    """Block-level nets of the named blocks and the top nets between them, from an operating point print."""
+    nodes = {}
+    for name, value in values.items():
+        if not np.isfinite(value) or "#" in name:
+            continue
+        parts = name.split(".")
+        if len(parts) == 1 and name in TOP_SEEDED:
+            nodes[name] = value
+        elif len(parts) == 2 and parts[0] in {f"x{block}" for block in blocks}:
+            if parts[0] == "xvco" and parts[1] not in OSCILLATOR_BIAS:
+                continue
+            nodes[name] = value
+    return nodes
+
+
+# nets between the seeded blocks; vctrl is preset on its own
+TOP_SEEDED = ("ibias", "vtrim_lo", "vtrim_mid", "vtrim_hi", "vtune")
+
+
+def capacitances(low, high):
+    """Whole capacitance at vctrl and at the zero node, from the imaginary admittance at two frequencies."""
+    total = _susceptance_capacitance("low", low, LOW_FREQUENCY)
+    pole = _susceptance_capacitance("high", high, HIGH_FREQUENCY)
+    if not 0 < pole < total:
+        raise SimulationError(f"capacitance at vctrl {pole:.4g} F is not below the total {total:.4g} F")
+    return {"vctrl": pole, "zero": total - pole}
+
+
+def _susceptance_capacitance(name, imaginary, frequency):
+    try:
+        value = float(imaginary)
+    except (TypeError, ValueError):
+        raise SimulationError(f"the {name} frequency admittance is not a number: {imaginary!r}")
+    # the source's current flows into its positive node, so the load's admittance is its negative
+    capacitance = -value / (2 * np.pi * frequency)
+    if not np.isfinite(capacitance) or capacitance <= 0:
+        raise SimulationError(f"the {name} frequency admittance {value!r} gives no positive capacitance")
+    return capacitance
+
+
+def seed_circuit(vdd, fit, control):
+    """Bias, pump, filter and oscillator alone at the preset codes, with vctrl held at the preset voltage."""
+    wanted = {f"x{block}" for block in SEED_BLOCKS}
+    body = [line for line in logical_lines(top_body(())) if line.split() and line.split()[0] in wanted]
+    nets = {word for line in body for word in line.split()[1:-1]}
+    wires = [line for line in logical_lines(top_body(()))
+             if line.startswith("cw_") and line.split()[1] in nets]
+    lines = ["vdd vdd 0 {vdd}", controls(vdd, fit["band"], fit["code"])]
+    # detector idle, as after its clear
+    for name, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
+        lines += [f"vset_{name} set_{name} 0 {vdd * level:g}", f"rset_{name} set_{name} {name} 1k"]
+    lines.append(f"vcontrol vctrl 0 dc {control:.6g} ac 1")
+    lines += [line.replace(" vss ", " 0 ") for line in body + wires]
+    return "\n".join(lines) + "\n"
+
+
+def seed(folder, vdd, fit, control, name):
+    """Operating point of the seeded blocks and the capacitance that the pump charges at vctrl."""
+    script = "\n".join([
+        "op", "print all",
+        f"ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}", "let seed_low = imag(vcontrol#branch)", "print seed_low",
+        f"ac lin 1 {HIGH_FREQUENCY:g} {HIGH_FREQUENCY:g}", "let seed_high = imag(vcontrol#branch)", "print seed_high"])
+    log = simulate(deck(f"nunta {name}", seed_circuit(vdd, fit, control), script), folder, name)
+    values = printed_values(log)
+    for key in ("seed_low", "seed_high", "ibias"):
+        if key not in values:
+            raise SimulationError(f"{name}: the log has no value of {key}")
+    nodes = seed_nodes(values, SEED_BLOCKS)
+    missing = [block for block in SEED_BLOCKS if not any(node.startswith(f"x{block}.") for node in nodes)]
+    if missing:
+        raise SimulationError(f"{name}: no operating point printed for {missing}")
+    # the beta multiplier's zero-current state leaves ibias near a threshold below its running level
+    if not 0.4 < values["ibias"] < 0.8:
+        raise SimulationError(f"{name}: ibias {values['ibias']:.3f} V, the bias is not running")
+    return nodes, capacitances(values["seed_low"], values["seed_high"])
+
+
+def seed_lines(nodes, standins, prefix):
+    """Initial conditions that start the whole loop from the seeded blocks' operating point."""
+    seeded = [block for block in SEED_BLOCKS if block not in standins]
+    lines = []
+    for name, value in sorted(nodes.items()):
+        block = name.split(".")[0][1:] if "." in name else None
+        if block is not None and block not in seeded:
+            continue
+        if block is None and name == "vtune" and "vco" in standins:
+            continue
+        if name == "xfilter.zero":
+            continue
+        lines.append(f".ic v({prefix}{name})={value:.6g}")
+    return "\n".join(lines) + "\n"
 
 
 # model checks off and hspice-style parameters, as the kit expects; a run without them expands the netlist ten times slower
@@ -289,15 +382,15 @@ def bench_circuit(vdd, fit, reference_delay, standins, oscillator, prefix="xnunt
         lines.append(f"vreference reference_source 0 pulse(0 {vdd:g} {reference_delay:.12g} {REFERENCE_RAMP:g} "
                      f"{REFERENCE_RAMP:g} {high:.6g} {REFERENCE_PERIOD:g})")
     lines += ["rreference reference_source ref_in 50", "cpad ref_in 0 1p", "cload clk_out 0 100f"]
-    lines.append(controls(vdd, fit["band"], fit["code"]))
+    # with no reference the detector is held clear, so that the pump leaves vctrl at its preset
+    lines.append(controls(vdd, fit["band"], fit["code"], release=reference_delay is not None))
     lines.append(top_body(standins, oscillator))
     ports = top_ports()
     lines.append("xnunta " + " ".join("0" if port == "vss" else port for port in ports) + " nunta")
     lines.append(f".ic v({prefix}vctrl)={fit['lock']:.6g} v({prefix}xfilter.zero)={fit['lock']:.6g}")
-    if "bias" not in standins:
-        # The whole loop's operating point leaves the beta multiplier off, and its start-up takes
-        # about a microsecond, so ibias starts at its running level and is then left free.
-        lines.append(f".ic v({prefix}ibias)={BIAS_LEVEL:g}")
+    # The whole loop's operating point can land on the beta multiplier's zero-current state, so
+    # the bias, pump, filter and oscillator bias start from their operating point alone.
+    lines.append(seed_lines(fit["seed"], standins, prefix))
     if "vco" not in standins:
         lines.append(kick(prefix, vdd))
     return "\n".join(lines) + "\n"
@@ -312,7 +405,7 @@ def transient(folder, name, circuit, stop, vectors, osdi, step):
 
 
 def first_divided_edge(folder, vdd, fit, standins, oscillator, osdi, after, name):
-    """The first divided edge after a time, with the reference held low, to place the reference against it."""
+    """The first divided edge after a time and the period that follows, with the reference held low."""
     circuit = bench_circuit(vdd, fit, None, standins, oscillator)
     # the divider's first cycle depends on its operating point and may be long, so the run holds two periods after it
     table, _ = transient(folder, name, circuit, after + 2.6 * REFERENCE_PERIOD, ["v(div)"], osdi, step(standins))
@@ -323,12 +416,25 @@ def first_divided_edge(folder, vdd, fit, standins, oscillator, osdi, after, name
     period = edges[1] - edges[0]
     if abs(period / REFERENCE_PERIOD - 1) > 0.05:
         raise SimulationError(f"{name}: divided period {period * 1e9:.3f} ns, not near {REFERENCE_PERIOD * 1e9:g} ns")
-    return edges[0]
+    return edges[0], period
+
+
+def corrected_control(control, period, kvco):
+    """One step of the fitted gain that brings the divided period measured at a control voltage to the reference's."""
+    control = float(control)
+    if not (period > 0 and kvco > 0):
+        raise SimulationError(f"a correction needs a positive period and gain, not {period} and {kvco}")
+    return control + (TARGET - RATIO / period) / kvco
+
+
+# divides every largest step, for the convergence check of make loop-step
+STEP_DIVISOR = 1
 
 
 def step(standins):
     """Largest time step, 10 a cycle of the oscillator when transistors carry it."""
-    return "50p" if {"vco", "divider"} <= set(standins) else "100p"
+    largest = 50e-12 if {"vco", "divider"} <= set(standins) else 100e-12
+    return f"{largest / STEP_DIVISOR:.6g}"
 
 
 def cpu_figures(log):
@@ -358,7 +464,7 @@ def settling(folder, vdd, fit, standins, osdi, stop, name="settling"):
         # the divided stand-in starts at phase zero and first rises three quarters of a period in
         lead = 0.75 * REFERENCE_PERIOD + STANDIN_BUFFER_DELAY
     else:
-        lead = first_divided_edge(folder, vdd, fit, standins, oscillator, osdi, INITIAL_ERROR + 1e-9, name + "_edges")
+        lead, _ = first_divided_edge(folder, vdd, fit, standins, oscillator, osdi, INITIAL_ERROR + 1e-9, name + "_edges")
     delay = lead - INITIAL_ERROR - REFERENCE_LAG
     circuit = bench_circuit(vdd, fit, delay, standins, oscillator)
     table, log = transient(folder, name, circuit, stop, ["v(ref_in)", "v(div)", "v(xnunta.vctrl)"], osdi, step(standins))
@@ -377,9 +483,14 @@ def settling(folder, vdd, fit, standins, osdi, stop, name="settling"):
 
 def transistor_cycles(folder, vdd, fit, osdi):
     """Ten reference cycles on transistors alone, started in lock with a small phase error."""
-    lead = first_divided_edge(folder, vdd, fit, (), None, osdi, START_ERROR + 1e-9, "transistor_edges")
+    after = START_ERROR + 1e-9
+    _, preset_period = first_divided_edge(folder, vdd, fit, (), None, osdi, after, "transistor_preset")
+    control = corrected_control(fit["lock"], preset_period, fit["kvco"])
+    nodes, capacitance = seed(folder, vdd, fit, control, "transistor_seed")
+    started = fit | {"lock": control, "seed": nodes}
+    lead, period = first_divided_edge(folder, vdd, started, (), None, osdi, after, "transistor_edges")
     delay = lead - START_ERROR - REFERENCE_LAG
-    circuit = bench_circuit(vdd, fit, delay, (), None)
+    circuit = bench_circuit(vdd, started, delay, (), None)
     stop = delay + (TRANSISTOR_CYCLES + 0.5) * REFERENCE_PERIOD
     vectors = ["v(ref_in)", "v(div)", "v(xnunta.osc)", "v(xnunta.vctrl)", "v(xnunta.xfilter.zero)", "i(vdd)"]
     table, log = transient(folder, "transistor", circuit, stop, vectors, osdi, step(()))
@@ -395,15 +506,17 @@ def transistor_cycles(folder, vdd, fit, osdi):
     per_reference = measure.cycle_counts(divided, reference - REFERENCE_PERIOD / 2)
     count_ok = bool(np.all(per_divided == RATIO) and np.all(per_reference == 1))
 
-    areas = filter_areas(Path(setting("SIGNOFF_NETLIST")).read_text())
     errors = measure.phase_errors(reference, divided)
     samples_zero = np.interp(reference, table["time"], table["v(xnunta.xfilter.zero)"])
     samples_control = np.interp(reference, table["time"], table["v(xnunta.vctrl)"])
-    charges = areas["zero"] * np.diff(samples_zero) + areas["vctrl"] * np.diff(samples_control)
+    charges = capacitance["zero"] * np.diff(samples_zero) + capacitance["vctrl"] * np.diff(samples_control)
+    np.savetxt(folder / "transistor_cycles.txt", np.column_stack((errors[:-1], charges)), header="error_s charge_c")
     correction_ok = measure.correction_ok(errors[:-1], charges, 20e-12)
 
     power = measure.average_power(table["time"], -table["i(vdd)"], vdd, reference[0], reference[-1])
     return {"count_ok": int(count_ok), "correction_ok": int(correction_ok), "power_mw": power * 1e3,
+            "preset_period_ns": preset_period * 1e9, "vctrl_corrected": control, "start_period_ns": period * 1e9,
+            "c_vctrl_pf": capacitance["vctrl"] * 1e12, "c_zero_pf": capacitance["zero"] * 1e12,
             "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12,
             "counts_min": int(per_divided.min()), "counts_max": int(per_divided.max())} | cpu_figures(log)
 
@@ -414,9 +527,13 @@ def main():
                         help="blocks replaced by stand-ins in the settling run (comma list, or none)")
     parser.add_argument("--settle-us", type=float, default=1.5)
     parser.add_argument("--skip-transistor", action="store_true")
+    parser.add_argument("--skip-settling", action="store_true")
+    parser.add_argument("--step-divisor", type=int, default=1)
     parser.add_argument("--nominal", action="store_true",
                         help="a nominal tuning curve in place of the transistor ring's, for stand-in runs only")
     arguments = parser.parse_args()
+    global STEP_DIVISOR
+    STEP_DIVISOR = arguments.step_divisor
     standins = () if arguments.standin == "none" else tuple(arguments.standin.split(","))
 
     folder = Path(setting("SIGNOFF_DIR"))
@@ -430,6 +547,9 @@ def main():
                "kvco": 0.4 * TARGET}
     else:
         fit = fit_tuning(folder, vdd)
+    nodes, _ = seed(folder, vdd, fit, fit["lock"], "seed")
+    fit["seed"] = nodes
+    print(f"seed_ibias = {nodes['ibias']:.4f}")
     print(f"band = {fit['band']}")
     print(f"pump_code = {fit['code']}")
     print(f"vctrl_lock = {fit['lock']:.4f}")
@@ -438,12 +558,14 @@ def main():
 
     # the two runs are independent, so they run side by side, one ngspice process each
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settled = pool.submit(settling, folder, vdd, fit, standins, osdi, arguments.settle_us * 1e-6)
+        settled = None if arguments.skip_settling else pool.submit(
+            settling, folder, vdd, fit, standins, osdi, arguments.settle_us * 1e-6)
         cycles = None if arguments.skip_transistor else pool.submit(transistor_cycles, folder, vdd, fit, osdi)
-        figures, errors = settled.result()
-        np.savetxt(folder / "settling_errors.txt", errors)
-        for key, value in figures.items():
-            print(f"{key if key == 'locked' else 'settling_' + key} = {value:.6g}")
+        if settled is not None:
+            figures, errors = settled.result()
+            np.savetxt(folder / "settling_errors.txt", errors)
+            for key, value in figures.items():
+                print(f"{key if key == 'locked' else 'settling_' + key} = {value:.6g}")
         if cycles is not None:
             for key, value in cycles.result().items():
                 print(f"{key if key in ('count_ok', 'correction_ok', 'power_mw') else 'transistor_' + key} = {value:.6g}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and each finding below was worked through with the plan's own numbers before it was accepted. R1 to R12 come from the first reading, S1 to S3 from a second reading of the plan and the specification. No finding eased a limit. The last column says whether the test or run that covers the finding exists in this repository now.
+The plan was read by reviewers who had only the specification and the plan, and each finding below was worked through with the plan's own numbers before it was accepted. R1 to R12 come from the first reading, S1 to S3 from a second reading of the plan and the specification, and F1 from a reading of the first closed loop on transistors, its netlists and its bench runs. No finding eased a limit. The last column says whether the test or run that covers the finding exists in this repository now.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +103,9 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The pump unit current and the trim-tap current both come from a supply-divider voltage across res_high_po, so the trim span is a resistor ratio times a fraction of vdd. The beta multiplier biases the amplifiers only.
      - bias bench span over temperature, model runs trimmed at one temperature end and measured at the other
      - bias bench only
+   * - F1
+     - The ten transistor cycles did not start in lock. At tt the preset vctrl left the divided period at 20.02 to 20.04 ns, so the error grew from 100 to 258 ps, while the operating point had the beta multiplier off and the pump's gates far from their running values. The charge counted from the capacitors' plate areas read the start's relaxation through R as charge against the error.
+     - loop_correction, lock_corners
+     - The bias, pump, filter and oscillator bias start from their operating point alone at the preset codes. vctrl is corrected by one step of the fitted gain from the divided period measured at the preset, with the detector held clear. Each cycle's charge is counted on the capacitance at vctrl and at the zero node measured by a small-signal run of the same blocks.
+     - loop bench at tt, slow and fast
+     - yes

@@ -75,19 +75,61 @@ def test_top_body_refuses_a_lone_divider_or_an_unknown_block():
         loop.top_body(("amplifier",))
 
 
-def test_filter_areas_sorts_capacitors_by_net():
-    cells = """.subckt filter vdd vss vctrl vtrim_lo vtrim_mid vtrim_hi tune_sel0 tune_sel1 vtune
-xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xr vctrl zero vss sky130_fd_pr__res_high_po_1p41 l=20
-.ends
-.subckt other a vss
-xc a vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-.ends
+def test_printed_values_reads_names_and_numbers_only():
+    log = """Circuit: nunta seed
+ibias = 5.934000e-01
+xbias.beta_pbias = 1.02e+00
+vcontrol#branch = -1.5e-09
+seed_low = -2.1e-07
+Warning: vdd = unknown
+ note the line above is not a value
 """
-    assert loop.filter_areas(cells) == {"zero": 3600.0, "vctrl": 100.0}
+    values = loop.printed_values(log)
+    assert values["ibias"] == pytest.approx(0.5934)
+    assert values["xbias.beta_pbias"] == pytest.approx(1.02)
+    assert values["seed_low"] == pytest.approx(-2.1e-7)
+    assert "warning: vdd" not in values and len(values) == 4
+
+
+def test_seed_nodes_keeps_block_nets_and_the_oscillator_bias_only():
+    values = {"ibias": 0.59, "vtune": 0.86, "osc": 0.9, "xbias.reference": 0.85, "xpump.source_gate": 0.78,
+              "xpump.xleg0.internal": 0.1, "xvco.nbias": 0.5, "xvco.ring1": 0.9, "xta.start": 0.2,
+              "vcontrol#branch": 1e-9}
+    nodes = loop.seed_nodes(values, loop.SEED_BLOCKS)
+    assert nodes == {"ibias": 0.59, "vtune": 0.86, "xbias.reference": 0.85, "xpump.source_gate": 0.78,
+                     "xvco.nbias": 0.5}
+
+
+def test_seed_lines_skip_stand_ins_and_the_preset_zero():
+    nodes = {"ibias": 0.59, "vtune": 0.86, "xbias.reference": 0.85, "xvco.nbias": 0.5, "xfilter.zero": 0.86}
+    text = loop.seed_lines(nodes, ("vco", "divider"), "xnunta.")
+    assert ".ic v(xnunta.xbias.reference)=0.85" in text and ".ic v(xnunta.ibias)=0.59" in text
+    assert "xvco" not in text and "vtune" not in text and "zero" not in text
+    assert "v(xnunta.xvco.nbias)=0.5" in loop.seed_lines(nodes, (), "xnunta.")
+
+
+def test_capacitances_split_the_pole_and_the_zero():
+    # a source's branch current is the negative of the load's: 33 pF in all, 1 pF of it at vctrl
+    low = -2 * np.pi * 1e3 * 34e-12
+    high = -2 * np.pi * 50e6 * 1e-12
+    split = loop.capacitances(low, high)
+    assert split["vctrl"] == pytest.approx(1e-12)
+    assert split["zero"] == pytest.approx(33e-12)
     with pytest.raises(loop.SimulationError):
-        loop.filter_areas(cells.replace("xc2 vctrl", "xc2 vtune"))
+        loop.capacitances(-low, high)
+    with pytest.raises(loop.SimulationError):
+        loop.capacitances(high * 1e-6, high)
+    with pytest.raises(loop.SimulationError):
+        loop.capacitances("nan", high)
+
+
+def test_corrected_control_steps_toward_the_reference_period():
+    # 20.02 ns divided at N = 20 is 0.999 GHz, 1 MHz slow, so 500 MHz/V asks 2 mV more
+    assert loop.corrected_control(0.863, 20.02e-9, 500e6) == pytest.approx(0.863 + (1e9 - 20 / 20.02e-9) / 500e6)
+    assert loop.corrected_control(0.863, 20.02e-9, 500e6) > 0.863
+    assert loop.corrected_control(0.863, 19.98e-9, 500e6) < 0.863
+    with pytest.raises(loop.SimulationError):
+        loop.corrected_control(0.863, 20e-9, -5e8)
 
 
 def test_pump_code_scales_against_the_measured_gain():
@@ -97,3 +139,8 @@ def test_pump_code_scales_against_the_measured_gain():
     assert loop.pump_code(50e6) == 127
     with pytest.raises(loop.SimulationError):
         loop.pump_code(-4e8)
+
+
+def test_controls_hold_the_detector_clear_without_a_reference():
+    held = next(line for line in loop.controls(1.8, band=5, release=False).splitlines() if line.startswith("vset_clear"))
+    assert held.split()[3] == "1.8"

@@ -22,7 +22,7 @@ The nine analog blocks are hand-written SPICE subcircuits on sky130_fd_pr device
 
 ## Tools
 
-The project needs ngspice, OpenVAF, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off tool that judges the benches against the specification's limits. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending.
+The project needs ngspice, OpenVAF, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off tool that judges the benches against the specification's limits. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending. signoff/nunta.toml holds the specification's rows for the whole PLL, and signoff/ta.toml the row of the drawn amplifier, which stays open until the amplifier is drawn.
 
 ## Commands
 
@@ -32,13 +32,14 @@ The project needs ngspice, OpenVAF, GNU make, Python 3 with numpy, scipy, matplo
 | `make test` | the pytest tests, then `signoff run` on every configuration in signoff/, then the open items |
 | `make tuning`, `make amplifier` | one bench at one corner (`CORNER=slow`) |
 | `make loop-full` | the whole loop on transistors for 2.5 µs at tt |
+| `make loop-step` | the loop bench's two runs at tt with the largest time step and with half of it |
 | `make swaps` | the stages in which stand-ins were replaced by transistors one block at a time |
 
 `bash .ci/run` installs the Python packages and runs `make test`.
 
 ## Results
 
-Every figure below comes from a bench run on the schematic netlists (transistors, no layout extracted), through `signoff`. The run named signoff run is one `signoff run signoff/nunta.toml` of the benches as they stand, except that its loop bench ran before ibias was preset. Block benches ran through `signoff sim` with a design configuration of the block.
+Every figure below comes from a bench run on the schematic netlists (transistors, no layout extracted), through `signoff`. The run named signoff run is one `signoff run signoff/nunta.toml` of the tuning and amplifier benches. The loop bench columns come from `signoff sim` of the loop bench at each corner. Block benches ran through `signoff sim` with a design configuration of the block.
 
 ### Specification rows
 
@@ -50,30 +51,33 @@ Every figure below comes from a bench run on the schematic netlists (transistors
 | ta_gain | 5.1 to 6.9 | 5.19 | 5.46 | 4.87 | amplifier bench, signoff run |
 | ta_linear_range | at least 200 ps | 48.6 | 41.7 | 43.5 | amplifier bench, signoff run |
 | ta_saturation_sign | 1 | 1 | 1 | 1 | amplifier bench, signoff run |
-| lock_typical, lock_corners | 1 | 1 | stopped | 1 | loop bench, signoff sim at each corner |
-| loop_count | 1 | 1 | stopped | 1 | loop bench, as above |
-| loop_correction | 1 | 0 | stopped | 0 | loop bench, as above |
-| power_analog, in lock at 1.0 GHz | at most 20 mW | 7.59 | | | loop bench, transistor run at tt |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop bench settling run, signoff sim at each corner |
+| loop_count | 1 | 1 | 1 | 1 | loop bench transistor run, as above |
+| loop_correction | 1 | 1 | 1 | 1 | loop bench transistor run, as above |
+| power_analog, in lock at 1.0 GHz | at most 20 mW | 7.58 | | | loop bench, transistor run at tt |
 
-The amplifier misses its gain at fast and its linear range at every corner (doc/notes/ta.md). The loop locks at tt and fast, but its ten transistor cycles do not yet show a correction of the right sign, and at the slow corner the bench stops before the transistor run (doc/notes/loop.md). Every other row of the specification waits for a bench that is not built yet. All of these stand in signoff/pending with their reasons.
+The amplifier misses its gain at fast and its linear range at every corner (doc/notes/ta.md). Every other row of the specification waits for a bench that is not built yet. All of these stand in signoff/pending with their reasons.
 
 ### Loop bench
 
-The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fits a cubic tuning curve to the nearest band, presets the band, a pump code scaled from the measured gain and vctrl at the fitted lock voltage, and starts the reference 1 ns ahead of the divided clock. The settling run has the oscillator and divider as fitted behavioural stand-ins and every other block on transistors, for 1.5 µs. The transistor run has every block on transistors and starts 100 ps off lock for ten reference cycles. Both run side by side.
+The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fits a cubic tuning curve to the nearest band, presets the band, a pump code scaled from the measured gain and vctrl at the fitted lock voltage, and starts the reference 1 ns ahead of the divided clock. The bias, pump, filter and oscillator bias start from the operating point of those blocks alone at the preset codes, which also gives the capacitance at vctrl and at the filter's zero node. The settling run has the oscillator and divider as fitted behavioural stand-ins and every other block on transistors, for 1.5 µs. The transistor run has every block on transistors. It measures the divided period at the preset vctrl with the detector held clear, corrects vctrl by one step of the fitted gain, and starts 100 ps off lock for ten reference cycles. Each cycle's charge is counted on the measured capacitances. Both runs go side by side.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band, pump code | 9, 36 | 13, 41 | 4, 33 |
 | fitted lock vctrl, Kvco | 0.863 V, 641 MHz/V | 0.821 V, 565 MHz/V | 0.864 V, 696 MHz/V |
-| locked | 1 | stopped | 1 |
-| inside ±100 ps from, settling run | 214 ns | | 714 ns |
-| final error, settling run | 16.2 ps | | −11.1 ps |
-| error at the start and after ten cycles, transistor run | 99.7 and 248.8 ps | | 81.2 and 224.6 ps |
-| oscillator cycles in each divided cycle, transistor run | 20 | | 20 |
-| supply power, transistor run | 7.59 mW | | 9.54 mW |
-| CPU time, settling and transistor run | 1681 s and 763 s | | 1866 s and 1150 s |
+| ibias in the seeded operating point | 0.587 V | 0.533 V | 0.621 V |
+| locked | 1 | 1 | 1 |
+| inside ±100 ps from, settling run | 174 ns | 154 ns | 414 ns |
+| final error, settling run | 15.2 ps | 17.9 ps | −1.9 ps |
+| divided period at the preset, then at the corrected vctrl | 20.040 and 20.004 ns | 20.053 and 19.998 ns | 20.020 and 19.989 ns |
+| capacitance at vctrl and at the zero node | 1.148 and 32.69 pF | 1.249 and 36.70 pF | 1.050 and 28.89 pF |
+| error at the start and after ten cycles, transistor run | 93.6 and 36.3 ps | 92.7 and −42.0 ps | 84.3 and −15.5 ps |
+| oscillator cycles in each divided cycle, transistor run | 20 | 20 | 20 |
+| supply power, transistor run | 7.58 mW | 6.12 mW | 9.55 mW |
+| CPU time, settling and transistor run | 1520 s and 747 s | 1406 s and 599 s | 1780 s and 1037 s |
 
-The columns come from `signoff sim signoff/nunta.toml loop` at each corner, the command of `make loop`, after ibias was preset. The slow run stopped because the divided period before the reference starts was 21.07 ns at the preset vctrl. The slow band and fit come from an earlier run of the same bench at slow.
+The tt column comes from `signoff sim signoff/nunta.toml loop --corner tt`, the command of `make loop`, and the slow and fast columns from the same bench through a configuration that includes signoff/nunta.toml. Halving the largest time step of both runs at tt (`make loop-step`) left every flag and the power unchanged and moved the largest error of the last 20 settling cycles from 15.8 to 18.2 ps, inside a tenth of its 84 ps margin (doc/notes/loop.md).
 
 ### Whole transistor loop
 

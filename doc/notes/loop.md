@@ -13,11 +13,28 @@ The loop was first closed with every block a behavioural stand-in (model/standin
 | swap6 | the above and the divider | 1 | 264 | 0.35 | 2107 |
 | swap7 | swap5 and the TDC | 1 | 434 | 4.98 | 1497 |
 
+## Time step
+
+The loop bench's runs cap the step at 100 ps with the ring on transistors and at 50 ps with the stand-in oscillator. `make loop-step` repeats both runs at tt with half of each cap. The lock figure is judged on the largest error of the last 20 cycles against ±100 ps, so its margin was 84 ps and a tenth of it 8.4 ps.
+
+| figure at tt | largest step | half of it |
+|---|---|---|
+| locked, settling run | 1 | 1 |
+| largest error of the last 20 cycles, settling run | 15.8 ps | 18.2 ps |
+| final error, settling run | 15.2 ps | 15.0 ps |
+| inside ±100 ps from, settling run | 174 ns | 154 ns |
+| count_ok, correction_ok, transistor run | 1, 1 | 1, 1 |
+| error at the start and after ten cycles, transistor run | 93.6 and 36.3 ps | 96.7 and 37.6 ps |
+| smallest charge of a cycle beyond 20 ps, transistor run | 0.22 fC | 0.36 fC |
+| supply power, transistor run | 7.584 mW | 7.583 mW |
+
+The largest error of the last 20 cycles moved by 2.4 ps, inside a tenth of its margin, and every flag held. Single cycles moved more. In the settling run the error of one cycle differed by up to 24 ps during the undershoot and by up to 9.5 ps in the last 20 cycles, and in the transistor run by up to 17 ps, so the time at which the error first stays inside ±100 ps moved by one reference cycle. The bench uses single-cycle errors only through the lock window and the sign of each cycle's charge, both of which held. The runs are those of the loop bench at tt with the tt columns of the README and the benches settling_half_step and cycles_half_step of benches/long.toml.
+
 ## Failures
 
 ### Bias off at the operating point
 
-The first runs of the loop bench with the amplifier on transistors did not lock within 1.5 µs at any corner. The phase error stayed between 860 and 1100 ps for some 50 reference cycles at tt although every cycle carried an up pulse of about 3.6 ns, and the ten transistor cycles drifted from 97 to 310 ps with the pump charge of the wrong sign. A 340 ns copy of the settling run with the detector, pump and amplifier nodes saved showed the cause. ibias started at 0.085 V instead of 0.59 V, the pump's source and sink gates were far from their bias, and vctrl rose by about 0.4 mV a nanosecond during an up pulse against 2.4 mV a nanosecond in swap7. With the larger circuit the operating point solver fell back to gmin stepping and found the beta multiplier's zero-current state. Its start-up circuit raises ibias only slowly against the 4.5 pF of gates on the net (0.085 to 0.13 V in 74 ns), so the pump ran starved for about a microsecond. A nodeset on ibias did not change the solution. The fix in the bench is an initial condition of 0.59 V on ibias, which holds the bias on through the operating point and then leaves it free. A chip starts its loop only after the bias has come up, so the preset is part of the loop bench's preset state like vctrl. The slow start-up itself stays on the open list.
+The first runs of the loop bench with the amplifier on transistors did not lock within 1.5 µs at any corner. The phase error stayed between 860 and 1100 ps for some 50 reference cycles at tt although every cycle carried an up pulse of about 3.6 ns, and the ten transistor cycles drifted from 97 to 310 ps with the pump charge of the wrong sign. A 340 ns copy of the settling run with the detector, pump and amplifier nodes saved showed the cause. ibias started at 0.085 V instead of 0.59 V, the pump's source and sink gates were far from their bias, and vctrl rose by about 0.4 mV a nanosecond during an up pulse against 2.4 mV a nanosecond in swap7. With the larger circuit the operating point solver fell back to gmin stepping and found the beta multiplier's zero-current state. Its start-up circuit raises ibias only slowly against the 4.5 pF of gates on the net (0.085 to 0.13 V in 74 ns), so the pump ran starved for about a microsecond. A nodeset on ibias did not change the solution. The fix in the bench is an initial condition of 0.59 V on ibias, which holds the bias on through the operating point and then leaves it free. A chip starts its loop only after the bias has come up, so the preset is part of the loop bench's preset state like vctrl. The slow start-up itself stays on the open list. The ibias preset was later replaced by the seeded operating point of the next section but one.
 
 ### PFD closed the loop in the wrong state
 
@@ -41,4 +58,10 @@ The loop bench stopped at the slow corner in its band scan, with three ring edge
 
 ### Pump bias still settling in the transistor run
 
-With ibias preset the settling run locks at tt, but the ten transistor cycles do not correct their error (loop bench at tt: 100 ps at the start, 249 ps after ten cycles, two cycles with charge against the error), and at the slow corner the divided period before the reference starts is 21.07 ns at the preset vctrl, so the bench stops. A 40 ns copy of the settling run with ibias preset shows the pump's source gate at 0.760 V and sink gate at 0.951 V at the operating point, 0.768 V and 0.542 V after 20 ns, against 0.787 V and 0.540 V in swap7, whose operating point had the bias on. The ibias preset therefore does not bring the pump's mirrors and cascode diodes to their running state, and the source and sink currents differ while they settle. This is not fixed yet. The next step is an operating point of the bias, pump and filter alone at the preset codes, whose node voltages then seed the whole loop's operating point, and a stronger bias start-up.
+With ibias preset the settling run locked at tt, but the ten transistor cycles did not correct their error (100 ps at the start, 249 ps after ten cycles, two cycles with charge against the error). The preset brought ibias to its running level but not the rest of the bias block or the pump. The pump's source gate started at 0.760 V and its sink gate at 0.951 V against 0.787 V and 0.540 V running, vctrl swung from 0.858 to 0.870 V in the first 35 ns, and in the settling run ibias sagged from 0.595 to 0.533 V near 420 ns while the bias block's converter loop settled. The per-cycle charge was also taken from the filter's plate areas alone, so the relaxation of that start through R read as charge against the error.
+
+The fix has three parts. The loop bench first finds the operating point of the bias, pump, filter and oscillator alone at the preset codes, with vctrl held at its preset by a source (benches/loop.py, seed). That smaller circuit lands on the running state of the beta multiplier, and the bench refuses it otherwise. Its block-level nets (every net of bias, pump and filter, the oscillator's bias nets and the nets between them) become initial conditions of the whole loop, which then starts with the bias and pump settled. The same run gives the whole capacitance that the pump charges, from the imaginary admittance at vctrl at 1 kHz (both capacitors) and 50 MHz (the pole side alone), and each cycle's charge is counted on those two values. The ring's divided period is measured once at the preset vctrl and vctrl is corrected by one step of the fitted gain before the ten cycles start.
+
+### Pre-run period taken with the pump pulling
+
+The runs that place the reference against the divided clock hold the reference low. The detector then saw a divided edge with no reference edge, raised dn and kept it high, and the pump discharged vctrl through the following period. This lengthened the measured period, most at the slow corner, where it read 21.07 ns and stopped the bench. The detector is now held clear through those runs, and the slow corner's preset period is 20.05 ns.
