@@ -1,8 +1,5 @@
 import argparse
-import os
 from concurrent.futures import ThreadPoolExecutor
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
+from spice import (SimulationError, compile_model, cpu_figures, deck, logical_lines, printed_values, setting,
+                   simulate, transient)
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("ta", "pfd", "pump", "filter", "vco", "bias", "divider", "outbuf", "tdc")
@@ -35,27 +34,6 @@ STANDIN_BUFFER_DELAY = 60e-12
 
 # ring start-up: two ring nodes are held apart through the operating point
 KICK = (("ring1", 0.0), ("ring2", 1.0))
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SimulationError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def top_ports():
@@ -128,20 +106,6 @@ OSCILLATOR_BIAS = ("sum", "tune_source", "floor_source", "nbias", "pbias")
 # two frequencies for the capacitance at vctrl: far below the zero and well above the pole
 LOW_FREQUENCY = 1e3
 HIGH_FREQUENCY = 50e6
-
-
-def printed_values(log):
-    """Every 'name = number' line of an ngspice log, by lower-case name."""
-    values = {}
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*([A-Za-z_][\w.#()\[\]:]*)\s*=\s*(\S+)\s*", line)
-        if not match:
-            continue
-        try:
-            values[match.group(1).lower()] = float(match.group(2))
-        except ValueError:
-            continue
-    return values
 
 
 def seed_nodes(values, blocks):
@@ -236,46 +200,6 @@ def seed_lines(nodes, standins, prefix):
             continue
         lines.append(f".ic v({prefix}{name})={value:.6g}")
     return "\n".join(lines) + "\n"
-
-
-# model checks off and hspice-style parameters, as the kit expects; a run without them expands the netlist ten times slower
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\n"
-
-
-def simulate(text, folder, name):
-    (folder / ".spiceinit").write_text(SPICE_INIT)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    with open(folder / f"{name}.log", "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    log += f"\nchild cpu seconds = {usage.ru_utime + usage.ru_stime:.3f}\n"
-    (folder / f"{name}.log").write_text(log)
-    fatal = re.search(r"(?im)^.*\b(error|aborted|singular matrix|timestep too small|could not find)\b.*$", log)
-    if code != 0 or fatal:
-        reason = fatal.group(0).strip() if fatal else f"exit {code}"
-        raise SimulationError(f"{name}: ngspice failed: {reason}")
-    return log
-
-
-def deck(title, circuit, control, osdi=None):
-    lines = [title, f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}",
-             f".include {ROOT / 'model/standin.spice'}", circuit, ".control", "set num_threads=1"]
-    if osdi:
-        lines.append(f"pre_osdi {osdi}")
-    lines += [control, ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def compile_oscillator(folder):
-    target = folder / "oscillator.osdi"
-    result = subprocess.run(["openvaf", str(ROOT / "model/oscillator.va"), "-o", str(target)],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not target.exists():
-        raise SimulationError("openvaf failed on model/oscillator.va: " + result.stdout + result.stderr)
-    return target
 
 
 SCAN_START = 5e-9
@@ -396,14 +320,6 @@ def bench_circuit(vdd, fit, reference_delay, standins, oscillator, prefix="xnunt
     return "\n".join(lines) + "\n"
 
 
-def transient(folder, name, circuit, stop, vectors, osdi, step):
-    saved = " ".join(vectors)
-    control = (f"save {saved}\nset numdgt=12\noption method=trap\noption klu\noption bypass=1\ntran 20p {stop:.9g} 0 {step}\nrusage all\n"
-               f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {saved}")
-    log = simulate(deck(f"nunta {name}", circuit, control, osdi), folder, name)
-    return measure.read_wrdata(folder / f"{name}.txt"), log
-
-
 def first_divided_edge(folder, vdd, fit, standins, oscillator, osdi, after, name):
     """The first divided edge after a time and the period that follows, with the reference held low."""
     circuit = bench_circuit(vdd, fit, None, standins, oscillator)
@@ -435,18 +351,6 @@ def step(standins):
     """Largest time step, 10 a cycle of the oscillator when transistors carry it."""
     largest = 50e-12 if {"vco", "divider"} <= set(standins) else 100e-12
     return f"{largest / STEP_DIVISOR:.6g}"
-
-
-def cpu_figures(log):
-    figures = {}
-    for key, pattern in (("cpu_s", r"child cpu seconds = ([0-9.]+)"),
-                         ("analysis_s", r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)"),
-                         ("time_points", r"Transient timepoints\s*=\s*([0-9.eE+-]+)"),
-                         ("iterations", r"Transient iterations\s*=\s*([0-9.eE+-]+)")):
-        match = re.search(pattern, log)
-        if match:
-            figures[key] = float(match.group(1))
-    return figures
 
 
 def edges_of(table, vdd):
@@ -538,7 +442,7 @@ def main():
 
     folder = Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
-    osdi = compile_oscillator(folder)
+    osdi = compile_model(folder)
 
     if arguments.nominal:
         if "vco" not in standins or not arguments.skip_transistor:

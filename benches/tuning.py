@@ -3,6 +3,9 @@ import os
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice
+
 TABLE = "tuning_table.txt"
 BANDS = 16
 WINDOW = (0.45, 1.25)
@@ -10,16 +13,6 @@ REQUIRED = (0.45, 0.65, 0.85, 1.05, 1.25)
 TARGET_HZ = 1e9
 # control voltages are written with at most a few decimals
 VOLT_SLACK = 1e-6
-
-
-def _number(text, what, line_number):
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise ValueError(f"line {line_number}: {what} '{text}' is not a number") from error
-    if not math.isfinite(value):
-        raise ValueError(f"line {line_number}: {what} is {text}")
-    return value
 
 
 def _find(points, voltage):
@@ -31,26 +24,11 @@ def _find(points, voltage):
 
 def read_table(path):
     """Rows of band, control voltage, frequency and supply powers, by band and rising voltage."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-
     table = {}
-    for line_number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != 5:
-            raise ValueError(f"line {line_number}: {len(fields)} fields, 5 expected")
-        band = _number(fields[0], "band", line_number)
+    for line_number, (band, voltage, frequency, vco_power, outbuf_power) in spice.read_rows(
+            path, ("band", "control voltage", "frequency", "vco power", "outbuf power")):
         if band != int(band) or not 0 <= band < BANDS:
-            raise ValueError(f"line {line_number}: band {fields[0]} is not 0 to {BANDS - 1}")
-        voltage, frequency, vco_power, outbuf_power = (
-            _number(field, what, line_number)
-            for field, what in zip(fields[1:], ("control voltage", "frequency", "vco power", "outbuf power"))
-        )
+            raise ValueError(f"line {line_number}: band {band:g} is not 0 to {BANDS - 1}")
         if frequency <= 0:
             raise ValueError(f"line {line_number}: frequency {frequency} is not positive")
         if vco_power <= 0 or outbuf_power <= 0:

@@ -1,0 +1,38 @@
+import pytest
+
+import spice
+
+
+def test_rows_keep_line_numbers_and_values(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("# band voltage\n\n3 0.45\n4 1.25e0\n")
+    assert spice.read_rows(path, ("band", "voltage")) == [(3, [3.0, 0.45]), (4, [4.0, 1.25])]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1 0.45 7\n", "3 fields, 2 expected"),
+    ("1 volts\n", "voltage 'volts' is not a number"),
+    ("1 nan\n", "voltage is nan"),
+    ("# only a comment\n", "has no rows"),
+])
+def test_garbled_rows_fail(tmp_path, text, message):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        spice.read_rows(path, ("band", "voltage"))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        spice.read_rows(tmp_path / "absent.txt", ("band",))
+
+
+def test_printed_values_read_names_and_skip_words():
+    log = "ibias = 5.870e-01\nxbias.sum = 0.9\nstatus = ok\n"
+    assert spice.printed_values(log) == {"ibias": 0.587, "xbias.sum": 0.9}
+
+
+def test_setting_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER is not set"):
+        spice.setting("SIGNOFF_HEADER")
