@@ -6,9 +6,9 @@ CORNER ?= tt
 
 all: model
 
-model: build/model/oscillator.osdi
+model: build/model/oscillator.osdi build/model/filter.osdi
 
-build/model/oscillator.osdi: model/oscillator.va
+build/model/%.osdi: model/%.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
@@ -17,6 +17,10 @@ loop: model
 
 tuning amplifier:
 	signoff sim signoff/nunta.toml $@ --corner $(CORNER)
+
+.PHONY: amplifier-cell
+amplifier-cell:
+	signoff sim benches/ta_cell.toml amplifier_cell --corner slow
 
 loop-full: model
 	signoff sim benches/long.toml loop_full --corner tt
@@ -30,13 +34,49 @@ loop-step: model
 swaps: model
 	for stage in 0 1 2 3 4 5 6 7 8; do signoff sim benches/long.toml swap$$stage --corner tt || exit 1; done
 
+.PHONY: logic lint-logic
+
+logic:
+	$(PYTHON) benches/logic.py
+
+# read_slang is built into yosys; a latch or any warning but abc's note on a purely combinational network fails
+lint-logic:
+	mkdir -p build/logic
+	yosys -q -l build/logic/lint.log -p 'read_slang rtl/*.sv --top nunta_logic; synth -top nunta_logic; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*'
+	@! grep -i "warning:" build/logic/lint.log | grep -v "ABC: Warning: The network is combinational"
+
+.PHONY: model-params model-bench
+
+# the logic bench's tt loop parameters, fitted on the corner's transistors
+model-params:
+	signoff sim model/params/fit.toml fit --corner tt
+	cp build/signoff/model-params.sim.fit/spec/fit/tt/fit.params model/params/tt.params
+
+model-bench: model
+	signoff sim model/params/fit.toml model --corner $(CORNER)
+
+.PHONY: phase-step
+
+# the model's phase step at tt against the transistor settling run kept in tests/cases
+phase-step:
+	$(PYTHON) model/behaviour.py tests/cases/behaviour_tt.params --band 9 --code 36 --ratio 20 --initial-error 1e-9 \
+		--stop 1.5e-6 --folder build/behaviour/tt --transistor tests/cases/behaviour_transistor_tt.txt
+
+.PHONY: noise-plot
+
+# the jitter estimate at tt with the loop bench's figures, and doc/phase_noise.png from it
+noise-plot:
+	mkdir -p build/noise
+	printf 'include = "signoff/nunta.toml"\nname = "noise-plot"\n\n[[bench]]\nname = "noise"\ncommand = "python3 model/noise.py --plot doc/phase_noise.png"\ncell = ["vco", "divider", "outbuf", "bias", "pump", "filter"]\n' > build/noise/plot.toml
+	signoff sim build/noise/plot.toml noise --corner tt
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: pytest signoff
+test: pytest lint-logic signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

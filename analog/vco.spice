@@ -5,31 +5,31 @@ Xtune sum vtune tune_source vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6
 Xtune_resistor tune_source vss vss sky130_fd_pr__res_high_po_0p69 l=15 $ sets the control slope
 Xfloor sum vdd floor_source vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same type and length as the tune device
 Xfloor_resistor floor_source vss vss sky130_fd_pr__res_high_po_0p69 l=30 $ twice the tune resistor
-Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ low drop keeps the tune device saturated
-Xsum_copy nbias sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ unity copy
+Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 1 um for flicker, low drop keeps the tune device saturated
+Xsum_copy nbias sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=216 l=1 nf=16 ad=31.32 as=35.235 pd=220.64 ps=248.22 $ 2.25 times the sum keeps the starved current
 
 * starver bias
-Xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:20 to the nfet starvers
-Xncopy pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ double current settles pbias in 4 ns
+Xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt for flicker, 1:10 to the nfet starvers
+Xncopy pbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ unity copy, 2.25 times the sum settles pbias
 Xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:10 to the pfet starvers
 
 * stage 1
 Xpstarve1 top1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ twice the inverter, low drop
 Xpring1 ring2 ring1 top1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 6 mw at 1 ghz, lvt for speed
 Xnring1 ring2 ring1 bottom1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ longest l the top band allows
-Xnstarve1 bottom1 nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ twice the inverter, low drop
+Xnstarve1 bottom1 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ twice the inverter, lvt as its diode
 
 * stage 2
 Xpstarve2 top2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ twice the inverter, low drop
 Xpring2 ring3 ring2 top2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 6 mw at 1 ghz, lvt for speed
 Xnring2 ring3 ring2 bottom2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ longest l the top band allows
-Xnstarve2 bottom2 nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ twice the inverter, low drop
+Xnstarve2 bottom2 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ twice the inverter, lvt as its diode
 
 * stage 3
 Xpstarve3 top3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ twice the inverter, low drop
 Xpring3 ring1 ring3 top3 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 6 mw at 1 ghz, lvt for speed
 Xnring3 ring1 ring3 bottom3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ longest l the top band allows
-Xnstarve3 bottom3 nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ twice the inverter, low drop
+Xnstarve3 bottom3 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ twice the inverter, lvt as its diode
 
 * band bank on ring1, a set bit takes its capacitor out
 Xcap1_0 ring1 bank1_0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 1 unit of 20 ff

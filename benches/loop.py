@@ -1,9 +1,13 @@
 import argparse
 from concurrent.futures import ThreadPoolExecutor
+import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
@@ -219,7 +223,7 @@ def kick(prefix, vdd):
     return ".ic " + " ".join(f"v({prefix}xvco.{node})={level * vdd:g}" for node, level in KICK) + "\n"
 
 
-def tuning_scan(folder, vdd, bands, tunes, length, name):
+def tuning_scan(folder, vdd, bands, tunes, length, name, largest=None, extra=""):
     """Frequency of the transistor ring, loaded as in the loop, in each step of bands and control voltages."""
     lines = ["vdd vdd 0 {vdd}", f"vtune_source tune_source 0 {steps(tunes, length)}",
              "rtune tune_source vtune 2k", "cw_vtune vtune 0 15f"]
@@ -232,9 +236,10 @@ def tuning_scan(folder, vdd, bands, tunes, length, name):
     lines += ["xvco vdd 0 vtune band0 band1 band2 band3 osc vco", "xdivider vdd 0 osc p0 p1 p2 div divider",
               "xoutbuf vdd 0 osc clk_out outbuf", "cw_osc osc 0 7.5f", "cw_div div 0 21f", "cw_clk_out clk_out 0 3f",
               "cload clk_out 0 100f"]
-    circuit = "\n".join(lines) + "\n" + kick("", vdd)
+    circuit = "\n".join(lines) + "\n" + kick("", vdd) + extra
     stop = SCAN_START + len(tunes) * length
-    control = f"save v(osc)\nset numdgt=12\noption method=trap\noption klu\ntran 10p {stop:.6g}\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt v(osc)"
+    analysis = f"tran 10p {stop:.6g}" if largest is None else f"option bypass=1\ntran 10p {stop:.6g} 0 {largest:.6g}"
+    control = f"save v(osc)\nset numdgt=12\noption method=trap\noption klu\n{analysis}\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt v(osc)"
     simulate(deck(f"nunta {name}", circuit, control), folder, name)
     table = measure.read_wrdata(folder / f"{name}.txt")
     edges = measure.crossings(table["time"], table["v(osc)"], vdd / 2)
@@ -425,6 +430,268 @@ def transistor_cycles(folder, vdd, fit, osdi):
             "counts_min": int(per_divided.min()), "counts_max": int(per_divided.max())} | cpu_figures(log)
 
 
+# model bench
+
+MODEL_RATIOS = (16, 18, 20, 22, 24)
+TEMPERATURE_ENDS = (-40.0, 125.0)
+BANDWIDTH_TARGET = 1.91e6
+JITTER_RATIO = 20
+LOGIC_FIGURES = ("locked", "band", "trim_code", "cal_fail")
+
+
+def model_modules():
+    sys.path.insert(0, str(ROOT / "model"))
+    import fit
+    import loop_gain
+    return fit, loop_gain
+
+
+def logic_figures(text, name):
+    """Figures of one cold start of the logic bench; each of them must be there and lock_time_us once locked."""
+    values = printed_values(text)
+    missing = [key for key in LOGIC_FIGURES if key not in values]
+    if missing:
+        raise SimulationError(f"{name}: the logic bench printed no {', '.join(missing)}")
+    figures = {key: int(values[key]) for key in LOGIC_FIGURES}
+    if figures["locked"] == 1:
+        if "lock_time_us" not in values:
+            raise SimulationError(f"{name}: locked without lock_time_us")
+        figures["lock_time_us"] = values["lock_time_us"]
+    return figures
+
+
+def cold_start(folder, parameters, ratio, name):
+    """The logic's cold start around its loop model, in a run folder of its own."""
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, str(ROOT / "benches/logic.py"), "--params", str(parameters), "--ratio", str(ratio),
+               "--case", "cold"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                            env=os.environ | {"SIGNOFF_DIR": str(run)})
+    (run / "cold.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: the logic bench failed: {(result.stdout + result.stderr).strip()[-500:]}")
+    return logic_figures(result.stdout, name)
+
+
+def cold_starts(pool, folder, parameters, label):
+    jobs = {ratio: pool.submit(cold_start, folder, parameters, ratio, f"{label}_n{ratio}") for ratio in MODEL_RATIOS}
+    return {ratio: job.result() for ratio, job in jobs.items()}
+
+
+def loop_at(fit, loop_gain, values, band, code, ratio):
+    """The loop at a divide ratio's lock point in a band, with a pump code."""
+    control = fit.lock_voltage(values, band, ratio)
+    if control is None:
+        raise SimulationError(f"N = {ratio}: band {band} does not reach {ratio / values['reference_period'] / 1e9:g} GHz "
+                              f"inside the window at {values['temperature']:g} C")
+    kvco = float(fit.band_gain(values, band, control))
+    loop = loop_gain.Loop(values["ta_gain"], code * values["pump_unit"], values["filter_r"], values["filter_c1"],
+                          values["filter_c2"], kvco, ratio)
+    return loop, control, kvco
+
+
+def locked_starts(starts):
+    """The cold starts that reached lock without cal_fail."""
+    return {ratio: start for ratio, start in starts.items() if start["locked"] == 1 and start["cal_fail"] == 0}
+
+
+def bandwidths(fit, loop_gain, values, starts):
+    """Crossover, -3 dB frequency, peaking and phase margin at each ratio from the band and code that the logic set."""
+    figures = {}
+    for ratio, start in starts.items():
+        if start["cal_fail"] or not start["locked"]:
+            raise SimulationError(f"N = {ratio}: the cold start did not lock (cal_fail {start['cal_fail']})")
+        loop, control, kvco = loop_at(fit, loop_gain, values, start["band"], start["trim_code"], ratio)
+        figures[ratio] = {"crossover": loop.crossover(), "bandwidth": loop.bandwidth(), "peaking": loop.peaking(),
+                          "margin": loop.phase_margin(), "control": control, "kvco": kvco}
+    return figures
+
+
+def gain_count(fit, values, band):
+    """Delta count of the trim: divided cycles over 256 reference cycles at the two taps, divider at 16."""
+    counts = [math.floor(256 * float(fit.band_frequency(values, band, values[tap])) / values["divider_min"]
+                         * values["reference_period"]) for tap in ("vtrim_lo", "vtrim_hi")]
+    return counts[1] - counts[0]
+
+
+def centring_constant(fit, loop_gain, values, band, ratio=RATIO, target=BANDWIDTH_TARGET):
+    """The trim constant K whose code, K N / delta count before rounding, puts the crossover on the target."""
+    def error(code):
+        loop, _, _ = loop_at(fit, loop_gain, values, band, code, ratio)
+        return math.log(loop.crossover() / target)
+    code = brentq(error, 1.0, 500.0, xtol=1e-6)
+    return code * gain_count(fit, values, band) / ratio, code
+
+
+def print_figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def crossed_figures(fit, loop_gain, label, trimmed, measured):
+    """Bandwidth with the bands and codes of a trim at one temperature and the parameters of another."""
+    crossed = bandwidths(fit, loop_gain, measured, trimmed)
+    (_, low), (_, high) = loop_gain.worst({ratio: figure["crossover"] for ratio, figure in crossed.items()})
+    _, (_, peak) = loop_gain.worst({ratio: figure["peaking"] for ratio, figure in crossed.items()})
+    print_figure(f"bw_trim_{label}_min_mhz", low / 1e6)
+    print_figure(f"bw_trim_{label}_max_mhz", high / 1e6)
+    print_figure(f"peaking_trim_{label}_db", peak)
+
+
+def model_bench():
+    fit, loop_gain = model_modules()
+    folder = Path(setting("SIGNOFF_DIR"))
+    corner = setting("SIGNOFF_CORNER")
+    vdd = float(setting("SIGNOFF_VDD"))
+    command = "python3 benches/loop.py --model"
+    failures = []
+    cases = []
+
+    # one pool of two for every ngspice and logic run, in the order of need
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        parameters, extra = fit.Fit(folder / "fit", vdd, corner, fit.corner_temperature()).start(pool).finish(pool)
+        parameters_path = folder / "loop.params"
+        fit.write_parameters(parameters_path, parameters, command)
+        for key, value in extra.items():
+            print_figure(f"fit_{key}", value, 6)
+        for key in ("ta_gain", "ta_range", "tdc_tap", "pump_unit", "pump_boost", "pump_offset", "filter_r",
+                    "filter_c1", "filter_c2", "vtrim_lo", "vtrim_mid", "vtrim_hi", "hold_tau", "bias_start"):
+            print_figure(f"param_{key}", parameters[key], 6)
+
+        # the jitter run is the longest, so the cold start that it needs goes first
+        order = (JITTER_RATIO,) + tuple(ratio for ratio in MODEL_RATIOS if ratio != JITTER_RATIO)
+        start_jobs = {ratio: pool.submit(cold_start, folder, parameters_path, ratio, f"cold_n{ratio}")
+                      for ratio in order}
+        jitter = None
+        try:
+            import noise
+        except ImportError as error:
+            noise = None
+            failures.append(f"jitter_ps: model/noise.py cannot be imported ({error})")
+        if noise is not None:
+            start = start_jobs[JITTER_RATIO].result()
+            if locked_starts({JITTER_RATIO: start}):
+                (folder / "noise").mkdir(exist_ok=True)
+                jitter = pool.submit(noise.jitter, folder / "noise", vdd, parameters, start["band"],
+                                     start["trim_code"], JITTER_RATIO)
+            else:
+                print(f"jitter_ps: the cold start at N = {JITTER_RATIO} did not lock, so there is no loop", file=sys.stderr)
+
+        # the temperature ends measure the amplifier's gain and take its range from the corner's run
+        ends = {temperature: fit.Fit(folder / f"fit_{temperature:g}", vdd, corner, temperature,
+                                     fit.temperature_card(temperature), wide=False).start(pool)
+                for temperature in TEMPERATURE_ENDS}
+        acquisition = None
+        if corner == "fast":
+            offset_path = folder / "loop_offset.params"
+            fit.write_parameters(offset_path, parameters | {"pump_offset": extra["pump_offset_boost"]},
+                                 command + ", pump_offset from the boost mismatch")
+            acquisition = pool.submit(cold_start, folder, offset_path, JITTER_RATIO, "acquisition")
+        starts = {ratio: start_jobs[ratio].result() for ratio in MODEL_RATIOS}
+        # a ratio whose cold start fails has no loop to judge; it leaves lock_time_us out, so that row fails
+        locked = locked_starts(starts)
+        print(f"cold_start_failures = {len(starts) - len(locked)}")
+        for ratio in sorted(set(starts) - set(locked)):
+            start = starts[ratio]
+            print(f"band_n{ratio} = {start['band']}")
+            print(f"trim_code_n{ratio} = {start['trim_code']}")
+            print(f"cal_fail_n{ratio} = {start['cal_fail']}")
+            print(f"cold start at N = {ratio} did not lock (cal_fail {start['cal_fail']})", file=sys.stderr)
+        if not locked:
+            raise SimulationError("no cold start reached lock")
+
+        figures = bandwidths(fit, loop_gain, parameters, locked)
+        for ratio in sorted(locked):
+            start, figure = starts[ratio], figures[ratio]
+            print(f"band_n{ratio} = {start['band']}")
+            print(f"trim_code_n{ratio} = {start['trim_code']}")
+            print_figure(f"bw_n{ratio}_mhz", figure["crossover"] / 1e6)
+            print_figure(f"bw3db_n{ratio}_mhz", figure["bandwidth"] / 1e6)
+            print_figure(f"peaking_n{ratio}_db", figure["peaking"])
+            print_figure(f"phase_margin_n{ratio}_deg", figure["margin"])
+            print_figure(f"vctrl_n{ratio}", figure["control"])
+            print_figure(f"kvco_n{ratio}_mhz_per_v", figure["kvco"] / 1e6)
+            print_figure(f"lock_time_n{ratio}_us", start["lock_time_us"])
+        (_, low), (_, high) = loop_gain.worst({ratio: figure["crossover"] for ratio, figure in figures.items()})
+        (_, low3), (_, high3) = loop_gain.worst({ratio: figure["bandwidth"] for ratio, figure in figures.items()})
+        _, (_, peaking) = loop_gain.worst({ratio: figure["peaking"] for ratio, figure in figures.items()})
+        print_figure("bw_min_mhz", low / 1e6)
+        print_figure("bw_max_mhz", high / 1e6)
+        print_figure("bw3db_min_mhz", low3 / 1e6)
+        print_figure("bw3db_max_mhz", high3 / 1e6)
+        print_figure("peaking_db", peaking)
+        if len(locked) == len(starts):
+            _, (_, lock_time) = loop_gain.worst({ratio: start["lock_time_us"] for ratio, start in starts.items()})
+            print_figure("lock_time_us", lock_time)
+        if RATIO in locked:
+            constant, code = centring_constant(fit, loop_gain, parameters, starts[RATIO]["band"])
+            print_figure("trim_k_centre", constant)
+            print_figure("trim_code_centre", code)
+
+        if acquisition is not None:
+            try:
+                result = acquisition.result()
+                print(f"acquisition_fast_ok = {int(result['locked'] == 1 and result['cal_fail'] == 0)}")
+                if "lock_time_us" in result:
+                    print_figure("acquisition_fast_lock_us", result["lock_time_us"])
+            except SimulationError as error:
+                cases.append(f"acquisition case: {error}")
+
+        # trimmed at one temperature end, measured at the other; a case that cannot finish is reported
+        end_values = {}
+        for temperature, end in ends.items():
+            try:
+                values, _ = end.finish(pool, parameters["ta_range"])
+            except (SimulationError, ValueError) as error:
+                cases.append(f"the fit at {temperature:g} C: {error}")
+                continue
+            path = folder / f"loop_{temperature:g}.params"
+            fit.write_parameters(path, values, command + f", at {temperature:g} C")
+            end_values[temperature] = (values, path)
+            print_figure(f"ta_gain_{'cold' if temperature < 0 else 'hot'}", values["ta_gain"])
+        if len(end_values) == 2:
+            (cold, cold_path), (hot, hot_path) = (end_values[temperature] for temperature in TEMPERATURE_ENDS)
+            trim_jobs = {label: {ratio: pool.submit(cold_start, folder, path, ratio, f"{label}_n{ratio}")
+                                 for ratio in MODEL_RATIOS}
+                         for label, path in (("trim_cold", cold_path), ("trim_hot", hot_path))}
+            for label, trim, measured in (("cold_hot", "trim_cold", hot), ("hot_cold", "trim_hot", cold)):
+                try:
+                    trimmed = {ratio: job.result() for ratio, job in trim_jobs[trim].items()}
+                    crossed_figures(fit, loop_gain, label, trimmed, measured)
+                    print(f"trim_{label}_ok = 1")
+                except (SimulationError, ValueError) as error:
+                    print(f"trim_{label}_ok = 0")
+                    cases.append(f"trim {label}: {error}")
+
+        if jitter is not None:
+            try:
+                result = jitter.result()
+                print_figure("jitter_ps", result["jitter_ps"])
+                for name, value in result["contributions_ps"].items():
+                    print_figure(f"jitter_{name}_ps", value)
+            except (SimulationError, ValueError, OSError) as error:
+                failures.append(f"jitter_ps: {error}")
+
+    for case in cases:
+        print(f"model case not finished: {case}", file=sys.stderr)
+    if failures:
+        raise SimulationError("; ".join(failures))
+
+
+def model_agreement(folder, band, code, errors, stop):
+    """The behavioural loop's phase step against the settling run, on parameters fitted at this corner."""
+    fit, _ = model_modules()
+    import behaviour
+    parameters_path = folder / "agreement.params"
+    fit.run_fit(folder / "fit", parameters_path, command="python3 benches/loop.py")
+    parameters = behaviour.read_params(parameters_path)
+    result = behaviour.phase_step(folder / "behaviour", parameters, band, code, RATIO, INITIAL_ERROR, stop)
+    model = result["crossing"]
+    transistor = behaviour.crossing_time(errors, REFERENCE_PERIOD)
+    return {"model_crossing_ns": model * 1e9, "transistor_crossing_ns": transistor * 1e9,
+            "settling_error_pct": behaviour.settling_error_pct(model, transistor)}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--standin", default="vco,divider",
@@ -435,7 +702,11 @@ def main():
     parser.add_argument("--step-divisor", type=int, default=1)
     parser.add_argument("--nominal", action="store_true",
                         help="a nominal tuning curve in place of the transistor ring's, for stand-in runs only")
+    parser.add_argument("--model", action="store_true", help="the model bench: fit, cold starts and loop figures")
     arguments = parser.parse_args()
+    if arguments.model:
+        model_bench()
+        return
     global STEP_DIVISOR
     STEP_DIVISOR = arguments.step_divisor
     standins = () if arguments.standin == "none" else tuple(arguments.standin.split(","))
@@ -473,6 +744,11 @@ def main():
         if cycles is not None:
             for key, value in cycles.result().items():
                 print(f"{key if key in ('count_ok', 'correction_ok', 'power_mw') else 'transistor_' + key} = {value:.6g}")
+
+    # the model's agreement needs the settling run; without it the row has no figure and fails
+    if settled is not None and not arguments.nominal:
+        for key, value in model_agreement(folder, fit["band"], fit["code"], errors, arguments.settle_us * 1e-6).items():
+            print(f"{key} = {value:.6g}")
 
 if __name__ == "__main__":
     try:

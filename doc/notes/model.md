@@ -1,0 +1,183 @@
+# Loop model and its fitting
+
+The loop model has three parts. model/fit.py measures the blocks on transistors at a corner and writes the loop parameter file. The logic's loop model (tb/loop_model.sv) reads that file and closes the loop around the RTL in Icarus, so band search, gain count, trim, acquisition and lock detection run as the logic runs them. model/loop_gain.py holds the small-signal loop, from which the bandwidth, the −3 dB frequency, the phase margin and the peaking follow at the band and pump code that the logic chose. The behavioural ngspice loop (model/behaviour.py) and the jitter estimate (model/noise.py) read the same file.
+
+## Loop formulas
+
+The time amplifier multiplies the phase error by A before the detector, so the detector and pump give an average current of A·Icp·θ/2π for a reference phase error θ. The filter is R in series with C1, both across C2. With the oscillator gain Kvco (Hz/V) at the lock point and the divide ratio N, the open-loop gain is
+
+L(s) = A·Icp·Kvco·Z(s) / (N·s), Z(s) = (1 + s·R·C1) / (s·(C1 + C2)·(1 + s·R·C1·C2/(C1 + C2))),
+
+with Icp = code × pump_unit in amplify mode. The bandwidth is the frequency where |L| = 1. The closed loop is L/(1 + L). Its −3 dB frequency is the highest frequency where it falls through 1/√2, and the peaking is its largest magnitude in dB. Every figure is taken at each N from 16 to 24, and the bench prints the smallest and largest crossover and −3 dB frequency and the largest peaking.
+
+## Parameters and how each is measured
+
+Every run is a transistor run of the corner's schematic netlist through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice thread each, two at a time. Each block carries its next stage and the top netlist's wire loads. Each value is checked against a sane span, and a run that fails, a measure that is missing or a value outside its span stops the fit.
+
+| name | run | measure |
+|---|---|---|
+| band_B_f0 | oscillator with divider, output buffer, 100 fF spine, vtune through 2 kΩ, all 16 bands at 0.85 V in one transient of 12 ns steps | edges counted after 3 ns of settling |
+| band_B_k1, k2, k3 | the same circuit at 0.45, 0.65, 0.85, 1.05 and 1.25 V in the band nearest each N of 16 to 24 at 0.85 V | cubic about 0.85 V, at most 1% residual. Other bands take the nearest fitted band's curve scaled to their own frequency at 0.85 V |
+| pump_unit | bias, pump and filter with the oscillator on vtune, vctrl held at 0.85 V, detector inputs held | (up + down)/2 at code 58 over 58, checked against code 29 within 3% |
+| pump_boost | the same, boost set | boost current over amplify current at code 58 |
+| pump_offset | the same | up minus down at code 58, amplify, 0.85 V |
+| filter_r, filter_c1, filter_c2 | ac admittance at vctrl of the same circuit at 1 kHz, 2 MHz and 50 MHz | C1 + C2 at 1 kHz, R and C2 of the lumped filter that gives the 2 MHz admittance. C2 above the pole (50 MHz) must agree within 20%, and R and C1 within 10% of the drawn devices (res_high_po 325 Ω/sq and 514 ppm/K, cap_mim_m3_1 2 fF/µm², ±14% and ±11% at the res and cap corners) |
+| vtrim_lo, vtrim_mid, vtrim_hi | operating point of the same circuit | tap voltages |
+| hold_tau | bias, pump and filter with hold set and vtune on vtrim_mid, vctrl and the zero node started at 0.45 V and at 1.25 V | time to settle within 5% of the start difference, over three, the larger of the two |
+| bias_start | the same circuit with enable rising from zero current | time from enable until ibias stays within 0.8 mV (1% of its current) and every tap within 2 mV |
+| ta_gain | amplifier with the reference through 50 Ω, 0.5 ns edges and the 1 pF pad, the divided edge through the divider's output stage, the detector, the TDC's input stages and the pump's switch gates as loads | slope of the output difference over the pin differences near ±20 ps |
+| ta_range | the same run, pin differences of ±1.2 ns | (\|output − offset\| − \|input\|)/(A − 1), the smaller side |
+| tdc_tap | TDC with its code loads, started 3 ns ahead of its stop | (tap 47 crossing − tap 0 crossing)/47 |
+| reference_period, tdc_taps, tune_v0, divider_min | design values | 20 ns, 48, 0.85 V, 16 |
+
+The oscillator's control input is a 90 fF capacitor in the hold and start-up runs (the largest input capacitance of the oscillator's own runs over the window and corners). In those runs vtune sits on a trim tap and vctrl does not see the oscillator, and a ring that runs for 2 to 4 µs would cost minutes.
+
+The amplifier's latches and flags have no operating point that gmin or source stepping reaches, and the pseudo-transient operating point ran for more than four minutes without finishing. The amplifier run therefore ramps vdd from zero in 1 ns with no operating point and discards its first edge pair, whose output difference came 30 ps off the later ones in a run at tt.
+
+## Model bench
+
+`python3 benches/loop.py --model` runs the whole model at the corner. It fits the corner, writes loop.params into $SIGNOFF_DIR, runs the logic's cold start (`benches/logic.py --params loop.params --ratio N --case cold`) at N = 16, 18, 20, 22 and 24, and evaluates the loop at the band and pump code that each cold start set, at the control voltage where that band gives N × 50 MHz. lock_time_us is the logic's time to the lock flag, bias start-up included, worst N. jitter_ps comes from model/noise.py at N = 20 with that cold start's band and code. All ngspice and Icarus runs share one pool of two.
+
+A ratio whose cold start ends without lock or with cal_fail has no loop to judge. It prints its band, code and cal_fail, cold_start_failures counts it, the bandwidth and peaking figures are taken over the other ratios, and lock_time_us is left out, so that the lock_time row fails as unmeasured. Without a lock at N = 20 the jitter figure is left out as well.
+
+| figure | meaning |
+|---|---|
+| bw_min_mhz, bw_max_mhz | smallest and largest open-loop crossover over N |
+| bw3db_min_mhz, bw3db_max_mhz | the same for the closed-loop −3 dB frequency |
+| peaking_db | largest closed-loop peaking over N |
+| lock_time_us | longest cold start to the lock flag over N |
+| jitter_ps | random jitter estimate at 1.0 GHz, with each source's share printed beside it |
+| bw_nN_mhz, bw3db_nN_mhz, peaking_nN_db, phase_margin_nN_deg, band_nN, trim_code_nN, vctrl_nN, kvco_nN_mhz_per_v, lock_time_nN_us | each N |
+| trim_k_centre, trim_code_centre | the trim constant and the unrounded code that put the crossover on 1.91 MHz at N = 20 in the band the logic chose |
+| param_*, fit_* | the fitted parameters and the fit's side figures (picked bands, drawn R and C1, C2 above the pole, amplifier offset and range on each side, pump currents) |
+| bw_trim_cold_hot_min_mhz, _max_mhz, peaking_trim_cold_hot_db, trim_cold_hot_ok | trim at −40 °C, loop at 125 °C |
+| bw_trim_hot_cold_min_mhz, _max_mhz, peaking_trim_hot_cold_db, trim_hot_cold_ok | trim at 125 °C, loop at −40 °C |
+| acquisition_fast_ok, acquisition_fast_lock_us | fast corner only, cold start at N = 20 with pump_offset set to the boost mismatch |
+
+### Cases
+
+Temperature trim. The bench fits −40 °C and 125 °C at the corner's process and supply (a .temp card after the corner's header) with the same runs, except that the amplifier run holds only the two small differences and the range is taken from the corner's own run. The logic's cold start at each N with the parameters of one end gives the band and code, and the loop is evaluated with the parameters of the other end at the control voltage where that band reaches N × 50 MHz. A band that cannot reach it in the window is a failed case.
+
+Acquisition with the full pump offset. At the fast corner the cold start at N = 20 runs once more with pump_offset replaced by the largest up-minus-down current in boost over vctrl of 0.45, 0.85 and 1.25 V (code 58), which is what the pump carries during pass-through acquisition, not divided by the amplifier's gain. The logic's model adds pump_offset over the reset overlap of every cycle.
+
+A case that cannot finish is printed on stderr as not finished and leaves its figures out. The rows of the specification are judged on the figures above, and the bench exits with an error when the corner's fit, a run of the logic bench, the loop evaluation or the jitter run fails.
+
+## Loop bench hook
+
+Without --model the loop bench keeps its settling and transistor runs and then fits the corner (model/fit.py, about 3.4 minutes on two cores), runs the behavioural loop's phase step (model/behaviour.py) at the settling run's band, pump code, 1 ns initial error and length, and prints settling_error_pct, the difference of the two times to fall to a tenth of the first error, over the transistor loop's. The hook ran once outside the bench, with model/params/tt.params and the settling errors of an earlier loop bench run at tt (build/model/agreement.py): the phase step took 10.5 s of CPU time and gave 155.9 ns against 143.8 ns. That pairing is a check of the wiring only, because the earlier run had the oscillator before its flicker revision.
+
+## Time step
+
+| run | step | halved | change | margin a tenth of which it must stay under |
+|---|---|---|---|---|
+| tuning scans | 20 ps, trap, bypass | 10 ps | Kvco at the lock point +1.6% (band 9, N = 20) and +0.9% (band 12, N = 24), frequencies +0.1 to +0.3% | bandwidth_low 27% at tt, so 2.7% |
+| amplifier | reltol 1e-3, 20 ps, from an operating point | reltol 1e-4, 10 ps, from power-up | gain 5.494 to 5.504 (0.2%), range 441.5 to 440.7 ps | ta gain row ±15%, so 1.5% |
+
+Both checks ran once at tt on the netlists of an earlier run, before the oscillator's flicker revision (scratch runs in build/model/exp).
+
+## Design failures
+
+The first fit read R from the real part of the admittance at 50 MHz and gave 15.2 kΩ against 18.06 kΩ in the filter's own ac check (tt). Above the pole the stray conductance at vctrl is a sixth of 1/R. R is now taken near the crossover, at 2 MHz, where that conductance is negligible.
+
+Taking C2 above the pole (1.151 pF at tt) and subtracting it at 2 MHz left the resistor's branch with 9.5% less reactance than C1 gives at tt and 12% less at 125 °C, and the 10% check stopped the 125 °C fit. C2 near the crossover is 1.094 pF, 5% below its value at 50 MHz. R and C2 are now solved together from the 2 MHz admittance with C1 + C2 from 1 kHz, and the 50 MHz value only checks C2 within 20%.
+
+The first amplifier run started from an operating point at reltol 1e-4. Dynamic and true gmin stepping and source stepping failed, and the pseudo-transient operating point had not finished after more than four minutes (tt). A run at reltol 1e-3 found its operating point by true gmin stepping in about 40 s. The run now powers up from zero instead.
+
+The first jitter call crashed on a run folder that did not exist, after every other figure had been printed, and the bench's non-zero exit voided all its rows. The bench now makes the folder, and a failed jitter run is reported as such.
+
+The first complete bench at tt took 9.3 minutes on two cores against the 8 minutes planned, most of it in the amplifier runs (148 s at the corner, about 80 s at each temperature end) and the three tuning scans (about 160 s each). The amplifier run now starts first, and the corner's fit ends after about 3.4 minutes. With both temperature ends and their trim runs the command still took 10.2 minutes at fast (00:39:42 to 00:49:51 in its run folder). The temperature ends cost about 600 s of CPU time, of which the amplifier runs take 190 s and the full curves 210 s. The bench is not yet within 8 minutes.
+
+With the planted pump fault the cold start at N = 16 ended with cal_fail, and the first form of the bench stopped with an error, which voided every row, bandwidth_high too. A ratio that does not lock is now left out of the loop figures and only lock_time_us goes unprinted.
+
+## Results
+
+The slow and fast columns come from the same command with `--corner slow` and `--corner fast`. The tt column comes from `signoff sim build/model/dev.toml model --corner tt`, a configuration that includes signoff/nunta.toml and adds the bench as `python3 benches/loop.py --model` (the same bench as `make model-bench`), run on the schematic netlists of the working tree at the time, with the oscillator as revised for flicker noise and the amplifier in its replica form. model/params/tt.params comes from `make model-params`, the same fit alone, and holds the same values.
+
+### Parameters
+
+| parameter | tt | slow | fast |
+|---|---|---|---|
+| ta_gain | 5.493 | 5.837 | 4.967 |
+| ta_range | 441.7 ps (638.3 ps on the positive side) | 572.7 ps (904.4 ps) | 380.5 ps (510.3 ps) |
+| ta offset at the output | −102.9 ps | −179.0 ps | −25.0 ps |
+| tdc_tap | 34.76 ps | 45.50 ps | 27.44 ps |
+| pump_unit | 0.10119 µA | 0.08148 µA | 0.12572 µA |
+| pump_boost | 5.940 | 5.943 | 5.940 |
+| pump_offset | −4.5 nA | −4.3 nA | −6.2 nA |
+| largest boost mismatch | −87.5 nA | +97.9 nA | −132.5 nA |
+| filter_r | 18.075 kΩ (17.52 kΩ drawn) | 21.648 kΩ (20.98 kΩ drawn) | 15.101 kΩ (14.55 kΩ drawn) |
+| filter_c1 | 32.74 pF (32.40 pF drawn) | 36.74 pF (35.96 pF drawn) | 28.96 pF (28.84 pF drawn) |
+| filter_c2 | 1.094 pF (1.151 pF above the pole) | 1.209 pF (1.242 pF) | 0.984 pF (1.049 pF) |
+| vtrim_lo, vtrim_mid, vtrim_hi | 0.6007, 0.8490, 1.0973 V | 0.5710, 0.8068, 1.0429 V | 0.6310, 0.8916, 1.1522 V |
+| hold_tau | 136.6 ns | 188.4 ns | 86.3 ns |
+| bias_start | 1.279 µs | 1.488 µs | 1.061 µs |
+| largest cubic residual | 0.52% | 0.70% | 0.49% |
+
+### Loop at each N, tt
+
+| N | band | code | vctrl (V) | Kvco (MHz/V) | crossover (MHz) | −3 dB (MHz) | phase margin | peaking (dB) | lock time (µs) |
+|---|---|---|---|---|---|---|---|---|---|
+| 16 | 7 | 29 | 0.659 | 604.8 | 1.683 | 2.382 | 69.5° | 1.00 | 29.42 |
+| 18 | 9 | 31 | 0.702 | 624.8 | 1.654 | 2.336 | 69.5° | 1.02 | 18.46 |
+| 20 | 9 | 34 | 0.849 | 718.1 | 1.862 | 2.668 | 69.2° | 0.93 | 16.96 |
+| 22 | 11 | 34 | 0.834 | 797.7 | 1.880 | 2.696 | 69.1° | 0.92 | 17.06 |
+| 24 | 12 | 36 | 0.879 | 833.2 | 1.904 | 2.736 | 69.1° | 0.91 | 17.76 |
+
+The trim constant that puts the unrounded code on a 1.91 MHz crossover at N = 20 in band 9 is 186.9 (code 34.93 at a gain count of 107), against the logic's 187. The floor loses half a code on average, about 1.5% of bandwidth, which a constant near 190 would restore.
+
+The band that the logic's search keeps at N = 16 and 18 (7 and 9) is not the band nearest the target at vtrim_mid (4 and 6), so the loop locks low in the window (0.659 and 0.702 V). Those two bands take the curve of the nearest fully scanned band scaled to their own frequency at 0.85 V. The cold start at N = 16 took 29.42 µs against the specification's 25 µs.
+
+### Loop at each N, slow
+
+| N | band | code | vctrl (V) | Kvco (MHz/V) | crossover (MHz) | −3 dB (MHz) | phase margin | peaking (dB) | lock time (µs) |
+|---|---|---|---|---|---|---|---|---|---|
+| 16 | 9 | 39 | 0.848 | 516.2 | 1.919 | 2.888 | 67.1° | 0.72 | 17.42 |
+| 18 | 11 | 41 | 0.860 | 569.4 | 1.973 | 2.983 | 66.8° | 0.71 | 17.86 |
+| 20 | 13 | 42 | 0.840 | 644.3 | 2.050 | 3.121 | 66.3° | 0.69 | 17.82 |
+| 22 | 14 | 45 | 0.885 | 686.7 | 2.121 | 3.247 | 66.0° | 0.67 | 18.34 |
+| 24 | 15 | 46 | 0.909 | 729.7 | 2.113 | 3.232 | 66.0° | 0.67 | 17.60 |
+
+At slow the logic kept the nearest band at every N, and the trim constant that centres N = 20 on 1.91 MHz is 170.9 (code 38.85). The amplifier's gain is 6.3% higher at slow than at tt, which accounts for most of the 10% higher crossover at N = 20, since the trim does not see the amplifier.
+
+### Loop at each N, fast
+
+| N | band | code | vctrl (V) | Kvco (MHz/V) | crossover (MHz) | −3 dB (MHz) | phase margin | peaking (dB) | lock time (µs) |
+|---|---|---|---|---|---|---|---|---|---|
+| 16 | 0 | 27 | 0.710 | 623.5 | 1.553 | 2.147 | 68.8° | 1.35 | 18.24 |
+| 18 | 0 | 30 | 0.863 | 673.7 | 1.651 | 2.286 | 69.1° | 1.29 | 17.16 |
+| 20 | 3 | 31 | 0.872 | 743.3 | 1.691 | 2.344 | 69.2° | 1.26 | 17.12 |
+| 22 | 5 | 31 | 0.894 | 817.0 | 1.690 | 2.342 | 69.2° | 1.26 | 17.26 |
+| 24 | 7 | 32 | 0.905 | 885.6 | 1.730 | 2.401 | 69.2° | 1.24 | 17.06 |
+
+At fast the trim constant that centres N = 20 on 1.91 MHz is 210.0 (code 35.3). The amplifier's gain of 4.97 is the lowest of the three corners, and so is the bandwidth.
+
+### Specification rows
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| bandwidth_low, bw_min_mhz | at least 1.3 MHz | 1.654 | 1.919 | 1.553 |
+| bandwidth_high, bw_max_mhz | at most 2.8 MHz | 1.904 | 2.121 | 1.730 |
+| peaking (stretch) | at most 1.5 dB | 1.015 | 0.720 | 1.347 |
+| lock_time | at most 25 µs | 29.42 (missed, N = 16) | 18.34 | 18.24 |
+| jitter | at most 10 ps | 8.78 | 9.18 | 8.14 |
+| jitter_stretch | at most 8 ps | 8.78 (missed) | 9.18 (missed) | 8.14 (missed) |
+| bw3db_min_mhz, bw3db_max_mhz | | 2.336, 2.736 | 2.888, 3.247 | 2.147, 2.401 |
+| signoff sim wall time, two cores | | 9.2 min, no trim runs | 10.5 min, no trim runs | 11.6 min (10.2 min in the command) |
+
+### Cases
+
+| case | tt | slow | fast |
+|---|---|---|---|
+| fit at −40 °C | failed: the amplifier's outputs rise once and never again | failed, the same way | ta_gain 4.967 (the corner's own temperature) |
+| fit at 125 °C | ta_gain 5.713 | ta_gain 5.837 (the corner's own temperature) | ta_gain 5.686 |
+| trim at −40 °C, loop at 125 °C | not run, the −40 °C fit failed | not run, the same | 1.489 to 1.550 MHz, peaking 1.30 dB |
+| trim at 125 °C, loop at −40 °C | not run | not run | 1.928 to 2.166 MHz, peaking 1.14 dB |
+| acquisition with the boost mismatch, N = 20 | | | locked, 17.12 µs |
+
+At fast the trim at −40 °C gives 1.489 to 1.550 MHz at 125 °C, against 1.553 to 1.730 MHz at −40 °C, and the trim at 125 °C gives 1.928 to 2.166 MHz at −40 °C. Both stay inside the specification's 1.3 to 2.8 MHz. The amplifier's gain is 4.967 at −40 °C and 5.686 at 125 °C, so the step is not the amplifier's alone. The bandwidth at 125 °C with its own trim was not printed.
+
+At tt and −40 °C the amplifier passes its first edge pair and then neither output rises again for the two cycles that follow, both in the bench's run from power-up and in a copy started from an operating point (reltol 1e-3, build/model/exp). The same run at 27 °C passes every cycle. The temperature case stays open until the amplifier works cold.
+
+### Planted fault
+
+tests/faults/circuit_pump_legs_wide.patch draws the pump's seven code legs at twice the reference unit's width. On a copy of the tree in build/model_fault at tt, `signoff sim model/params/fit.toml model --corner tt` measured pump_unit 0.2347 µA against 0.1012 µA. The trim codes stayed near the clean run's (31, 30, 31 and 34 at N = 18 to 24 against 31, 34, 34 and 36), because the trim counts only the oscillator, and bw_max_mhz rose to 3.903 MHz against 2.8 MHz, so bandwidth_high was missed (bw_min_mhz 3.062 MHz). The cold start at N = 16 ended with cal_fail, so lock_time_us was not printed. The logic's cold starts at N = 20, 22 and 24 kept bands 12, 13 and 13.
