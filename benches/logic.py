@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES_FOLDER = ROOT / "tests" / "cases"
-DEFAULT_PARAMETERS = CASES_FOLDER / "logic_params_tt.txt"
+DEFAULT_PARAMETERS = ROOT / "model" / "params" / "tt.params"
 
 # name, parameter file (None takes the run's file)
 CASES = [

@@ -232,7 +232,7 @@ After reset the sequencer holds the reset step and then calibrates. The outputs 
      - leaves on
    * - reset
      - enable, hold, clear, through, tune_sel vtrim_mid, divider at N
-     - 50
+     - 100
      - count
    * - band search
      - as reset, band from the search
@@ -259,7 +259,9 @@ After reset the sequencer holds the reset step and then calibrates. The outputs 
      -
      - reset or an accepted write
 
-In the bench's cold start at N = 20 (case cold20) the reset step took 50 cycles, band search 203, gain and trim 538, acquisition 26 and tracking 33, so locked rose 850 cycles (17.00 µs) after the release of reset.
+The reset step covers the bias start-up, because band search counts from its first cycle and an oscillator that starts inside a count reads slow. The fit measured the bias start-up from enable at 1.279 µs at tt, 1.488 µs at slow and 1.061 µs at fast (1.327 µs at tt and 125 °C). The reset step of 100 cycles (2 µs) leaves a third over the slow figure, and band search adds its 8 settling cycles.
+
+In the bench's cold start at N = 20 on model/params/tt.params the reset step took 100 cycles, band search 203, gain and trim 538, acquisition 51 and tracking 33, so locked rose 925 cycles (18.50 µs) after the release of reset.
 
 Band search holds vtune at vtrim_mid and sets the divider to N, so a band at the target gives 32 divided edges in a 32-cycle count. Each of the four bits, from the top, is set and counted after 8 settling cycles, and kept when the count is 32 or less. The last kept trial is the resulting band b and the last refused trial is b + 1, so after the search the counts of both are known except where no bit was kept. One more band is then counted (b + 1, or band 0 when no bit was kept), and the band whose count lies nearer 32 is kept. A search that keeps every bit ends at band 15 without the extra count.
 
@@ -307,14 +309,65 @@ The gain count sees Δcount = 256·(f(vtrim_hi) − f(vtrim_lo))/(16·50 MHz), w
 
    K = 1.6e-7 s/V * 2*pi*f_c / (A * I_unit * abs(Z(j*2*pi*f_c)))
 
-At the tt figures (A = 6, I_unit = 0.1 µA, R = 18 kΩ, C1 = 32.7 pF, C2 = 1.15 pF) and the target crossover of 1.91 MHz, the magnitude of Z is 17.08 kΩ and K is 187.4, so the default of the module parameter K is 187. The loop then has its zero at 0.27 MHz, its pole at 7.96 MHz and a phase margin of 68.4°. As a check against the plan's budget, Kvco = 400 MHz/V at N = 20 gives Δcount = 64 and code 58, which is the plan's 5.8 µA. The provisional tt parameter file has Kvco = 0.62·f per volt, so the bench trims to codes 37 and 38, which put the crossover at 1.87 MHz at N = 20 and 1.92 MHz at N = 16 by the same formula. The floor costs up to one code, 2.7% of bandwidth at code 37. The model can retune K once it has the fitted loop.
+At the plan's tt figures (A = 6, I_unit = 0.1 µA, R = 18 kΩ, C1 = 32.7 pF, C2 = 1.15 pF) and the target crossover of 1.91 MHz, the magnitude of Z is 17.08 kΩ and K is 187.4. As a check against the plan's budget, Kvco = 400 MHz/V at N = 20 gives Δcount = 64 and code 58, which is the plan's 5.8 µA.
+
+The fitted loop sets K at 190. The model bench at tt (``signoff sim`` of the model bench with ``--corner tt``) found that K = 186.9 puts the crossover on 1.91 MHz at N = 20 in band 9 with the unrounded code 34.93 (trim_k_centre and trim_code_centre). The floor of ⌊K·N/Δcount⌋ loses half a code on average, 1.4% of the loop gain at code 35. Between the zero and the pole the crossover moves in proportion to the gain, so K rises by the same 1.4%, from 186.9 to 189.6, and rounds to 190. The same bench found 170.9 at slow and 210.0 at fast, so K = 190 sits 11% above the slow centre and 10% below the fast one. Scaled by those ratios alone, without a run, the crossover at N = 20 lands near 2.1 MHz at slow and 1.7 MHz at fast, inside the specification's 1.3 to 2.8 MHz. With model/params/tt.params the cold starts trim to the codes of the table below, and the loop formula of this section with the fitted A, I_unit, R, C1, C2 and the Kvco of each band at its lock point gives these crossovers (a calculation from the parameter file, not a model bench run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 12 14 14 20 20
+
+   * - N
+     - band
+     - code
+     - K·N/Δ
+     - vctrl (V)
+     - Kvco (MHz/V)
+     - crossover (MHz)
+   * - 16
+     - 4
+     - 33
+     - 33.85
+     - 0.840
+     - 586.3
+     - 1.846
+   * - 18
+     - 6
+     - 35
+     - 35.31
+     - 0.888
+     - 635.2
+     - 1.883
+   * - 20
+     - 9
+     - 35
+     - 35.41
+     - 0.849
+     - 718.1
+     - 1.913
+   * - 22
+     - 11
+     - 34
+     - 34.98
+     - 0.834
+     - 797.7
+     - 1.880
+   * - 24
+     - 12
+     - 37
+     - 37.06
+     - 0.879
+     - 833.2
+     - 1.953
+
+K·N/Δ takes Δ from the band's fitted curve at the trim taps, where the logic counts whole edges. The same cold starts with K = 187 trimmed to 33, 35, 34, 34 and 36, one code lower at N = 20 and 24, where the same formula gives 1.862 and 1.904 MHz.
 
 Loop model
 ----------
 
 tb/loop_model.sv is a behavioural, non-synthesisable loop that stands for the analog blocks in the logic bench. It reads the loop parameter file named by +params=FILE, refuses an unknown or missing name, and steps in time by 100 ps (200 steps a reference period, +step_ps=X sets another step). The bias runs bias_start after enable rises, and the trim taps and the oscillator are off before that. While hold is set both filter plates relax to vtrim_mid with hold_tau. The oscillator runs at the band's cubic fit at vtune, held linear beyond 0.45 to 1.25 V, and the divider gives an edge at the exact crossing time of every 2·(8 + p) oscillator cycles, with a new ratio taken at each edge. The edges pair as in the tri-state detector. The pump runs from the leading edge for the amplified lead, which in amplify mode is A·w for a lead w up to ta_range and A·ta_range + (w − ta_range) beyond it and in pass-through is w, with a current of pump_unit·code, times pump_boost with boost on. Each pair adds pump_offset over a 0.5 ns reset overlap, the reset pulse of the budget's pump mismatch line. The filter is integrated exactly over each step with the step's mean current. The TDC shows ⌊amplified lead/tdc_tap⌋ taps, clipped to 48, with the sign, at the end of each pair, and holds its last reading when no lagging edge comes. An input of the bench stops the divider.
 
-tests/cases/logic_params_tt.txt is a provisional parameter file written by tests/cases/logic_params.py from the plan's tt figures, not a fit. Its bands are geometric from 0.518 GHz (band 0 at 0.45 V) to 1.741 GHz (band 15 at 1.25 V), 4.8% apart, each linear with Kvco = 0.62·f per volt. The band 9 fit near lock from the transistor ring (1 GHz at 0.863 V, 641 MHz/V) does not lie on that geometric series, which puts band 9 at 1.053 GHz at 0.85 V, so the file follows the end points. The same script writes logic_params_boundary.txt, with 1 GHz midway between bands 7 and 8 at vtrim_mid, and logic_params_unreachable.txt, with every band at 0.55 of its frequency. The fitted model/params/tt.params can take its place through --params.
+The bench runs on the fitted model/params/tt.params unless --params names another file. tests/cases/logic_params.py writes the two cases that need their own file from it, with every band's four fit terms multiplied by one factor, so that each band keeps its fitted shape. logic_params_boundary.txt scales the bands so that 1 GHz lies at the geometric middle of bands 7 and 8 at vtrim_mid (978.2 and 1022.3 MHz there). logic_params_unreachable.txt puts every band at 0.55 of its frequency, so that band 15 reaches 1.000 GHz at 1.25 V, short of the 1.2 GHz at N = 24. The script is rerun after each new fit.
 
 Logic bench
 -----------
@@ -329,23 +382,23 @@ Logic bench
      - checks
      - last result
    * - cold16
-     - cold start at N = 16 locks within 2500 cycles and 25 µs, the band reaches the target over 0.45 to 1.25 V, vctrl inside that window, trim code within 2 of K·N/Δcount of the model's own band, frequency within 0.1%, lock held 2100 cycles, monitor frequency error within ±1
-     - PASS, 17.80 µs, band 3, code 38
+     - cold start at N = 16 locks within 2500 cycles and 25 µs, the band reaches the target over 0.45 to 1.25 V, vctrl inside that window, trim code within 2 of K·N/Δcount of the model's own band, the band b or b + 1 where b is the highest band at or below the target at vtrim_mid, frequency within 0.1%, lock held 2100 cycles, monitor frequency error within ±1
+     - PASS, 18.66 µs, band 4, code 33
    * - cold20
      - as cold16 at N = 20
-     - PASS, 17.00 µs, band 8, code 37
+     - PASS, 18.50 µs, band 9, code 35
    * - cold24
      - as cold16 at N = 24
-     - PASS, 17.10 µs, band 12, code 37
+     - PASS, 18.90 µs, band 12, code 37
    * - rewrite
      - N written from 20 to 24 in lock clears locked within 3 cycles and relocks at N = 24 with the same checks
-     - PASS, relock 16.40 µs, band 12, code 37
+     - PASS, relock 16.48 µs, band 12, code 37
    * - boundary
      - 1 GHz midway between bands 7 and 8 locks in band 7 or 8 with the same checks
-     - PASS, 17.94 µs, band 7, code 38
+     - PASS, 18.42 µs, band 8, code 34
    * - unreachable
      - no band reaches 1.2 GHz at N = 24, cal_fail set, never locked, cal_fail held
-     - PASS, cal_fail at 25.78 µs
+     - PASS, cal_fail at 26.78 µs
    * - stopped
      - divided clock stopped in lock, loss_of_lock within 12 cycles, locked cleared and stays clear, monitor reads −1024 after a whole window
      - PASS, loss_of_lock after 10 cycles
@@ -356,9 +409,48 @@ Logic bench
      - band and pump overrides clear locked, relock with the override codes driven
      - PASS
 
-The last results come from the run ``python3 benches/logic.py`` with tests/cases/logic_params_tt.txt, which printed failures = 0, cases = 9 and reset_unknowns = 0. A ``signoff sim`` run of the logic bench, through a configuration that includes signoff/nunta.toml and adds the bench, met the rows logic_failures, logic_cases and logic_reset with the same three figures. The lock times were checked against the model's step. The runs ``python3 benches/logic.py --case cold --ratio N --step-ps X`` at N = 16, 20 and 24 gave the same lock times at 100 ps and 50 ps within 0.02 µs, against a tenth of the 7.06 µs margin of the slowest lock (17.94 µs) to the specification's 25 µs.
+The last results come from the run ``python3 benches/logic.py`` with model/params/tt.params, which printed failures = 0, cases = 9 and reset_unknowns = 0. A ``signoff sim`` run of the logic bench, through a configuration that includes signoff/nunta.toml under its own name, met the rows logic_failures, logic_cases and logic_reset with the same three figures. The lock times were checked against the model's step. The runs ``python3 benches/logic.py --case cold --params model/params/tt.params --ratio N --step-ps 50`` at N = 16, 18 and 24 gave the same lock times, bands and codes as at 100 ps, against a tenth of the 5.96 µs margin of the slowest lock (19.04 µs at N = 18) to the specification's 25 µs.
 
-The planted fault tests/faults/logic_gray_bit_order.patch reverses the bit order of the Gray-to-binary conversion. Applied to a copy of the tree, it made the same run print failures = 8, with only the unreachable case still passing.
+The single cold starts on model/params/tt.params (``python3 benches/logic.py --params model/params/tt.params --ratio N --case cold``) gave these figures. No slow or fast parameter file existed, so those corners were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 16 16
+
+   * - N
+     - band
+     - code
+     - vctrl (V)
+     - lock time (µs)
+   * - 16
+     - 4
+     - 33
+     - 0.840
+     - 18.66
+   * - 18
+     - 6
+     - 35
+     - 0.888
+     - 19.04
+   * - 20
+     - 9
+     - 35
+     - 0.849
+     - 18.50
+   * - 22
+     - 11
+     - 34
+     - 0.834
+     - 18.34
+   * - 24
+     - 12
+     - 37
+     - 0.879
+     - 18.90
+
+At N = 18 the target of 900 MHz lies between band 6 (875.0 MHz at vtrim_mid) and band 7 (922.4 MHz). Their counts read 31 and 33, equally far from 32, and the tie keeps the lower band. A 32-cycle count resolves 3% of frequency, so the search does not split bands that lie within a count of each other about the target.
+
+The planted fault tests/faults/logic_gray_bit_order.patch reverses the bit order of the Gray-to-binary conversion. Applied to a copy of the tree (build/logic_fault2), it made the same run with model/params/tt.params print failures = 8, with only the unreachable case still passing.
 
 The reset test holds reset with no clock running, clocks eight cycles in reset, then releases it with the divided clock stopped and reads every address for 400 cycles, sampling all 57 output bits on both edges. Any bit at x or z counts as an unknown. The last run took 817 samples and found 0 unknowns.
 
@@ -374,3 +466,5 @@ Design attempts
 ---------------
 
 The first run of cold20 failed its frequency check with an error of 69/1024, because the bench read the monitor 1100 cycles after lock, when the last complete window still began before lock. The bench now holds lock for 2100 cycles before it reads the monitor. The first stopped case failed its loss_of_lock bound of 8 cycles at 10 cycles, and the bound is now 12 cycles after the latency was counted through (section Lock and loss of lock). The bench first released reset on the falling reference edge itself, so whether the falling-edge codes left reset on that edge depended on the simulator's order of events, and the N = 20 lock time read 17.36 µs or 17.00 µs with no change to the logic. Reset is now released 1 ns after the falling edge.
+
+The fitted tt parameter file made the cold start at N = 16 keep band 7 at vctrl 0.66 V and lock in 29.42 µs, over the specification's 25 µs, and N = 18 keep band 9 at 0.70 V (model bench at tt and ``python3 benches/logic.py --params model/params/tt.params --ratio 16 --case cold``). The reset step was 50 cycles (1 µs), and the fitted bias starts 1.279 µs after enable, so the oscillator was off for the first part of the first count. Band 8 read 27 edges at N = 16 against 38.6 when running, its bit was kept, and the reach test then stepped the band down to 7. At N = 20 the first bit is right either way, which hid the fault. The provisional parameter file had put the bias start at exactly 1 µs. The reset step is now 100 cycles, which covers the slow corner's 1.488 µs, and every cold start now keeps the band next to the target at vtrim_mid. The bench gained that band check, which fails the 50-cycle reset step at N = 16 (run of the cold16 case on a copy of the RTL).

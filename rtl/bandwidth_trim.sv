@@ -1,5 +1,5 @@
 module bandwidth_trim #(
-    parameter int K = 187,
+    parameter int K = 190,
     parameter int SETTLE_CYCLES = 8,
     parameter int COUNT_CYCLES = 256,
     parameter int MINIMUM_DELTA = 16

@@ -1,5 +1,5 @@
 module nunta_logic #(
-    parameter int K = 187
+    parameter int K = 190
 ) (
     input  logic        ref_in,
     input  logic        reset_n,

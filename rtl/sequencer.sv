@@ -1,5 +1,7 @@
+// The reset step outlasts the bias start-up (1.28 us at tt, 1.49 us at slow)
+// with a third to spare, since band search counts from its first cycle.
 module sequencer #(
-    parameter int RESET_CYCLES = 50,
+    parameter int RESET_CYCLES = 100,
     parameter int ACQUIRE_LIMIT = 200
 ) (
     input  logic       clock,

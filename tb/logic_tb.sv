@@ -3,7 +3,7 @@
 module logic_tb;
 
     localparam int LOCK_LIMIT = 2500;
-    localparam int K = 187;
+    localparam int K = 190;
 
     logic        ref_in;
     logic        div;
@@ -191,6 +191,16 @@ module logic_tb;
         return band_frequency(b, 0.45) <= target && band_frequency(b, 1.25) >= target;
     endfunction
 
+    // the band that a search at vtrim_mid may choose, b or b + 1 about the target
+    function automatic logic band_brackets(input int b, input real target);
+        int below;
+        below = -1;
+        for (int candidate = 0; candidate < 16; candidate++)
+            if (band_frequency(candidate, model.vtrim_mid) <= target)
+                below = candidate;
+        return b == below || b == below + 1;
+    endfunction
+
     function automatic int expected_code(input int b, input int ratio);
         real delta;
         delta = 256.0 * (band_frequency(b, model.vtrim_hi) - band_frequency(b, model.vtrim_lo))
@@ -239,6 +249,7 @@ module logic_tb;
         check(locked, {label, ": locked"});
         check(!cal_fail, {label, ": cal_fail clear"});
         check(band_reaches(band, target), {label, ": band reaches the target"});
+        check(band_brackets(band, target), {label, ": band next to the target at vtrim_mid"});
         check(vctrl > 0.45 && vctrl < 1.25, {label, ": vctrl inside the control window"});
         check(trim >= ideal - 2 && trim <= ideal + 2 && trim > 1 && trim < 127, {label, ": trim code"});
         check($abs(band_frequency(band, vctrl) / target - 1.0) < 1.0e-3, {label, ": frequency within 0.1%"});

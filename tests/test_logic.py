@@ -111,15 +111,16 @@ def test_compile_failure_raises(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("change", ["unknown", "missing", "word", "suffix"])
 def test_bad_parameter_file_exits_nonzero(tmp_path, change):
-    lines = (ROOT / "tests" / "cases" / "logic_params_tt.txt").read_text().splitlines()
+    lines = logic.DEFAULT_PARAMETERS.read_text().splitlines()
     if change == "unknown":
         lines.append("pump_gain 6")
     elif change == "missing":
         lines = [line for line in lines if not line.startswith("band_4_k1 ")]
     elif change == "word":
-        lines = [line.replace("ta_gain 6", "ta_gain six") for line in lines]
+        lines = ["ta_gain six" if line.startswith("ta_gain ") else line for line in lines]
     else:
-        lines = [line.replace("filter_r 18000", "filter_r 18k0x") for line in lines]
+        lines = ["filter_r 18k0x" if line.startswith("filter_r ") else line for line in lines]
+    assert lines != logic.DEFAULT_PARAMETERS.read_text().splitlines()
     parameters = tmp_path / "params.txt"
     parameters.write_text("\n".join(lines) + "\n")
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--case", "cold", "--params", str(parameters)],
@@ -127,3 +128,14 @@ def test_bad_parameter_file_exits_nonzero(tmp_path, change):
                                                                  "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
     assert "lock_time_us" not in result.stdout
+
+
+def test_case_files_follow_the_fitted_file(tmp_path):
+    sys.path.insert(0, str(ROOT / "tests" / "cases"))
+    try:
+        import logic_params
+    finally:
+        sys.path.pop(0)
+    logic_params.main(tmp_path)
+    for name in ("logic_params_boundary.txt", "logic_params_unreachable.txt"):
+        assert (tmp_path / name).read_text() == (ROOT / "tests" / "cases" / name).read_text()
