@@ -13,69 +13,128 @@ xmode_dummy vdd vss through div_edge dummy dummy_b ta_latch
 xflag_ref vdd vss ref_edge clear clear_b ref_flag ref_flag_b ta_flag
 xflag_div vdd vss div_edge clear clear_b div_flag div_flag_b ta_flag
 
-* One enable net per flag starts its own chains and slows the other path.
-* enable_b leads enable by about 33 ps at tt, which balances the true and
-* complement chains where the other path's cut overlaps a chain's start.
-xenable_ref vdd vss ref_flag ref_enable ref_enable_b ta_enable
-xenable_div vdd vss div_flag div_enable div_enable_b ta_enable
+* chain starts, one fast cell pair on each flag
+xstart_ref vdd vss ref_flag_b ref_start vss vdd ta_cell
+xstart_ref_b vdd vss ref_flag ref_start_b vss vdd ta_cell
+xstart_div vdd vss div_flag_b div_start vss vdd ta_cell
+xstart_div_b vdd vss div_flag div_start_b vss vdd ta_cell
 
-* amplifying paths
-xpath_ref vdd vss ref_enable ref_enable_b div_enable div_enable_b ref_end ref_end_b ta_path
-xpath_div vdd vss div_enable div_enable_b ref_enable ref_enable_b div_end div_end_b ta_path
+* reference chain, first half held fast, second half held slow
+xchain_ref vdd vss ref_start ref_start_b ref_middle ref_middle_b ref_last ref_last_b vss vdd vdd vss ta_chain
 
-xclear vdd vss ref_end_b div_end_b clear clear_b ta_clear
+* switch buffers on the k-th node, one per polarity
+xswitch vdd vss ref_middle slow ta_switch
+xswitch_b vdd vss ref_middle_b slow_b ta_switch_b
+* as the replicas carry the divided chain's first cells
+xswitch_cell vdd vss slow switch_dummy vss vdd ta_cell
+xswitch_cell_b vdd vss slow_b switch_dummy_b vss vdd ta_cell
+
+* The divided edge enters its chain through replicas of the switch buffers.
+* Their inputs carry a cell input as the k-th node carries the next cell.
+xreplica vdd vss div_start div_chain ta_switch
+xreplica_b vdd vss div_start_b div_chain_b ta_switch_b
+xreplica_next vdd vss div_start replica_dummy vdd vss ta_cell
+xreplica_next_b vdd vss div_start_b replica_dummy_b vdd vss ta_cell
+xreplica_load vdd vss div_chain ta_load
+xreplica_load_b vdd vss div_chain_b ta_load_b
+
+* divided chain, every cell switched
+xchain_div vdd vss div_chain div_chain_b div_middle div_middle_b div_last div_last_b slow slow_b slow slow_b ta_chain
+
+* chain ends, fast cells like the k-th
+xend_ref vdd vss ref_last_b ref_end vss vdd ta_cell
+xend_ref_b vdd vss ref_last ref_end_b vss vdd ta_cell
+xend_div vdd vss div_last_b div_end vss vdd ta_cell
+xend_div_b vdd vss div_last div_end_b vss vdd ta_cell
+
+* The reference end reaches its output through a third copy of the buffers,
+* loaded as the switch nets.
+xcopy vdd vss ref_end ref_out ta_switch
+xcopy_b vdd vss ref_end_b ref_out_b ta_switch_b
+xcopy_load vdd vss ref_out ta_load
+xcopy_load_b vdd vss ref_out_b ta_load_b
+xcopy_cell vdd vss ref_out copy_dummy vss vdd ta_cell
+xcopy_cell_b vdd vss ref_out_b copy_dummy_b vss vdd ta_cell
+
+* end loads, each end carries a buffer input and what the other end drives
+xend_ref_select vdd vss ref_end ta_select_load
+xend_ref_clear vdd vss ref_end_b ta_clear_load
+xend_div_input vdd vss div_end ta_input_load
+xend_div_input_b vdd vss div_end_b ta_input_load
+
+xclear vdd vss ref_out_b div_end_b clear clear_b ta_clear
 
 * output multiplexers, flags in pass-through
-xselect_ref vdd vss ref_end ref_flag mode mode_b ta_ref ta_select
+xselect_ref vdd vss ref_out ref_flag mode mode_b ta_ref ta_select
 xselect_div vdd vss div_end div_flag mode mode_b ta_div ta_select
 .ends
 
 .subckt ta_cell vdd vss in out slow slow_b
-xunit_n out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sets the slow delay
-xunit_p out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for equal edges
-xdrive_n out in stack_n vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36 $ stack of two drives 5x the unit, gain 6
-xdrive_p out in stack_p vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56 $ stack of two drives 5x the unit, gain 6
-xenable_n stack_n slow_b vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36 $ as wide as its input, least enable load
-xenable_p stack_p slow vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56 $ as wide as its input, least enable load
+* always-on stacked unit
+xunit_n out in unit_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit, sets the slow delay; 0.5 um keeps fingers off the kit's 0.42 um bin edge
+xunit_on_n unit_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the switched stack, so the gain is a device count
+xunit_p out in unit_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for near equal edges
+xunit_on_p unit_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the switched stack, so the gain is a device count
+* five switched stacked units as fingers
+xdrive_n out in drive_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ five units, fast drive six times the slow
+xenable_n drive_n slow_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ five units, at the rail away from the output
+xdrive_p out in drive_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ five units, fast drive six times the slow
+xenable_p drive_p slow vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ five units, at the rail away from the output
 .ends
 
-.subckt ta_path vdd vss start start_b slow slow_b out out_b
+.subckt ta_chain vdd vss in in_b middle middle_b out out_b first first_b second second_b
 * true chain
-xtop1 vdd vss start top1 slow slow_b ta_cell
-xtop2 vdd vss top1 top2 slow slow_b ta_cell
-xtop3 vdd vss top2 top3 slow slow_b ta_cell
-xtop4 vdd vss top3 top4 slow slow_b ta_cell
-xtop5 vdd vss top4 top5 slow slow_b ta_cell
-xtop6 vdd vss top5 top6 slow slow_b ta_cell
-xtop7 vdd vss top6 top7 slow slow_b ta_cell
-xtop8 vdd vss top7 top8 slow slow_b ta_cell
-xtop9 vdd vss top8 top9 slow slow_b ta_cell
-xtop10 vdd vss top9 top10 slow slow_b ta_cell
-xtop11 vdd vss top10 top11 slow slow_b ta_cell
-xtop12 vdd vss top11 top12 slow slow_b ta_cell
-xtop13 vdd vss top12 top13 slow slow_b ta_cell
-xtop14 vdd vss top13 top14 slow slow_b ta_cell
-xtop15 vdd vss top14 top15 slow slow_b ta_cell
-xtop16 vdd vss top15 out slow slow_b ta_cell
+xtop1 vdd vss in top1 first first_b ta_cell
+xtop2 vdd vss top1 top2 first first_b ta_cell
+xtop3 vdd vss top2 top3 first first_b ta_cell
+xtop4 vdd vss top3 top4 first first_b ta_cell
+xtop5 vdd vss top4 top5 first first_b ta_cell
+xtop6 vdd vss top5 top6 first first_b ta_cell
+xtop7 vdd vss top6 top7 first first_b ta_cell
+xtop8 vdd vss top7 top8 first first_b ta_cell
+xtop9 vdd vss top8 top9 first first_b ta_cell
+xtop10 vdd vss top9 top10 first first_b ta_cell
+xtop11 vdd vss top10 top11 first first_b ta_cell
+xtop12 vdd vss top11 middle first first_b ta_cell
+xtop13 vdd vss middle top13 second second_b ta_cell
+xtop14 vdd vss top13 top14 second second_b ta_cell
+xtop15 vdd vss top14 top15 second second_b ta_cell
+xtop16 vdd vss top15 top16 second second_b ta_cell
+xtop17 vdd vss top16 top17 second second_b ta_cell
+xtop18 vdd vss top17 top18 second second_b ta_cell
+xtop19 vdd vss top18 top19 second second_b ta_cell
+xtop20 vdd vss top19 top20 second second_b ta_cell
+xtop21 vdd vss top20 top21 second second_b ta_cell
+xtop22 vdd vss top21 top22 second second_b ta_cell
+xtop23 vdd vss top22 top23 second second_b ta_cell
+xtop24 vdd vss top23 out second second_b ta_cell
 * complement chain
-xbottom1 vdd vss start_b bottom1 slow slow_b ta_cell
-xbottom2 vdd vss bottom1 bottom2 slow slow_b ta_cell
-xbottom3 vdd vss bottom2 bottom3 slow slow_b ta_cell
-xbottom4 vdd vss bottom3 bottom4 slow slow_b ta_cell
-xbottom5 vdd vss bottom4 bottom5 slow slow_b ta_cell
-xbottom6 vdd vss bottom5 bottom6 slow slow_b ta_cell
-xbottom7 vdd vss bottom6 bottom7 slow slow_b ta_cell
-xbottom8 vdd vss bottom7 bottom8 slow slow_b ta_cell
-xbottom9 vdd vss bottom8 bottom9 slow slow_b ta_cell
-xbottom10 vdd vss bottom9 bottom10 slow slow_b ta_cell
-xbottom11 vdd vss bottom10 bottom11 slow slow_b ta_cell
-xbottom12 vdd vss bottom11 bottom12 slow slow_b ta_cell
-xbottom13 vdd vss bottom12 bottom13 slow slow_b ta_cell
-xbottom14 vdd vss bottom13 bottom14 slow slow_b ta_cell
-xbottom15 vdd vss bottom14 bottom15 slow slow_b ta_cell
-xbottom16 vdd vss bottom15 out_b slow slow_b ta_cell
+xbottom1 vdd vss in_b bottom1 first first_b ta_cell
+xbottom2 vdd vss bottom1 bottom2 first first_b ta_cell
+xbottom3 vdd vss bottom2 bottom3 first first_b ta_cell
+xbottom4 vdd vss bottom3 bottom4 first first_b ta_cell
+xbottom5 vdd vss bottom4 bottom5 first first_b ta_cell
+xbottom6 vdd vss bottom5 bottom6 first first_b ta_cell
+xbottom7 vdd vss bottom6 bottom7 first first_b ta_cell
+xbottom8 vdd vss bottom7 bottom8 first first_b ta_cell
+xbottom9 vdd vss bottom8 bottom9 first first_b ta_cell
+xbottom10 vdd vss bottom9 bottom10 first first_b ta_cell
+xbottom11 vdd vss bottom10 bottom11 first first_b ta_cell
+xbottom12 vdd vss bottom11 middle_b first first_b ta_cell
+xbottom13 vdd vss middle_b bottom13 second second_b ta_cell
+xbottom14 vdd vss bottom13 bottom14 second second_b ta_cell
+xbottom15 vdd vss bottom14 bottom15 second second_b ta_cell
+xbottom16 vdd vss bottom15 bottom16 second second_b ta_cell
+xbottom17 vdd vss bottom16 bottom17 second second_b ta_cell
+xbottom18 vdd vss bottom17 bottom18 second second_b ta_cell
+xbottom19 vdd vss bottom18 bottom19 second second_b ta_cell
+xbottom20 vdd vss bottom19 bottom20 second second_b ta_cell
+xbottom21 vdd vss bottom20 bottom21 second second_b ta_cell
+xbottom22 vdd vss bottom21 bottom22 second second_b ta_cell
+xbottom23 vdd vss bottom22 bottom23 second second_b ta_cell
+xbottom24 vdd vss bottom23 out_b second second_b ta_cell
 * Averaging resistors cross each cell pair. The first pair is left out so that
-* the strong start nets do not pull on the second cells.
+* the driven chain inputs do not pull on the second cells.
 xcross_top2 top2 bottom1 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
 xcross_bottom2 bottom2 top1 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
 xcross_top3 top3 bottom2 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
@@ -96,16 +155,77 @@ xcross_top10 top10 bottom9 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm
 xcross_bottom10 bottom10 top9 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
 xcross_top11 top11 bottom10 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
 xcross_bottom11 bottom11 top10 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
-xcross_top12 top12 bottom11 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
-xcross_bottom12 bottom12 top11 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
-xcross_top13 top13 bottom12 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
-xcross_bottom13 bottom13 top12 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_top12 middle bottom11 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_bottom12 middle_b top11 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_top13 top13 middle_b vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_bottom13 bottom13 middle vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
 xcross_top14 top14 bottom13 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
 xcross_bottom14 bottom14 top13 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
 xcross_top15 top15 bottom14 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
 xcross_bottom15 bottom15 top14 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
-xcross_top16 out bottom15 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
-xcross_bottom16 out_b top15 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_top16 top16 bottom15 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_bottom16 bottom16 top15 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_top17 top17 bottom16 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_bottom17 bottom17 top16 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_top18 top18 bottom17 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_bottom18 bottom18 top17 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_top19 top19 bottom18 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_bottom19 bottom19 top18 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_top20 top20 bottom19 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_bottom20 bottom20 top19 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_top21 top21 bottom20 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_bottom21 bottom21 top20 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_top22 top22 bottom21 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_bottom22 bottom22 top21 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_top23 top23 bottom22 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_bottom23 bottom23 top22 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_top24 out bottom23 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+xcross_bottom24 out_b top23 vss sky130_fd_pr__res_high_po_0p35 l=5 $ about 6 kohm, averages without swamping the unit
+.ends
+
+.subckt ta_switch vdd vss in out
+xfirst_n first in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on a chain node
+xfirst_p first in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+xsecond_n second first vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=2 ad=0.261 as=0.522 pd=2.38 ps=4.76 $ taper by about three and a half
+xsecond_p second first vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36 $ taper by about three and a half
+xthird_n third second vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ taper by about three and a half
+xthird_p third second vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ taper by about three and a half
+xout_n out third vss vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=8 ad=3.045 as=3.80625 pd=23.32 ps=29.15 $ 48 pfet enables, about 0.4 pF
+xout_p out third vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=16 ad=6.09 as=6.85125 pd=46.64 ps=52.47 $ 48 pfet enables, about 0.4 pF, rises sharply
+.ends
+
+.subckt ta_switch_b vdd vss in out
+xfirst_n first in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on a chain node
+xfirst_p first in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+xsecond_n second first vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ taper by about three
+xsecond_p second first vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96 $ taper by about three
+xthird_n third second vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=2 ad=0.5075 as=1.015 pd=4.08 ps=8.16 $ taper by about three
+xthird_p third second vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ taper by about three
+xout_n out third vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=4 ad=1.595 as=2.3925 pd=12.16 ps=18.24 $ 48 nfet enables, about 0.2 pF, falls sharply
+xout_p out third vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=8 ad=3.19 as=3.9875 pd=24.32 ps=30.4 $ 48 nfet enables, about 0.2 pF
+.ends
+
+.subckt ta_load vdd vss net
+xenables vdd net vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=240 ad=34.8 as=35.09 pd=309.6 ps=312.18 $ the 48 cells' pfet enables, 240 fingers of 1 um
+.ends
+
+.subckt ta_load_b vdd vss net
+xenables vss net vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=240 ad=17.4 as=17.545 pd=189.6 ps=191.18 $ the 48 cells' nfet enables, 240 fingers of 0.5 um
+.ends
+
+.subckt ta_select_load vdd vss in
+xdummy_n dummy in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a selector's chain input
+xdummy_p dummy in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a selector's chain input
+.ends
+
+.subckt ta_clear_load vdd vss in
+xdummy_n dummy in vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ the clear stage's input
+xdummy_p dummy in vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 $ the clear stage's input
+.ends
+
+.subckt ta_input_load vdd vss in
+xdummy_n dummy in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a buffer's first stage
+xdummy_p dummy in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a buffer's first stage
 .ends
 
 .subckt ta_receiver vdd vss in out
@@ -129,34 +249,17 @@ xset_n flag_b clock set_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 xset_arm_n set_stack arm set_block vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast set through three
 xset_block_n set_block clear_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ no fight with clear
 xreset_p flag_b clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overcomes the weak keeper
-xflag_n flag flag_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives enable, bypass and keeper
-xflag_p flag flag_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ drives enable, bypass and keeper
+xflag_n flag flag_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a start cell, bypass and keeper
+xflag_p flag flag_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ drives a start cell, bypass and keeper
 xflag_hold_n flag_b flag vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak keeper
 xflag_hold_p flag_b flag vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak keeper
 .ends
 
-.subckt ta_enable vdd vss flag enable enable_b
-xfirst_n first flag vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives rise1 and fall1
-xfirst_p first flag vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ twice the nfet for equal edges
-* 32 p enables of the other path and the true chain input
-xrise1_n rise1 first vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ taper by about three
-xrise1_p rise1 first vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ taper by about three
-xrise2_n rise2 rise1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ taper by about three
-xrise2_p rise2 rise1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ taper by about three
-xrise3_n enable rise2 vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=12 ad=3.625 as=4.2292 pd=28.48 ps=33.2267 $ 32 p enables and a cell, about 0.3 pF
-xrise3_p enable rise2 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=24 ad=7.25 as=7.8542 pd=56.96 ps=61.7067 $ 32 p enables and a cell, about 0.3 pF
-* 32 n enables of the other path and the complement chain input
-xfall1_n fall1 first vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ sets the enable_b skew that flattens the gain near zero
-xfall1_p fall1 first vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ sets the enable_b skew that flattens the gain near zero
-xfall2_n enable_b fall1 vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=6 ad=1.885 as=2.5133 pd=14.74 ps=19.6533 $ 32 n enables and a cell, about 0.17 pF
-xfall2_p enable_b fall1 vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=12 ad=3.77 as=4.3983 pd=29.48 ps=34.3933 $ 32 n enables and a cell, about 0.17 pF
-.ends
-
 .subckt ta_clear vdd vss ref_end_b div_end_b clear clear_b
-xref_done_n ref_done ref_end_b vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ loads the chain end as a selector input does
-xref_done_p ref_done ref_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 $ loads the chain end as a selector input does
-xdiv_done_n div_done div_end_b vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ loads the chain end as a selector input does
-xdiv_done_p div_done div_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 $ loads the chain end as a selector input does
+xref_done_n ref_done ref_end_b vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ as the dummy on the reference end
+xref_done_p ref_done ref_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 $ as the dummy on the reference end
+xdiv_done_n div_done div_end_b vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 $ as the dummy on the reference end
+xdiv_done_p div_done div_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 $ as the dummy on the reference end
 xboth_ref_n clear_b ref_done both_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair
 xboth_div_n both_stack div_done vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair
 xboth_ref_p clear_b ref_done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the nfet pair

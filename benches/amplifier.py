@@ -10,17 +10,19 @@ NODES = ("ref_in", "div_in", "ta_ref", "ta_div")
 # a cycle's window opens this long before its reference edge, which leaves room for a divided edge 2 ns early
 LEAD = 2.5e-9
 # the last cycle's window is as long as the longest cycle of the deck
-LAST_WIDTH = 14e-9
+LAST_WIDTH = 18e-9
 WARM_UP = 2
 # sweeps of the deck in order: name, cycles, measured input that they must reach below and above, programmed step
 SWEEPS = (
-    ("fine", 63, -20e-12, 20e-12, 2e-12),
-    ("mid", 85, -300e-12, 300e-12, 10e-12),
-    ("negative", 16, -1.9e-9, -0.6e-9, 100e-12),
-    ("positive", 16, 0.6e-9, 1.9e-9, 100e-12),
-    ("pass", 17, -50e-12, 50e-12, 10e-12),
+    ("fine", 23, -20e-12, 20e-12, 2e-12),
+    ("mid", 27, -240e-12, 240e-12, 20e-12),
+    ("negative", 4, -1.9e-9, -0.6e-9, 500e-12),
+    ("positive", 4, 0.6e-9, 1.9e-9, 500e-12),
+    ("pass", 5, -30e-12, 30e-12, 20e-12),
 )
 CENTER = 20e-12
+# mid points sit on a 20 ps grid up to solver scatter, so each 40 ps span takes them with this much room
+SLACK = 5e-12
 
 
 def cycle_edges(waves, vdd):
@@ -77,10 +79,8 @@ def line(x, y):
     return float(slope), float(intercept)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    waves = measure.read_wrdata(folder / "amplifier_waves.txt")
+def figures(waves, vdd):
+    """The bench's figures from its waveforms, by name."""
     edges = cycle_edges(waves, vdd)
     delta_in = edges["div_in"] - edges["ref_in"]
     delta_out = edges["ta_div"] - edges["ta_ref"]
@@ -91,7 +91,7 @@ def main():
         return np.concatenate([np.arange(delta_in.size)[parts[name]] for name in names])
 
     linear = joined("fine", "mid")
-    gain, linear_range = measure.gain_and_range(delta_in[linear], delta_out[linear], center=CENTER)
+    gain, linear_range = measure.gain_and_range_widened(delta_in[linear], delta_out[linear], center=CENTER, slack=SLACK)
     amplify = joined("fine", "mid", "negative", "positive")
     saturation = measure.saturation_ok(delta_in[amplify], delta_out[amplify])
 
@@ -102,7 +102,7 @@ def main():
 
     pass_gain, pass_offset = line(delta_in[parts["pass"]], delta_out[parts["pass"]])
 
-    figures = {
+    result = {
         "gain": gain,
         "linear_range_ps": linear_range * 1e12,
         "saturation_ok": int(saturation),
@@ -112,10 +112,17 @@ def main():
         "pass_gain": pass_gain,
         "pass_offset_ps": pass_offset * 1e12,
     }
-    for name, value in figures.items():
+    for name, value in result.items():
         if not np.isfinite(value):
             raise ValueError(f"{name} is {value}")
-    for name, value in figures.items():
+    return result
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    waves = measure.read_wrdata(folder / "amplifier_waves.txt")
+    for name, value in figures(waves, vdd).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -158,6 +158,37 @@ def gain_and_range(delta_in, delta_out, center=20e-12, span=40e-12, tolerance=0.
     return float(gain), float(min(positive, negative))
 
 
+def _side_range_widened(side, x, y, gain, span, tolerance, slack):
+    outer_edges = np.unique(x[x >= span - slack])
+    if outer_edges.size == 0:
+        raise ValueError(f"the {side} input reaches {x.max(initial=0.0):.4g} s, short of one span of {span:.4g} s")
+    reached = 0.0
+    for outer in outer_edges:
+        inside = (x >= outer - span - slack) & (x <= outer + slack)
+        if abs(_slope(x[inside], y[inside]) - gain) > tolerance * abs(gain):
+            return reached
+        reached = outer
+    return reached
+
+
+def gain_and_range_widened(delta_in, delta_out, center=20e-12, span=40e-12, tolerance=0.10, slack=5e-12):
+    """As gain_and_range, with each span widened by slack on both sides, for inputs on a grid that the solver scatters."""
+    delta_in, delta_out = _pair("delta_in", delta_in, "delta_out", delta_out, minimum=3)
+    center = _number("center", center, positive=True)
+    span = _number("span", span, positive=True)
+    tolerance = _number("tolerance", tolerance, positive=True)
+    slack = _number("slack", slack, positive=True)
+    if slack >= span / 2:
+        raise ValueError(f"slack {slack} is not below half the span {span}")
+
+    middle = np.abs(delta_in) <= center * (1 + EDGE_SLACK)
+    gain = _slope(delta_in[middle], delta_out[middle])
+
+    positive = _side_range_widened("positive", delta_in, delta_out, gain, span, tolerance, slack)
+    negative = _side_range_widened("negative", -delta_in, -delta_out, gain, span, tolerance, slack)
+    return float(gain), float(min(positive, negative))
+
+
 def saturation_ok(delta_in, delta_out, low=200e-12, high=2e-9):
     """True when every input of magnitude low to high gives an output of its own sign."""
     delta_in, delta_out = _pair("delta_in", delta_in, "delta_out", delta_out)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and each finding below was worked through with the plan's own numbers before it was accepted. R1 to R12 come from the first reading, S1 to S3 from a second reading of the plan and the specification, and F1 from a reading of the first closed loop on transistors, its netlists and its bench runs. No finding eased a limit. The last column says whether the test or run that covers the finding exists in this repository now.
+The plan was read by reviewers who had only the specification and the plan, and each finding below was worked through with the plan's own numbers before it was accepted. R1 to R12 come from the first reading, S1 to S3 from a second reading of the plan and the specification, F1 to F6 from a reading of the first closed loop on transistors, its netlists and its bench runs, and T1 and T2 from a reading of the amplifier's replica form before it was built. No finding eased a limit. The last column says whether the test or run that covers the finding exists in this repository now.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - R6
      - The filter was precharged from the vtrim_mid tap, which sources only I_b. 28 pF at 10 to 20 µA takes 1.2 to 2.4 µs, so the first band decisions saw vtune 0.3 to 0.4 V low.
      - cold start
-     - The pump's unity-gain buffer drives vctrl to vtrim_mid while hold is set, and band search waits 1 µs.
+     - The pump's unity-gain buffer drives vctrl to vtrim_mid while hold is set, and band search waits 2 µs, a third longer than the bias start-up at slow.
      - pump bench hold settling, logic bench cold start
      - pump bench only
    * - R7
@@ -108,4 +108,46 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - loop_correction, lock_corners
      - The bias, pump, filter and oscillator bias start from their operating point alone at the preset codes. vctrl is corrected by one step of the fitted gain from the divided period measured at the preset, with the detector held clear. Each cycle's charge is counted on the capacitance at vctrl and at the zero node measured by a small-signal run of the same blocks.
      - loop bench at tt, slow and fast
+     - yes
+   * - F2
+     - In the two-path amplifier the start of one path's chain and the other path's cut fall near the same time at zero input, so edge rates and thresholds bend the gain exactly where the loop locks (5.19 near zero, up to 8.1 at ±100 ps, a linear range of 48.6 ps at tt).
+     - ta_linear_range, bandwidth margin
+     - The replica form. A reference chain of 24 cells, its first 12 fast, switches the divided chain from fast to slow through a switch buffer, so at lock the divided edge sits in the middle of its chain where every cell is alike.
+     - amplifier bench, 2 ps steps through zero, at tt, slow and fast
+     - yes
+   * - F3
+     - The fast drive was a stacked tri-state beside a single unit inverter, and their ratio followed the corner (4.87 fast, 5.19 tt, 5.46 slow).
+     - ta_gain at fast
+     - A cell is one always-on stacked inverter beside five switched ones of the same size, so the ratio is a device count.
+     - amplifier bench at tt, slow and fast
+     - yes
+   * - F4
+     - The amplifier's gain moved by 5.8% between reltol 1e-3 with a 20 ps step and reltol 1e-4 with a 10 ps step, more than the gain row's margin.
+     - figures not trustworthy
+     - The step at which halving it moves the gain and the span slopes by less than 1% was found once (10 ps at reltol 1e-3) and is recorded in the amplifier's note. The run time is held by the sweep plan.
+     - amplifier bench note, step and reltol table
+     - yes
+   * - F5
+     - The deck, simulate and transient helpers lived in the loop bench, and the tuning post had its own table reader, while the model, spur, offset and monitor benches were still to come.
+     - copies to come
+     - One module of bench helpers, benches/spice.py, holds the deck, run, transient, log and table helpers, and the loop, tuning, model and noise scripts import it.
+     - tests/test_spice.py
+     - yes
+   * - F6
+     - Each band spans about ±30% of its centre and Kvco/f is 0.62 per volt at 1 GHz, so the tune path and starver mirrors move the frequency at full gain and their flicker reaches the output.
+     - jitter
+     - The jitter estimate carries the tune path's devices from .noise. It found the nbias and sum mirrors dominant (30.3 ps at tt), and the mirrors moved to lvt devices with more gate area, which brought the estimate under 10 ps at every corner without narrowing the bands.
+     - model bench jitter_ps with its sources, noise budget note
+     - yes
+   * - T1
+     - In the replica form as first revised, the switch buffer's delay reached only the divided output, so the outputs differed by A·Δ + d and the loop locked 20 to 33 ps off at the slow corner, enough with the edge-rate term to break the static phase error stack.
+     - static_phase_error at slow
+     - A third copy of the switch buffer with the same load behind the reference chain, the replica driven by a cell like the reference chain's 12th, and the divided chain's end loaded by the same input stage. The two switch-edge terms are measured in a cell-level run at slow.
+     - amplifier bench offset, amplifier cell run at slow; the offset bench is not built yet
+     - partly
+   * - T2
+     - With 20 cells and the switch at the 10th, k·τf is 292 ps at the fast corner and the gain bends where the switch meets the first cells from about +194 ps, so the ±200 ps range held by a few picoseconds.
+     - ta_linear_range at fast
+     - 24 cells with the switch at the 12th, k·τf about 350 ps at fast.
+     - amplifier bench at fast
      - yes

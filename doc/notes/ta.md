@@ -1,18 +1,24 @@
 # Time amplifier
 
-The time amplifier (ta) sits between the reference and divider inputs and the PFD and TDC. In amplify mode it multiplies the time difference between the rising edges of div_in and ref_in by a nominal gain of 6 and keeps its sign. In pass-through mode it passes both edges with unity gain. The design follows the dual-delay inverter chain of "A Time Amplifier Assisted FDC and DTC Linearization for Digital Fractional-N PLLs", Chapter 1, Section III.B, made two-sided so that it has no offset of N·τs and accepts both signs.
+The time amplifier (ta) sits between the reference and divider inputs and the PFD and TDC. In amplify mode it multiplies the time difference between the rising edges of div_in and ref_in by a nominal gain of 6 and keeps its sign. In pass-through mode it passes both edges with unity gain. It follows the dual-delay inverter chain of "A Time Amplifier Assisted FDC and DTC Linearization for Digital Fractional-N PLLs", Chapter 1, Section III.B, in the replica form of "NUNTA architecture", section "Time amplifier", which cancels the chain's N·τs offset with a reference chain of the same cells.
 
 ## Design
 
-Each input enters through its own receiver (ta_receiver), two inverters with a strong first nfet so that the slow reference ramp is met early. The two receivers and their loads are identical. Each receiver clocks an edge flag (ta_flag), a dynamic set-reset stage that is set by the rising edge and armed again while its input is low. The mode latch hangs on the reference receiver, and a dummy latch loads the divided receiver the same way.
+Each input enters through its own receiver (ta_receiver), two inverters with a strong first nfet so that the slow reference ramp is met early. The receivers and their loads are identical. Each receiver clocks an edge flag (ta_flag), a dynamic set-reset stage that is set by the rising edge and armed again while its input is low. The mode latch hangs on the reference receiver, and a dummy latch loads the divided receiver the same way.
 
-Each flag drives one enable buffer (ta_enable). The buffer is an inverter followed by two tapered branches, three inverters to the true net (enable) and two to the complement net (enable_b). The first stage of the short branch (3/6 µm) sets enable_b about 33 ps ahead of enable at tt, for the reason given below. The reference buffer's nets start both reference chains and put the divided path into slow mode, and the divided buffer's nets start the divided chains and slow the reference path. Both buffers are the same cell with the same load, which is 32 pfet enables (7.2 µm) of the other path and one chain input on enable, and 32 nfet enables (3.6 µm) and one chain input on enable_b.
+A cell (ta_cell) is one always-on stacked inverter in parallel with five switched stacked inverters of the same size. The unit stack is 0.5 µm nfets and 1 µm pfets at minimum length, with the input device at the output and the second device at the rail. In the always-on stack the second devices are tied on, and in the switched stacks they take the switch nets (slow on the pfets, slow_b on the nfets). The five switched stacks are drawn as five fingers of the unit width, so the fast drive is six units against one and the gain A = τs/τf is a device count.
 
-Each path (ta_path) is a true chain and a complement chain of 16 cells each. A cell (ta_cell) is a unit inverter (0.42/0.84 µm) in parallel with a stacked tri-state inverter five times wider. With the tri-state on, the cell runs at τf, and with it off at τs, nominally 6 τf. Cross-connected res_high_po resistors of about 6 kΩ join each true cell output to the complement output one stage earlier, which has the same polarity, and the other way round, which averages the two chains as in the dissertation's Figure 7(a). The first pair carries no resistor, so the strong enable nets do not pull on the second cells.
+Each chain (ta_chain) is a true and a complement chain of 24 cells. Cross-connected res_high_po resistors of about 6 kΩ join each true cell output to the complement output one stage earlier, which has the same polarity, and the other way round, as in the dissertation's Figure 7(a). The first pair carries no resistor. The first 12 cells and the last 12 cells take separate switch ports.
 
-The leading edge's chains run fast from their own start until the other enable arrives, and then slow. The lagging edge's chains start in slow mode. The output difference is then A·Δ with A = τs/τf. Beyond about N·τf of input difference the leading edge leaves its chain before the lagging one enters, and the difference grows at unity slope with the correct sign.
+Each flag drives a start cell pair, a fast cell on the flag and one on its complement. The reference start cells drive the reference chain, whose first k = 12 cells are held fast and whose last 12 are held slow. Its 12th node pair drives the switch buffers, ta_switch from the true node onto slow and ta_switch_b from the complement node onto slow_b. Each buffer is four tapered inverters with a minimum first stage, and each net carries the 48 enables of its polarity in the divided chain (240 fingers). The divided start cells drive replicas of the two buffers, whose outputs start the divided chain pair. Each replica output carries a copy of its switch net's load (ta_load, ta_load_b, one device of 240 fingers with the gate on the net), and each replica input carries one held-slow cell input, as the 12th reference node carries the 13th cell. The switch nets in turn carry one cell input each, as the replicas carry the divided chain's first cells. Every cell of the divided chain takes the switch nets.
 
-The clear stage (ta_clear) waits for both chain ends and clears both flags. The enable nets then fall, both paths return to fast mode and the chains reset. Two multiplexers (ta_select) give the chain ends in amplify mode and the flags in pass-through mode, through the same gates in both modes. The mode is latched from through while the reference input is low.
+Both chain ends go through a fast end cell pair (xend_ref, xend_div), like the k-th cell. The reference end cells drive a third copy of the two buffers, with the same load as the switch nets, onto ref_out and ref_out_b. The divided end cells drive the divided output and the clear stage directly and carry a buffer input each (ta_input_load), and the reference end cells carry the selector and clear inputs as dummies, so both ends see the same load.
+
+With Δ the divided arrival minus the reference arrival, the divided edge has crossed k − Δ/τf cells when the switch nets reach the divided chain. The remaining N − k + Δ/τf cells run at τs, so the outputs differ by A·Δ. The start cells, the k cells, the buffer delay d, the slow half and N all cancel, because d reaches the divided output through the replica and the reference output through the third copy. The linear range runs from −(N − k)·τf to k·τf. Outside it the divided edge leaves its chain before the switch or enters it after, and the difference grows at unity slope with the correct sign.
+
+The clear stage (ta_clear) waits for ref_out_b and the divided end, clears both flags, and the chains reset. The divided chain returns to fast when the reference chain's reset edge passes its 12th node. Two multiplexers (ta_select) give ref_out and the divided end in amplify mode and the flags in pass-through mode, through the same gates in both modes. The mode is latched from through while the reference input is low.
+
+The block holds 110 cells (880 transistors), 168 other transistors and 92 resistors.
 
 | port | direction | description |
 |---|---|---|
@@ -23,63 +29,98 @@ The clear stage (ta_clear) waits for both chain ends and clears both flags. The 
 | ta_ref | output | amplified reference edge, 2.5/5 µm driver |
 | ta_div | output | amplified divided edge, 2.5/5 µm driver |
 
-## Enable nets and the start of a chain
+## Offset terms
 
-A chain starts when its first cell's input crosses that cell's threshold, but the other path is cut when the same kind of net crosses the threshold of the tri-state enable devices, and the first cell's response is limited by the slope of its input. With enable and enable_b aligned, the true chain of the leading path (started by enable, cut by the other enable_b) and its complement chain (started by enable_b, cut by the other enable) therefore see fast windows that differ from Δ by opposite amounts. enable_b is set about 33 ps ahead of enable at tt. The leading complement chain then runs fast for about Δ + 33 ps and the leading true chain for about Δ − 33 ps, and the averaging resistors add the two, so the gain stays near its value at zero through the region where the cut overlaps the start.
+What does not cancel is the mismatch of the three buffer copies, the receivers, and two switch-edge terms. The cells slow before the switch nets reach mid-supply, because the enable devices lose current over the whole edge. The divided chain's first cell is driven by a replica's edge, while the reference chain's first cell is driven by a start cell. benches/ta_cell.sp (`make amplifier-cell`, slow corner) measures both on three divided chains, each entered through a start cell and a replica as in the block. One takes real switch nets from a fast cell and the two buffers, and the other two take ideal 1 ps steps 20 ps before and after the real nets' mid-supply crossing. The real chain's output, interpolated between the two ideal ones, gives the point at which the cells actually slow. A reference chain's start cells and first half give the first cell term. The switch lands 13.2 to 14.0 fast cells into the divided chain, at three times a third of a cell apart.
 
-The cell-level waveforms below come from a copy of the bench with three cycles at tt, reltol 1e-4 and a 5 ps maximum step. With Δ = −19.5 ps at the pins (div_in leading), the divided enable nets cross mid-supply 44.7 ps before the reference ones. The leading complement cell bottom1 rises 47 ps after div_enable_b, before ref_enable arrives, so it completes in fast mode. The leading true cell top1 falls 142 ps after div_enable, because ref_enable_b cuts its tri-state 12 ps after div_enable crosses. The lagging cells take 255 ps (top1) and 332 ps (bottom1). The chain ends differ by 221 ps, a gain of 4.9 on the enable difference. At Δ = +20.5 ps the flags cross only 4.8 ps apart (see the receiver offset below) and the outputs differ by 24.5 ps, a gain of 5.1.
+| figure, slow corner | value | run |
+|---|---|---|
+| fast cell delay τf, divided chain | 56.55 ps | amplifier cell run, slow |
+| slow to fast cell ratio, cells 14 to 22 against 4 to 10 | 5.90 to 6.06 | amplifier cell run, slow |
+| switch term, effective slow-down point against the nets' mid-supply crossing | −20.5 to −21.5 ps | amplifier cell run, slow |
+| the same, as input difference at which the outputs meet, (A − 1)/A of it | −17.1 to −17.9 ps | amplifier cell run, slow |
+| first divided cell behind a replica against the first reference cell behind a start cell | −2.68 ps | amplifier cell run, slow |
+| the same, as input difference at which the outputs meet | +2.68 ps | amplifier cell run, slow |
+| sum of the two switch-edge terms at the input | −14.4 to −15.2 ps | amplifier cell run, slow |
+| mid-supply crossings of slow against slow_b | 52.6 ps later | amplifier cell run, slow |
+| CPU time | 548 s | amplifier cell run, slow, one thread |
+
+The run uses reltol 1e-4 and a 2 ps maximum step. A copy at a 1 ps step moved every term by less than 0.01 ps (1066 s of CPU).
+
+A negative figure at the input means the outputs meet with the divided edge early. Together the two terms come to 14.4 to 15.2 ps, about 3 ps more than the 12 ps that the static phase error budget of "NUNTA architecture" (section "Budgets") gives them at slow. The pfet net slow crosses mid-supply 52.6 ps after slow_b, because the pfet enable load is twice the nfet one and the pull-up is the slower edge. The replicas carry the same skew into the chain inputs, so it cancels between the paths, but it smears the switch over about one fast cell.
 
 ## Testbench
 
 benches/amplifier.sp drives ref_in from a pulse source through 50 Ω with 0.5 ns edges into a 1 pF pad, and div_in through the divider's two-inverter output stage (1.5/4.5 µm) with 2 fF of counter clock pin. The outputs carry the PFD and a copy of the TDC's input stage (a minimum inverter into one of twice its size), with 10 fF of pump gate on each PFD output. The wire loads are cw_ref_in 15 fF, cw_div_in 21 fF, cw_through 15 fF, cw_ta_ref and cw_ta_div 9 fF and 6 fF on each PFD output.
 
-The deck runs 199 cycles in one 2.45 µs transient. Each cycle carries one reference edge, and the divided edge steps against it through the difference of the two pulse periods.
+A first 5 ns transient measures the first edge pair at the pins, and the deck moves every divided edge by the difference from its programmed −26 ps (alterparam shift, then reset), so the sweeps are centred on zero at every corner. The second transient runs 65 cycles in 899 ns, one reference edge a cycle, with the divided edge stepping against it through the difference of the two pulse periods.
 
 | sweep | cycles | programmed input difference | cycle |
 |---|---|---|---|
-| fine | 2 + 63 | −64 to +64 ps in 2 ps, the first two are warm-up | 12 ns |
-| mid | 85 | −420 to +420 ps in 10 ps | 12 ns |
-| coarse | 16 + 16 | −2 to −0.5 ns and +0.5 to +2 ns in 100 ps | 14 ns |
-| pass | 17 | −80 to +80 ps in 10 ps, in pass-through | 12 ns |
+| fine | 2 + 23 | −22 to +22 ps in 2 ps, the first two are warm-up | 12 ns |
+| mid | 27 | −260 to +260 ps in 20 ps | 14 ns |
+| negative, positive | 4 + 4 | −2 to −0.5 ns and 0.5 to 2 ns in 0.5 ns | 18 ns |
+| pass | 5 | −40 to +40 ps in 20 ps, in pass-through | 12 ns |
 
-The fine and mid sweeps reach past ±20 and ±400 ps because the divider stage's delay moves the measured difference at the other corners. benches/amplifier.py measures every difference at the pins (vdd/2, rising) and splits the cycles by count. Each sweep must rise in steps between half and one and a half of its programmed step and must cover its span (±20 ps fine, ±300 ps mid, 0.6 to 1.9 ns each side coarse, ±50 ps pass), or the post fails. gain is the slope over the fine and mid points within ±20 ps, and linear_range_ps is the half-range over which every 40 ps span keeps its slope within 10% of that gain. saturation_ok needs the output sign to follow the input from 200 ps to 2 ns. offset_ps and delay_ns are the intercepts of the output difference and of the mean delay over the fine points within ±20 ps, and input_offset_ps is −offset_ps / gain. pass_gain and pass_offset_ps are the line through the pass sweep. ta_power_uw is the supply energy of ten fine cycles around zero, given as the power at one edge pair every 20 ns.
+benches/amplifier.py measures every difference at the pins (vdd/2, rising) and splits the cycles by count. Each sweep must rise in steps between half and one and a half of its programmed step and must reach its span (±20 ps fine, ±240 ps mid, 0.6 to 1.9 ns each side, ±30 ps pass), or the post fails. gain is the slope over the fine and mid points within ±20 ps, and linear_range_ps is the half-range over which every 40 ps span, taken with 5 ps of room on each side for the solver's scatter of the measured inputs, keeps its slope within 10% of that gain, so it reads at most about 260 ps. saturation_ok needs the output sign to follow the input from 200 ps to 2 ns. offset_ps and delay_ns are the intercepts of the output difference and of the mean delay over the fine points within ±20 ps, and input_offset_ps is −offset_ps / gain. pass_gain and pass_offset_ps are the line through the pass sweep. The deck prints ta_power_uw, the supply energy of ten fine cycles around zero given as the power at one edge pair every 20 ns.
 
-The deck uses trap integration with reltol 1e-3 and a 20 ps maximum step.
+## Solver step
+
+The step was chosen once on a short copy of the bench at tt: five cycles of 14 ns with inputs 100 ps apart, the first a warm-up. The table gives the output slopes over the three 100 ps spans and the gain through the three middle points.
+
+| reltol | maximum step | span slopes | gain, −127 to +73 ps | output at zero | CPU |
+|---|---|---|---|---|---|
+| 1e-3 | 20 ps | 5.457, 5.463, 5.289 | 5.460 | −138.1 ps | 177 s |
+| 1e-3 | 10 ps | 5.486, 5.506, 5.505 | 5.496 | −157.3 ps | 321 s |
+| 1e-3 | 5 ps | 5.500, 5.519, 5.507 | 5.510 | −158.9 ps | 508 s |
+| 1e-4 | 100 ps | 5.443, 5.592, 5.545 | 5.518 | −158.7 ps | 223 s |
+| 1e-4 | 40 ps | 5.457, 5.544, 5.518 | 5.501 | −159.1 ps | 230 s |
+| 1e-4 | 20 ps | 5.531, 5.536, 5.465 | 5.534 | −159.6 ps | 273 s |
+| 1e-4 | 10 ps | 5.486, 5.521, 5.486 | 5.504 | −158.9 ps | 327 s |
+
+Halving the step from 10 to 5 ps at reltol 1e-3 moves the gain by 0.25% and each span slope by at most 0.35%, and reltol 1e-4 at 10 ps agrees with it to 0.35%. The bench uses reltol 1e-3 and a 10 ps maximum step. At 20 ps the last span moves by 3.9% and the output at zero by 19 ps. The linear range itself was not rerun at the halved step. The CPU times are from a shared machine.
 
 ## Results
 
-The sign-off run of the bench as it stands (`signoff run signoff/nunta.toml`, 199 cycles) gave gain 5.19, 5.46 and 4.87, linear_range_ps 48.6, 41.7 and 43.5, saturation_ok 1 at all three, offset_ps −126.3, −198.4 and −61.5, and delay_ns 3.75, 5.33 and 2.80 at tt, slow and fast. The table below comes from the earlier 177-cycle version at tt, whose figures at tt agree with it.
+The figures come from the full bench in a configuration that includes the sign-off one (`signoff sim` of the amplifier bench through a configuration that only includes signoff/nunta.toml under another name, one corner a run, schematic), at reltol 1e-3 and a 10 ps maximum step. At tt and slow the post first failed (see the design failures). The whole bench was then rerun there with the fixed post and gave the same figures to the printed digits. The CPU times are from those reruns at tt and slow and from the one run at fast.
 
-| figure | value | run |
-|---|---|---|
-| gain, fine and mid points within ±20 ps | 5.19 | amplifier bench, tt, schematic |
-| linear_range_ps | 48.6 | amplifier bench, tt, schematic |
-| saturation_ok | 1 | amplifier bench, tt, schematic |
-| offset_ps | −126.3 | amplifier bench, tt, schematic |
-| input_offset_ps | 24.3 | amplifier bench, tt, schematic |
-| delay_ns | 3.75 | amplifier bench, tt, schematic |
-| pass_gain | 1.002 | amplifier bench, tt, schematic |
-| pass_offset_ps | −25.6 | amplifier bench, tt, schematic |
-| ta_power_uw at 50 MHz | 584 | amplifier bench, tt, schematic |
-| CPU time of the bench | 1861 s | amplifier bench, tt, one thread, machine shared |
-| gain, fine points within ±20 ps, reltol 1e-3 and 20 ps step | 5.20 | amplifier bench, tt |
-| gain, fine points within ±20 ps, reltol 1e-4 and 10 ps step | 4.92 | copy of the bench's fine sweep (27 cycles), tt |
-| output scatter about a cubic, fine points within ±20 ps | 2.5 ps and 0.44 ps rms | the same two runs |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gain, fine points within ±20 ps | 5.50 | 5.94 | 5.27 |
+| linear_range_ps | 259.3 | 259.6 | 259.9 |
+| gain over each 40 ps span from −260 to +260 ps | 5.46 to 5.55 | 5.86 to 5.96 | 5.17 to 5.34 |
+| saturation_ok | 1 | 1 | 1 |
+| offset_ps | −103.9 | −183.5 | −17.7 |
+| input_offset_ps | 18.9 | 30.9 | 3.4 |
+| delay_ns | 3.71 | 5.06 | 2.84 |
+| pass_gain | 1.005 | 1.002 | 1.002 |
+| pass_offset_ps | −25.4 | −35.5 | −10.3 |
+| divided path delay at −2 ns (24 fast cells) | 1.67 ns | 2.20 ns | 1.31 ns |
+| divided path delay at +2 ns (24 slow cells) | 6.53 ns | 9.35 ns | 4.86 ns |
+| ta_power_uw, one edge pair every 20 ns | 793 | 758 | 858 |
+| CPU time, one thread, shared machine | 2882 s | 2786 s | 2681 s |
 
-The block does not meet the specification's ±200 ps linear range at tt. The local gain over 20 ps spans of the fine sweep lies between 4.4 and 6.1, and over 40 ps spans of the mid sweep between 5.0 and 8.1 (the highest from 100 to 140 ps). The two settings of the solver differ by 5.8% in the gain at zero, so the bench's gain is not yet repeatable to 1%. At the slow corner the bench ran (1855 s CPU) but its post failed, because the fine sweep measured −11.7 to +68.3 ps. The divider stage is 28 ps slower there, more than the 20 ps of margin in the fine sweep. Read from the same waveforms outside the post, the 16 fine points within ±20 ps give a slope of 5.51, the output offset is −199 ps, the delay 5.33 ns, the local gain over 40 ps spans of the mid sweep 5.7 to 9.1, the saturation sign correct from 200 ps to 2 ns, and the pass-through line 1.0005 with −35.5 ps. These slow figures are not bench figures. The fast corner was not run.
+The linear range reads the end of the mid sweep at all three corners, and no 40 ps span leaves 2% of the gain at zero, so the range itself lies beyond 260 ps. The gain follows the corner (5.27 to 5.94) through the averaging resistors, whose sheet resistance is low at the fast corner and high at the slow one, so they pull hardest where the gain is lowest. The output offset comes mostly from the receivers and the edge-rate difference, as the pass-through offset shows. Leaving pass-through for amplify moves the input difference at which the outputs meet by −6.4 ps at tt, −4.5 ps at slow and −6.9 ps at fast (from +25.3 to +18.9, +35.4 to +30.9 and +10.2 to +3.4 ps). The bench takes about 45 minutes of CPU a corner, over the 30 minutes it was meant to take.
 
-The output offset comes from the receivers. The reference reaches ref_in through the pad's 0.5 ns ramp, the divided edge comes from a fast driver, and the reference flag rises about 25 ps later than the divided flag for equal pin crossings. This lies inside the 30 ps budget line for the edge-rate difference, but it sets the lock point 24 ps away from zero input, and the pass-through offset (−25.6 ps) shows the same difference.
+Taking the 24 fast cells (1.36 ns at 56.55 ps) from the divided path at −2 ns leaves 0.84 ns of receiver, flag, start cell, replica, end cell and selector at slow, so the divided chain held slow takes about 8.5 ns there.
 
-The block holds 516 transistors and 60 resistors (576 devices).
+## Attempts at the linear range
+
+| attempt | form | ta_linear_range | run |
+|---|---|---|---|
+| 1 | the dissertation's single chain | no figure recorded | |
+| 2 | two paths, each chain started by its own flag's enable net and slowed by the other's | 48.6 ps at tt, 41.7 at slow, 43.5 at fast | amplifier bench, sign-off run, schematic |
+| 3 | the replica form described here | at least 259.3 ps at tt, 259.6 at slow, 259.9 at fast (the end of the sweep) | amplifier bench, see the results |
+
+The two-path form failed because the start of one path's chain and the other path's cut fall near the same time at zero input, so the edge rates and thresholds of the start and the cut bent the gain at the lock point (5.19 near zero, up to 8.1 at ±100 ps at tt). Its fast drive was a stacked tri-state beside a single unit inverter, whose ratio followed the corner (4.87 fast, 5.19 tt, 5.46 slow). Its bench, at reltol 1e-3 and a 20 ps maximum step, moved the gain by 5.8% against reltol 1e-4 and a 10 ps step. Earlier failures of that form were a shared brake net in place of the enable nets, enable buffers too weak for their load (gain 2.3 to 2.6), enable and enable_b aligned (3.3 at zero, 8.8 at 60 ps), a bench of 397 cycles that overran its time, a 100 ps maximum step that scattered the outputs by several ps, and a post that failed on solver scatter and on the slow corner's driver delay.
 
 ## Design failures
 
 | failure | cause | fix |
 |---|---|---|
-| One shared brake net, the later of the two flags through a NAND and a taper, slowed both paths, and each chain was launched by its own buffer. | The architecture, after design review item R9, takes a chain's start and the other path's slow-down from one enable net per flag. The shared brake did not follow it. | ta_brake and ta_launch were replaced by two identical ta_enable buffers with identical loads. |
-| With the final stage sized for half the brake's load (8.4/16.8 µm), the enable nets had 10 to 90% edges of about 200 ps and the gain was 2.3 to 2.6 at enable differences of 5 and 45 ps (cell-level runs at tt). | The leading chain's first cell was still on its input ramp when the other enable cut its tri-state, so its fast window was lost. | The final stages are three times wider (25/50 µm on enable, 13/26 µm on enable_b), which gives 10 to 90% edges of 65 to 75 ps. |
-| With enable and enable_b aligned, the gain was 3.3 at zero enable difference and rose to 8.8 at 60 ps (cell-level scan at tt, a copy of the bench with 11 input differences, reltol 1e-3 and a 10 ps maximum step). | A chain starts at its first cell's threshold, limited by the input slope, while the other path is cut at the enable devices' threshold, so start and cut are different points on one edge and are not set by buffer mismatch alone. The true and complement chains see opposite errors. | enable_b leads enable by about 33 ps (fall1 at 3/6 µm), which keeps the gain at 5.0 ±0.2 from −45 to +15 ps of enable difference in the same scan. A first cell of twice the width did not help (3.2 at zero). The gain stays near 5 against the nominal 6, and the mid sweep still bends by up to 55% near ±100 ps, so the linear range is not met. |
-| The former bench ran 397 cycles of 20 ns in one 7.94 µs transient at reltol 1e-4, far beyond its share of the CI time. | Every 2 ps step from −344 to +340 ps had its own 20 ns cycle. | 199 cycles of 12 and 14 ns, fine steps only within ±64 ps. |
-| At reltol 1e-3 with a 100 ps maximum step the bench took 883 s at tt (with enable and enable_b aligned), but the output differences scattered by several ps (pass-through slopes over 10 ps steps of 0.2 to 2.1). | The timing error of a 3.8 ns chain is a fixed fraction of its delay, and coarse steps on the input ramps add to it. | A 20 ps maximum step. This reduced the scatter to 2.5 ps rms but raised the CPU time to 1861 s, and the gain still differs by 5.8% from a run at reltol 1e-4 with a 10 ps step, which costs about 20 s a cycle. Neither the 20 minute budget nor the 1% repeatability is met yet. |
-| The former post failed with "fine sweep has a step of 3.00 ps". | It checked the steps of the measured difference against the programmed step, and the measured steps vary by about ±1 ps with solver error. | The sweeps are split by cycle count, each measured step must lie between half and one and a half of the programmed step, and each sweep must cover its span. A missing file, a garbled row and a run with too few cycles each make the post exit with an error (run by hand on copies). |
-| The post failed at the slow corner with "the fine sweep spans −11.7 to 68.3 ps". | The divider stage's delay grows by 28 ps at the slow corner and moves the measured sweep past the 20 ps margin. | The fine sweep runs from −64 to +64 ps programmed, 22 cycles more. |
+| The first netlist of the replica form did not simulate: "could not find a valid modelname" on the switched stacks. | The unit was 0.42/0.84 µm and the five switched stacks were one device of w = 2.1 µm with nf = 5. The kit bins by finger width, and 2.1/5 falls just under the 0.42 µm bin edge in floating point. | The unit is 0.5/1 µm, whose fingers sit inside a bin. |
+| With the enable devices at the output and the input devices at the rail, the slow to fast ratio of a 16-cell chain without resistors was 3.5 at tt, against 6.05 and 5.82 (rising and falling) with the input devices at the output. | An off enable at the output cuts the switched stacks' input devices and middle nodes from the output, so a slow cell carries less load and presents less Miller capacitance to its driver than a fast one. | The input device sits at the output and the enable at the rail, in the always-on stack too. |
+| The averaging resistors lower the ratio: the short bench gives 5.5 at tt, against 6.05 in the bare chain. | Each resistor feeds a node from the other chain's node one cell earlier, which helps a slow cell more than a fast one. | Kept, since 5.5 lies inside 5.1 to 6.9; the ratio is measured at every corner (results above). |
+| The divided chain held slow takes about 8.5 ns at slow (amplifier bench, slow), over the 8 ns that the 20 ns period allows it. | 24 slow cells at about 6 τf reach 8 ns at τf = 55.6 ps, and the cells run at 56.55 ps at slow. Held slow from the start, the cells take about 355 ps each, 5% more than the slow cells of the cell run just after the switch. | Not fixed in this revision. A faster cell (less pfet width or shorter resistors) would shorten it. |
+| The post failed at tt and slow with "a slope needs at least 3 points, the span holds 2". | The mid points sit on a 20 ps grid, and the solver scatters the measured inputs by up to about a picosecond, so a 40 ps span sometimes held only two of them. The post's test had used exact inputs. | measure.gain_and_range_widened takes each span with 5 ps of room on both sides. The post's tests now scatter their inputs. |
+| The cell run's first version printed no terms ("RHS invalid"). | A vector made before reset does not survive it. | The buffer delay is carried across reset as a control variable. |
