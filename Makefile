@@ -64,10 +64,10 @@ phase-step:
 
 .PHONY: noise-plot
 
-# the jitter estimate at tt with the loop bench's figures, and doc/phase_noise.png from it
+# the jitter estimate at tt on the fitted parameters, at the band and code of the model bench's cold start at N = 20
 noise-plot:
 	mkdir -p build/noise
-	printf 'include = "signoff/nunta.toml"\nname = "noise-plot"\n\n[[bench]]\nname = "noise"\ncommand = "python3 model/noise.py --plot doc/phase_noise.png"\ncell = ["vco", "divider", "outbuf", "bias", "pump", "filter"]\n' > build/noise/plot.toml
+	printf 'include = "signoff/nunta.toml"\nname = "noise-plot"\n\n[[bench]]\nname = "noise"\ncommand = "python3 model/noise.py --params model/params/tt.params --band 9 --code 35 --plot doc/phase_noise.png"\ncell = ["vco", "divider", "outbuf", "bias", "pump", "filter"]\n' > build/noise/plot.toml
 	signoff sim build/noise/plot.toml noise --corner tt
 
 pytest:

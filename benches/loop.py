@@ -685,7 +685,7 @@ def model_agreement(folder, band, code, errors, stop):
     parameters_path = folder / "agreement.params"
     fit.run_fit(folder / "fit", parameters_path, command="python3 benches/loop.py")
     parameters = behaviour.read_params(parameters_path)
-    result = behaviour.phase_step(folder / "behaviour", parameters, band, code, RATIO, INITIAL_ERROR, stop)
+    result = behaviour.phase_step(folder / "behaviour", parameters, band, code, RATIO, float(errors[0]), stop)
     model = result["crossing"]
     transistor = behaviour.crossing_time(errors, REFERENCE_PERIOD)
     return {"model_crossing_ns": model * 1e9, "transistor_crossing_ns": transistor * 1e9,
