@@ -18,24 +18,30 @@ ref_in ----> +------+ ta_ref -> +-----+ up, dn -> +------+ vctrl -> +--------+ v
                                             +---------+
 ```
 
-The nine analog blocks are hand-written SPICE subcircuits on sky130_fd_pr devices, one a file in analog/, and analog/nunta.spice joins them with estimated wire loads. The start-up logic, band search, trim, lock detection and monitor are not built yet, so every code into the analog blocks is preset by the benches.
+The nine analog blocks are hand-written SPICE subcircuits on sky130_fd_pr devices, one a file in analog/, and analog/nunta.spice joins them with estimated wire loads. The logic in rtl/ runs start-up, band search, bandwidth trim, lock detection and the monitor, clocked at the reference (doc/logic.rst). The model in model/ is fitted to the blocks at each corner and serves the bandwidth, lock time and jitter rows (doc/notes/model.md, doc/notes/behaviour.md, doc/notes/noise.md). The transistor loop benches preset the codes that the logic would set.
 
 ## Tools
 
-The project needs ngspice, OpenVAF, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off tool that judges the benches against the specification's limits. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending. signoff/nunta.toml holds the specification's rows for the whole PLL, and signoff/ta.toml the row of the drawn amplifier, which stays open until the amplifier is drawn.
+The project needs ngspice, OpenVAF, Icarus Verilog (iverilog and vvp), Yosys with read_slang built in, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off tool that judges the benches against the specification's limits. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending. signoff/nunta.toml holds the specification's rows for the whole PLL, and signoff/ta.toml the row of the drawn amplifier, which stays open until the amplifier is drawn.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make loop` | the closed loop at N = 20 at tt, from preset band, pump code and vctrl with a 1 ns initial phase error, and prints its figures |
-| `make test` | the pytest tests, then `signoff run` on every configuration in signoff/, then the open items |
+| `make loop` | the closed loop at N = 20 at tt, from preset band, pump code and vctrl with a 1 ns initial phase error, with the model's phase step beside it, and prints its figures |
+| `make test` | the pytest tests, the logic's lint, then `signoff run` on every configuration in signoff/, then the open items |
 | `make tuning`, `make amplifier` | one bench at one corner (`CORNER=slow`) |
+| `make model-bench` | the model bench at one corner (`CORNER=slow`): block fits, cold starts with the logic, bandwidth, peaking, lock time and jitter |
+| `make model-params` | refits model/params/tt.params, the logic bench's loop parameters, at tt |
+| `make logic`, `make lint-logic` | the logic bench in Icarus, and Yosys's read_slang and synthesis with no latch |
+| `make phase-step` | the model's phase step at tt against a stored transistor settling run |
+| `make noise-plot` | the jitter estimate at tt and doc/phase_noise.png |
+| `make amplifier-cell` | the amplifier's cell-level run at slow for the switch-edge terms |
 | `make loop-full` | the whole loop on transistors for 2.5 µs at tt |
 | `make loop-step` | the loop bench's two runs at tt with the largest time step and with half of it |
 | `make swaps` | the stages in which stand-ins were replaced by transistors one block at a time |
 
-`bash .ci/run` installs the Python packages and runs `make test`.
+`bash .ci/run` installs the Python packages, checks that the tools are present and runs `make test`.
 
 ## Results
 
