@@ -32,7 +32,9 @@ LOCK_CYCLES = 20
 # the pad input crosses vdd/2 half a ramp plus one rc after the source starts
 REFERENCE_RAMP = 0.5e-9
 REFERENCE_LAG = REFERENCE_RAMP / 2 + 50 * 1e-12
-CLEAR_RELEASE = 1e-9
+# The amplifier starts from a mid-supply operating point and sends spurious output edges for
+# about 5 ns at tt, so the detector stays clear until 12 ns, before any real edge leaves it.
+CLEAR_RELEASE = 12e-9
 # the stand-in's two output inverters
 STANDIN_BUFFER_DELAY = 60e-12
 

@@ -45,45 +45,85 @@ The project needs ngspice, OpenVAF, Icarus Verilog (iverilog and vvp), Yosys wit
 
 ## Results
 
-Every figure below comes from a bench run on the schematic netlists (transistors, no layout extracted), through `signoff`. The run named signoff run is one `signoff run signoff/nunta.toml` of the tuning and amplifier benches. The loop bench columns come from `signoff sim` of the loop bench at each corner. Block benches ran through `signoff sim` with a design configuration of the block.
+Every figure below comes from a bench run on the schematic netlists (transistors, no layout extracted) or from the model fitted to them, through `signoff sim` of one bench at one corner with a configuration that includes signoff/nunta.toml. Each row names its bench. The model rows are model figures.
 
 ### Specification rows
 
-| row | limit | tt | slow | fast | run |
+| row | limit | tt | slow | fast | bench and source |
 |---|---|---|---|---|---|
-| tuning_low, lowest band at 0.45 V | at most 0.8 GHz | 0.518 | 0.419 | 0.651 | tuning bench, signoff run |
-| tuning_high, highest band at 1.25 V | at least 1.2 GHz | 1.741 | 1.394 | 2.099 | tuning bench, signoff run |
-| band_overlap | at least 25 % | 82.6 | 80.1 | 85.4 | tuning bench, signoff run |
-| ta_gain | 5.1 to 6.9 | 5.19 | 5.46 | 4.87 | amplifier bench, signoff run |
-| ta_linear_range | at least 200 ps | 48.6 | 41.7 | 43.5 | amplifier bench, signoff run |
-| ta_saturation_sign | 1 | 1 | 1 | 1 | amplifier bench, signoff run |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop bench settling run, signoff sim at each corner |
-| loop_count | 1 | 1 | 1 | 1 | loop bench transistor run, as above |
-| loop_correction | 1 | 1 | 1 | 1 | loop bench transistor run, as above |
-| power_analog, in lock at 1.0 GHz | at most 20 mW | 7.58 | | | loop bench, transistor run at tt |
+| tuning_low, lowest band at 0.45 V | at most 0.8 GHz | 0.515 | 0.411 | 0.660 | tuning, schematic |
+| tuning_high, highest band at 1.25 V | at least 1.2 GHz | 1.796 | 1.420 | 2.194 | tuning, schematic |
+| band_overlap | at least 25 % | 83.9 | 81.7 | 86.3 | tuning, schematic |
+| ta_gain | 5.1 to 6.9 | 5.50 | 5.94 | 5.27 | amplifier, schematic |
+| ta_linear_range | at least 200 ps | 259.3 | 259.6 | 259.9 | amplifier, schematic |
+| ta_saturation_sign | 1 | 1 | 1 | 1 | amplifier, schematic |
+| bandwidth_low, crossover after trim, N = 16 to 24 | at least 1.3 MHz | 1.846 | 1.929 | 1.553 | model |
+| bandwidth_high, the same | at most 2.8 MHz | 1.953 | 2.195 | 1.741 | model |
+| peaking, worst N (stretch) | at most 1.5 dB | 0.93 | 0.72 | 1.35 | model |
+| lock_time, cold start, worst N | at most 25 µs | 19.04 | 19.34 | 19.16 | model with the logic |
+| jitter, estimate at 1.0 GHz | at most 10 ps | 8.65 | 9.08 | 8.14 | model, estimate |
+| jitter_stretch | at most 8 ps | 8.65 | 9.08 | 8.14 | model, estimate, missed |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop, settling run with fitted oscillator and divider, the rest schematic |
+| loop_count | 1 | 1 | 1 | 1 | loop, transistor run, schematic |
+| loop_correction | 1 | 0 | 0 | 1 | loop, transistor run, schematic, before the detector's later release (below) |
+| power_analog, in lock at 1.0 GHz | at most 20 mW | 8.23 | | | loop, transistor run, schematic |
+| model_agreement, phase-step settling | at most 20 % | 569 | 30.8 | 28.4 | loop, model against the settling run |
+| logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | 0, 9, 0 | | | logic, RTL in Icarus |
 
-The amplifier misses its gain at fast and its linear range at every corner (doc/notes/ta.md). Every other row of the specification waits for a bench that is not built yet. All of these stand in signoff/pending with their reasons.
+The tuning rows come from the tuning bench after the oscillator's bias mirrors were revised (doc/notes/vco.md). The model rows come from the model bench, which fits the blocks at its corner, runs the logic's cold start at N = 16 to 24 in Icarus around the fitted loop and takes the trim code that the logic set (doc/notes/model.md). The jitter is an estimate from .noise and the ring's impulse sensitivity, not a noiseless transient (doc/notes/noise.md). Every row that is not met, and every part not built yet, stands in signoff/pending with its reason.
 
-### Loop bench
+![Phase noise by source at tt](doc/phase_noise.png)
 
-The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fits a cubic tuning curve to the nearest band, presets the band, a pump code scaled from the measured gain and vctrl at the fitted lock voltage, and starts the reference 1 ns ahead of the divided clock. The bias, pump, filter and oscillator bias start from the operating point of those blocks alone at the preset codes, which also gives the capacitance at vctrl and at the filter's zero node. The settling run has the oscillator and divider as fitted behavioural stand-ins and every other block on transistors, for 1.5 µs. The transistor run has every block on transistors. It measures the divided period at the preset vctrl with the detector held clear, corrects vctrl by one step of the fitted gain, and starts 100 ps off lock for ten reference cycles. Each cycle's charge is counted on the measured capacitances. Both runs go side by side.
+The plot is doc/phase_noise.png, generated by `make noise-plot` (8.65 ps at tt).
+
+### Model bench
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band, pump code | 9, 36 | 13, 41 | 4, 33 |
-| fitted lock vctrl, Kvco | 0.863 V, 641 MHz/V | 0.821 V, 565 MHz/V | 0.864 V, 696 MHz/V |
-| ibias in the seeded operating point | 0.587 V | 0.533 V | 0.621 V |
-| locked | 1 | 1 | 1 |
-| inside ±100 ps from, settling run | 174 ns | 154 ns | 414 ns |
-| final error, settling run | 15.2 ps | 17.9 ps | −1.9 ps |
-| divided period at the preset, then at the corrected vctrl | 20.040 and 20.004 ns | 20.053 and 19.998 ns | 20.020 and 19.989 ns |
-| capacitance at vctrl and at the zero node | 1.148 and 32.69 pF | 1.249 and 36.70 pF | 1.050 and 28.89 pF |
-| error at the start and after ten cycles, transistor run | 93.6 and 36.3 ps | 92.7 and −42.0 ps | 84.3 and −15.5 ps |
-| oscillator cycles in each divided cycle, transistor run | 20 | 20 | 20 |
-| supply power, transistor run | 7.58 mW | 6.12 mW | 9.55 mW |
-| CPU time, settling and transistor run | 1520 s and 747 s | 1406 s and 599 s | 1780 s and 1037 s |
+| band and trim code at N = 16, 20, 24 | 4/33, 9/35, 12/37 | 9/41, 13/43, 15/48 | 0/27, 3/31, 8/31 |
+| closed-loop −3 dB frequency, lowest and highest over N | 2.64 and 2.82 MHz | 2.91 and 3.38 MHz | 2.15 and 2.40 MHz |
+| amplifier gain in the fit's short run | 5.49 | 5.84 | 4.97 |
+| pump unit current | 0.101 µA | 0.081 µA | 0.126 µA |
+| filter R, C1 and C2 | 18.08 kΩ, 32.74 pF, 1.094 pF | 21.65 kΩ, 36.74 pF, 1.209 pF | 15.10 kΩ, 28.96 pF, 0.984 pF |
+| bias start from zero current | 1.28 µs | 1.49 µs | 1.06 µs |
+| largest jitter sources | sum mirror 5.67 ps, nbias mirror 5.38 ps | 6.05 ps, 5.53 ps | 5.22 ps, 5.22 ps |
 
-The tt column comes from `signoff sim signoff/nunta.toml loop --corner tt`, the command of `make loop`, and the slow and fast columns from the same bench through a configuration that includes signoff/nunta.toml. Halving the largest time step of both runs at tt (`make loop-step`) left every flag and the power unchanged and moved the largest error of the last 20 settling cycles from 15.8 to 18.2 ps, inside a tenth of its 84 ps margin (doc/notes/loop.md).
+The fast corner also runs the acquisition case with the full undivided pump offset in boost, which locked. The trim at one temperature end measured at the other ran at the fast corner only, because the amplifier stops at −40 °C with tt and ss devices (signoff/pending).
+
+### Logic bench
+
+| case | result |
+|---|---|
+| cold start at N = 16, 20, 24 | locked in 18.66, 18.50 and 18.90 µs, bands 4, 9 and 12, codes 33, 35 and 37 |
+| N rewritten from 20 to 24 in lock | locked again in 16.48 µs |
+| target on a band boundary | locked in 18.42 µs in band 8 |
+| target that no band reaches | cal_fail at 26.78 µs |
+| divided clock stopped in lock | loss_of_lock after 10 cycles, locked cleared |
+| bad writes (odd N, N out of range, pump code 0) | refused, bad_write set, lock kept |
+| overrides of band and pump code | locked again with the override codes |
+| reset test | no unknown output after reset |
+
+These come from `python3 benches/logic.py` on model/params/tt.params, the loop parameters fitted at tt (doc/logic.rst).
+
+### Loop bench
+
+The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fits a cubic tuning curve to the nearest band, presets the band, a pump code scaled from the measured gain and vctrl at the fitted lock voltage, and starts the reference 1 ns ahead of the divided clock. The bias, pump, filter and oscillator bias start from the operating point of those blocks alone at the preset codes, which also gives the capacitance at vctrl and at the filter's zero node. The settling run has the oscillator and divider as fitted behavioural stand-ins and every other block on transistors, for 1.5 µs. The transistor run has every block on transistors. It measures the divided period at the preset vctrl with the detector held clear, corrects vctrl by one step of the fitted gain, and starts 100 ps off lock for ten reference cycles. Each cycle's charge is counted on the measured capacitances. Both runs go side by side. The bench then fits the model at the corner and runs the model's phase step from the settling run's first error, and settling_error_pct compares the times at which the two errors fall to a tenth of their start.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band, pump code | 9, 33 | 13, 37 | 3, 31 |
+| fitted lock vctrl, Kvco | 0.836 V, 710 MHz/V | 0.819 V, 625 MHz/V | 0.867 V, 746 MHz/V |
+| locked, settling run | 1 | 1 | 1 |
+| first and final error, settling run | 688 and 9.0 ps | 932 and 4.5 ps | 915 and −15.6 ps |
+| inside ±100 ps from, settling run | 294 ns | 134 ns | 554 ns |
+| tenth of the first error reached, settling run and model | 25.2 and 168.5 ns | 117.1 and 153.2 ns | 142.6 and 183.1 ns |
+| error at the start and after ten cycles, transistor run | −126 and −6401 ps | 73 and −3.9 ps | 79 and −64 ps |
+| oscillator cycles in each divided cycle, transistor run | 20 | 20 | 20 |
+| supply power, transistor run | 8.23 mW | 6.48 mW | 10.27 mW |
+| CPU time, settling and transistor run | 2529 s and 1155 s | 2009 s and 769 s | 2794 s and 1508 s |
+
+The columns come from `signoff sim` of the loop bench at each corner through a configuration that includes signoff/nunta.toml, with the amplifier in its replica form and the detector's clear released at 1 ns. At tt the amplifier's start-up edges put the detector one edge out of step, so the transistor run pumped up in every cycle and the settling run's first cycles overshot (doc/notes/loop.md). The detector's clear is now released at 12 ns, after the amplifier has settled. At slow the transistor run's errors fell from 73 to −3.9 ps, but two cycles near +25 ps and the first cycle carried charge against the error's sign.
+
 
 ### Whole transistor loop
 

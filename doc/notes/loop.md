@@ -65,3 +65,9 @@ The fix has three parts. The loop bench first finds the operating point of the b
 ### Pre-run period taken with the pump pulling
 
 The runs that place the reference against the divided clock hold the reference low. The detector then saw a divided edge with no reference edge, raised dn and kept it high, and the pump discharged vctrl through the following period. This lengthened the measured period, most at the slow corner, where it read 21.07 ns and stopped the bench. The detector is now held clear through those runs, and the slow corner's preset period is 20.05 ns.
+
+### Amplifier edges at the start put the detector one edge out of step
+
+With the amplifier in its replica form the transistor run at tt did not correct its error (loop bench through a configuration that includes signoff/nunta.toml). It started at −126 ps instead of +100 ps and ended at −6.4 ns, with 37 to 65 fC of up charge in every cycle. A copy of the deck that saved the amplifier's nets over the first 62 ns showed the cause. The whole loop's operating point leaves the amplifier's flags, chains and outputs near mid-supply, and they settle by firing spurious edges for about 5 ns. One spurious ta_ref edge came at 0.93 ns, just after the detector's clear was released at 1 ns minus its ramp. Up then stayed high until the first real ta_div edge, and from there on the detector paired each ta_ref edge with the next cycle's ta_div edge, so up was high for about 17.6 ns of every 20 ns. The settling run at tt showed the same start (first error 688 ps where 964 ps was placed, then an overshoot to −279 ps). The two-path amplifier had settled within the first nanosecond, which hid the hazard.
+
+The detector's clear is now released at 12 ns, after the amplifier has settled and before the first real edge can leave it (the earliest is about 16.5 ns, at fast). The fast corner's runs had started cleanly and kept their figures.

@@ -54,6 +54,20 @@ A ratio whose cold start ends without lock or with cal_fail has no loop to judge
 | bw_trim_hot_cold_min_mhz, _max_mhz, peaking_trim_hot_cold_db, trim_hot_cold_ok | trim at 125 °C, loop at −40 °C |
 | acquisition_fast_ok, acquisition_fast_lock_us | fast corner only, cold start at N = 20 with pump_offset set to the boost mismatch |
 
+### After the sequencer fix
+
+The tables above ran before the logic waited for the bias. With a reset step of 50 cycles the band search counted while the fitted bias (1.28 µs at tt) was still starting, and it kept bands 7 and 9 at N = 16 and 18 (doc/logic.rst). The logic now waits 2 µs and its trim constant is 190. The model bench then gave the rows below (`signoff sim` of the model bench at each corner through a configuration that includes signoff/nunta.toml).
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| bandwidth_low, bw_min_mhz | at least 1.3 MHz | 1.846 | 1.929 | 1.553 |
+| bandwidth_high, bw_max_mhz | at most 2.8 MHz | 1.953 | 2.195 | 1.741 |
+| peaking (stretch) | at most 1.5 dB | 0.933 | 0.717 | 1.347 |
+| lock_time | at most 25 µs | 19.04 | 19.34 | 19.16 |
+| jitter | at most 10 ps | 8.65 | 9.08 | 8.14 |
+| bands at N = 16, 20, 24 | | 4, 9, 12 | 9, 13, 15 | 0, 3, 8 |
+| trim codes at N = 16, 20, 24 | | 33, 35, 37 | 41, 43, 48 | 27, 31, 31 |
+
 ### Cases
 
 Temperature trim. The bench fits −40 °C and 125 °C at the corner's process and supply (a .temp card after the corner's header) with the same runs, except that the amplifier run holds only the two small differences and the range is taken from the corner's own run. The logic's cold start at each N with the parameters of one end gives the band and code, and the loop is evaluated with the parameters of the other end at the control voltage where that band reaches N × 50 MHz. A band that cannot reach it in the window is a failed case.
