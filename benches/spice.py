@@ -47,9 +47,21 @@ def printed_values(log):
     return values
 
 
+def write_init(folder, name):
+    """The folder's .spiceinit. Two runs may share a folder, and a file rewritten in place can be read
+    empty by the other, which then runs without its settings, so it is written once and by rename."""
+    init = Path(folder) / ".spiceinit"
+    if init.exists() and init.read_text() == SPICE_INIT:
+        return init
+    temporary = Path(folder) / f".spiceinit.{name}"
+    temporary.write_text(SPICE_INIT)
+    os.replace(temporary, init)
+    return init
+
+
 def simulate(text, folder, name):
     """One ngspice batch run in its own folder; a failed run or an error line in its log raises."""
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+    write_init(folder, name)
     path = folder / f"{name}.sp"
     path.write_text(text)
     with open(folder / f"{name}.log", "w") as output:

@@ -36,3 +36,15 @@ def test_setting_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER is not set"):
         spice.setting("SIGNOFF_HEADER")
+
+
+def test_init_is_written_once_and_mended(tmp_path):
+    init = spice.write_init(tmp_path, "first")
+    assert init.read_text() == spice.SPICE_INIT
+    inode = init.stat().st_ino
+    spice.write_init(tmp_path, "second")
+    assert init.stat().st_ino == inode
+    init.write_text("")
+    spice.write_init(tmp_path, "third")
+    assert init.read_text() == spice.SPICE_INIT
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]

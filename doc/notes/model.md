@@ -195,3 +195,7 @@ At tt and −40 °C the amplifier passes its first edge pair and then neither ou
 ### Planted fault
 
 tests/faults/circuit_pump_legs_wide.patch draws the pump's seven code legs at twice the reference unit's width. On a copy of the tree in build/model_fault at tt, `signoff sim model/params/fit.toml model --corner tt` measured pump_unit 0.2347 µA against 0.1012 µA. The trim codes stayed near the clean run's (31, 30, 31 and 34 at N = 18 to 24 against 31, 34, 34 and 36), because the trim counts only the oscillator, and bw_max_mhz rose to 3.903 MHz against 2.8 MHz, so bandwidth_high was missed (bw_min_mhz 3.062 MHz). The cold start at N = 16 ended with cal_fail, so lock_time_us was not printed. The logic's cold starts at N = 20, 22 and 24 kept bands 12, 13 and 13.
+
+### A run without its settings
+
+In the CI run of commit 656ca27 the model bench stopped at fast in the fit's amplifier run, with a fatal BSIM4 parameter check (Vsat not positive at −40 °C in one pfet bin). The same deck had passed in a run of the bench outside CI. Its log had no line of the compatibility mode, so ngspice had started without the folder's .spiceinit, and the kit's model checks, which that file turns off, stopped the run. The fit runs two ngspice processes in one folder, and each run rewrote .spiceinit in place, so one process could read it while the other had just emptied it. benches/spice.py now writes the file once and by rename (tests/test_spice.py).
