@@ -71,3 +71,5 @@ The runs that place the reference against the divided clock hold the reference l
 With the amplifier in its replica form the transistor run at tt did not correct its error (loop bench through a configuration that includes signoff/nunta.toml). It started at −126 ps instead of +100 ps and ended at −6.4 ns, with 37 to 65 fC of up charge in every cycle. A copy of the deck that saved the amplifier's nets over the first 62 ns showed the cause. The whole loop's operating point leaves the amplifier's flags, chains and outputs near mid-supply, and they settle by firing spurious edges for about 5 ns. One spurious ta_ref edge came at 0.93 ns, just after the detector's clear was released at 1 ns minus its ramp. Up then stayed high until the first real ta_div edge, and from there on the detector paired each ta_ref edge with the next cycle's ta_div edge, so up was high for about 17.6 ns of every 20 ns. The settling run at tt showed the same start (first error 688 ps where 964 ps was placed, then an overshoot to −279 ps). The two-path amplifier had settled within the first nanosecond, which hid the hazard.
 
 The detector's clear is now released at 12 ns, after the amplifier has settled and before the first real edge can leave it (the earliest is about 16.5 ns, at fast). The fast corner's runs had started cleanly and kept their figures.
+
+With the later release the CI run of commit 656ca27 started both runs cleanly at tt and slow (settling runs from 933 and 961 ps, transistor runs from +90 and +108 ps), but loop_correction still failed there. In each transistor run the first cycle's charge had the wrong sign (−0.09 fC at +90 ps at tt, −0.94 fC at +108 ps at slow), and at slow one later cycle near +29 ps did too, close to the amplifier's input offset of 30.9 ps at slow (amplifier bench). The amplifier's first edge pair after its start is known to come out differently from the later ones (the model's fit discards it), and a loop with a static offset corrects about its lock point, not about zero. Neither has been run yet. The next steps are a warm-up edge pair before the ten counted cycles, and judging each cycle's sign about the lock point that the run's own charges give.
