@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -92,7 +93,7 @@ def test_cold_figures():
 
 def test_missing_parameter_file_exits_nonzero(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--params", str(tmp_path / "none.txt")],
-                            capture_output=True, text=True, env={"PATH": "/usr/local/bin:/usr/bin:/bin",
+                            capture_output=True, text=True, env={"PATH": os.environ["PATH"],
                                                                  "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
     assert "failures =" not in result.stdout
@@ -124,7 +125,7 @@ def test_bad_parameter_file_exits_nonzero(tmp_path, change):
     parameters = tmp_path / "params.txt"
     parameters.write_text("\n".join(lines) + "\n")
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--case", "cold", "--params", str(parameters)],
-                            capture_output=True, text=True, env={"PATH": "/usr/local/bin:/usr/bin:/bin",
+                            capture_output=True, text=True, env={"PATH": os.environ["PATH"],
                                                                  "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
     assert "lock_time_us" not in result.stdout
