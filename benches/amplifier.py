@@ -91,7 +91,7 @@ def figures(waves, vdd):
         return np.concatenate([np.arange(delta_in.size)[parts[name]] for name in names])
 
     linear = joined("fine", "mid")
-    gain, linear_range = measure.gain_and_range_widened(delta_in[linear], delta_out[linear], center=CENTER, slack=SLACK)
+    gain, linear_range = measure.gain_and_range(delta_in[linear], delta_out[linear], center=CENTER, slack=SLACK)
     amplify = joined("fine", "mid", "negative", "positive")
     saturation = measure.saturation_ok(delta_in[amplify], delta_out[amplify])
 

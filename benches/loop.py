@@ -27,6 +27,11 @@ MIDDLE = 0.85
 INITIAL_ERROR = 1e-9
 START_ERROR = 100e-12
 TRANSISTOR_CYCLES = 10
+# The amplifier's first edge pair after the operating point gives no output difference (the amplifier bench and
+# the fit discard theirs too), so the transistor run has one reference cycle before the ten that it counts.
+TRANSISTOR_WARM_UP = 1
+# cycles within this of the run's own null are not judged for sign
+CORRECTION_FLOOR = 20e-12
 LOCK_CYCLES = 20
 
 # the pad input crosses vdd/2 half a ramp plus one rc after the source starts
@@ -402,13 +407,15 @@ def transistor_cycles(folder, vdd, fit, osdi):
     lead, period = first_divided_edge(folder, vdd, started, (), None, osdi, after, "transistor_edges")
     delay = lead - START_ERROR - REFERENCE_LAG
     circuit = bench_circuit(vdd, started, delay, (), None)
-    stop = delay + (TRANSISTOR_CYCLES + 0.5) * REFERENCE_PERIOD
+    stop = delay + (TRANSISTOR_WARM_UP + TRANSISTOR_CYCLES + 0.5) * REFERENCE_PERIOD
     vectors = ["v(ref_in)", "v(div)", "v(xnunta.osc)", "v(xnunta.vctrl)", "v(xnunta.xfilter.zero)", "i(vdd)"]
     table, log = transient(folder, "transistor", circuit, stop, vectors, osdi, step(()))
     reference, divided = edges_of(table, vdd)
     reference = reference[reference < stop - 0.5 * REFERENCE_PERIOD]
-    if reference.size < TRANSISTOR_CYCLES:
-        raise SimulationError(f"transistor run: {reference.size} reference edges")
+    if reference.size != TRANSISTOR_WARM_UP + TRANSISTOR_CYCLES:
+        raise SimulationError(f"transistor run: {reference.size} reference edges, "
+                              f"{TRANSISTOR_WARM_UP + TRANSISTOR_CYCLES} expected")
+    reference = reference[TRANSISTOR_WARM_UP:]
     oscillator_edges = measure.crossings(table["time"], table["v(xnunta.osc)"], vdd / 2)
 
     span = divided[(divided >= reference[0] - REFERENCE_PERIOD / 2) & (divided < reference[-1] + REFERENCE_PERIOD / 2)]
@@ -422,13 +429,17 @@ def transistor_cycles(folder, vdd, fit, osdi):
     samples_control = np.interp(reference, table["time"], table["v(xnunta.vctrl)"])
     charges = capacitance["zero"] * np.diff(samples_zero) + capacitance["vctrl"] * np.diff(samples_control)
     np.savetxt(folder / "transistor_cycles.txt", np.column_stack((errors[:-1], charges)), header="error_s charge_c")
-    correction_ok = measure.correction_ok(errors[:-1], charges, 20e-12)
+    # The loop rests where the amplified difference and the pump's offset cancel, not at zero, so each cycle's sign
+    # is judged about the null of the run's own charge against error. The null itself is the offset bench's row.
+    null, slope = measure.correction_null(errors[:-1], charges)
+    correction_ok = slope > 0 and measure.correction_ok(errors[:-1], charges, CORRECTION_FLOOR, null)
 
     power = measure.average_power(table["time"], -table["i(vdd)"], vdd, reference[0], reference[-1])
     return {"count_ok": int(count_ok), "correction_ok": int(correction_ok), "power_mw": power * 1e3,
             "preset_period_ns": preset_period * 1e9, "vctrl_corrected": control, "start_period_ns": period * 1e9,
             "c_vctrl_pf": capacitance["vctrl"] * 1e12, "c_zero_pf": capacitance["zero"] * 1e12,
-            "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12,
+            "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12, "null_ps": null * 1e12,
+            "charge_slope_fc_per_ps": slope * 1e3,
             "counts_min": int(per_divided.min()), "counts_max": int(per_divided.max())} | cpu_figures(log)
 
 
@@ -556,7 +567,7 @@ def model_bench():
         fit.write_parameters(parameters_path, parameters, command)
         for key, value in extra.items():
             print_figure(f"fit_{key}", value, 6)
-        for key in ("ta_gain", "ta_range", "tdc_tap", "pump_unit", "pump_boost", "pump_offset", "filter_r",
+        for key in ("ta_gain", "ta_range_late", "ta_range_early", "tdc_tap", "pump_unit", "pump_boost", "pump_offset", "filter_r",
                     "filter_c1", "filter_c2", "vtrim_lo", "vtrim_mid", "vtrim_hi", "hold_tau", "bias_start"):
             print_figure(f"param_{key}", parameters[key], 6)
 
@@ -643,7 +654,7 @@ def model_bench():
         end_values = {}
         for temperature, end in ends.items():
             try:
-                values, _ = end.finish(pool, parameters["ta_range"])
+                values, _ = end.finish(pool, {side: parameters[side] for side in ("ta_range_late", "ta_range_early")})
             except (SimulationError, ValueError) as error:
                 cases.append(f"the fit at {temperature:g} C: {error}")
                 continue
@@ -680,12 +691,18 @@ def model_bench():
         raise SimulationError("; ".join(failures))
 
 
-def model_agreement(folder, band, code, errors, stop):
-    """The behavioural loop's phase step against the settling run, on parameters fitted at this corner."""
+def agreement_fit(folder):
+    """The loop model's parameters at this corner, fitted on one ngspice process beside the loop's own runs."""
     fit, _ = model_modules()
-    import behaviour
     parameters_path = folder / "agreement.params"
-    fit.run_fit(folder / "fit", parameters_path, command="python3 benches/loop.py")
+    fit.run_fit(folder / "fit", parameters_path, workers=1, command="python3 benches/loop.py")
+    return parameters_path
+
+
+def model_agreement(folder, parameters_path, band, code, errors, stop):
+    """The behavioural loop's phase step against the settling run, on parameters fitted at this corner."""
+    model_modules()
+    import behaviour
     parameters = behaviour.read_params(parameters_path)
     result = behaviour.phase_step(folder / "behaviour", parameters, band, code, RATIO, float(errors[0]), stop)
     model = result["crossing"]
@@ -698,7 +715,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--standin", default="vco,divider",
                         help="blocks replaced by stand-ins in the settling run (comma list, or none)")
-    parser.add_argument("--settle-us", type=float, default=1.5)
+    parser.add_argument("--settle-us", type=float, default=1.2)
     parser.add_argument("--skip-transistor", action="store_true")
     parser.add_argument("--skip-settling", action="store_true")
     parser.add_argument("--step-divisor", type=int, default=1)
@@ -733,11 +750,13 @@ def main():
     print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.1f}")
     print(f"fit_residual_pct = {fit['residual'] * 100:.3f}")
 
-    # the two runs are independent, so they run side by side, one ngspice process each
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # the runs are independent, so they run side by side, one ngspice process each
+    agreement = not (arguments.skip_settling or arguments.nominal)
+    with ThreadPoolExecutor(max_workers=3) as pool:
         settled = None if arguments.skip_settling else pool.submit(
             settling, folder, vdd, fit, standins, osdi, arguments.settle_us * 1e-6)
         cycles = None if arguments.skip_transistor else pool.submit(transistor_cycles, folder, vdd, fit, osdi)
+        fitted = pool.submit(agreement_fit, folder) if agreement else None
         if settled is not None:
             figures, errors = settled.result()
             np.savetxt(folder / "settling_errors.txt", errors)
@@ -747,10 +766,11 @@ def main():
             for key, value in cycles.result().items():
                 print(f"{key if key in ('count_ok', 'correction_ok', 'power_mw') else 'transistor_' + key} = {value:.6g}")
 
-    # the model's agreement needs the settling run; without it the row has no figure and fails
-    if settled is not None and not arguments.nominal:
-        for key, value in model_agreement(folder, fit["band"], fit["code"], errors, arguments.settle_us * 1e-6).items():
-            print(f"{key} = {value:.6g}")
+        # the model's agreement needs the settling run; without it the row has no figure and fails
+        if agreement:
+            for key, value in model_agreement(folder, fitted.result(), fit["band"], fit["code"], errors,
+                                              arguments.settle_us * 1e-6).items():
+                print(f"{key} = {value:.6g}")
 
 if __name__ == "__main__":
     try:

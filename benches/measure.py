@@ -128,8 +128,7 @@ def _slope(x, y):
     return np.dot(spread, y - y.mean()) / variance
 
 
-def _side_range(side, x, y, gain, span, tolerance):
-    slack = EDGE_SLACK * span
+def _side_range(side, x, y, gain, span, tolerance, slack):
     outer_edges = np.unique(x[x >= span - slack])
     if outer_edges.size == 0:
         raise ValueError(f"the {side} input reaches {x.max(initial=0.0):.4g} s, short of one span of {span:.4g} s")
@@ -142,50 +141,23 @@ def _side_range(side, x, y, gain, span, tolerance):
     return reached
 
 
-def gain_and_range(delta_in, delta_out, center=20e-12, span=40e-12, tolerance=0.10):
-    """Time gain around zero and the input half-range over which span-wide slopes stay within tolerance of it."""
+def gain_and_range(delta_in, delta_out, center=20e-12, span=40e-12, tolerance=0.10, slack=None):
+    """Time gain around zero and the input half-range over which span-wide slopes stay within tolerance of it.
+    Each span takes its points with slack of room on both sides, for inputs on a grid that the solver scatters."""
     delta_in, delta_out = _pair("delta_in", delta_in, "delta_out", delta_out, minimum=3)
     center = _number("center", center, positive=True)
     span = _number("span", span, positive=True)
     tolerance = _number("tolerance", tolerance, positive=True)
-
-    middle = np.abs(delta_in) <= center * (1 + EDGE_SLACK)
-    gain = _slope(delta_in[middle], delta_out[middle])
-
-    # the negative side is mirrored in both axes, which keeps its slopes
-    positive = _side_range("positive", delta_in, delta_out, gain, span, tolerance)
-    negative = _side_range("negative", -delta_in, -delta_out, gain, span, tolerance)
-    return float(gain), float(min(positive, negative))
-
-
-def _side_range_widened(side, x, y, gain, span, tolerance, slack):
-    outer_edges = np.unique(x[x >= span - slack])
-    if outer_edges.size == 0:
-        raise ValueError(f"the {side} input reaches {x.max(initial=0.0):.4g} s, short of one span of {span:.4g} s")
-    reached = 0.0
-    for outer in outer_edges:
-        inside = (x >= outer - span - slack) & (x <= outer + slack)
-        if abs(_slope(x[inside], y[inside]) - gain) > tolerance * abs(gain):
-            return reached
-        reached = outer
-    return reached
-
-
-def gain_and_range_widened(delta_in, delta_out, center=20e-12, span=40e-12, tolerance=0.10, slack=5e-12):
-    """As gain_and_range, with each span widened by slack on both sides, for inputs on a grid that the solver scatters."""
-    delta_in, delta_out = _pair("delta_in", delta_in, "delta_out", delta_out, minimum=3)
-    center = _number("center", center, positive=True)
-    span = _number("span", span, positive=True)
-    tolerance = _number("tolerance", tolerance, positive=True)
-    slack = _number("slack", slack, positive=True)
+    slack = EDGE_SLACK * span if slack is None else _number("slack", slack, positive=True)
     if slack >= span / 2:
         raise ValueError(f"slack {slack} is not below half the span {span}")
 
     middle = np.abs(delta_in) <= center * (1 + EDGE_SLACK)
     gain = _slope(delta_in[middle], delta_out[middle])
 
-    positive = _side_range_widened("positive", delta_in, delta_out, gain, span, tolerance, slack)
-    negative = _side_range_widened("negative", -delta_in, -delta_out, gain, span, tolerance, slack)
+    # the negative side is mirrored in both axes, which keeps its slopes
+    positive = _side_range("positive", delta_in, delta_out, gain, span, tolerance, slack)
+    negative = _side_range("negative", -delta_in, -delta_out, gain, span, tolerance, slack)
     return float(gain), float(min(positive, negative))
 
 
@@ -267,11 +239,24 @@ def cycle_counts(osc_edges, ref_edges):
     return np.diff(np.searchsorted(osc_edges, ref_edges, side="left")).astype(int)
 
 
-def correction_ok(errors, charges, floor):
-    """True when every cycle with an error beyond floor has a charge of the error's sign, and one such cycle exists."""
+def correction_ok(errors, charges, floor, null=0.0):
+    """True when every cycle with an error beyond floor of the null has a charge of the sign of its error about the
+    null, and one such cycle exists."""
     errors, charges = _pair("errors", errors, "charges", charges)
     floor = _number("floor", floor)
+    null = _number("null", null)
     if floor < 0:
         raise ValueError(f"floor must not be negative, not {floor}")
-    large = np.abs(errors) > floor
-    return bool(np.any(large) and np.all(np.sign(charges[large]) == np.sign(errors[large])))
+    large = np.abs(errors - null) > floor
+    return bool(np.any(large) and np.all(np.sign(charges[large]) == np.sign(errors[large] - null)))
+
+
+def correction_null(errors, charges):
+    """The error at which a least-squares line of charge against error crosses zero, and the line's slope."""
+    errors, charges = _pair("errors", errors, "charges", charges, minimum=3)
+    if np.ptp(errors) <= 0:
+        raise ValueError("the errors do not spread, so no line fits them")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if slope == 0:
+        raise ValueError("the charge does not follow the error")
+    return float(-intercept / slope), float(slope)

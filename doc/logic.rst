@@ -365,7 +365,7 @@ K·N/Δ takes Δ from the band's fitted curve at the trim taps, where the logic 
 Loop model
 ----------
 
-tb/loop_model.sv is a behavioural, non-synthesisable loop that stands for the analog blocks in the logic bench. It reads the loop parameter file named by +params=FILE, refuses an unknown or missing name, and steps in time by 100 ps (200 steps a reference period, +step_ps=X sets another step). The bias runs bias_start after enable rises, and the trim taps and the oscillator are off before that. While hold is set both filter plates relax to vtrim_mid with hold_tau. The oscillator runs at the band's cubic fit at vtune, held linear beyond 0.45 to 1.25 V, and the divider gives an edge at the exact crossing time of every 2·(8 + p) oscillator cycles, with a new ratio taken at each edge. The edges pair as in the tri-state detector. The pump runs from the leading edge for the amplified lead, which in amplify mode is A·w for a lead w up to ta_range and A·ta_range + (w − ta_range) beyond it and in pass-through is w, with a current of pump_unit·code, times pump_boost with boost on. Each pair adds pump_offset over a 0.5 ns reset overlap, the reset pulse of the budget's pump mismatch line. The filter is integrated exactly over each step with the step's mean current. The TDC shows ⌊amplified lead/tdc_tap⌋ taps, clipped to 48, with the sign, at the end of each pair, and holds its last reading when no lagging edge comes. An input of the bench stops the divider.
+tb/loop_model.sv is a behavioural, non-synthesisable loop that stands for the analog blocks in the logic bench. It reads the loop parameter file named by +params=FILE, refuses an unknown or missing name, and steps in time by 100 ps (200 steps a reference period, +step_ps=X sets another step). The bias runs bias_start after enable rises, and the trim taps and the oscillator are off before that. While hold is set both filter plates relax to vtrim_mid with hold_tau. The oscillator runs at the band's cubic fit at vtune, held linear beyond 0.45 to 1.25 V, and the divider gives an edge at the exact crossing time of every 2·(8 + p) oscillator cycles, with a new ratio taken at each edge. The edges pair as in the tri-state detector. The pump runs from the leading edge for the amplified lead, which in amplify mode is A·w for a lead w up to the range r of its side (ta_range_late when the divided edge lags, ta_range_early when it leads) and A·r + (w − r) beyond it and in pass-through is w, with a current of pump_unit·code, times pump_boost with boost on. Each pair adds pump_offset over a 0.5 ns reset overlap, the reset pulse of the budget's pump mismatch line. The filter is integrated exactly over each step with the step's mean current. The TDC shows ⌊amplified lead/tdc_tap⌋ taps, clipped to 48, with the sign, at the end of each pair, and holds its last reading when no lagging edge comes. An input of the bench stops the divider.
 
 The bench runs on the fitted model/params/tt.params unless --params names another file. tests/cases/logic_params.py writes the two cases that need their own file from it, with every band's four fit terms multiplied by one factor, so that each band keeps its fitted shape. logic_params_boundary.txt scales the bands so that 1 GHz lies at the geometric middle of bands 7 and 8 at vtrim_mid (978.2 and 1022.3 MHz there). logic_params_unreachable.txt puts every band at 0.55 of its frequency, so that band 15 reaches 1.000 GHz at 1.25 V, short of the 1.2 GHz at N = 24. The script is rerun after each new fit.
 

@@ -10,13 +10,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure
 from spice import SimulationError, compile_model, cpu_figures, simulate
 
+sys.path.insert(0, str(ROOT / "model"))
+import fit
+
 BANDS = 16
-NAMES = ("corner", "temperature", "reference_period", "ta_gain", "ta_range", "tdc_tap", "tdc_taps", "pump_unit",
-         "pump_boost", "pump_offset", "filter_r", "filter_c1", "filter_c2", "vtrim_lo", "vtrim_mid", "vtrim_hi",
-         "hold_tau", "bias_start", "tune_v0") + tuple(
-    f"band_{band}_{term}" for band in range(BANDS) for term in ("f0", "k1", "k2", "k3")) + ("divider_min",)
-POSITIVE = ("reference_period", "ta_range", "tdc_tap", "tdc_taps", "pump_unit", "pump_boost", "filter_r", "filter_c1",
-            "filter_c2", "hold_tau", "bias_start", "divider_min") + tuple(f"band_{band}_f0" for band in range(BANDS))
+NAMES = fit.NAMES
+POSITIVE = ("reference_period", "ta_range_late", "ta_range_early", "tdc_tap", "tdc_taps", "pump_unit", "pump_boost",
+            "filter_r", "filter_c1", "filter_c2", "hold_tau", "bias_start", "divider_min") + tuple(f"band_{band}_f0" for band in range(BANDS))
 WHOLE = ("tdc_taps", "divider_min")
 WINDOW = (0.45, 1.25)
 CODES = (0, 127)
@@ -47,38 +47,8 @@ PRINT_STEP = 20e-12
 
 
 def read_params(path):
-    """A loop parameter file: 'name value' lines in SI units, every name present once and no other."""
-    try:
-        text = Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from error
-    params = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != 2:
-            raise ValueError(f"{path} line {number}: {len(fields)} fields, name and value expected")
-        name, value = fields
-        if name not in NAMES:
-            raise ValueError(f"{path} line {number}: unknown name {name}")
-        if name in params:
-            raise ValueError(f"{path} line {number}: {name} given twice")
-        if name == "corner":
-            if not value.isidentifier():
-                raise ValueError(f"{path} line {number}: corner '{value}' is not a word")
-            params[name] = value
-            continue
-        try:
-            params[name] = float(value)
-        except ValueError as error:
-            raise ValueError(f"{path} line {number}: {name} '{value}' is not a number") from error
-        if not math.isfinite(params[name]):
-            raise ValueError(f"{path} line {number}: {name} is {value}")
-    missing = [name for name in NAMES if name not in params]
-    if missing:
-        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    """A loop parameter file as the fit writes it, with every value in the span that the model can run."""
+    params = fit.read_parameters(path)
     check_params(params)
     return params
 
@@ -136,8 +106,8 @@ def reference_source(params, delay):
 def detector(params, code):
     """Tri-state detector of two flip-flops with a delayed reset, and the pump that it steers."""
     # The amplifier is folded into the pump. While one flop alone is set, the pump gives ta_gain times the
-    # code current for the first ta_range and the code current after it, which is the charge of a
-    # difference amplified up to the range and passed at unity slope beyond it.
+    # code current for the first range of that side and the code current after it, which is the charge of a
+    # difference amplified up to the range and passed at unity slope beyond it. Up is the divided edge late.
     gain = params["ta_gain"]
     reset_and = RESET_PULSE - FLOP_DELAY - FLOP_DELAY
     current = code * params["pump_unit"]
@@ -150,8 +120,8 @@ def detector(params, code):
         "areset [up dn] reset detector_reset",
         "asingle_up [up dn_b] single_up detector_gate",
         "asingle_dn [dn up_b] single_dn detector_gate",
-        "adelay_up single_up delayed_up detector_range",
-        "adelay_dn single_dn delayed_dn detector_range",
+        "adelay_up single_up delayed_up detector_range_late",
+        "adelay_dn single_dn delayed_dn detector_range_early",
         "alate_up [single_up delayed_up] late_up detector_gate",
         "alate_dn [single_dn delayed_dn] late_dn detector_gate",
         "aoutput [single_up single_dn late_up late_dn] [pulse_up pulse_dn late_up_level late_dn_level] detector_output",
@@ -163,7 +133,10 @@ def detector(params, code):
         f"reset_delay = {FLOP_DELAY:g} rise_delay = {FLOP_DELAY:g} fall_delay = {FLOP_DELAY:g} ic = 0)",
         f".model detector_reset d_and(rise_delay = {reset_and:.6g} fall_delay = {GATE_DELAY:g})",
         f".model detector_gate d_and(rise_delay = {GATE_DELAY:g} fall_delay = {GATE_DELAY:g})",
-        f".model detector_range d_buffer(rise_delay = {params['ta_range']:.6g} fall_delay = {params['ta_range']:.6g})",
+        f".model detector_range_late d_buffer(rise_delay = {params['ta_range_late']:.6g} "
+        f"fall_delay = {params['ta_range_late']:.6g})",
+        f".model detector_range_early d_buffer(rise_delay = {params['ta_range_early']:.6g} "
+        f"fall_delay = {params['ta_range_early']:.6g})",
         f".model detector_output dac_bridge(out_low = 0 out_high = 1 out_undef = 0.5 t_rise = {RAMP:g} t_fall = {RAMP:g})",
         f"bpump 0 vctrl i = {current:.6g} * ({gain:.6g} * (v(pulse_up) - v(pulse_dn))"
         f" - {gain - 1:.6g} * (v(late_up_level) - v(late_dn_level)))",

@@ -23,7 +23,7 @@ RATIOS = (16, 18, 20, 22, 24)
 BANDS = 16
 
 # parameter file, in the order written
-SCALARS = ("corner", "temperature", "reference_period", "ta_gain", "ta_range", "tdc_tap", "tdc_taps", "pump_unit",
+SCALARS = ("corner", "temperature", "reference_period", "ta_gain", "ta_range_late", "ta_range_early", "tdc_tap", "tdc_taps", "pump_unit",
            "pump_boost", "pump_offset", "filter_r", "filter_c1", "filter_c2", "vtrim_lo", "vtrim_mid", "vtrim_hi",
            "hold_tau", "bias_start", "tune_v0")
 BAND_TERMS = ("f0", "k1", "k2", "k3")
@@ -569,9 +569,9 @@ def ta_figures(table, differences, vdd, name):
         if np.sign(output) != np.sign(difference):
             fail(f"{name}: {difference * 1e12:.0f} ps in gives {output * 1e12:.0f} ps out, the wrong sign")
         ranges.append((abs(output) - abs(difference)) / (gain - 1))
-    reach = min(ranges)
-    check("time amplifier range", reach, 20e-12, 0.9 * TA_LARGE, " s")
-    return gain, reach, extra | {"ta_range_negative": ranges[0], "ta_range_positive": ranges[1]}
+    for side, reach in zip(("early", "late"), ranges):
+        check(f"time amplifier range, divided {side}", reach, 20e-12, 0.9 * TA_LARGE, " s")
+    return gain, {"ta_range_early": ranges[0], "ta_range_late": ranges[1]}, extra
 
 
 # the whole fit
@@ -611,7 +611,7 @@ class Fit:
         self.hold_job = pool.submit(hold_time_constant, folder, vdd, 8, nodes, "hold", card)
         return self
 
-    def finish(self, pool, ta_range=None):
+    def finish(self, pool, ta_ranges=None):
         """The parameters and extra figures; a fit without the wide differences takes its range from another."""
         if not hasattr(self, "curve_jobs"):
             self.follow(pool)
@@ -621,9 +621,9 @@ class Fit:
             curves |= job.result()
         gain, reach, ta_extra = self.ta_job.result()
         if reach is None:
-            if ta_range is None:
+            if ta_ranges is None:
                 fail("the amplifier run had no wide differences and no range was given")
-            reach = ta_range
+            reach = ta_ranges
 
         fits, residuals = band_fits(centres, curves)
         pump, pump_extra = pump_parameters(values)
@@ -638,7 +638,8 @@ class Fit:
             fail(f"trim taps out of order: {taps}")
 
         parameters = {"corner": self.corner, "temperature": self.temperature, "reference_period": REFERENCE_PERIOD,
-                      "ta_gain": gain, "ta_range": reach, "tdc_tap": self.tdc_job.result(), "tdc_taps": TDC_TAPS,
+                      "ta_gain": gain, "ta_range_late": reach["ta_range_late"],
+                      "ta_range_early": reach["ta_range_early"], "tdc_tap": self.tdc_job.result(), "tdc_taps": TDC_TAPS,
                       "hold_tau": self.hold_job.result(), "bias_start": self.start_job.result(), "tune_v0": TUNE_V0,
                       "divider_min": DIVIDER_MIN} | pump | filter_values | taps
         for band, terms in fits.items():

@@ -29,7 +29,8 @@ module loop_model #(
     real temperature;
     real reference_period;
     real ta_gain;
-    real ta_range;
+    real ta_range_late;
+    real ta_range_early;
     real tdc_tap;
     real tdc_taps;
     real pump_unit;
@@ -91,7 +92,7 @@ module loop_model #(
         string text;
         string field;
         int fields;
-        logic [19:0] named_seen;
+        logic [20:0] named_seen;
         logic [63:0] band_seen;
         int band_index;
         int split;
@@ -136,7 +137,8 @@ module loop_model #(
                 else if (name == "temperature") begin temperature = read_number(name, text); named_seen[1] = 1'b1; end
                 else if (name == "reference_period") begin reference_period = read_number(name, text); named_seen[2] = 1'b1; end
                 else if (name == "ta_gain") begin ta_gain = read_number(name, text); named_seen[3] = 1'b1; end
-                else if (name == "ta_range") begin ta_range = read_number(name, text); named_seen[4] = 1'b1; end
+                else if (name == "ta_range_late") begin ta_range_late = read_number(name, text); named_seen[4] = 1'b1; end
+                else if (name == "ta_range_early") begin ta_range_early = read_number(name, text); named_seen[20] = 1'b1; end
                 else if (name == "tdc_tap") begin tdc_tap = read_number(name, text); named_seen[5] = 1'b1; end
                 else if (name == "tdc_taps") begin tdc_taps = read_number(name, text); named_seen[6] = 1'b1; end
                 else if (name == "pump_unit") begin pump_unit = read_number(name, text); named_seen[7] = 1'b1; end
@@ -194,12 +196,14 @@ module loop_model #(
     endfunction
 
     // time amplifier, unity slope beyond its range
-    function automatic real amplified(input real lead);
+    function automatic real amplified(input real lead, input logic divided_late);
+        real range;
         if (through)
             return lead;
-        if (lead <= ta_range)
+        range = divided_late ? ta_range_late : ta_range_early;
+        if (lead <= range)
             return ta_gain * lead;
-        return ta_gain * ta_range + (lead - ta_range);
+        return ta_gain * range + (lead - range);
     endfunction
 
     function automatic real overlap(input real from, input real to, input real start, input real stop);
@@ -230,7 +234,7 @@ module loop_model #(
         real lead_out;
         if (down_open) begin
             lead = at - down_from;
-            lead_out = amplified(lead);
+            lead_out = amplified(lead, 1'b0);
             down_open = 1'b0;
             down_to = at + lead_out - lead;
             show_code(lead_out, 1'b0, down_to);
@@ -247,7 +251,7 @@ module loop_model #(
         real lead_out;
         if (up_open) begin
             lead = at - up_from;
-            lead_out = amplified(lead);
+            lead_out = amplified(lead, 1'b1);
             up_open = 1'b0;
             up_to = at + lead_out - lead;
             show_code(lead_out, 1'b1, up_to);

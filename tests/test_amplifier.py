@@ -160,7 +160,7 @@ def grid_table(positive_end, negative_end, gain=6.0, seed=5):
 
 def test_widened_range_reads_a_scattered_grid():
     delta_in, delta_out = grid_table(150e-12, 150e-12)
-    gain, linear_range = measure.gain_and_range_widened(delta_in, delta_out, slack=5e-12)
+    gain, linear_range = measure.gain_and_range(delta_in, delta_out, slack=5e-12)
     assert gain == pytest.approx(6.0, rel=1e-3)
     assert 130e-12 <= linear_range <= 170e-12
     # a span of three grid points loses one to the scatter without the room
@@ -170,9 +170,9 @@ def test_widened_range_reads_a_scattered_grid():
 
 def test_widened_range_half_gain_and_sign():
     delta_in, delta_out = grid_table(150e-12, 150e-12, gain=3.0)
-    assert measure.gain_and_range_widened(delta_in, delta_out)[0] == pytest.approx(3.0, rel=1e-3)
+    assert measure.gain_and_range(delta_in, delta_out, slack=5e-12)[0] == pytest.approx(3.0, rel=1e-3)
     delta_in, delta_out = grid_table(150e-12, 150e-12)
-    gain, linear_range = measure.gain_and_range_widened(delta_in, -delta_out)
+    gain, linear_range = measure.gain_and_range(delta_in, -delta_out, slack=5e-12)
     assert gain == pytest.approx(-6.0, rel=1e-3)
     assert 130e-12 <= linear_range <= 170e-12
 
@@ -180,7 +180,7 @@ def test_widened_range_half_gain_and_sign():
 @pytest.mark.parametrize("ends", [(100e-12, 220e-12), (220e-12, 100e-12)], ids=["positive shorter", "negative shorter"])
 def test_widened_range_takes_the_shorter_side(ends):
     delta_in, delta_out = grid_table(*ends)
-    assert 90e-12 <= measure.gain_and_range_widened(delta_in, delta_out)[1] <= 120e-12
+    assert 90e-12 <= measure.gain_and_range(delta_in, delta_out, slack=5e-12)[1] <= 120e-12
 
 
 @pytest.mark.parametrize(
@@ -194,9 +194,9 @@ def test_widened_range_takes_the_shorter_side(ends):
 def test_widened_range_garbled(change):
     delta_in, delta_out = change(*grid_table(150e-12, 150e-12))
     with pytest.raises(ValueError):
-        measure.gain_and_range_widened(delta_in, delta_out)
+        measure.gain_and_range(delta_in, delta_out, slack=5e-12)
 
 
 def test_widened_range_refuses_slack_of_half_a_span():
     with pytest.raises(ValueError, match="slack"):
-        measure.gain_and_range_widened(*grid_table(150e-12, 150e-12), slack=20e-12)
+        measure.gain_and_range(*grid_table(150e-12, 150e-12), slack=20e-12)

@@ -84,10 +84,10 @@ def test_parameter_file_and_lock_voltage():
     (lambda text: text.replace("filter_r 18060\n", ""), "lacks filter_r"),
     (lambda text: text + "filter_q 2\n", "unknown name filter_q"),
     (lambda text: text.replace("filter_r 18060", "filter_r 18k"), "filter_r '18k' is not a number"),
-    (lambda text: text.replace("filter_r 18060", "filter_r 18060 ohm"), "3 fields"),
+    (lambda text: text.replace("filter_r 18060", "filter_r 18060 ohm"), "is not 'name value'"),
     (lambda text: text + "ta_gain 6\n", "ta_gain given twice"),
     (lambda text: text.replace("filter_c1 3.269e-11", "filter_c1 -3.269e-11"), "filter_c1 must be positive"),
-    (lambda text: text.replace("corner tt", "corner 27"), "is not a word"),
+    (lambda text: text.replace("corner tt", "corner 27"), "must be a word"),
     (lambda text: text.replace("tdc_taps 48", "tdc_taps nan"), "tdc_taps is nan"),
 ])
 def test_garbled_parameter_file_fails(tmp_path, edit, message):
@@ -101,8 +101,8 @@ def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
         behaviour.read_params(tmp_path / "absent.params")
     params = behaviour.read_params(PARAMS)
-    del params["ta_range"]
-    with pytest.raises(ValueError, match="lack ta_range"):
+    del params["ta_range_late"]
+    with pytest.raises(ValueError, match="lack ta_range_late"):
         behaviour.phase_step(tmp_path, params, 9, 36, 20, 1 * NS, 90 * NS)
 
 
@@ -118,7 +118,8 @@ def test_pump_folds_the_amplifier_into_its_current():
     circuit = behaviour.loop_circuit(params, 9, 36, 20, 0.86, 10 * NS)
     pump = next(line for line in circuit.splitlines() if line.startswith("bpump"))
     assert "i = 3.6468e-06 * (5.19 * (v(pulse_up) - v(pulse_dn)) - 4.19 * (v(late_up_level) - v(late_dn_level)))" in pump
-    assert "rise_delay = 6.24e-10 fall_delay = 6.24e-10" in circuit
+    assert "detector_range_late d_buffer(rise_delay = 6.24e-10 fall_delay = 6.24e-10)" in circuit
+    assert "detector_range_early d_buffer(rise_delay = 6.24e-10 fall_delay = 6.24e-10)" in circuit
     assert "ioffset 0 vctrl dc -2.05e-08" in circuit
 
 
@@ -152,3 +153,14 @@ def test_phase_step_first_correction(tmp_path):
     assert np.all(np.diff(errors) < 0)
     assert result["control"] == pytest.approx(0.86304, abs=1e-5)
     assert np.isnan(result["crossing"]) and np.isnan(result["settle"])
+
+
+@pytest.mark.ngspice
+def test_phase_step_takes_the_range_of_the_late_side(tmp_path):
+    # With the divided edge 1 ns late only ta_range_late counts. At 50 ps the first charge is 3.647 uA over
+    # 5.19 x 50 ps + 950 ps, about 4.4 fC against 12.8 fC, so the first correction falls to about a third.
+    params = behaviour.read_params(PARAMS)
+    late = behaviour.phase_step(tmp_path / "late", params | {"ta_range_early": 50 * PS}, 9, 36, 20, 1 * NS, 90 * NS)
+    early = behaviour.phase_step(tmp_path / "early", params | {"ta_range_late": 50 * PS}, 9, 36, 20, 1 * NS, 90 * NS)
+    assert 70 * PS < late["errors"][0] - late["errors"][1] < 120 * PS
+    assert 15 * PS < early["errors"][0] - early["errors"][1] < 45 * PS

@@ -412,6 +412,30 @@ def test_correction():
     assert not measure.correction_ok(errors, charges, 60 * PS)
 
 
+def test_correction_about_a_null():
+    # a pump of 0.02 fC/ps about a null at +30 ps, as the amplifier's input offset at slow puts it
+    errors = np.array([95, 60, 40, 29, 18, -5]) * PS
+    charges = 0.02e-15 / PS * (errors - 30 * PS)
+    null, slope = measure.correction_null(errors, charges)
+    assert null == pytest.approx(30 * PS, abs=0.01 * PS)
+    assert slope == pytest.approx(0.02e-15 / PS, rel=1e-6)
+    assert measure.correction_ok(errors, charges, 20 * PS, null)
+    assert not measure.correction_ok(errors, charges, 20 * PS)
+    null, slope = measure.correction_null(errors, -charges)
+    assert slope < 0
+    assert not measure.correction_ok(errors, -charges, 20 * PS, null)
+    # the null is the same whichever order the cycles come in
+    assert measure.correction_null(errors[::-1], charges[::-1])[0] == pytest.approx(30 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("errors, charges", [([1.0, 2.0], [1.0, 2.0]), ([1.0, 1.0, 1.0], [1.0, 2.0, 3.0]),
+                                              ([1.0, 2.0, np.nan], [1.0, 2.0, 3.0]), ([1.0, 2.0, 3.0], [0.0, 0.0, 0.0]),
+                                              ([1.0, 2.0, 3.0], [1.0, 2.0])])
+def test_correction_null_garbled(errors, charges):
+    with pytest.raises(ValueError):
+        measure.correction_null(errors, charges)
+
+
 @pytest.mark.parametrize(
     "errors, charges, floor",
     [([1.0, 2.0], [1.0], 0.5), ([1.0, np.nan], [1.0, 1.0], 0.5), ([], [], 0.5), ([1.0], [1.0], np.nan), ([1.0], [1.0], -1.0)],

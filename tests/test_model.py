@@ -12,7 +12,7 @@ import loop_gain
 
 
 def parameter_set():
-    values = {"corner": "tt", "temperature": 27.0, "reference_period": 20e-9, "ta_gain": 5.9, "ta_range": 4.1e-10,
+    values = {"corner": "tt", "temperature": 27.0, "reference_period": 20e-9, "ta_gain": 5.9, "ta_range_late": 6.4e-10, "ta_range_early": 4.1e-10,
               "tdc_tap": 3.46e-11, "tdc_taps": 48, "pump_unit": 1.012e-7, "pump_boost": 5.94, "pump_offset": -4.5e-9,
               "filter_r": 18135.0, "filter_c1": 3.2686e-11, "filter_c2": 1.1508e-12, "vtrim_lo": 0.6007,
               "vtrim_mid": 0.849, "vtrim_hi": 1.0973, "hold_tau": 1.37e-7, "bias_start": 1.28e-6, "tune_v0": 0.85,
@@ -243,3 +243,47 @@ def test_locked_starts_drop_a_failed_cold_start_in_either_position():
     assert list(loop.locked_starts({16: bad, 20: good})) == [20]
     assert list(loop.locked_starts({16: good, 20: bad})) == [16]
     assert loop.locked_starts({16: good | {"cal_fail": 1}}) == {}
+
+
+def amplifier_table(differences, outputs):
+    """Edges of the four amplifier nodes, one rise a cycle, as ramps sampled every picosecond."""
+    time = np.arange(0, fit.TA_LEAD + len(differences) * fit.TA_CYCLE, 1e-12)
+    table = {"time": time}
+    edges = {"v(ref_in)": [], "v(div)": [], "v(ta_ref)": [], "v(ta_div)": []}
+    for index, (difference, output) in enumerate(zip(differences, outputs)):
+        reference = fit.TA_LEAD + index * fit.TA_CYCLE + 2e-9
+        edges["v(ref_in)"].append(reference)
+        edges["v(div)"].append(reference + difference)
+        edges["v(ta_ref)"].append(reference + 3e-9)
+        edges["v(ta_div)"].append(reference + 3e-9 + output)
+    for name, times in edges.items():
+        wave = np.zeros_like(time)
+        for edge in times:
+            wave = np.where((time >= edge - 10e-12) & (time < edge + 5e-9), np.clip((time - edge + 10e-12) / 20e-12, 0, 1),
+                            wave)
+        table[name] = wave * 1.8
+    return table
+
+
+def test_amplifier_ranges_of_each_side():
+    # gain 6 and an output offset of -100 ps; the early side saturates 400 ps in, the late side 700 ps in
+    differences = fit.ta_differences(True)
+    gain, offset = 6.0, -100e-12
+    outputs = [gain * d + offset for d in differences[:3]]
+    outputs += [-(gain * 400e-12 + 800e-12) + offset, gain * 700e-12 + 500e-12 + offset]
+    measured_gain, ranges, extra = fit.ta_figures(amplifier_table(differences, outputs), differences, 1.8, "known")
+    assert measured_gain == pytest.approx(6.0, rel=1e-2)
+    assert extra["ta_offset"] == pytest.approx(-100e-12, abs=2e-12)
+    assert ranges["ta_range_early"] == pytest.approx(400e-12, rel=2e-2)
+    assert ranges["ta_range_late"] == pytest.approx(700e-12, rel=2e-2)
+
+
+def test_amplifier_range_refuses_a_wrong_sign_and_a_missing_edge():
+    differences = fit.ta_differences(True)
+    outputs = [6.0 * d for d in differences[:3]] + [-3e-9, -3e-9]
+    with pytest.raises(fit.SimulationError, match="wrong sign"):
+        fit.ta_figures(amplifier_table(differences, outputs), differences, 1.8, "sign")
+    table = amplifier_table(differences, [6.0 * d for d in differences[:3]] + [-3e-9, 3e-9])
+    table["v(ta_div)"] = np.where(table["time"] > fit.TA_LEAD + 4 * fit.TA_CYCLE, 0.0, table["v(ta_div)"])
+    with pytest.raises(fit.SimulationError, match="rises 0 times"):
+        fit.ta_figures(table, differences, 1.8, "missing")

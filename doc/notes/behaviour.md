@@ -12,7 +12,7 @@ The model loop (model/behaviour.py) is the PLL in phase-domain form in ngspice. 
 | filter | model/filter.va | I(vctrl, zero) = V/R, C1 from zero to vss, C2 from vctrl to vss |
 | oscillator and divider | model/oscillator.va, ratio = N | f(v) = f0 + k1·d + k2·d² + k3·d³, d = v − tune_v0, divided phase advances at f(v)/N |
 
-Here s_up is up set while dn is clear, and l_up is s_up while a copy of it delayed by ta_range is also set (likewise for dn). The pump therefore gives A times the code current for the first ta_range of a single-sided state and the code current alone after it. The charge of one cycle is code·pump_unit·T_A(Δ), with T_A(Δ) = A·Δ for |Δ| up to ta_range and A·ta_range + (|Δ| − ta_range) with the sign of Δ beyond it. This is the amplifier's output difference as the loop parameter file defines it (gain ta_gain, unity slope beyond ta_range). During the reset overlap both flops are set, so neither state is single-sided and the pump gives no current. pump_offset flows all the time.
+Here s_up is up set while dn is clear, and l_up is s_up while a copy of it delayed by ta_range_late is also set (likewise for dn with ta_range_early). Up is the divided edge late, Δ > 0. The pump therefore gives A times the code current for the first range of a single-sided state and the code current alone after it. The charge of one cycle is code·pump_unit·T_A(Δ), with T_A(Δ) = A·Δ for |Δ| up to the range r of its side and A·r + (|Δ| − r) with the sign of Δ beyond it. This is the amplifier's output difference as the loop parameter file defines it (gain ta_gain, unity slope beyond the range of each side). During the reset overlap both flops are set, so neither state is single-sided and the pump gives no current. pump_offset flows all the time.
 
 The oscillator's out node is the divided clock. Its phase-domain core is a limited quadrature pair whose angular frequency is 2π·f(v)/N, so the divided period at a fixed control voltage is N/f(v) exactly. A short ngspice run of the deck at 0.7 V in band 9 of the tt file gives a divided period 1.7·10⁻⁷ above N/f(v) (tests/test_behaviour.py).
 
@@ -25,7 +25,7 @@ Every XSPICE delay is given. Up and dn pass through the same models, so each del
 | adc_bridge, rise and fall | 1 ps |
 | d_dff clock, set, reset, rise and fall | 1 ps each |
 | d_and of the single-sided states, rise and fall | 1 ps |
-| d_buffer of the range, rise and fall | ta_range |
+| d_buffer of each side's range, rise and fall | ta_range_late (up), ta_range_early (dn) |
 | d_and of the reset, rise | 419.5 ps, so that up and dn overlap for the 421.5 ps reset pulse of the detector bench (tt) |
 | d_and of the reset, fall | 1 ps |
 | dac_bridge ramps | 1 ps |

@@ -26,7 +26,7 @@ Every run is a transistor run of the corner's schematic netlist through $SIGNOFF
 | hold_tau | bias, pump and filter with hold set and vtune on vtrim_mid, vctrl and the zero node started at 0.45 V and at 1.25 V | time to settle within 5% of the start difference, over three, the larger of the two |
 | bias_start | the same circuit with enable rising from zero current | time from enable until ibias stays within 0.8 mV (1% of its current) and every tap within 2 mV |
 | ta_gain | amplifier with the reference through 50 Ω, 0.5 ns edges and the 1 pF pad, the divided edge through the divider's output stage, the detector, the TDC's input stages and the pump's switch gates as loads | slope of the output difference over the pin differences near ±20 ps |
-| ta_range | the same run, pin differences of ±1.2 ns | (\|output − offset\| − \|input\|)/(A − 1), the smaller side |
+| ta_range_late, ta_range_early | the same run, pin differences of +1.2 ns (divided late) and −1.2 ns (divided early) | (\|output − offset\| − \|input\|)/(A − 1), each side its own |
 | tdc_tap | TDC with its code loads, started 3 ns ahead of its stop | (tap 47 crossing − tap 0 crossing)/47 |
 | reference_period, tdc_taps, tune_v0, divider_min | design values | 20 ns, 48, 0.85 V, 16 |
 
@@ -112,7 +112,8 @@ The slow and fast columns come from the same command with `--corner slow` and `-
 | parameter | tt | slow | fast |
 |---|---|---|---|
 | ta_gain | 5.493 | 5.837 | 4.967 |
-| ta_range | 441.7 ps (638.3 ps on the positive side) | 572.7 ps (904.4 ps) | 380.5 ps (510.3 ps) |
+| ta_range_early (one range, the smaller side, in this run) | 441.7 ps | 572.7 ps | 380.5 ps |
+| ta_range_late (printed beside it in this run) | 638.3 ps | 904.4 ps | 510.3 ps |
 | ta offset at the output | −102.9 ps | −179.0 ps | −25.0 ps |
 | tdc_tap | 34.76 ps | 45.50 ps | 27.44 ps |
 | pump_unit | 0.10119 µA | 0.08148 µA | 0.12572 µA |
