@@ -46,8 +46,8 @@ def compile_benches(folder):
     if not rtl:
         raise BenchError("no RTL in rtl/")
     targets = {
-        "logic_tb": [str(ROOT / "tb" / "logic_tb.sv"), str(ROOT / "tb" / "loop_model.sv")],
-        "reset_tb": [str(ROOT / "tb" / "reset_tb.sv")],
+        "logic_tb": [str(ROOT / "tb" / name) for name in ("logic_tb.sv", "loop_model.sv", "logic_pins.sv")],
+        "reset_tb": [str(ROOT / "tb" / name) for name in ("reset_tb.sv", "logic_pins.sv")],
     }
     for top, files in targets.items():
         output = folder / f"{top}.vvp"

@@ -372,7 +372,7 @@ The bench runs on the fitted model/params/tt.params unless --params names anothe
 Logic bench
 -----------
 
-``python3 benches/logic.py`` (or ``make logic``) compiles tb/logic_tb.sv with the loop model and the RTL, and tb/reset_tb.sv with the RTL, in Icarus (iverilog -g2012), in $SIGNOFF_DIR or else build/logic. Each case runs in its own vvp process, ends on its own cycle limit (2500 cycles for each lock) and prints a verdict line, which the script counts. It prints one line a case, then failures, cases and reset_unknowns. A compile failure, a crash, a missing or garbled verdict line, a missing reset figure or a process that overruns 900 s ends the script with a non-zero exit and no summary. Throughout every case the bench also checks that no analog code changes except on a falling reference edge.
+``python3 benches/logic.py`` (or ``make logic``) compiles tb/logic_tb.sv with the loop model and the RTL, and tb/reset_tb.sv with the RTL, each holding the logic through tb/logic_pins.sv, which gathers its flat pins into the benches' vectors, in Icarus (iverilog -g2012), in $SIGNOFF_DIR or else build/logic. Each case runs in its own vvp process, ends on its own cycle limit (2500 cycles for each lock) and prints a verdict line, which the script counts. It prints one line a case, then failures, cases and reset_unknowns. A compile failure, a crash, a missing or garbled verdict line, a missing reset figure or a process that overruns 900 s ends the script with a non-zero exit and no summary. Throughout every case the bench also checks that no analog code changes except on a falling reference edge.
 
 .. list-table::
    :header-rows: 1

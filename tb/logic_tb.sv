@@ -22,18 +22,11 @@ module logic_tb;
     logic        through;
     logic        boost;
     logic        hold;
-    logic        tune_sel0;
-    logic        tune_sel1;
-    logic        band0, band1, band2, band3;
-    logic        p0, p1, p2;
-    logic        pump0, pump1, pump2, pump3, pump4, pump5, pump6;
-    logic        stop_divider;
-
+    logic [1:0]  tune_sel;
     logic [3:0]  band;
+    logic [2:0]  p;
     logic [6:0]  pump;
-
-    assign band = {band3, band2, band1, band0};
-    assign pump = {pump6, pump5, pump4, pump3, pump2, pump1, pump0};
+    logic        stop_divider;
 
     loop_model model (
         .ref_in(ref_in),
@@ -45,14 +38,14 @@ module logic_tb;
         .through(through),
         .boost(boost),
         .hold(hold),
-        .tune_sel({tune_sel1, tune_sel0}),
+        .tune_sel(tune_sel),
         .band(band),
-        .p({p2, p1, p0}),
+        .p(p),
         .pump(pump),
         .stop_divider(stop_divider)
     );
 
-    nunta_logic #(.K(K)) dut (
+    logic_pins #(.K(K)) dut (
         .ref_in(ref_in),
         .reset_n(reset_n),
         .write(write),
@@ -63,76 +56,17 @@ module logic_tb;
         .loss_of_lock(loss_of_lock),
         .cal_fail(cal_fail),
         .div(div),
-        .tdc0(tdc[0]),
-        .tdc1(tdc[1]),
-        .tdc2(tdc[2]),
-        .tdc3(tdc[3]),
-        .tdc4(tdc[4]),
-        .tdc5(tdc[5]),
-        .tdc6(tdc[6]),
-        .tdc7(tdc[7]),
-        .tdc8(tdc[8]),
-        .tdc9(tdc[9]),
-        .tdc10(tdc[10]),
-        .tdc11(tdc[11]),
-        .tdc12(tdc[12]),
-        .tdc13(tdc[13]),
-        .tdc14(tdc[14]),
-        .tdc15(tdc[15]),
-        .tdc16(tdc[16]),
-        .tdc17(tdc[17]),
-        .tdc18(tdc[18]),
-        .tdc19(tdc[19]),
-        .tdc20(tdc[20]),
-        .tdc21(tdc[21]),
-        .tdc22(tdc[22]),
-        .tdc23(tdc[23]),
-        .tdc24(tdc[24]),
-        .tdc25(tdc[25]),
-        .tdc26(tdc[26]),
-        .tdc27(tdc[27]),
-        .tdc28(tdc[28]),
-        .tdc29(tdc[29]),
-        .tdc30(tdc[30]),
-        .tdc31(tdc[31]),
-        .tdc32(tdc[32]),
-        .tdc33(tdc[33]),
-        .tdc34(tdc[34]),
-        .tdc35(tdc[35]),
-        .tdc36(tdc[36]),
-        .tdc37(tdc[37]),
-        .tdc38(tdc[38]),
-        .tdc39(tdc[39]),
-        .tdc40(tdc[40]),
-        .tdc41(tdc[41]),
-        .tdc42(tdc[42]),
-        .tdc43(tdc[43]),
-        .tdc44(tdc[44]),
-        .tdc45(tdc[45]),
-        .tdc46(tdc[46]),
-        .tdc47(tdc[47]),
+        .tdc(tdc),
         .tdc_sign(tdc_sign),
         .enable(enable),
         .clear(clear),
         .through(through),
         .boost(boost),
         .hold(hold),
-        .tune_sel0(tune_sel0),
-        .tune_sel1(tune_sel1),
-        .band0(band0),
-        .band1(band1),
-        .band2(band2),
-        .band3(band3),
-        .p0(p0),
-        .p1(p1),
-        .p2(p2),
-        .pump0(pump0),
-        .pump1(pump1),
-        .pump2(pump2),
-        .pump3(pump3),
-        .pump4(pump4),
-        .pump5(pump5),
-        .pump6(pump6)
+        .tune_sel(tune_sel),
+        .band(band),
+        .p(p),
+        .pump(pump)
     );
 
     string  name;
@@ -152,7 +86,7 @@ module logic_tb;
     always @(negedge ref_in)
         last_fall = $realtime;
 
-    always @(enable, clear, through, boost, hold, tune_sel0, tune_sel1, band, pump, p0, p1, p2)
+    always @(enable, clear, through, boost, hold, tune_sel, band, pump, p)
         if (reset_n === 1'b1 && $realtime != last_fall) begin
             early_changes++;
             if (early_changes == 1)

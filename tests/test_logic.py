@@ -103,7 +103,7 @@ def test_compile_failure_raises(tmp_path, monkeypatch):
     for folder in ("rtl", "tb"):
         (tmp_path / folder).mkdir()
     (tmp_path / "rtl" / "broken.sv").write_text("module broken (input logic a;\nendmodule\n")
-    for name in ("logic_tb.sv", "loop_model.sv", "reset_tb.sv"):
+    for name in ("logic_tb.sv", "loop_model.sv", "reset_tb.sv", "logic_pins.sv"):
         (tmp_path / "tb" / name).write_text("")
     monkeypatch.setattr(logic, "ROOT", tmp_path)
     with pytest.raises(logic.BenchError):
