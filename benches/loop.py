@@ -43,6 +43,10 @@ CLEAR_RELEASE = 12e-9
 # the stand-in's two output inverters
 STANDIN_BUFFER_DELAY = 60e-12
 
+# The whole loop's operating point fails its direct Newton attempt and is found by gmin stepping, so the runs that
+# hold the amplifier go straight to gmin stepping, which lands on the same point in less time.
+LOOP_OPTIONS = ("noopiter",)
+
 # ring start-up: two ring nodes are held apart through the operating point
 KICK = (("ring1", 0.0), ("ring2", 1.0))
 
@@ -336,7 +340,8 @@ def first_divided_edge(folder, vdd, fit, standins, oscillator, osdi, after, name
     """The first divided edge after a time and the period that follows, with the reference held low."""
     circuit = bench_circuit(vdd, fit, None, standins, oscillator)
     # the divider's first cycle depends on its operating point and may be long, so the run holds two periods after it
-    table, _ = transient(folder, name, circuit, after + 2.6 * REFERENCE_PERIOD, ["v(div)"], osdi, step(standins))
+    table, _ = transient(folder, name, circuit, after + 2.6 * REFERENCE_PERIOD, ["v(div)"], osdi, step(standins),
+                         LOOP_OPTIONS)
     edges = measure.crossings(table["time"], table["v(div)"], vdd / 2)
     edges = edges[edges > after]
     if edges.size < 2:
@@ -383,7 +388,8 @@ def settling(folder, vdd, fit, standins, osdi, stop, name="settling"):
         lead, _ = first_divided_edge(folder, vdd, fit, standins, oscillator, osdi, INITIAL_ERROR + 1e-9, name + "_edges")
     delay = lead - INITIAL_ERROR - REFERENCE_LAG
     circuit = bench_circuit(vdd, fit, delay, standins, oscillator)
-    table, log = transient(folder, name, circuit, stop, ["v(ref_in)", "v(div)", "v(xnunta.vctrl)"], osdi, step(standins))
+    table, log = transient(folder, name, circuit, stop, ["v(ref_in)", "v(div)", "v(xnunta.vctrl)"], osdi, step(standins),
+                           LOOP_OPTIONS)
     reference, divided = edges_of(table, vdd)
     errors = measure.phase_errors(reference, divided)
     locked = measure.locked(reference, divided, table["time"], table["v(xnunta.vctrl)"], cycles=LOCK_CYCLES)
@@ -409,7 +415,7 @@ def transistor_cycles(folder, vdd, fit, osdi):
     circuit = bench_circuit(vdd, started, delay, (), None)
     stop = delay + (TRANSISTOR_WARM_UP + TRANSISTOR_CYCLES + 0.5) * REFERENCE_PERIOD
     vectors = ["v(ref_in)", "v(div)", "v(xnunta.osc)", "v(xnunta.vctrl)", "v(xnunta.xfilter.zero)", "i(vdd)"]
-    table, log = transient(folder, "transistor", circuit, stop, vectors, osdi, step(()))
+    table, log = transient(folder, "transistor", circuit, stop, vectors, osdi, step(()), LOOP_OPTIONS)
     reference, divided = edges_of(table, vdd)
     reference = reference[reference < stop - 0.5 * REFERENCE_PERIOD]
     if reference.size != TRANSISTOR_WARM_UP + TRANSISTOR_CYCLES:

@@ -97,11 +97,12 @@ def compile_model(folder, source="model/oscillator.va"):
     return target
 
 
-def transient(folder, name, circuit, stop, vectors, osdi, step):
+def transient(folder, name, circuit, stop, vectors, osdi, step, options=()):
     """A trapezoidal transient that writes the saved vectors, and its table and log."""
     saved = " ".join(vectors)
-    control = (f"save {saved}\nset numdgt=12\noption method=trap\noption klu\noption bypass=1\ntran 20p {stop:.9g} 0 {step}\nrusage all\n"
-               f"set wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {saved}")
+    extra = "".join(f"option {option}\n" for option in options)
+    control = (f"save {saved}\nset numdgt=12\noption method=trap\noption klu\noption bypass=1\n{extra}"
+               f"tran 20p {stop:.9g} 0 {step}\nrusage all\nset wr_singlescale\nset wr_vecnames\nwrdata {name}.txt {saved}")
     log = simulate(deck(f"nunta {name}", circuit, control, osdi), folder, name)
     return measure.read_wrdata(folder / f"{name}.txt"), log
 

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 import spice
@@ -48,3 +49,17 @@ def test_init_is_written_once_and_mended(tmp_path):
     spice.write_init(tmp_path, "third")
     assert init.read_text() == spice.SPICE_INIT
     assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
+
+
+@pytest.mark.ngspice
+def test_transient_takes_its_options(tmp_path, monkeypatch):
+    # an rc of 1 ns driven by a step reaches 1 - 1/e at 1 ns, with the option in the deck
+    (tmp_path / "empty.spice").write_text("* nothing\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "empty.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "empty.spice"))
+    circuit = "vstep in 0 pwl(0 0 1p 1)\nr1 in out 1k\nc1 out 0 1p\n"
+    table, log = spice.transient(tmp_path, "rc", circuit, 2e-9, ["v(out)"], None, "5p", ("noopiter",))
+    assert "option noopiter" in (tmp_path / "rc.sp").read_text()
+    assert np.interp(1e-9, table["time"], table["v(out)"]) == pytest.approx(1 - np.exp(-1), abs=5e-3)
+    with pytest.raises(spice.SimulationError):
+        spice.transient(tmp_path, "bad", circuit, 2e-9, ["v(nowhere)"], None, "5p", ("noopiter",))
