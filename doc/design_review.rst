@@ -106,7 +106,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - F1
      - The ten transistor cycles did not start in lock. At tt the preset vctrl left the divided period at 20.02 to 20.04 ns, so the error grew from 100 to 258 ps, while the operating point had the beta multiplier off and the pump's gates far from their running values. The charge counted from the capacitors' plate areas read the start's relaxation through R as charge against the error.
      - loop_correction, lock_corners
-     - The bias, pump, filter and oscillator bias start from their operating point alone at the preset codes. vctrl is corrected by one step of the fitted gain from the divided period measured at the preset, with the detector held clear. Each cycle's charge is counted on the capacitance at vctrl and at the zero node measured by a small-signal run of the same blocks.
+     - The bias, pump, filter and oscillator bias start from their operating point alone at the preset codes. vctrl is corrected by one step of the fitted gain from the divided period measured at the preset, with the detector held clear. Each cycle's charge is counted on the capacitance at vctrl and at the zero node measured by a small-signal run of the same blocks. The ten counted cycles follow one warm-up cycle, and each cycle's sign is judged about the null of the run's own charge against error.
      - loop bench at tt, slow and fast
      - yes
    * - F2

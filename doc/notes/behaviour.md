@@ -88,9 +88,9 @@ Here errors are the settling run's phase errors. Passing errors[0] as the initia
 
 ## Limits of the model
 
-The loop parameter file has no term for the amplifier's output offset or delay. The offset moves the final error and the undershoot by about 25 ps at tt and, through the ±100 ps measure, the settling time from 194 to 534 ns. It enters the tt file above only through pump_offset. The amplifier's gain is constant up to ta_range. The reset pulse is the tt detector figure at every corner, which does not move the charge.
+The loop parameter file has no term for the amplifier's output offset or delay. The offset moves the final error and the undershoot by about 25 ps at tt and, through the ±100 ps measure, the settling time from 194 to 534 ns. It enters the tt file above only through pump_offset. The amplifier's gain is constant up to the range of each side. The reset pulse is the tt detector figure at every corner, which does not move the charge.
 
-Not run: the model against a parameter file from model/fit.py, the model with the redrawn amplifier, and the loop bench with phase_step wired in.
+The loop bench fits the parameter file at its corner with model/fit.py and runs phase_step itself (doc/notes/model.md).
 
 ## Failures
 
@@ -101,3 +101,4 @@ Not run: the model against a parameter file from model/fit.py, the model with th
 | With the reference placed at three quarters of the divided period, the first error was 907 ps against 1 ns asked. | The oscillator's operating point carries the start-up kick, and the quadrature pair settles from it about 219 ps ahead of phase zero. | phase_step finds the first divided edge in a run with the pump off and places the reference against it. |
 | With the pump's own 2.5 nA as pump_offset the model's ±100 ps settling time at tt was 533.9 ns against 174.1 ns, while the 10% crossing differed by 7.1%. | The undershoot was −116 ps against −83 ps, and the ±100 ps measure reads whether it clears the window. | The amplifier's output offset went into pump_offset, and the comparison uses the 10% crossing. |
 | A short phase step stopped on its own measures. | crossing_time raised when the error had not yet fallen to 10%. | It returns NaN as settling_time does, and settling_error_pct refuses NaN. |
+| In the CI run of commit 656ca27 the model's 10% crossing came later than the transistors' at every corner (163.1 against 134.9 ns at tt, 150.6 against 120.9 ns at slow, 177.0 against 142.2 ns at fast), 20.9%, 24.6% and 24.5%. | The parameter file held one range, the smaller of the two sides (441.7, 572.7 and 380.5 ps), while the phase step starts near +950 ps with the divided edge late, where the replica amplifier stays linear further (638.3, 904.4 and 510.3 ps in the same fits). The model therefore saturated early and gave the first cycles too little charge. | The file holds ta_range_late and ta_range_early and the model's pump takes each side's own. The same CI run's fitted files with the late side's range read 140.5 ns (4.1%) at tt, 130.6 ns (8.1%) at slow and 156.5 ns (10.0%) at fast, by model/behaviour.py's phase_step on that run's settling errors. The loop bench at slow on commit 5217467 then printed 8.05% itself. |

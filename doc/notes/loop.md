@@ -52,6 +52,8 @@ The first run with the TDC and the transistor divider stopped before the loop cl
 
 ngspice caps the time step at the print step unless a maximum is given, so the transistor runs were held at 20 ps. A 40 ns window of the loop with the TDC and divider on transistors took 127 s with that cap and device bypass off, 108 s with bypass on, and 82 s with bypass on and a 100 ps cap (2146 and 1362 time points). The runs from swap7 on use bypass and a cap of 100 ps when the oscillator is on transistors, 50 ps otherwise.
 
+The operating point of the whole loop took most of each short run. In the CI run of commit 656ca27 at tt it took 758 s of the preset run's 944 s of analysis and 492 s of the transistor run's 1190 s, because the direct Newton attempt fails before gmin stepping finds the point. A copy of that run's edge deck cut to 1 ns found its operating point in 466 s as written and in 279 s with option noopiter, which goes straight to gmin stepping, and the two points agree on all 1561 nodes to the printed digits. The settling, preset, edge and transistor runs use noopiter.
+
 ### Tuning scan too short at the slow corner
 
 The loop bench stopped at the slow corner in its band scan, with three ring edges in a segment. At slow the lowest band runs at 0.544 GHz at 0.85 V, and the 10 ns segments left 7 ns after settling, too few for the four edges the scan needs. The segments are now 16 ns.
@@ -72,4 +74,6 @@ With the amplifier in its replica form the transistor run at tt did not correct 
 
 The detector's clear is now released at 12 ns, after the amplifier has settled and before the first real edge can leave it (the earliest is about 16.5 ns, at fast). The fast corner's runs had started cleanly and kept their figures.
 
-With the later release the CI run of commit 656ca27 started both runs cleanly at tt and slow (settling runs from 933 and 961 ps, transistor runs from +90 and +108 ps), but loop_correction still failed there. In each transistor run the first cycle's charge had the wrong sign (−0.09 fC at +90 ps at tt, −0.94 fC at +108 ps at slow), and at slow one later cycle near +29 ps did too, close to the amplifier's input offset of 30.9 ps at slow (amplifier bench). The amplifier's first edge pair after its start is known to come out differently from the later ones (the model's fit discards it), and a loop with a static offset corrects about its lock point, not about zero. Neither has been run yet. The next steps are a warm-up edge pair before the ten counted cycles, and judging each cycle's sign about the lock point that the run's own charges give.
+With the later release the CI run of commit 656ca27 started both runs cleanly at tt and slow (settling runs from 933 and 961 ps, transistor runs from +90 and +108 ps), but loop_correction still failed there. In each transistor run the first cycle's charge had the wrong sign (−0.09 fC at +90 ps at tt, −0.94 fC at +108 ps at slow), and at slow one later cycle near +29 ps did too, close to the amplifier's input offset of 30.9 ps at slow (amplifier bench). The amplifier's first edge pair after its start is known to come out differently from the later ones (the model's fit discards it), and a loop with a static offset corrects about its lock point, not about zero. The CI run's tt figures show that the first cycle carried no pulse at all: its charge, −0.094 fC, is the pump's offset of −4.5 nA over one period (model fit at tt).
+
+The transistor run now places one warm-up reference cycle before the ten that it counts, as the amplifier bench and the fit discard their first edge pair. The loop rests where the amplified difference and the pump's offset cancel, so each cycle's sign is judged about the null of a least-squares line of the run's own charge against its error, the line's slope must be positive, and cycles within 20 ps of the null are not judged. The null itself is bounded by the static phase error row of the offset bench, not here. On the CI run's cycles after the first, the null reads 5.8 ps at tt, 30.9 ps at slow and −8.1 ps at fast, and every cycle beyond 20 ps of it has the right sign. The loop bench at slow on commit 5217467, with the warm-up cycle, printed correction_ok 1 with the null at 26.1 ps and a slope of 0.0168 fC/ps, its first counted cycle at +92.9 ps carrying +0.757 fC.
