@@ -63,11 +63,11 @@ Every figure below comes from a bench run on the schematic netlists (transistors
 | lock_time, cold start, worst N | at most 25 µs | 19.04 | 19.34 | 19.16 | model with the logic |
 | jitter, estimate at 1.0 GHz | at most 10 ps | 8.65 | 9.08 | 8.14 | model, estimate |
 | jitter_stretch | at most 8 ps | 8.65 | 9.08 | 8.14 | model, estimate, missed |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop, settling run with fitted oscillator and divider, the rest schematic |
-| loop_count | 1 | 1 | 1 | 1 | loop, transistor run, schematic |
-| loop_correction | 1 | | 1 | | loop, transistor run, schematic, commit 5217467 |
-| power_analog, in lock at 1.0 GHz | at most 20 mW | 8.23 | | | loop, transistor run, schematic |
-| model_agreement, phase-step settling | at most 20 % | | 8.05 | | loop, model against the settling run, commit 5217467 |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop, settling run with fitted oscillator and divider, the rest schematic, CI run of commit 754766f |
+| loop_count | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 754766f |
+| loop_correction | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 754766f |
+| power_analog, in lock at 1.0 GHz | at most 20 mW | 7.99 | | | loop, transistor run, schematic, CI run of commit 754766f |
+| model_agreement, phase-step settling | at most 20 % | 4.12 | 8.05 | 10.03 | loop, model against the settling run, CI run of commit 754766f |
 | logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | 0, 9, 0 | | | logic, RTL in Icarus |
 
 The tuning rows come from the tuning bench after the oscillator's bias mirrors were revised (doc/notes/vco.md). The model rows come from the model bench, which fits the blocks at its corner, runs the logic's cold start at N = 16 to 24 in Icarus around the fitted loop and takes the trim code that the logic set (doc/notes/model.md). The jitter is an estimate from .noise and the ring's impulse sensitivity, not a noiseless transient (doc/notes/noise.md). Every row that is not met, and every part not built yet, stands in signoff/pending with its reason.
@@ -114,16 +114,17 @@ The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fi
 | band, pump code | 9, 33 | 13, 37 | 3, 31 |
 | fitted lock vctrl, Kvco | 0.836 V, 710 MHz/V | 0.819 V, 625 MHz/V | 0.867 V, 746 MHz/V |
 | locked, settling run | 1 | 1 | 1 |
-| first and final error, settling run | 688 and 9.0 ps | 932 and 4.5 ps | 915 and −15.6 ps |
-| inside ±100 ps from, settling run | 294 ns | 134 ns | 554 ns |
-| tenth of the first error reached, settling run and model | 25.2 and 168.5 ns | 117.1 and 153.2 ns | 142.6 and 183.1 ns |
-| error at the start and after ten cycles, transistor run | −126 and −6401 ps | 73 and −3.9 ps | 79 and −64 ps |
+| first and final error, settling run | 932.8 and −7.6 ps | 960.9 and −5.6 ps | 916.4 and −13.7 ps |
+| inside ±100 ps from, settling run | 414 ns | 134 ns | 554 ns |
+| tenth of the first error reached, settling run and model | 134.9 and 140.5 ns | 120.9 and 130.6 ns | 142.2 and 156.5 ns |
+| divided period at the preset vctrl and after its correction | 20.018 and 19.984 ns | 19.975 and 20.010 ns | 19.996 and 19.996 ns |
+| first and last counted error, transistor run | 65.2 and −115.2 ps | 92.9 and −4.0 ps | 72.3 and −56.1 ps |
+| null of charge against error, and its slope | 5.8 ps, 0.0202 fC/ps | 26.1 ps, 0.0168 fC/ps | −7.2 ps, 0.0274 fC/ps |
 | oscillator cycles in each divided cycle, transistor run | 20 | 20 | 20 |
-| supply power, transistor run | 8.23 mW | 6.48 mW | 10.27 mW |
-| CPU time, settling and transistor run | 2529 s and 1155 s | 2009 s and 769 s | 2794 s and 1508 s |
+| supply power, transistor run | 7.99 mW | 6.48 mW | 10.26 mW |
+| CPU time, settling and transistor run | 2015 s and 1047 s | 1859 s and 944 s | 2405 s and 1573 s |
 
-The columns come from `signoff sim` of the loop bench at each corner through a configuration that includes signoff/nunta.toml, with the amplifier in its replica form and the detector's clear released at 1 ns. At tt the amplifier's start-up edges put the detector one edge out of step, so the transistor run pumped up in every cycle and the settling run's first cycles overshot (doc/notes/loop.md). The detector's clear is now released at 12 ns, after the amplifier has settled. At slow the transistor run's errors fell from 73 to −3.9 ps, but two cycles near +25 ps and the first cycle carried charge against the error's sign.
-
+The columns come from the CI run of commit 754766f on a clean clone (`bash .ci/run`, signoff/nunta.toml). At tt the corrected vctrl left the divided period 16 ps short, so the counted errors drift from +65 to −115 ps while the pump pulls them back, each cycle with the sign of its error about the null (doc/notes/loop.md).
 
 ### Whole transistor loop
 
