@@ -191,7 +191,7 @@ At fast the trim constant that centres N = 20 on 1.91 MHz is 210.0 (code 35.3). 
 
 At fast the trim at −40 °C gives 1.489 to 1.550 MHz at 125 °C, against 1.553 to 1.730 MHz at −40 °C, and the trim at 125 °C gives 1.928 to 2.166 MHz at −40 °C. Both stay inside the specification's 1.3 to 2.8 MHz. The amplifier's gain is 4.967 at −40 °C and 5.686 at 125 °C, so the step is not the amplifier's alone. The bandwidth at 125 °C with its own trim was not printed.
 
-At tt and −40 °C the amplifier passes its first edge pair and then neither output rises again for the two cycles that follow, both in the bench's run from power-up and in a copy started from an operating point (reltol 1e-3, build/model/exp). The same run at 27 °C passes every cycle. The temperature case stays open until the amplifier works cold.
+At tt and −40 °C neither amplifier output rises again after a glitch at power-up, both in the bench's run from power-up and in a copy started from an operating point (reltol 1e-3, build/model/exp). The same run at 27 °C passes every cycle. The cause is the arm keeper of the amplifier's edge flags, which wins over its pull-up when cold (doc/notes/ta.md, design failures). The temperature case stays open until the amplifier works cold.
 
 ### Planted fault
 
