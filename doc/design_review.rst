@@ -124,9 +124,9 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - F4
      - The amplifier's gain moved by 5.8% between reltol 1e-3 with a 20 ps step and reltol 1e-4 with a 10 ps step, more than the gain row's margin.
      - figures not trustworthy
-     - The step at which halving it moves the gain and the span slopes by less than 1% was found once (10 ps at reltol 1e-3) and is recorded in the amplifier's note. The run time is held by the sweep plan.
-     - amplifier bench note, step and reltol table; the linear range itself was not rerun at the halved step
-     - partly
+     - The step at which halving it moves the gain, the span slopes and the linear range by less than 1% was found once (10 ps at reltol 1e-3) and is recorded in the amplifier's note. The run time is held by the sweep plan.
+     - amplifier bench note, step and reltol table, and the whole bench at tt rerun at a 5 ps step (gain 0.30%, linear range 0.19 ps)
+     - yes
    * - F5
      - The deck, simulate and transient helpers lived in the loop bench, and the tuning post had its own table reader, while the model, spur, offset and monitor benches were still to come.
      - copies to come

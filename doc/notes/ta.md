@@ -78,7 +78,7 @@ The step was chosen once on a short copy of the bench at tt: five cycles of 14 n
 | 1e-4 | 20 ps | 5.531, 5.536, 5.465 | 5.534 | −159.6 ps | 273 s |
 | 1e-4 | 10 ps | 5.486, 5.521, 5.486 | 5.504 | −158.9 ps | 327 s |
 
-Halving the step from 10 to 5 ps at reltol 1e-3 moves the gain by 0.25% and each span slope by at most 0.35%, and reltol 1e-4 at 10 ps agrees with it to 0.35%. The bench uses reltol 1e-3 and a 10 ps maximum step. At 20 ps the last span moves by 3.9% and the output at zero by 19 ps. The linear range itself was not rerun at the halved step. The CPU times are from a shared machine.
+Halving the step from 10 to 5 ps at reltol 1e-3 moves the gain by 0.25% and each span slope by at most 0.35%, and reltol 1e-4 at 10 ps agrees with it to 0.35%. The bench uses reltol 1e-3 and a 10 ps maximum step. At 20 ps the last span moves by 3.9% and the output at zero by 19 ps. The whole bench was then rerun once at tt with a 5 ps maximum step, on the deck of the CI run of commit 754766f in plain ngspice with the kit's compatibility mode (ngbehavior=hsa). Against that CI run at 10 ps, the gain moved from 5.503 to 5.519 (0.30%), the linear range from 259.34 to 259.15 ps, every 40 ps span slope over the fine and mid sweeps by at most 0.66%, and the output offset from −103.9 to −105.4 ps. Both moves are far under a tenth of the rows' margins (0.04 of gain and 5.9 ps of range). A first try of that rerun started ngspice without the compatibility mode and read a gain of 3.74, so a copy of a deck must carry the same .spiceinit as the bench. The CPU times are from a shared machine.
 
 ## Results
 
