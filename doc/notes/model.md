@@ -199,4 +199,6 @@ tests/faults/circuit_pump_legs_wide.patch draws the pump's seven code legs at tw
 
 ### A run without its settings
 
+`make model-params` stopped with "bench 'model' needs a name of its own" once signoff/nunta.toml gained the model bench, because model/params/fit.toml includes that file and also listed a bench of the same name. fit.toml now holds the fit bench alone, and `make model-bench` takes the model bench through the include.
+
 In the CI run of commit 656ca27 the model bench stopped at fast in the fit's amplifier run, with a fatal BSIM4 parameter check (Vsat not positive at −40 °C in one pfet bin). The same deck had passed in a run of the bench outside CI. Its log had no line of the compatibility mode, so ngspice had started without the folder's .spiceinit, and the kit's model checks, which that file turns off, stopped the run. The fit runs two ngspice processes in one folder, and each run rewrote .spiceinit in place, so one process could read it while the other had just emptied it. benches/spice.py now writes the file once and by rename (tests/test_spice.py).
