@@ -1,10 +1,11 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all model loop loop-full loop-step swaps tuning amplifier pytest signoff test clean
 
-all: model
+all: model layout
 
 model: build/model/oscillator.osdi build/model/filter.osdi
 
@@ -72,6 +73,12 @@ noise-plot:
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+.PHONY: layout
+layout: build/layout/ta.gds
+
+build/layout/ta.gds: layout/ta.py $(wildcard layout/ta_*.py)
+	$(PYTHON_EXE) layout/ta.py $@
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

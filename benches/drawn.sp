@@ -1,0 +1,87 @@
+drawn amplifier bench
+.include analog/ta.spice
+.include analog/pfd.spice
+
+.options method=trap reltol=1e-3 klu
+
+* divided edges move by shift, set from the first edge pair
+.param shift=0
+
+vdd vdd 0 {vdd}
+vmeter vdd vdd_ta 0
+
+* 13 cycles of 12 ns, the divided edge 5 ps later each cycle
+vref ref_source 0 pulse(0 {vdd} 3n 0.5n 0.5n 5.5n 12n 13)
+rref_source ref_source ref_in 50
+cref_pad ref_in 0 1p
+vdiv div_source 0 pulse(0 {vdd} {3.119n + shift} 100p 100p 5n 12.005n 13)
+
+* divider output stage
+xdriver1_n div_pre div_source 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xdriver1_p div_pre div_source vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdriver2_n div_in div_pre 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdriver2_p div_in div_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* counter clock pin of the logic
+cdiv_counter div_in 0 2f
+
+* amplify throughout
+vthrough through 0 0
+
+xta vdd_ta 0 ref_in div_in through ta_ref ta_div ta
+
+* next stages
+xpfd vdd 0 ta_ref ta_div 0 up upb dn dnb pfd
+* The tdc's input stage, as drawn in the tdc: a minimum inverter into one of
+* twice its size. The whole tdc triples the run time for the same load.
+xtdc_ref1_n tdc_ref1 ta_ref 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtdc_ref1_p tdc_ref1 ta_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtdc_ref2_n tdc_ref2 tdc_ref1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtdc_ref2_p tdc_ref2 tdc_ref1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtdc_div1_n tdc_div1 ta_div 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtdc_div1_p tdc_div1 ta_div vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtdc_div2_n tdc_div2 tdc_div1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtdc_div2_p tdc_div2 tdc_div1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* pump switch gates
+cup_gate up 0 10f
+cupb_gate upb 0 10f
+cdn_gate dn 0 10f
+cdnb_gate dnb 0 10f
+
+* wire loads as in the top netlist
+cw_ref_in ref_in 0 15f
+cw_div_in div_in 0 21f
+cw_through through 0 15f
+cw_ta_ref ta_ref 0 9f
+cw_ta_div ta_div 0 9f
+cw_up up 0 6f
+cw_upb upb 0 6f
+cw_dn dn 0 6f
+cw_dnb dnb 0 6f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref_in) v(div_in) v(ta_ref) v(ta_div)
+let half = @vdd[dc] / 2
+
+* The first edge pair sets shift, so that the sweep starts at -30 ps at the
+* pins at every corner; two warm-up cycles, then -20 to +30 ps.
+tran 10p 5n 0 20p
+meas tran ref_first when v(ref_in)=$&half rise=1
+meas tran div_first when v(div_in)=$&half rise=1
+if length(ref_first) = 0 or length(div_first) = 0
+  echo "drawn: the first edge pair was not found"
+  quit 1
+end
+let shift_new = -30e-12 - (div_first - ref_first)
+print shift_new
+alterparam shift = $&shift_new
+reset
+
+* the amplifier bench's step, converged to 1% (the amplifier's design note)
+tran 10p 160n 0 10p
+wrdata drawn_waves.txt v(ref_in) v(div_in) v(ta_ref) v(ta_div)
+.endc
+.end

@@ -1,0 +1,183 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ta as base
+
+# rows, the gate bars between them
+N_TOP = 2.45
+P_BOTTOM = 3.05
+# licon 0.19 from the ndiff below and 0.115 from the pfets' psdm above
+GATE_BAR = (2.56, 2.89)
+STRAP = base.mid(GATE_BAR)
+GAP = 0.27
+LENGTH = 0.15
+# a chain cell's output strap reaches 0.445 over its edge at y 2.26 to 2.55, so
+# straps and pads keep 0.585 from either edge, in case of a flip
+EDGE = 0.585
+# the first contact column's pad edge on EDGE
+LEFT = EDGE + 0.015
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def gate_contact(cell, x):
+    # li across the licon, so it clears the source contacts above and below
+    cell.square("licon", x, STRAP, base.CONTACT)
+    cell.box("poly", x - 0.135, GATE_BAR[0], x + 0.135, GATE_BAR[1])
+    cell.box("li", x - 0.165, STRAP - 0.085, x + 0.165, STRAP + 0.085)
+    cell.square("npc", x, STRAP, 0.37)
+    cell.square("mcon", x, STRAP, base.CONTACT)
+
+
+def line(cell, x0, x1):
+    cell.box("met1", x0, STRAP - 0.145, x1, STRAP + 0.145)
+
+
+def pad(cell, port, x):
+    cell.square("met1", x, STRAP, 0.32)
+    cell.label("met1", port, x, STRAP)
+    cell.pins[port] = (x, STRAP)
+
+
+class Stage:
+    """An inverter stage, both rows on shared gates and its input contacted at the left."""
+
+    def __init__(self, cell, x, fingers, n_width, p_width):
+        lengths = [LENGTH] * fingers
+        self.n_row = base.Row(cell, x, N_TOP - n_width, n_width, "n", lengths)
+        self.p_row = base.Row(cell, x, P_BOTTOM, p_width, "p", lengths)
+        for left, right in self.n_row.gates:
+            cell.box("poly", left, self.n_row.y0 - 0.13, right, self.p_row.y1 + 0.13)
+        self.input = self.n_row.columns[0]
+        cell.box("poly", self.input - 0.135, GATE_BAR[0], self.n_row.gates[-1][1], GATE_BAR[1])
+        gate_contact(cell, self.input)
+        columns = self.n_row.columns
+        for index in range(0, len(columns), 2):
+            base.strip(cell, columns[index], base.PTAP[0], self.n_row.li_bottom() + 0.1)
+            base.strip(cell, columns[index], self.p_row.li_top() - 0.1, base.NTAP[1])
+        self.drains = columns[1::2]
+        for column in self.drains:
+            base.strip(cell, column, self.n_row.li_bottom(), self.p_row.li_top())
+            cell.square("mcon", column, STRAP, base.CONTACT)
+        self.x1 = self.n_row.x1
+        self.n_y0 = self.n_row.y0
+        self.p_y1 = self.p_row.y1
+
+
+def draw_buffer(layout, name, stages):
+    cell = base.Cell(layout, name)
+    x = LEFT
+    drawn = []
+    for fingers, n_width, p_width in stages:
+        stage = Stage(cell, x, fingers, n_width, p_width)
+        drawn.append(stage)
+        x = stage.x1 + GAP
+    # each output strap to the next input
+    for stage, following in zip(drawn, drawn[1:]):
+        line(cell, stage.drains[0] - 0.115, following.input + 0.115)
+    last = drawn[-1]
+    out = last.drains[-1]
+    width = snap(out + 0.16 + EDGE)
+    line(cell, last.drains[0] - 0.115, out)
+    pad(cell, "in", drawn[0].input)
+    pad(cell, "out", out)
+    cell.box("nsdm", 0.0, min(stage.n_y0 for stage in drawn) - 0.125, width, N_TOP + 0.125)
+    cell.box("psdm", 0.0, P_BOTTOM - 0.125, width, max(stage.p_y1 for stage in drawn) + 0.125)
+    base.rails(cell, 0.0, width)
+    cell.label("met1", "vss", 0.0, base.mid(base.VSS_RAIL))
+    cell.label("met1", "vdd", 0.0, base.mid(base.VDD_RAIL))
+    cell.width = width
+    return cell
+
+
+def draw_ta_switch(layout):
+    # fingers, nfet and pfet finger widths, the taper of the schematic
+    return draw_buffer(layout, "ta_switch", [
+        (1, 0.42, 0.84),
+        (3, 0.60, 1.20),
+        (8, 0.75, 1.50),
+        (25, 0.84, 1.68),
+    ])
+
+
+def draw_ta_switch_b(layout):
+    return draw_buffer(layout, "ta_switch_b", [
+        (1, 0.42, 0.84),
+        (2, 0.60, 1.20),
+        (5, 0.70, 1.40),
+        # 11.05 and 22.1 um, 0.45% over, as fingers stay on the 10 nm grid
+        (13, 0.85, 1.70),
+    ])
+
+
+def draw_load(layout, name, kind, fingers, finger_width):
+    """Fingers with every diffusion on the rail and the gates strapped along the bar."""
+    cell = base.Cell(layout, name)
+    lengths = [LENGTH] * fingers
+    if kind == "n":
+        row = base.Row(cell, LEFT, N_TOP - finger_width, finger_width, kind, lengths)
+        gate_y = (row.y0 - 0.13, GATE_BAR[1])
+    else:
+        row = base.Row(cell, LEFT, P_BOTTOM, finger_width, kind, lengths)
+        gate_y = (GATE_BAR[0], row.y1 + 0.13)
+    width = snap(row.columns[-1] + 0.115 + EDGE)
+    for left, right in row.gates:
+        cell.box("poly", left, gate_y[0], right, gate_y[1])
+    for column in row.columns:
+        if kind == "n":
+            base.strip(cell, column, base.PTAP[0], row.li_bottom() + 0.1)
+        else:
+            base.strip(cell, column, row.li_top() - 0.1, base.NTAP[1])
+    # gate strap, a contact between every two gates
+    first, last = row.columns[0], row.columns[-1]
+    cell.box("poly", first - 0.135, GATE_BAR[0], last + 0.135, GATE_BAR[1])
+    cell.box("npc", first - 0.185, STRAP - 0.185, last + 0.185, STRAP + 0.185)
+    cell.box("li", first - 0.165, STRAP - 0.085, last + 0.165, STRAP + 0.085)
+    for column in row.columns:
+        cell.square("licon", column, STRAP, base.CONTACT)
+        cell.square("mcon", column, STRAP, base.CONTACT)
+    line(cell, first - 0.115, last + 0.115)
+    pad(cell, "net", first)
+    if kind == "n":
+        cell.box("nsdm", 0.0, row.y0 - 0.125, width, row.y1 + 0.125)
+    else:
+        cell.box("psdm", 0.0, row.y0 - 0.125, width, row.y1 + 0.125)
+    base.rails(cell, 0.0, width)
+    cell.label("met1", "vss", 0.0, base.mid(base.VSS_RAIL))
+    cell.label("met1", "vdd", 0.0, base.mid(base.VDD_RAIL))
+    cell.width = width
+    return cell
+
+
+def draw_ta_load(layout):
+    # 150 fingers of 1.6 um, the schematic's 240 um
+    return draw_load(layout, "ta_load", "p", 150, 1.6)
+
+
+def draw_ta_load_b(layout):
+    # 75 fingers of 1.6 um, the schematic's 120 um
+    return draw_load(layout, "ta_load_b", "n", 75, 1.6)
+
+
+PARTS = [draw_ta_switch, draw_ta_switch_b, draw_ta_load, draw_ta_load_b]
+
+
+def main(arguments):
+    folder = Path(arguments[0]) if arguments else Path("build/layout")
+    folder.mkdir(parents=True, exist_ok=True)
+    for draw in PARTS:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        layout.write(str(folder / f"{cell.name}.gds"))
+        pins = ", ".join(f"{port} {x:.3f} {y:.3f}" for port, (x, y) in cell.pins.items())
+        print(f"{cell.name} width {cell.width:.3f} pins {pins}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
