@@ -75,10 +75,21 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 .PHONY: layout
-layout: build/layout/ta.gds
+layout: build/layout/ta.gds build/layout/ta_merged.spice
 
 build/layout/ta.gds: layout/ta.py $(wildcard layout/ta_*.py)
 	$(PYTHON_EXE) layout/ta.py $@
+
+# Magic's extraction of the drawn amplifier with its parallel fingers merged,
+# the netlist that signoff/ta.toml simulates
+build/layout/ta_merged.spice: build/layout/ta.gds layout/merge.py
+	signoff extract signoff/ta.toml ta
+	$(PYTHON) layout/merge.py build/extracted/ta.spice $@
+
+# the layout plot in doc/, rendered from the built GDS
+.PHONY: layout-plot
+layout-plot: build/layout/ta.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/ta_layout.png 1400
 
 signoff: all
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -7,11 +7,11 @@ import numpy as np
 import measure
 from amplifier import LEAD, NODES, line
 
-CYCLES = 13
+CYCLES = 11
 WARM_UP = 2
 STEP = 5e-12
 CENTER = 20e-12
-PERIOD = 12e-9
+PERIOD = 20e-9
 
 
 def cycle_edges(waves, vdd):

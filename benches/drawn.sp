@@ -10,11 +10,12 @@ drawn amplifier bench
 vdd vdd 0 {vdd}
 vmeter vdd vdd_ta 0
 
-* 13 cycles of 12 ns, the divided edge 5 ps later each cycle
-vref ref_source 0 pulse(0 {vdd} 3n 0.5n 0.5n 5.5n 12n 13)
+* 11 cycles of the 20 ns reference period, the divided edge 5 ps later each
+* cycle. At 12 ns the extracted amplifier at slow missed every other edge.
+vref ref_source 0 pulse(0 {vdd} 3n 0.5n 0.5n 9.5n 20n 11)
 rref_source ref_source ref_in 50
 cref_pad ref_in 0 1p
-vdiv div_source 0 pulse(0 {vdd} {3.119n + shift} 100p 100p 5n 12.005n 13)
+vdiv div_source 0 pulse(0 {vdd} {3.119n + shift} 100p 100p 9n 20.005n 11)
 
 * divider output stage
 xdriver1_n div_pre div_source 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -67,7 +68,7 @@ save v(ref_in) v(div_in) v(ta_ref) v(ta_div)
 let half = @vdd[dc] / 2
 
 * The first edge pair sets shift, so that the sweep starts at -30 ps at the
-* pins at every corner; two warm-up cycles, then -20 to +30 ps.
+* pins at every corner; two warm-up cycles, then -20 to +20 ps.
 tran 10p 5n 0 20p
 meas tran ref_first when v(ref_in)=$&half rise=1
 meas tran div_first when v(div_in)=$&half rise=1
@@ -81,7 +82,7 @@ alterparam shift = $&shift_new
 reset
 
 * the amplifier bench's step, converged to 1% (the amplifier's design note)
-tran 10p 160n 0 10p
+tran 10p 222n 0 10p
 wrdata drawn_waves.txt v(ref_in) v(div_in) v(ta_ref) v(ta_div)
 .endc
 .end

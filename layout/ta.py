@@ -440,9 +440,11 @@ ROWS = {
 DIV_PATH = 27.20
 REF_PATH = 38.16
 SPACER = 1.0
-# horizontal met3 tracks across the centre rows
-TRACKS = {"div_edge": 27.86, "mode": 28.6, "mode_b": 29.3, "div_in": 30.445, "clear": 31.2, "clear_b": 31.9,
-          "div_flag": 32.6, "ref_flag": 33.3, "through": 34.09, "ref_in": 34.915, "slow_b": 36.0,
+# Horizontal met3 tracks across the centre rows. The two flags, which switch
+# together near zero input, lie at the two ends of the band with quiet nets
+# between them; side by side they coupled 22 fF and cut the extracted gain.
+TRACKS = {"div_edge": 27.86, "div_flag": 28.6, "mode": 29.6, "mode_b": 30.3, "div_in": 30.445, "clear": 31.5,
+          "clear_b": 32.2, "through": 34.09, "ref_in": 34.915, "ref_flag": 35.3, "slow_b": 36.0,
           "ref_out_b": 36.2, "middle_b": 36.7, "ref_edge": 37.5}
 
 

@@ -18,11 +18,11 @@ ref_in ----> +------+ ta_ref -> +-----+ up, dn -> +------+ vctrl -> +--------+ v
                                             +---------+
 ```
 
-The nine analog blocks are hand-written SPICE subcircuits on sky130_fd_pr devices, one a file in analog/, and analog/nunta.spice joins them with estimated wire loads. The logic in rtl/ runs start-up, band search, bandwidth trim, lock detection and the monitor, clocked at the reference (doc/logic.rst). The model in model/ is fitted to the blocks at each corner and serves the bandwidth, lock time and jitter rows (doc/notes/model.md, doc/notes/behaviour.md, doc/notes/noise.md). The transistor loop benches preset the codes that the logic would set.
+The nine analog blocks are hand-written SPICE subcircuits on sky130_fd_pr devices, one a file in analog/, and analog/nunta.spice joins them with estimated wire loads. The amplifier is the one drawn block. layout/ta.py draws it with klayout.db, and signoff/ta.toml simulates its extracted netlist. The benches of signoff/nunta.toml still simulate its schematic (signoff/pending, ta_layout). The logic in rtl/ runs start-up, band search, bandwidth trim, lock detection and the monitor, clocked at the reference (doc/logic.rst). The model in model/ is fitted to the blocks at each corner and serves the bandwidth, lock time and jitter rows (doc/notes/model.md, doc/notes/behaviour.md, doc/notes/noise.md). The transistor loop benches preset the codes that the logic would set.
 
 ## Tools
 
-The project needs ngspice, OpenVAF, Icarus Verilog (iverilog and vvp), Yosys with read_slang built in, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off tool that judges the benches against the specification's limits. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending. signoff/nunta.toml holds the specification's rows for the whole PLL, and signoff/ta.toml the row of the drawn amplifier, which stays open until the amplifier is drawn.
+The project needs ngspice, OpenVAF, Icarus Verilog (iverilog and vvp), Yosys with read_slang built in, Magic and Netgen, GNU make, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module (PYTHON_EXE names the Python that runs the layout script, python3 by default), the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off tool that judges the benches against the specification's limits and checks the drawn amplifier's DRC, LVS and extraction. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything still failing is listed in signoff/pending. signoff/nunta.toml holds the specification's rows for the whole PLL, and signoff/ta.toml the drawn amplifier alone.
 
 ## Commands
 
@@ -40,6 +40,8 @@ The project needs ngspice, OpenVAF, Icarus Verilog (iverilog and vvp), Yosys wit
 | `make loop-full` | the whole loop on transistors for 2.5 µs at tt |
 | `make loop-step` | the loop bench's two runs at tt with the largest time step and with half of it |
 | `make swaps` | the stages in which stand-ins were replaced by transistors one block at a time |
+| `make layout` | draws the amplifier into build/layout/ta.gds and writes its extracted netlist with parallel fingers merged, build/layout/ta_merged.spice |
+| `make layout-plot` | renders doc/ta_layout.png from the GDS |
 
 `bash .ci/run` installs the Python packages, checks that the tools are present and runs `make test`.
 
@@ -149,6 +151,24 @@ The columns come from the CI run of commit 754766f on a clean clone (`bash .ci/r
 | ta | power at 50 MHz | 584 µW | | | amplifier bench, signoff run |
 
 Each block's note in doc/notes/ gives its design, ports and the rest of its figures.
+
+### Drawn amplifier
+
+layout/ta.py draws the amplifier from the kit's layers and its parts from layout/ta_input.py, layout/ta_buffer.py and layout/ta_output.py (doc/notes/ta_layout.md). The two paths are mirrored about the centre rows, each with its true and complement chains facing across 46 averaging resistors. The switch buffers sit under the reference chain's middle, and their replicas and the copies drive loads of the same device as the 48 enables.
+
+| check | result | run |
+|---|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation | `signoff run signoff/ta.toml` |
+| LVS, Netgen | 1140 devices and 7 ports match | `signoff run signoff/ta.toml` |
+| extraction, capacitance only | 2325 fF of wiring | `signoff run signoff/ta.toml` |
+| ta.area_um2 | 17219 µm² (262.45 by 65.36 µm) | `signoff run signoff/ta.toml` |
+| layout fault, one resistor head's via left out | caught by LVS | `signoff run signoff/ta.toml` |
+
+Magic's extraction gives every finger as its own device, 3576 transistors against the schematic's 1048. layout/merge.py joins parallel fingers into one device of nf fingers and keeps every capacitor. On the drawn bench at tt the merged netlist gave a gain of 3.920 against 3.923 from Magic's own netlist, in 10.2 minutes against 27.4, so signoff/ta.toml simulates the merged one. Those two runs were of a first floorplan whose two flag wires ran side by side across the block and coupled 22 fF, which cut the gain. With the flags at opposite ends of the track band the drawn bench gives 5.471 at tt against 5.504 on the schematic (`signoff sim` of the drawn bench at tt).
+
+![Drawn amplifier](doc/ta_layout.png)
+
+The plot is doc/ta_layout.png, rendered from build/layout/ta.gds by `make layout-plot`.
 
 ## Documents
 
