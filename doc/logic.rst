@@ -82,7 +82,7 @@ The analog-side ports carry the names of the top netlist's subcircuit nunta.
    * - tdc0 to tdc47
      - input
      - 1 each
-     - TDC thermometer taps, 1 for every tap passed
+     - TDC taps as sampled: an even tap reads 0 once passed and an odd tap 1 (the TDC's code convention, doc/notes/pfdtdc.md); nunta_logic inverts the even taps into a thermometer code
    * - tdc_sign
      - input
      - 1
@@ -365,7 +365,7 @@ K·N/Δ takes Δ from the band's fitted curve at the trim taps, where the logic 
 Loop model
 ----------
 
-tb/loop_model.sv is a behavioural, non-synthesisable loop that stands for the analog blocks in the logic bench. It reads the loop parameter file named by +params=FILE, refuses an unknown or missing name, and steps in time by 100 ps (200 steps a reference period, +step_ps=X sets another step). The bias runs bias_start after enable rises, and the trim taps and the oscillator are off before that. While hold is set both filter plates relax to vtrim_mid with hold_tau. The oscillator runs at the band's cubic fit at vtune, held linear beyond 0.45 to 1.25 V, and the divider gives an edge at the exact crossing time of every 2·(8 + p) oscillator cycles, with a new ratio taken at each edge. The edges pair as in the tri-state detector. The pump runs from the leading edge for the amplified lead, which in amplify mode is A·w for a lead w up to the range r of its side (ta_range_late when the divided edge lags, ta_range_early when it leads) and A·r + (w − r) beyond it and in pass-through is w, with a current of pump_unit·code, times pump_boost with boost on. Each pair adds pump_offset over a 0.5 ns reset overlap, the reset pulse of the budget's pump mismatch line. The filter is integrated exactly over each step with the step's mean current. The TDC shows ⌊amplified lead/tdc_tap⌋ taps, clipped to 48, with the sign, at the end of each pair, and holds its last reading when no lagging edge comes. An input of the bench stops the divider.
+tb/loop_model.sv is a behavioural, non-synthesisable loop that stands for the analog blocks in the logic bench. It reads the loop parameter file named by +params=FILE, refuses an unknown or missing name, and steps in time by 100 ps (200 steps a reference period, +step_ps=X sets another step). The bias runs bias_start after enable rises, and the trim taps and the oscillator are off before that. While hold is set both filter plates relax to vtrim_mid with hold_tau. The oscillator runs at the band's cubic fit at vtune, held linear beyond 0.45 to 1.25 V, and the divider gives an edge at the exact crossing time of every 2·(8 + p) oscillator cycles, with a new ratio taken at each edge. The edges pair as in the tri-state detector. The pump runs from the leading edge for the amplified lead, which in amplify mode is A·w for a lead w up to the range r of its side (ta_range_late when the divided edge lags, ta_range_early when it leads) and A·r + (w − r) beyond it and in pass-through is w, with a current of pump_unit·code, times pump_boost with boost on. Each pair adds pump_offset over a 0.5 ns reset overlap, the reset pulse of the budget's pump mismatch line. The filter is integrated exactly over each step with the step's mean current. The TDC shows ⌊amplified lead/tdc_tap⌋ taps, clipped to 48, with the sign, at the end of each pair, in the transistor TDC's convention (even taps 0 once passed), and holds its last reading when no lagging edge comes. An input of the bench stops the divider.
 
 The bench runs on the fitted model/params/tt.params unless --params names another file. tests/cases/logic_params.py writes the two cases that need their own file from it, with every band's four fit terms multiplied by one factor, so that each band keeps its fitted shape. logic_params_boundary.txt scales the bands so that 1 GHz lies at the geometric middle of bands 7 and 8 at vtrim_mid (978.2 and 1022.3 MHz there). logic_params_unreachable.txt puts every band at 0.55 of its frequency, so that band 15 reaches 1.000 GHz at 1.25 V, short of the 1.2 GHz at N = 24. The script is rerun after each new fit.
 
@@ -468,3 +468,5 @@ Design attempts
 The first run of cold20 failed its frequency check with an error of 69/1024, because the bench read the monitor 1100 cycles after lock, when the last complete window still began before lock. The bench now holds lock for 2100 cycles before it reads the monitor. The first stopped case failed its loss_of_lock bound of 8 cycles at 10 cycles, and the bound is now 12 cycles after the latency was counted through (section Lock and loss of lock). The bench first released reset on the falling reference edge itself, so whether the falling-edge codes left reset on that edge depended on the simulator's order of events, and the N = 20 lock time read 17.36 µs or 17.00 µs with no change to the logic. Reset is now released 1 ns after the falling edge.
 
 The fitted tt parameter file made the cold start at N = 16 keep band 7 at vctrl 0.66 V and lock in 29.42 µs, over the specification's 25 µs, and N = 18 keep band 9 at 0.70 V (model bench at tt and ``python3 benches/logic.py --params model/params/tt.params --ratio 16 --case cold``). The reset step was 50 cycles (1 µs), and the fitted bias starts 1.279 µs after enable, so the oscillator was off for the first part of the first count. Band 8 read 27 edges at N = 16 against 38.6 when running, its bit was kept, and the reach test then stepped the band down to 7. At N = 20 the first bit is right either way, which hid the fault. The provisional parameter file had put the bias start at exactly 1 µs. The reset step is now 100 cycles, which covers the slow corner's 1.488 µs, and every cold start now keeps the band next to the target at vtrim_mid. The bench gained that band check, which fails the 50-cycle reset step at N = 16 (run of the cold16 case on a copy of the RTL).
+
+The logic first summed the TDC's sampled taps as thermometer bits, and the loop model gave it thermometer bits, so the logic bench passed. The transistor TDC's even taps read 0 once passed (its code convention, doc/notes/pfdtdc.md), so with the real TDC the logic would have read 24 taps at zero error and a wrong code everywhere else. This was found while building the monitor bench, by reading the RTL against the TDC's note. nunta_logic now inverts the even taps, and the loop model gives the transistor TDC's convention. ``make logic`` then printed failures = 0, cases = 9 and reset_unknowns = 0, and ``make lint-logic`` passed.

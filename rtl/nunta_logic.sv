@@ -143,7 +143,9 @@ module nunta_logic #(
     logic [2:0]  divider_code;
     logic [6:0]  pump_drive;
 
-    assign tdc = {tdc47, tdc46, tdc45, tdc44, tdc43, tdc42, tdc41, tdc40, tdc39, tdc38, tdc37, tdc36, tdc35, tdc34, tdc33, tdc32, tdc31, tdc30, tdc29, tdc28, tdc27, tdc26, tdc25, tdc24, tdc23, tdc22, tdc21, tdc20, tdc19, tdc18, tdc17, tdc16, tdc15, tdc14, tdc13, tdc12, tdc11, tdc10, tdc9, tdc8, tdc7, tdc6, tdc5, tdc4, tdc3, tdc2, tdc1, tdc0};
+    // even taps of the line read 0 once passed, odd taps 1 (the tdc's code convention)
+    localparam logic [47:0] EVEN_TAPS = 48'h5555_5555_5555;
+    assign tdc = {tdc47, tdc46, tdc45, tdc44, tdc43, tdc42, tdc41, tdc40, tdc39, tdc38, tdc37, tdc36, tdc35, tdc34, tdc33, tdc32, tdc31, tdc30, tdc29, tdc28, tdc27, tdc26, tdc25, tdc24, tdc23, tdc22, tdc21, tdc20, tdc19, tdc18, tdc17, tdc16, tdc15, tdc14, tdc13, tdc12, tdc11, tdc10, tdc9, tdc8, tdc7, tdc6, tdc5, tdc4, tdc3, tdc2, tdc1, tdc0} ^ EVEN_TAPS;
 
     // divided clock domain
     gray_counter counter (

@@ -224,7 +224,8 @@ module loop_model #(
         last_code = reference_first ? taps : -taps;
         last_error = reference_first ? lead_out : -lead_out;
         pairs++;
-        tdc <= #((at - now) * 1.0e12) thermometer;
+        // as the transistor tdc reads: even taps 0 once passed
+        tdc <= #((at - now) * 1.0e12) thermometer ^ 48'h5555_5555_5555;
         tdc_sign <= #((at - now) * 1.0e12) reference_first;
     endtask
 
@@ -316,7 +317,7 @@ module loop_model #(
         pairs = 0;
         ref_in = 1'b0;
         div = 1'b0;
-        tdc = '0;
+        tdc = 48'h5555_5555_5555;
         tdc_sign = 1'b0;
         step_index = 0;
 

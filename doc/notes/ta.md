@@ -104,6 +104,21 @@ The linear range reads the end of the mid sweep at all three corners, and no 40 
 
 Taking the 24 fast cells (1.36 ns at 56.55 ps) from the divided path at −2 ns leaves 0.84 ns of receiver, flag, start cell, replica, end cell and selector at slow, so the divided chain held slow takes about 8.5 ns there.
 
+## Drawn amplifier
+
+The layout and its failures are in doc/notes/ta_layout.md. The drawn bench (benches/drawn.sp) holds the amplifier alone with the amplifier bench's sources, the PFD and the TDC's input stages as loads, and the same wire loads. It runs two warm-up cycles and nine more with the divided edge at −20 to +20 ps in 5 ps steps, one every 20 ns reference period, and fits the gain over them. `signoff run signoff/ta.toml` on commit fd26145, on the extracted netlist with parallel fingers merged, gave these figures.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gain, drawn | 5.479 | 5.850 | 5.240 |
+| gain, amplifier bench on the schematic (above) | 5.50 | 5.94 | 5.27 |
+| output offset, drawn | −288.2 ps | −451.1 ps | −152.9 ps |
+| output offset, amplifier bench on the schematic | −103.9 ps | −183.5 ps | −17.7 ps |
+| delay at zero input, drawn | 5.04 ns | 6.73 ns | 3.91 ns |
+| delay at zero input, schematic | 3.71 ns | 5.06 ns | 2.84 ns |
+
+The schematic run of the drawn bench at tt gave 5.504, the amplifier bench's figure. Wiring adds about 35% to every cell's delay (58.5 against 43.1 ps a fast cell and 338 against 247 ps a slow one at tt, from a run of the drawn bench's first two cycles that saved the chain nodes), so the gain, a ratio of delays, moves by less than 2%. The offset at the input grows from 19 to 53 ps at tt and from 31 to 77 ps at slow. Its cause is not settled. In the chain-node run, on the first floorplan, the switch buffer took 329 ps from the reference middle to its output against 295 ps through the replica, a 34 ps difference that keeps the divided chain fast for longer. The switch buffer drives 141 fF of rail wiring and the replica 38 fF. The offset bench, not built yet, is to judge the offset. At slow the extracted amplifier needs about 14 ns from one reference edge to being armed for the next. With 12 ns cycles the drawn bench at slow saw only every other reference edge pass, so it runs at the 20 ns reference period.
+
 ## Attempts at the linear range
 
 | attempt | form | ta_linear_range | run |
