@@ -19,6 +19,10 @@ loop: model
 tuning amplifier:
 	signoff sim signoff/nunta.toml $@ --corner $(CORNER)
 
+.PHONY: monitor
+monitor:
+	signoff sim benches/monitor.toml monitor --corner $(CORNER)
+
 .PHONY: amplifier-cell
 amplifier-cell:
 	signoff sim benches/ta_cell.toml amplifier_cell --corner slow
