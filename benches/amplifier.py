@@ -1,7 +1,3 @@
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 import measure
@@ -25,8 +21,9 @@ CENTER = 20e-12
 SLACK = 5e-12
 
 
-def cycle_edges(waves, vdd):
-    """First rising edge of each node in every reference cycle after warm-up, one edge exactly per node and cycle."""
+def cycle_edges(waves, vdd, expected=None, last_width=LAST_WIDTH, warm_up=WARM_UP):
+    """First rising edge of each node in every reference cycle after warm-up, one edge exactly per node and cycle.
+    A cycle runs to the next reference window, the last one for last_width."""
     time = waves["time"]
     edges = {}
     for node in NODES:
@@ -34,18 +31,19 @@ def cycle_edges(waves, vdd):
         if key not in waves:
             raise ValueError(f"the waveform file has no {key}")
         edges[node] = measure.crossings(time, waves[key], vdd / 2, "rise")
-    expected = WARM_UP + sum(sweep[1] for sweep in SWEEPS)
+    if expected is None:
+        expected = WARM_UP + sum(sweep[1] for sweep in SWEEPS)
     if edges["ref_in"].size != expected:
         raise ValueError(f"{edges['ref_in'].size} reference edges, {expected} expected")
     starts = edges["ref_in"] - LEAD
-    ends = np.append(starts[1:], starts[-1] + LAST_WIDTH)
+    ends = np.append(starts[1:], starts[-1] + last_width)
     found = {}
     for node, times in edges.items():
         counts = np.searchsorted(times, ends) - np.searchsorted(times, starts)
         if np.any(counts != 1):
             bad = int(np.flatnonzero(counts != 1)[0])
             raise ValueError(f"{node} has {counts[bad]} rising edges in cycle {bad}, one expected")
-        found[node] = measure.first_in_windows(times, starts, LAST_WIDTH)[WARM_UP:]
+        found[node] = measure.first_in_windows(times, starts, last_width)[warm_up:]
     return found
 
 
@@ -118,17 +116,5 @@ def figures(waves, vdd):
     return result
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    waves = measure.read_wrdata(folder / "amplifier_waves.txt")
-    for name, value in figures(waves, vdd).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError, OSError) as error:
-        print(f"amplifier: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("amplifier", "amplifier_waves.txt", figures)

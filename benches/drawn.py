@@ -1,11 +1,7 @@
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 import measure
-from amplifier import LEAD, NODES, line
+from amplifier import cycle_edges, line
 
 CYCLES = 11
 WARM_UP = 2
@@ -14,32 +10,9 @@ CENTER = 20e-12
 PERIOD = 20e-9
 
 
-def cycle_edges(waves, vdd):
-    """First rising edge of each node in every reference cycle after warm-up, one edge exactly per node and cycle."""
-    time = waves["time"]
-    edges = {}
-    for node in NODES:
-        key = f"v({node})"
-        if key not in waves:
-            raise ValueError(f"the waveform file has no {key}")
-        edges[node] = measure.crossings(time, waves[key], vdd / 2, "rise")
-    if edges["ref_in"].size != CYCLES:
-        raise ValueError(f"{edges['ref_in'].size} reference edges, {CYCLES} expected")
-    starts = edges["ref_in"] - LEAD
-    ends = starts + PERIOD
-    found = {}
-    for node, times in edges.items():
-        counts = np.searchsorted(times, ends) - np.searchsorted(times, starts)
-        if np.any(counts != 1):
-            bad = int(np.flatnonzero(counts != 1)[0])
-            raise ValueError(f"{node} has {counts[bad]} rising edges in cycle {bad}, one expected")
-        found[node] = measure.first_in_windows(times, starts, PERIOD)[WARM_UP:]
-    return found
-
-
 def figures(waves, vdd):
     """Gain, offset and delay around zero input, from the sweep's waveforms."""
-    edges = cycle_edges(waves, vdd)
+    edges = cycle_edges(waves, vdd, expected=CYCLES, last_width=PERIOD, warm_up=WARM_UP)
     delta_in = edges["div_in"] - edges["ref_in"]
     delta_out = edges["ta_div"] - edges["ta_ref"]
     delay = (edges["ta_ref"] - edges["ref_in"] + edges["ta_div"] - edges["div_in"]) / 2
@@ -60,17 +33,5 @@ def figures(waves, vdd):
     return result
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    waves = measure.read_wrdata(folder / "drawn_waves.txt")
-    for name, value in figures(waves, vdd).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError, OSError) as error:
-        print(f"drawn: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("drawn", "drawn_waves.txt", figures)

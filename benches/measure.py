@@ -1,5 +1,8 @@
 import io
+import os
 import re
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -260,3 +263,16 @@ def correction_null(errors, charges):
     if slope == 0:
         raise ValueError("the charge does not follow the error")
     return float(-intercept / slope), float(slope)
+
+
+def run_post(bench, wave_file, figures):
+    """A bench's post script: figures(waves, vdd) from its waveform file in $SIGNOFF_DIR, printed as name = value.
+    Any failure prints the bench's name and the reason and exits with 1."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        for name, value in figures(read_wrdata(folder / wave_file), vdd).items():
+            print(f"{name} = {value:.6g}")
+    except (ValueError, KeyError, OSError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)

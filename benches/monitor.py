@@ -1,7 +1,3 @@
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 import measure
@@ -264,17 +260,5 @@ def code_figures(table):
     return result
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    waves = measure.read_wrdata(folder / "monitor_waves.txt")
-    for name, value in code_figures(cycle_table(waves, vdd)).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, KeyError, OSError) as error:
-        print(f"monitor: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run_post("monitor", "monitor_waves.txt", lambda waves, vdd: code_figures(cycle_table(waves, vdd)))

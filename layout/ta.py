@@ -733,6 +733,19 @@ def draw_amplifier(layout):
     return top
 
 
+def write_parts(parts, arguments):
+    """Each part alone in build/layout/CELL.gds (or the folder given), for checking it on its own."""
+    folder = Path(arguments[0]) if arguments else Path("build/layout")
+    folder.mkdir(parents=True, exist_ok=True)
+    for draw in parts:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw(layout)
+        layout.write(str(folder / f"{cell.name}.gds"))
+        pins = ", ".join(f"{name} ({x:.3f}, {y:.3f})" for name, (x, y) in cell.pins.items())
+        print(f"{cell.name} width {cell.width:.3f} {pins}")
+
+
 def main(arguments):
     target = Path(arguments[0]) if arguments else Path("build/layout/ta.gds")
     target.parent.mkdir(parents=True, exist_ok=True)

@@ -1,8 +1,6 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ta as base
 
@@ -167,17 +165,5 @@ def draw_ta_load_b(layout):
 PARTS = [draw_ta_switch, draw_ta_switch_b, draw_ta_load, draw_ta_load_b]
 
 
-def main(arguments):
-    folder = Path(arguments[0]) if arguments else Path("build/layout")
-    folder.mkdir(parents=True, exist_ok=True)
-    for draw in PARTS:
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = draw(layout)
-        layout.write(str(folder / f"{cell.name}.gds"))
-        pins = ", ".join(f"{port} {x:.3f} {y:.3f}" for port, (x, y) in cell.pins.items())
-        print(f"{cell.name} width {cell.width:.3f} pins {pins}")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    base.write_parts(PARTS, sys.argv[1:])

@@ -416,16 +416,5 @@ def draw_ta_flag(layout):
     return cell
 
 
-def main(arguments):
-    target = Path(arguments[0]) if arguments else Path("build/layout")
-    target.mkdir(parents=True, exist_ok=True)
-    for draw in (draw_ta_receiver, draw_ta_latch, draw_ta_flag):
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = draw(layout)
-        layout.write(str(target / f"{cell.name}.gds"))
-        print(cell.name, f"width {cell.width:.3f}", " ".join(f"{k}=({x:.3f},{y:.3f})" for k, (x, y) in cell.pins.items()))
-
-
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    base.write_parts((draw_ta_receiver, draw_ta_latch, draw_ta_flag), sys.argv[1:])

@@ -222,17 +222,5 @@ def draw_ta_select(layout):
 PARTS = [draw_ta_clear, draw_ta_select, draw_ta_select_load, draw_ta_clear_load, draw_ta_input_load]
 
 
-def main(arguments):
-    folder = Path(arguments[0]) if arguments else Path("build/layout")
-    folder.mkdir(parents=True, exist_ok=True)
-    for draw in PARTS:
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = draw(layout)
-        layout.write(str(folder / f"{cell.name}.gds"))
-        pins = ", ".join(f"{name} ({x:.3f}, {y:.3f})" for name, (x, y) in cell.pins.items())
-        print(f"{cell.name} width {cell.width:.3f} {pins}")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    base.write_parts(PARTS, sys.argv[1:])
