@@ -86,8 +86,8 @@ build/layout/ta.gds: layout/ta.py $(wildcard layout/ta_*.py)
 
 # Magic's extraction of the drawn amplifier with its parallel fingers merged,
 # the netlist that signoff/ta.toml simulates
-build/layout/ta_merged.spice: build/layout/ta.gds layout/merge.py
-	signoff extract signoff/ta.toml ta
+build/layout/ta_merged.spice: build/layout/ta.gds layout/merge.py layout/extract.toml
+	signoff extract layout/extract.toml ta
 	$(PYTHON) layout/merge.py build/extracted/ta.spice $@
 
 # the layout plot in doc/, rendered from the built GDS
