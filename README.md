@@ -42,6 +42,7 @@ The project needs ngspice, OpenVAF, Icarus Verilog (iverilog and vvp), Yosys wit
 | `make swaps` | the stages in which stand-ins were replaced by transistors one block at a time |
 | `make layout` | draws the amplifier into build/layout/ta.gds and writes its extracted netlist with parallel fingers merged, build/layout/ta_merged.spice |
 | `make layout-plot` | renders doc/ta_layout.png from the GDS |
+| `make monitor` | the monitor bench at one corner (`CORNER=slow`), not yet in signoff/nunta.toml (doc/notes/monitor.md) |
 
 `bash .ci/run` installs the Python packages, checks that the tools are present and runs `make test`.
 
@@ -53,24 +54,24 @@ Every figure below comes from a bench run on the schematic netlists (transistors
 
 | row | limit | tt | slow | fast | bench and source |
 |---|---|---|---|---|---|
-| tuning_low, lowest band at 0.45 V | at most 0.8 GHz | 0.515 | 0.411 | 0.660 | tuning, schematic, CI run of commit 754766f |
-| tuning_high, highest band at 1.25 V | at least 1.2 GHz | 1.796 | 1.420 | 2.194 | tuning, schematic, CI run of commit 754766f |
-| band_overlap | at least 25 % | 83.9 | 81.7 | 86.3 | tuning, schematic, CI run of commit 754766f |
-| ta_gain | 5.1 to 6.9 | 5.50 | 5.94 | 5.27 | amplifier, schematic, CI run of commit 754766f |
-| ta_linear_range | at least 200 ps | 259.3 | 259.6 | 259.9 | amplifier, schematic, CI run of commit 754766f |
-| ta_saturation_sign | 1 | 1 | 1 | 1 | amplifier, schematic, CI run of commit 754766f |
-| bandwidth_low, crossover after trim, N = 16 to 24 | at least 1.3 MHz | 1.846 | 1.929 | 1.553 | model, CI run of commit 754766f |
-| bandwidth_high, the same | at most 2.8 MHz | 1.953 | 2.195 | 1.741 | model, CI run of commit 754766f |
-| peaking, worst N (stretch) | at most 1.5 dB | 0.93 | 0.72 | 1.35 | model, CI run of commit 754766f |
-| lock_time, cold start, worst N | at most 25 µs | 19.04 | 19.34 | 19.16 | model with the logic, CI run of commit 754766f |
-| jitter, estimate at 1.0 GHz | at most 10 ps | 8.65 | 9.08 | 8.14 | model, estimate, CI run of commit 754766f |
-| jitter_stretch | at most 8 ps | 8.65 | 9.08 | 8.14 | model, estimate, missed, CI run of commit 754766f |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop, settling run with fitted oscillator and divider, the rest schematic, CI run of commit 754766f |
-| loop_count | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 754766f |
-| loop_correction | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 754766f |
-| power_analog, in lock at 1.0 GHz | at most 20 mW | 7.99 | | | loop, transistor run, schematic, CI run of commit 754766f |
-| model_agreement, phase-step settling | at most 20 % | 4.12 | 8.05 | 10.03 | loop, model against the settling run, CI run of commit 754766f |
-| logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | 0, 9, 0 | | | logic, RTL in Icarus, CI run of commit 754766f |
+| tuning_low, lowest band at 0.45 V | at most 0.8 GHz | 0.515 | 0.411 | 0.660 | tuning, schematic, CI run of commit 71bd98d |
+| tuning_high, highest band at 1.25 V | at least 1.2 GHz | 1.796 | 1.420 | 2.194 | tuning, schematic, CI run of commit 71bd98d |
+| band_overlap | at least 25 % | 83.9 | 81.7 | 86.3 | tuning, schematic, CI run of commit 71bd98d |
+| ta_gain | 5.1 to 6.9 | 5.50 | 5.94 | 5.27 | amplifier, schematic, CI run of commit 71bd98d |
+| ta_linear_range | at least 200 ps | 259.3 | 259.6 | 259.9 | amplifier, schematic, CI run of commit 71bd98d |
+| ta_saturation_sign | 1 | 1 | 1 | 1 | amplifier, schematic, CI run of commit 71bd98d |
+| bandwidth_low, crossover after trim, N = 16 to 24 | at least 1.3 MHz | 1.846 | 1.929 | 1.553 | model, CI run of commit 71bd98d |
+| bandwidth_high, the same | at most 2.8 MHz | 1.953 | 2.195 | 1.741 | model, CI run of commit 71bd98d |
+| peaking, worst N (stretch) | at most 1.5 dB | 0.93 | 0.72 | 1.35 | model, CI run of commit 71bd98d |
+| lock_time, cold start, worst N | at most 25 µs | 19.04 | 19.34 | 19.16 | model with the logic, CI run of commit 71bd98d |
+| jitter, estimate at 1.0 GHz | at most 10 ps | 8.65 | 9.08 | 8.14 | model, estimate, CI run of commit 71bd98d |
+| jitter_stretch | at most 8 ps | 8.65 | 9.08 | 8.14 | model, estimate, missed, CI run of commit 71bd98d |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop, settling run with fitted oscillator and divider, the rest schematic, CI run of commit 71bd98d |
+| loop_count | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 71bd98d |
+| loop_correction | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 71bd98d |
+| power_analog, in lock at 1.0 GHz | at most 20 mW | 7.99 | | | loop, transistor run, schematic, CI run of commit 71bd98d |
+| model_agreement, phase-step settling | at most 20 % | 3.92 | 7.21 | 12.16 | loop, model against the settling run, CI run of commit 71bd98d |
+| logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | 0, 9, 0 | | | logic, RTL in Icarus, CI run of commit 71bd98d |
 
 The tuning rows come from the tuning bench after the oscillator's bias mirrors were revised (doc/notes/vco.md). The model rows come from the model bench, which fits the blocks at its corner, runs the logic's cold start at N = 16 to 24 in Icarus around the fitted loop and takes the trim code that the logic set (doc/notes/model.md). The jitter is an estimate from .noise and the ring's impulse sensitivity, not a noiseless transient (doc/notes/noise.md). Every row that is not met, and every part not built yet, stands in signoff/pending with its reason.
 
@@ -158,16 +159,16 @@ layout/ta.py draws the amplifier from the kit's layers and its parts from layout
 
 | check | result | run |
 |---|---|---|
-| DRC, KLayout deck and Magic's full rules | no violation | `signoff run signoff/ta.toml` |
-| LVS, Netgen | 1140 devices and 7 ports match | `signoff run signoff/ta.toml` |
-| extraction, capacitance only | 2325 fF of wiring | `signoff run signoff/ta.toml` |
-| ta.area_um2 | 17219 µm² (262.45 by 65.36 µm) | `signoff run signoff/ta.toml` |
-| layout fault, one resistor head's via left out | caught by LVS | `signoff run signoff/ta.toml` |
-| ta_gain_drawn, 5.1 to 6.9 | 5.479 at tt, 5.850 at slow, 5.240 at fast | `signoff run signoff/ta.toml`, SIGNOFF PASS |
+| DRC, KLayout deck and Magic's full rules | no violation | signoff/ta.toml, CI run of commit 71bd98d |
+| LVS, Netgen | 1140 devices and 7 ports match | signoff/ta.toml, CI run of commit 71bd98d |
+| extraction, capacitance only | 2325 fF of wiring | signoff/ta.toml, CI run of commit 71bd98d |
+| ta.area_um2 | 17219 µm² (262.45 by 65.36 µm) | signoff/ta.toml, CI run of commit 71bd98d |
+| layout fault, one resistor head's via left out | caught by LVS | signoff/ta.toml, CI run of commit 71bd98d |
+| ta_gain_drawn, 5.1 to 6.9 | 5.479 at tt, 5.850 at slow, 5.240 at fast | signoff/ta.toml in the CI run of commit 71bd98d, SIGNOFF PASS |
 
 The schematic gives 5.50, 5.94 and 5.27 on the amplifier bench (CI run of commit 754766f). The extracted output offset is larger, −288, −451 and −153 ps against −104, −184 and −18 ps, and the delay at zero input grows by about 35% (doc/notes/ta.md).
 
-Magic's extraction gives every finger as its own device, 3576 transistors against the schematic's 1048. layout/merge.py joins parallel fingers into one device of nf fingers and keeps every capacitor. On the drawn bench at tt the merged netlist gave a gain of 3.920 against 3.923 from Magic's own netlist, in 10.2 minutes against 27.4, so signoff/ta.toml simulates the merged one. Those two runs were of a first floorplan whose two flag wires ran side by side across the block and coupled 22 fF, which cut the gain. With the flags at opposite ends of the track band the drawn bench gives the gains in the table, on commit fd26145.
+Magic's extraction gives every finger as its own device, 3576 transistors against the schematic's 1048. layout/merge.py joins parallel fingers into one device of nf fingers and keeps every capacitor. On the drawn bench at tt the merged netlist gave a gain of 3.920 against 3.923 from Magic's own netlist, in 10.2 minutes against 27.4, so signoff/ta.toml simulates the merged one. Those two runs were of a first floorplan whose two flag wires ran side by side across the block and coupled 22 fF, which cut the gain. With the flags at opposite ends of the track band the drawn bench gives the gains in the table, the same to the printed digits as a run of `signoff run signoff/ta.toml` on commit fd26145.
 
 ![Drawn amplifier](doc/ta_layout.png)
 

@@ -119,6 +119,8 @@ The layout and its failures are in doc/notes/ta_layout.md. The drawn bench (benc
 
 The schematic run of the drawn bench at tt gave 5.504, the amplifier bench's figure. Wiring adds about 35% to every cell's delay (58.5 against 43.1 ps a fast cell and 338 against 247 ps a slow one at tt, from a run of the drawn bench's first two cycles that saved the chain nodes), so the gain, a ratio of delays, moves by less than 2%. The offset at the input grows from 19 to 53 ps at tt and from 31 to 77 ps at slow. Its cause is not settled. In the chain-node run, on the first floorplan, the switch buffer took 329 ps from the reference middle to its output against 295 ps through the replica, a 34 ps difference that keeps the divided chain fast for longer. The switch buffer drives 141 fF of rail wiring and the replica 38 fF. The offset bench, not built yet, is to judge the offset. At slow the extracted amplifier needs about 14 ns from one reference edge to being armed for the next. With 12 ns cycles the drawn bench at slow saw only every other reference edge pass, so it runs at the 20 ns reference period.
 
+The step check ran once at fast, the corner with the least margin. A copy of the drawn bench with a 5 ps largest step (`signoff sim` of that copy at fast, merged extraction) gave 5.2485 against 5.2399 at 10 ps, a move of 0.0086 against a tenth of the 0.140 margin to 5.1, so the 10 ps step stands.
+
 ### The extraction in the loop's benches
 
 A development configuration that gave the amplifier its layout and merged extraction in signoff/nunta.toml ran the amplifier and loop benches at tt once (`signoff sim` of each bench at tt). The amplifier bench met its rows: gain 5.465, linear range 259.4 ps, saturation 1, input offset 52.6 ps against 18.9 ps on the schematic, delay 5.04 ns, 1084 µW against 793 µW, in 52 minutes of CPU. The loop bench locked (lock_typical and lock_corners 1, loop_count 1, 8.29 mW), but missed loop_correction, with a null of 305.8 ps in the transistor run, and model_agreement, at 130.7 %. So signoff/nunta.toml still simulates the schematic amplifier. The offset must come down first, through equal loads on the switch buffer and its replica, and the benches' 12 and 14 ns cycles must move to the reference period.
