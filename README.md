@@ -166,7 +166,7 @@ layout/ta.py draws the amplifier from the kit's layers and its parts from layout
 | layout fault, one resistor head's via left out | caught by LVS | signoff/ta.toml, CI run of commit 71bd98d |
 | ta_gain_drawn, 5.1 to 6.9 | 5.479 at tt, 5.850 at slow, 5.240 at fast | signoff/ta.toml in the CI run of commit 71bd98d, SIGNOFF PASS |
 
-The schematic gives 5.50, 5.94 and 5.27 on the amplifier bench (CI run of commit 754766f). The extracted output offset is larger, −288, −451 and −153 ps against −104, −184 and −18 ps, and the delay at zero input grows by about 35% (doc/notes/ta.md).
+The schematic gives 5.50, 5.94 and 5.27 on the amplifier bench (CI run of commit 71bd98d). The extracted output offset is larger, −288, −451 and −153 ps against −104, −184 and −18 ps, and the delay at zero input grows by about 35% (doc/notes/ta.md).
 
 Magic's extraction gives every finger as its own device, 3576 transistors against the schematic's 1048. layout/merge.py joins parallel fingers into one device of nf fingers and keeps every capacitor. On the drawn bench at tt the merged netlist gave a gain of 3.920 against 3.923 from Magic's own netlist, in 10.2 minutes against 27.4, so signoff/ta.toml simulates the merged one. Those two runs were of a first floorplan whose two flag wires ran side by side across the block and coupled 22 fF, which cut the gain. With the flags at opposite ends of the track band the drawn bench gives the gains in the table, the same to the printed digits as a run of `signoff run signoff/ta.toml` on commit fd26145.
 
