@@ -43,4 +43,5 @@ Magic gives each finger as a device, 3576 transistors against the schematic's 10
 | LVS short of through with the flags, and of clear_b with ref_edge | the flags' met2 wires to the centre tracks ran through the latch's input pins | receivers and latches moved left of the flags |
 | LVS short of ref_flag with div_flag | both flag wires left the chain starts at the same x, one down and one up, and met where their tracks crossed | the reference flag takes the higher track, so the two wires no longer overlap |
 | the drawn bench gave a gain of 3.92 at tt on the first extraction, against 5.50 on the schematic (`signoff sim` of the drawn bench at tt, Magic's netlist and the merged one alike) | the reference and divided flag wires ran on neighbouring met3 tracks across the whole block and coupled 21.7 fF. Near zero input both flags switch together, so each edge's delay depended on the other's timing and the input difference was compressed before the chains. Cell delays were not the cause: a run that saved the chain nodes gave 58.5 ps fast and 338 ps slow a cell on the extraction against 43.1 and 247 ps on the schematic, the same ratio of 5.8 | the two flags take the two ends of the track band with the static mode and clear wires between them. The gain is 5.471 at tt (drawn bench, merged netlist) |
+| the first clean-clone CI run stopped in `make layout` | `signoff extract signoff/ta.toml ta` refused, because that configuration names the merged netlist as its extraction and a clean clone has none yet | make layout extracts through layout/extract.toml, which leaves that key out |
 | part labels in the whole amplifier | the part modules import the script as module ta, a second copy of the class that kept its labels on | the script runs as module ta |
