@@ -110,9 +110,6 @@ def figures(waves, vdd):
         "pass_gain": pass_gain,
         "pass_offset_ps": pass_offset * 1e12,
     }
-    for name, value in result.items():
-        if not np.isfinite(value):
-            raise ValueError(f"{name} is {value}")
     return result
 
 

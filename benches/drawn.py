@@ -27,9 +27,6 @@ def figures(waves, vdd):
     gain, offset = line(delta_in[middle], delta_out[middle])
     _, delay_zero = line(delta_in[middle], delay[middle])
     result = {"gain": gain, "offset_ps": offset * 1e12, "delay_ns": delay_zero * 1e9}
-    for name, value in result.items():
-        if not np.isfinite(value):
-            raise ValueError(f"{name} is {value}")
     return result
 
 

@@ -267,11 +267,15 @@ def correction_null(errors, charges):
 
 def run_post(bench, wave_file, figures):
     """A bench's post script: figures(waves, vdd) from its waveform file in $SIGNOFF_DIR, printed as name = value.
-    Any failure prints the bench's name and the reason and exits with 1."""
+    A figure that is not finite, or any other failure, prints the bench's name and the reason and exits with 1."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        for name, value in figures(read_wrdata(folder / wave_file), vdd).items():
+        result = figures(read_wrdata(folder / wave_file), vdd)
+        for name, value in result.items():
+            if not np.isfinite(value):
+                raise ValueError(f"{name} is {value}")
+        for name, value in result.items():
             print(f"{name} = {value:.6g}")
     except (ValueError, KeyError, OSError) as error:
         print(f"{bench}: {error}", file=sys.stderr)

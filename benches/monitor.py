@@ -254,9 +254,6 @@ def code_figures(table):
         "undecided_reads": int(np.count_nonzero(~decided)),
         "gain": np.polyfit(delta_in, delta_out, 1)[0],
     }
-    for name, value in result.items():
-        if not np.isfinite(value):
-            raise ValueError(f"{name} is {value}")
     return result
 
 

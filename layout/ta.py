@@ -180,6 +180,15 @@ def rails(cell, left, right):
         x += 0.43
 
 
+def close_part(cell, width):
+    """A part cell's rails and taps across its width, its supplies labelled, its width set."""
+    rails(cell, 0.0, width)
+    cell.label("met1", "vss", width / 2, mid(VSS_RAIL))
+    cell.label("met1", "vdd", width / 2, mid(VDD_RAIL))
+    cell.width = width
+    return cell
+
+
 def draw_chain_cell(layout):
     """ta_cell: an always-on unit stack and five switched stacks, in a row of twelve gates."""
     cell = Cell(layout, "ta_cell")

@@ -86,11 +86,7 @@ def draw_buffer(layout, name, stages):
     pad(cell, "out", out)
     cell.box("nsdm", 0.0, min(stage.n_y0 for stage in drawn) - 0.125, width, N_TOP + 0.125)
     cell.box("psdm", 0.0, P_BOTTOM - 0.125, width, max(stage.p_y1 for stage in drawn) + 0.125)
-    base.rails(cell, 0.0, width)
-    cell.label("met1", "vss", 0.0, base.mid(base.VSS_RAIL))
-    cell.label("met1", "vdd", 0.0, base.mid(base.VDD_RAIL))
-    cell.width = width
-    return cell
+    return base.close_part(cell, width)
 
 
 def draw_ta_switch(layout):
@@ -145,11 +141,7 @@ def draw_load(layout, name, kind, fingers, finger_width):
         cell.box("nsdm", 0.0, row.y0 - 0.125, width, row.y1 + 0.125)
     else:
         cell.box("psdm", 0.0, row.y0 - 0.125, width, row.y1 + 0.125)
-    base.rails(cell, 0.0, width)
-    cell.label("met1", "vss", 0.0, base.mid(base.VSS_RAIL))
-    cell.label("met1", "vdd", 0.0, base.mid(base.VDD_RAIL))
-    cell.width = width
-    return cell
+    return base.close_part(cell, width)
 
 
 def draw_ta_load(layout):

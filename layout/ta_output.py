@@ -62,6 +62,11 @@ class Part(base.Cell):
         self.poly_contact(x, y, npc=False)
         self.npc.insert(db.Box(base.um(x - 0.185), base.um(y - 0.185), base.um(x + 0.185), base.um(y + 0.185)))
 
+    def gate_pin(self, name, x, y):
+        """A gate pad that is also the port's pin."""
+        self.pad(x, y)
+        self.pin(name, x, y)
+
     def pin(self, name, x, y, contact=True):
         if contact:
             self.square("mcon", x, y, base.CONTACT)
@@ -99,17 +104,14 @@ class Part(base.Cell):
         self.box("met1", p.columns[columns[0]] - 0.115, y - 0.145, p.columns[columns[-1]] + 0.115, y + 0.145)
 
     def finish(self, right):
-        self.width = round(right + EDGE, 3)
-        base.rails(self, 0.0, self.width)
-        self.box("nsdm", 0.0, self.n_bottom - 0.125, self.width, N_TOP + 0.125)
-        self.box("psdm", 0.0, self.p_bottom - 0.125, self.width, P_TOP + 0.125)
+        width = round(right + EDGE, 3)
+        self.box("nsdm", 0.0, self.n_bottom - 0.125, width, N_TOP + 0.125)
+        self.box("psdm", 0.0, self.p_bottom - 0.125, width, P_TOP + 0.125)
         # pad cuts closer than the npc spacing share one box
         npc = self.layout.layer(*base.LAYERS["npc"])
         for group in self.npc.sized(base.um(0.135), base.um(0.135), 4).merged().each():
             self.cell.shapes(npc).insert(group.bbox().enlarged(-base.um(0.135), -base.um(0.135)))
-        self.label("met1", "vss", self.width / 2, base.mid(base.VSS_RAIL))
-        self.label("met1", "vdd", self.width / 2, base.mid(base.VDD_RAIL))
-        return self
+        return base.close_part(self, width)
 
 
 # one inverter, its output dummy left open
@@ -119,8 +121,7 @@ def draw_load(layout, name, n_width, p_width):
     cell.sources(n, p, [0])
     cell.strap(n.columns[1], n, p)
     x = n.gates[0] - SHIFT
-    cell.pad(x, TIER[0])
-    cell.pin("in", x, TIER[0])
+    cell.gate_pin("in", x, TIER[0])
     return cell.finish(n.x1)
 
 
@@ -154,10 +155,8 @@ def draw_ta_clear(layout):
     ref_done, div_done = n.columns[0], n.columns[2]
     cell.strap(ref_done, n, p)
     cell.strap(div_done, n, p)
-    cell.pad(n.gates[0], TIER[0])
-    cell.pin("ref_end_b", n.gates[0], TIER[0])
-    cell.pad(n.gates[1], TIER[1])
-    cell.pin("div_end_b", n.gates[1], TIER[1])
+    cell.gate_pin("ref_end_b", n.gates[0], TIER[0])
+    cell.gate_pin("div_end_b", n.gates[1], TIER[1])
     # both done, a nand with ref_done next to clear_b
     both_n, both_p = nand(cell, n.x1 + BREAK)
     cell.pad(both_n.gates[0], TIER[0])
@@ -180,15 +179,11 @@ def draw_ta_clear(layout):
 def draw_ta_select(layout):
     cell = Part(layout, "ta_select")
     chain_n, chain_p = nand(cell, EDGE)
-    cell.pad(chain_n.gates[0], TIER[0])
-    cell.pin("mode_b", chain_n.gates[0], TIER[0])
-    cell.pad(chain_n.gates[1], TIER[1])
-    cell.pin("chain", chain_n.gates[1], TIER[1])
+    cell.gate_pin("mode_b", chain_n.gates[0], TIER[0])
+    cell.gate_pin("chain", chain_n.gates[1], TIER[1])
     bypass_n, bypass_p = nand(cell, chain_n.x1 + BREAK)
-    cell.pad(bypass_n.gates[0], TIER[0])
-    cell.pin("mode", bypass_n.gates[0], TIER[0])
-    cell.pad(bypass_n.gates[1], TIER[1])
-    cell.pin("bypass", bypass_n.gates[1], TIER[1])
+    cell.gate_pin("mode", bypass_n.gates[0], TIER[0])
+    cell.gate_pin("bypass", bypass_n.gates[1], TIER[1])
     # joined, chain_pick next to the output
     join_n, join_p = nand(cell, bypass_n.x1 + BREAK)
     cell.pad(join_n.gates[0], TIER[0])

@@ -443,3 +443,17 @@ def test_correction_null_garbled(errors, charges):
 def test_correction_garbled(errors, charges, floor):
     with pytest.raises(ValueError):
         measure.correction_ok(errors, charges, floor)
+
+
+def test_run_post_prints_figures_and_refuses_a_nan(tmp_path, monkeypatch, capsys):
+    (tmp_path / "waves.txt").write_text("time v(a)\n0 0\n1e-9 1.8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    measure.run_post("bench", "waves.txt", lambda waves, vdd: {"top": float(waves["v(a)"].max() / vdd)})
+    assert capsys.readouterr().out == "top = 1\n"
+    with pytest.raises(SystemExit) as stop:
+        measure.run_post("bench", "waves.txt", lambda waves, vdd: {"top": float("nan")})
+    assert stop.value.code == 1
+    assert "bench: top is nan" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        measure.run_post("bench", "missing.txt", lambda waves, vdd: {})

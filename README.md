@@ -48,7 +48,7 @@ The project needs ngspice, OpenVAF, Icarus Verilog (iverilog and vvp), Yosys wit
 
 ## Results
 
-Every figure below comes from a bench run on the schematic netlists (transistors, no layout extracted) or from the model fitted to them, through `signoff sim` of one bench at one corner with a configuration that includes signoff/nunta.toml. Each row names its bench. The model rows are model figures.
+Every figure below comes from a bench run on the schematic netlists (transistors, no layout extracted) or from the model fitted to them, except those of the drawn amplifier, which come from its extracted netlist, through `signoff sim` of one bench at one corner with a configuration that includes signoff/nunta.toml. Each row names its bench. The model rows are model figures.
 
 ### Specification rows
 
