@@ -1,6 +1,5 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all model loop loop-full loop-step swaps tuning amplifier pytest signoff test clean
@@ -95,8 +94,20 @@ build/layout/ta_merged.spice: build/layout/ta.gds layout/merge.py layout/extract
 layout-plot: build/layout/ta.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/ta_layout.png 1400
 
+# The two configurations run side by side on the machine's 8 cores: the drawn
+# amplifier's on 2 and the PLL's on 6 (doc/notes/ci.md). Each one's wall time is
+# written to build/wall_NAME.txt for .ci/run.
 signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build
+	@rm -f build/wall_ta.txt build/wall_nunta.txt
+	@start=$$(date +%s); \
+	( signoff run -j 2 signoff/ta.toml > build/signoff_ta.log 2>&1; status=$$?; \
+	  echo "signoff/ta.toml $$(( $$(date +%s) - start )) s" > build/wall_ta.txt; exit $$status ) & drawn_run=$$!; \
+	signoff run -j 6 signoff/nunta.toml; whole=$$?; \
+	echo "signoff/nunta.toml $$(( $$(date +%s) - start )) s" > build/wall_nunta.txt; \
+	wait $$drawn_run; drawn=$$?; \
+	cat build/signoff_ta.log; \
+	test $$whole -eq 0 && test $$drawn -eq 0
 
 test: pytest lint-logic signoff
 	@echo "open items (signoff/pending):"
