@@ -5,20 +5,21 @@ import measure
 NODES = ("ref_in", "div_in", "ta_ref", "ta_div")
 # a cycle's window opens this long before its reference edge, which leaves room for a divided edge 2 ns early
 LEAD = 2.5e-9
-# the last cycle's window is as long as the longest cycle of the deck
-LAST_WIDTH = 18e-9
-WARM_UP = 2
-# sweeps of the deck in order: name, cycles, measured input that they must reach below and above, programmed step
+# the last cycle's window is one reference period
+LAST_WIDTH = 20e-9
+WARM_UP = 1
+# sweeps of the deck in order after warm-up: name, first programmed input, step, cycles
 SWEEPS = (
-    ("fine", 23, -20e-12, 20e-12, 2e-12),
-    ("mid", 27, -240e-12, 240e-12, 20e-12),
-    ("negative", 4, -1.9e-9, -0.6e-9, 500e-12),
-    ("positive", 4, 0.6e-9, 1.9e-9, 500e-12),
-    ("pass", 5, -30e-12, 30e-12, 20e-12),
+    ("negative", -2e-9, 0.0, 1),
+    ("grid", -260e-12, 40e-12, 14),
+    ("pass", -40e-12, 80e-12, 2),
+    ("positive", 2e-9, 0.0, 1),
 )
+# a measured input lies this close to its programmed one, up to the centring's residue and solver scatter
+PLACE = 5e-12
 CENTER = 20e-12
-# mid points sit on a 20 ps grid up to solver scatter, so each 40 ps span takes them with this much room
-SLACK = 5e-12
+SPAN = 40e-12
+TOLERANCE = 0.10
 
 
 def cycle_edges(waves, vdd, expected=None, last_width=LAST_WIDTH, warm_up=WARM_UP):
@@ -32,7 +33,7 @@ def cycle_edges(waves, vdd, expected=None, last_width=LAST_WIDTH, warm_up=WARM_U
             raise ValueError(f"the waveform file has no {key}")
         edges[node] = measure.crossings(time, waves[key], vdd / 2, "rise")
     if expected is None:
-        expected = WARM_UP + sum(sweep[1] for sweep in SWEEPS)
+        expected = WARM_UP + sum(sweep[3] for sweep in SWEEPS)
     if edges["ref_in"].size != expected:
         raise ValueError(f"{edges['ref_in'].size} reference edges, {expected} expected")
     starts = edges["ref_in"] - LEAD
@@ -47,26 +48,63 @@ def cycle_edges(waves, vdd, expected=None, last_width=LAST_WIDTH, warm_up=WARM_U
     return found
 
 
+def programmed():
+    """The programmed inputs of the sweeps after warm-up, in the deck's order."""
+    return np.concatenate([first + step * np.arange(cycles) for _, first, step, cycles in SWEEPS])
+
+
 def sweeps(delta_in):
-    """Index ranges of the deck's sweeps, each checked to rise in steps near its programmed one and to reach far enough."""
+    """Index ranges of the deck's sweeps, every measured input checked against its programmed one."""
+    wanted = programmed()
+    if delta_in.size != wanted.size:
+        raise ValueError(f"{delta_in.size} measured inputs, {wanted.size} programmed")
+    miss = np.abs(delta_in - wanted)
+    if np.any(miss > PLACE):
+        bad = int(np.argmax(miss))
+        raise ValueError(
+            f"cycle {bad} after warm-up measured {delta_in[bad] * 1e12:.2f} ps at the pins,"
+            f" {wanted[bad] * 1e12:g} ps programmed"
+        )
     ranges = {}
     begin = 0
-    for name, cycles, low, high, step in SWEEPS:
-        end = begin + cycles
-        part = delta_in[begin:end]
-        steps = np.diff(part)
-        # the measured input differs from the programmed one by driver delay and solver error, not by a whole step
-        if np.any(steps < step / 2) or np.any(steps > 3 * step / 2):
-            worst = steps[np.argmax(np.abs(steps - step))]
-            raise ValueError(f"the {name} sweep has a step of {worst * 1e12:.2f} ps, {step * 1e12:g} ps programmed")
-        if part.min() > low or part.max() < high:
-            raise ValueError(
-                f"the {name} sweep spans {part.min() * 1e12:.1f} to {part.max() * 1e12:.1f} ps,"
-                f" short of {low * 1e12:g} to {high * 1e12:g} ps"
-            )
-        ranges[name] = slice(begin, end)
-        begin = end
+    for name, _, _, cycles in SWEEPS:
+        ranges[name] = slice(begin, begin + cycles)
+        begin += cycles
     return ranges
+
+
+def grid_range(delta_in, delta_out, center=CENTER, span=SPAN, tolerance=TOLERANCE):
+    """Gain over the grid's middle span and the input half-range over which each span between neighbours keeps
+    its slope within tolerance of it. Inputs rise by span within PLACE, and the middle span runs from -center to
+    +center. A side reaches the inner end of its first failing span, or its last point."""
+    if delta_in.size < 2 or np.any(np.abs(np.diff(delta_in) - span) > PLACE):
+        raise ValueError(f"the grid does not rise in steps of {span * 1e12:g} ps")
+    middle = np.flatnonzero(np.abs(np.abs(delta_in) - center) <= PLACE)
+    if middle.size != 2 or delta_in[middle[0]] > 0:
+        raise ValueError(f"the grid has no span from -{center * 1e12:g} to +{center * 1e12:g} ps")
+    slopes = np.diff(delta_out) / np.diff(delta_in)
+    gain = slopes[middle[0]]
+    if gain == 0:
+        raise ValueError("the gain around zero is zero")
+    bad = np.abs(slopes - gain) > tolerance * abs(gain)
+    # span i runs from point i to point i + 1
+    above = np.arange(middle[1], slopes.size)
+    below = np.arange(middle[0] - 1, -1, -1)
+    if above.size == 0 or above.size != below.size:
+        raise ValueError(f"the grid has {below.size} spans below the middle and {above.size} above")
+    failing = above[bad[above]]
+    positive = delta_in[failing[0]] if failing.size else delta_in[-1]
+    failing = below[bad[below]]
+    negative = -delta_in[failing[0] + 1] if failing.size else -delta_in[0]
+    return float(gain), float(min(positive, negative))
+
+
+def through(x, y):
+    """Slope and intercept of the line through two points."""
+    if x.size != 2 or x[1] == x[0]:
+        raise ValueError(f"a line through two points, not {x.size}")
+    slope = (y[1] - y[0]) / (x[1] - x[0])
+    return float(slope), float(y[0] - slope * x[0])
 
 
 def line(x, y):
@@ -85,20 +123,16 @@ def figures(waves, vdd):
     delay = (edges["ta_ref"] - edges["ref_in"] + edges["ta_div"] - edges["div_in"]) / 2
     parts = sweeps(delta_in)
 
-    def joined(*names):
-        return np.concatenate([np.arange(delta_in.size)[parts[name]] for name in names])
-
-    linear = joined("fine", "mid")
-    gain, linear_range = measure.gain_and_range(delta_in[linear], delta_out[linear], center=CENTER, slack=SLACK)
-    amplify = joined("fine", "mid", "negative", "positive")
-    saturation = measure.saturation_ok(delta_in[amplify], delta_out[amplify])
-
-    fine_in, fine_out, fine_delay = (values[parts["fine"]] for values in (delta_in, delta_out, delay))
-    middle = np.abs(fine_in) <= CENTER
-    _, offset = line(fine_in[middle], fine_out[middle])
-    _, delay_zero = line(fine_in[middle], fine_delay[middle])
-
-    pass_gain, pass_offset = line(delta_in[parts["pass"]], delta_out[parts["pass"]])
+    grid = parts["grid"]
+    gain, linear_range = grid_range(delta_in[grid], delta_out[grid])
+    middle = np.arange(delta_in.size)[grid]
+    middle = middle[np.abs(np.abs(delta_in[middle]) - CENTER) <= PLACE]
+    _, offset = through(delta_in[middle], delta_out[middle])
+    _, delay_zero = through(delta_in[middle], delay[middle])
+    amplify = np.concatenate([np.arange(delta_in.size)[parts[name]] for name in ("negative", "grid", "positive")])
+    # the 2 ns points count with their placement
+    saturation = measure.saturation_ok(delta_in[amplify], delta_out[amplify], high=2e-9 + PLACE)
+    pass_gain, pass_offset = through(delta_in[parts["pass"]], delta_out[parts["pass"]])
 
     result = {
         "gain": gain,

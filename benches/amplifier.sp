@@ -11,30 +11,29 @@ vdd vdd 0 {vdd}
 * supply meter of the amplifier alone
 vmeter vdd vdd_ta 0
 
-* Pulse trains in series give one reference edge a cycle, each train alone in
-* its own time. fine: 25 cycles of 12 ns from 0. mid: 27 cycles of 14 ns from
-* 303 ns. negative and positive: 4 cycles of 18 ns each from 684 and 759 ns.
-* pass: 5 cycles of 12 ns from 835 ns, in pass-through.
-vref_fine ref_source ref_mid pulse(0 {vdd} 3n 0.5n 0.5n 5.5n 12n 25)
-vref_mid ref_mid ref_negative pulse(0 {vdd} 306n 0.5n 0.5n 5.5n 14n 27)
-vref_negative ref_negative ref_positive pulse(0 {vdd} 687n 0.5n 0.5n 5.5n 18n 4)
-vref_positive ref_positive ref_pass pulse(0 {vdd} 762n 0.5n 0.5n 5.5n 18n 4)
-vref_pass ref_pass 0 pulse(0 {vdd} 838n 0.5n 0.5n 5.5n 12n 5)
+* One reference edge every 20 ns, the reference period, for 19 cycles. At
+* slow the extracted amplifier needs about 14 ns to be armed again.
+vref ref_source 0 pulse(0 {vdd} 3n 0.5n 0.5n 9.5n 20n 19)
 * reference, 50 ohm with 0.5 ns edges into the pad
 rref_source ref_source ref_in 50
 cref_pad ref_in 0 1p
 
-* The divided edge steps against the reference by the difference of the
-* periods. A delay of 145 ps after the reference's pulse start puts it near
-* the reference crossing at tt through the driver below, and shift corrects
-* it at each corner. Programmed steps are 2 ps from -26 ps (two warm-up
-* cycles), 20 ps from -260 ps, 500 ps over -2 to -0.5 ns and 0.5 to 2 ns,
-* and 20 ps from -40 ps in pass-through.
-vdiv_fine div_source div_mid pulse(0 {vdd} {3.119n + shift} 100p 100p 5n 12.002n 25)
-vdiv_mid div_mid div_negative pulse(0 {vdd} {305.885n + shift} 100p 100p 5n 14.02n 27)
-vdiv_negative div_negative div_positive pulse(0 {vdd} {685.145n + shift} 100p 100p 5n 18.5n 4)
-vdiv_positive div_positive div_pass pulse(0 {vdd} {762.645n + shift} 100p 100p 5n 18.5n 4)
-vdiv_pass div_pass 0 pulse(0 {vdd} {838.105n + shift} 100p 100p 5n 12.02n 5)
+* Divided pulse trains in series, each alone in its own cycles, step against
+* the reference by the difference of the periods. A delay of 145 ps after the
+* reference's pulse start puts the divided edge near the reference crossing
+* at tt through the driver below, and shift corrects it at each corner.
+* start: 2 cycles from 0, -300 ps for warm-up, then -2 ns, the negative end
+* of saturation.
+* grid: 14 cycles from 2, -260 to +260 ps in 40 ps, whose spans between
+* neighbours give the gain (-20 to +20 ps) and the range.
+* pass: 2 cycles from 16, -40 and +40 ps, in pass-through.
+* positive: 1 cycle, the last, +2 ns, the positive end of saturation. At slow
+* the extracted amplifier is not ready again 20 ns after a +2 ns edge, so no
+* cycle follows it. The grid's 220 and 260 ps are the near ends.
+vdiv_start div_source div_grid pulse(0 {vdd} {2.845n + shift} 100p 100p 5n 18.3n 2)
+vdiv_grid div_grid div_pass pulse(0 {vdd} {42.885n + shift} 100p 100p 5n 20.04n 14)
+vdiv_pass div_pass div_positive pulse(0 {vdd} {323.105n + shift} 100p 100p 5n 20.08n 2)
+vdiv_positive div_positive 0 pulse(0 {vdd} {365.145n + shift} 100p 100p 5n 20n 1)
 
 * divider output stage
 xdriver1_n div_pre div_source 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -44,8 +43,8 @@ xdriver2_p div_in div_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 
 * counter clock pin of the logic
 cdiv_counter div_in 0 2f
 
-* pass-through from the last train on, set while the reference is low
-vthrough through 0 pwl(0 0 835n 0 835.1n {vdd})
+* pass-through for the pass train, set while the reference is low
+vthrough through 0 pwl(0 0 320n 0 320.1n {vdd} 360n {vdd} 360.1n 0)
 
 xta vdd_ta 0 ref_in div_in through ta_ref ta_div ta
 
@@ -86,8 +85,8 @@ set wr_vecnames
 save v(ref_in) v(div_in) v(ta_ref) v(ta_div) i(vmeter)
 let half = @vdd[dc] / 2
 
-* The first edge pair sets shift, so that the fine sweep is centred on zero
-* at the pins at every corner. The first divided edge is programmed at -28 ps.
+* The first edge pair sets shift, so that the sweeps are centred on zero at
+* the pins at every corner. The first divided edge is programmed at -300 ps.
 tran 10p 5n 0 20p
 meas tran ref_first when v(ref_in)=$&half rise=1
 meas tran div_first when v(div_in)=$&half rise=1
@@ -95,19 +94,19 @@ if length(ref_first) = 0 or length(div_first) = 0
   echo "amplifier: the first edge pair was not found"
   quit 1
 end
-let shift_new = -26e-12 - (div_first - ref_first)
+let shift_new = -300e-12 - (div_first - ref_first)
 print shift_new
 alterparam shift = $&shift_new
 reset
 
-* reltol 1e-3 and a 10 ps maximum step, converged to 1% (the amplifier's
-* design note)
-tran 10p 899n 0 10p
+* reltol 1e-3 and a 10 ps maximum step (the amplifier's design note, solver
+* step). 19 cycles of 20 ns from 3 ns, the last cut to 17 ns, which holds
+* its output edges (14.4 ns after the reference edge at slow, extracted).
+tran 10p 380n 0 10p
 
-* Supply energy of ten fine cycles around zero input, given as the power of
-* one edge pair every 20 ns of the 50 MHz reference.
-meas tran ta_current avg i(vmeter) from=99n to=219n
-let ta_power_uw = 1e6 * ta_current * @vdd[dc] * 12 / 20
+* supply power over the grid's two cycles at -20 and +20 ps
+meas tran ta_current avg i(vmeter) from=163n to=203n
+let ta_power_uw = 1e6 * ta_current * @vdd[dc]
 print ta_power_uw
 
 wrdata amplifier_waves.txt v(ref_in) v(div_in) v(ta_ref) v(ta_div)

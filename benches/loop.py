@@ -33,6 +33,10 @@ TRANSISTOR_WARM_UP = 1
 # cycles within this of the run's own null are not judged for sign
 CORRECTION_FLOOR = 20e-12
 LOCK_CYCLES = 20
+# Reference cycles of the settling run. The model's phase step from 1 ns at fast, the corner that settles last,
+# stays inside 83 ps, room for errors a fifth larger than the model's, from its 31st edge, and the lock measure
+# holds the 20 after that (doc/notes/loop.md).
+SETTLING_CYCLES = 50
 
 # the pad input crosses vdd/2 half a ramp plus one rc after the source starts
 REFERENCE_RAMP = 0.5e-9
@@ -376,8 +380,16 @@ def edges_of(table, vdd):
     return reference, divided
 
 
-def settling(folder, vdd, fit, standins, osdi, stop, name="settling"):
-    """Closed loop from the preset band, pump code and vctrl, and a 1 ns initial phase error."""
+def settling_stop(delay, cycles):
+    """The end of a run whose reference source starts at delay, half a period after its last counted edge."""
+    if not isinstance(cycles, (int, np.integer)) or cycles < LOCK_CYCLES + 1:
+        raise SimulationError(f"a settling run needs a whole number of at least {LOCK_CYCLES + 1} cycles, not {cycles!r}")
+    return delay + (cycles - 0.5) * REFERENCE_PERIOD
+
+
+def settling(folder, vdd, fit, standins, osdi, cycles, name="settling"):
+    """Closed loop from the preset band, pump code and vctrl, and a 1 ns initial phase error, for a count of
+    reference cycles."""
     oscillator = None
     if "vco" in standins:
         oscillator = {key: fit[key] for key in ("f0", "k1", "k2", "k3")} | {"v0": MIDDLE}
@@ -388,9 +400,12 @@ def settling(folder, vdd, fit, standins, osdi, stop, name="settling"):
         lead, _ = first_divided_edge(folder, vdd, fit, standins, oscillator, osdi, INITIAL_ERROR + 1e-9, name + "_edges")
     delay = lead - INITIAL_ERROR - REFERENCE_LAG
     circuit = bench_circuit(vdd, fit, delay, standins, oscillator)
+    stop = settling_stop(delay, cycles)
     table, log = transient(folder, name, circuit, stop, ["v(ref_in)", "v(div)", "v(xnunta.vctrl)"], osdi, step(standins),
                            LOOP_OPTIONS)
     reference, divided = edges_of(table, vdd)
+    if reference.size != cycles:
+        raise SimulationError(f"{name}: {reference.size} reference edges, {cycles} expected")
     errors = measure.phase_errors(reference, divided)
     locked = measure.locked(reference, divided, table["time"], table["v(xnunta.vctrl)"], cycles=LOCK_CYCLES)
     inside = np.abs(errors) <= 100e-12
@@ -400,7 +415,7 @@ def settling(folder, vdd, fit, standins, osdi, stop, name="settling"):
             settle = reference[index]
             break
     return {"locked": int(locked), "initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
-            "settle_ns": settle * 1e9, "cycles": errors.size} | cpu_figures(log), errors
+            "settle_ns": settle * 1e9, "cycles": errors.size} | cpu_figures(log), errors, stop
 
 
 def transistor_cycles(folder, vdd, fit, osdi):
@@ -456,6 +471,11 @@ TEMPERATURE_ENDS = (-40.0, 125.0)
 BANDWIDTH_TARGET = 1.91e6
 JITTER_RATIO = 20
 LOGIC_FIGURES = ("locked", "band", "trim_code", "cal_fail")
+
+
+def other_ends(temperature):
+    """The temperature ends that need a fit of their own; the corner's own fit serves the end at its temperature."""
+    return tuple(end for end in TEMPERATURE_ENDS if end != temperature)
 
 
 def model_modules():
@@ -568,7 +588,8 @@ def model_bench():
 
     # one pool of two for every ngspice and logic run, in the order of need
     with ThreadPoolExecutor(max_workers=2) as pool:
-        parameters, extra = fit.Fit(folder / "fit", vdd, corner, fit.corner_temperature()).start(pool).finish(pool)
+        own = fit.corner_temperature()
+        parameters, extra = fit.Fit(folder / "fit", vdd, corner, own).start(pool).finish(pool)
         parameters_path = folder / "loop.params"
         fit.write_parameters(parameters_path, parameters, command)
         for key, value in extra.items():
@@ -597,9 +618,8 @@ def model_bench():
                 print(f"jitter_ps: the cold start at N = {JITTER_RATIO} did not lock, so there is no loop", file=sys.stderr)
 
         # the temperature ends measure the amplifier's gain and take its range from the corner's run
-        ends = {temperature: fit.Fit(folder / f"fit_{temperature:g}", vdd, corner, temperature,
-                                     fit.temperature_card(temperature), wide=False).start(pool)
-                for temperature in TEMPERATURE_ENDS}
+        ends = {end: fit.Fit(folder / f"fit_{end:g}", vdd, corner, end, fit.temperature_card(end), wide=False).start(pool)
+                for end in other_ends(own)}
         acquisition = None
         if corner == "fast":
             offset_path = folder / "loop_offset.params"
@@ -658,12 +678,16 @@ def model_bench():
 
         # trimmed at one temperature end, measured at the other; a case that cannot finish is reported
         end_values = {}
-        for temperature, end in ends.items():
-            try:
-                values, _ = end.finish(pool, {side: parameters[side] for side in ("ta_range_late", "ta_range_early")})
-            except (SimulationError, ValueError) as error:
-                cases.append(f"the fit at {temperature:g} C: {error}")
-                continue
+        for temperature in TEMPERATURE_ENDS:
+            if temperature not in ends:
+                values = parameters
+            else:
+                try:
+                    values, _ = ends[temperature].finish(pool, {side: parameters[side]
+                                                                for side in ("ta_range_late", "ta_range_early")})
+                except (SimulationError, ValueError) as error:
+                    cases.append(f"the fit at {temperature:g} C: {error}")
+                    continue
             path = folder / f"loop_{temperature:g}.params"
             fit.write_parameters(path, values, command + f", at {temperature:g} C")
             end_values[temperature] = (values, path)
@@ -721,7 +745,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--standin", default="vco,divider",
                         help="blocks replaced by stand-ins in the settling run (comma list, or none)")
-    parser.add_argument("--settle-us", type=float, default=1.2)
+    parser.add_argument("--settle-cycles", type=int, default=SETTLING_CYCLES, help="reference cycles of the settling run")
     parser.add_argument("--skip-transistor", action="store_true")
     parser.add_argument("--skip-settling", action="store_true")
     parser.add_argument("--step-divisor", type=int, default=1)
@@ -735,6 +759,7 @@ def main():
     global STEP_DIVISOR
     STEP_DIVISOR = arguments.step_divisor
     standins = () if arguments.standin == "none" else tuple(arguments.standin.split(","))
+    settle_cycles = arguments.settle_cycles
 
     folder = Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
@@ -756,15 +781,16 @@ def main():
     print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.1f}")
     print(f"fit_residual_pct = {fit['residual'] * 100:.3f}")
 
-    # the runs are independent, so they run side by side, one ngspice process each
+    # The runs are independent and go two at a time, one ngspice process each. The fit waits for the settling run,
+    # which ends first, so that three loop corners hold six threads (doc/notes/ci.md).
     agreement = not (arguments.skip_settling or arguments.nominal)
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         settled = None if arguments.skip_settling else pool.submit(
-            settling, folder, vdd, fit, standins, osdi, arguments.settle_us * 1e-6)
+            settling, folder, vdd, fit, standins, osdi, settle_cycles)
         cycles = None if arguments.skip_transistor else pool.submit(transistor_cycles, folder, vdd, fit, osdi)
         fitted = pool.submit(agreement_fit, folder) if agreement else None
         if settled is not None:
-            figures, errors = settled.result()
+            figures, errors, stop = settled.result()
             np.savetxt(folder / "settling_errors.txt", errors)
             for key, value in figures.items():
                 print(f"{key if key == 'locked' else 'settling_' + key} = {value:.6g}")
@@ -774,8 +800,7 @@ def main():
 
         # the model's agreement needs the settling run; without it the row has no figure and fails
         if agreement:
-            for key, value in model_agreement(folder, fitted.result(), fit["band"], fit["code"], errors,
-                                              arguments.settle_us * 1e-6).items():
+            for key, value in model_agreement(folder, fitted.result(), fit["band"], fit["code"], errors, stop).items():
                 print(f"{key} = {value:.6g}")
 
 if __name__ == "__main__":

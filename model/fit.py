@@ -47,11 +47,14 @@ RESISTOR_FREQUENCY = 2e6
 VCO_INPUT = 90e-15
 
 # time amplifier: a spare cycle, two small differences for the gain and two beyond the range
-TA_CYCLE = 14e-9
+# One edge pair a reference period, as in the loop, since the extracted amplifier at slow is not armed again
+# within 14 ns.
+TA_CYCLE = REFERENCE_PERIOD
 TA_SMALL = (-20e-12, 20e-12)
 TA_LARGE = 1.2e-9
 TA_POWER = 1e-9
-TA_LEAD = 3e-9
+# the spare pair comes after the amplifier's power-up clear has fallen, at 3.2 ns on the merged extraction at slow
+TA_LEAD = 8e-9
 # the divided source leads the reference pulse so that both cross at the pins together (tt)
 TA_ALIGN = 145e-12
 # the step whose halving is recorded in the model's note
@@ -543,8 +546,9 @@ def ta_figures(table, differences, vdd, name):
     t = table["time"]
     edges = {vector: measure.crossings(t, table[vector], vdd / 2) for vector in vectors}
     inputs, outputs = [], []
-    # the spare cycle after power-up is not read
-    for index in range(1, len(differences)):
+    # The spare pair after power-up is not read, but it must pass, or the first read pair would be the first
+    # that the amplifier passed, which comes out differently.
+    for index in range(len(differences)):
         start = TA_LEAD + index * TA_CYCLE - 1e-9
         found = []
         for vector in vectors:
@@ -552,6 +556,8 @@ def ta_figures(table, differences, vdd, name):
             if inside.size != 1:
                 fail(f"{name} cycle {index}: {vector} rises {inside.size} times")
             found.append(inside[0])
+        if index == 0:
+            continue
         inputs.append(found[1] - found[0])
         outputs.append(found[3] - found[2])
     inputs, outputs = np.array(inputs), np.array(outputs)

@@ -5,44 +5,49 @@ import amplifier
 import measure
 
 
-def programmed(offset=0.0):
-    parts = []
-    for _, cycles, low, high, step in amplifier.SWEEPS:
-        start = -(cycles - 1) * step / 2 if high - low < 1e-9 else low
-        parts.append(start + step * np.arange(cycles) + offset)
-    return parts
+WARM_INPUTS = (-300e-12,)
+
+
+def test_programmed_plan():
+    wanted = amplifier.programmed() * 1e12
+    assert np.allclose(wanted[0], -2000)
+    assert np.allclose(wanted[1:15], np.arange(-260, 261, 40))
+    assert np.allclose(wanted[15:17], [-40, 40])
+    assert np.allclose(wanted[17], 2000)
 
 
 def test_sweeps_splits_by_count_and_keeps_the_order():
-    parts = programmed()
-    delta = np.concatenate(parts)
+    delta = amplifier.programmed()
     ranges = amplifier.sweeps(delta)
     assert list(ranges) == [sweep[0] for sweep in amplifier.SWEEPS]
-    for part, name in zip(parts, ranges):
-        assert np.array_equal(delta[ranges[name]], part)
+    assert [delta[part].size for part in ranges.values()] == [1, 14, 2, 1]
+    assert delta[ranges["negative"]] == pytest.approx([-2e-9])
+    assert delta[ranges["positive"]] == pytest.approx([2e-9])
 
 
 def test_sweeps_accepts_a_residual_offset_and_solver_scatter():
     rng = np.random.default_rng(7)
-    delta = np.concatenate(programmed(offset=-1.5e-12))
-    delta = delta + rng.uniform(-0.4e-12, 0.4e-12, delta.size)
+    delta = amplifier.programmed() - 1.5e-12 + rng.uniform(-1e-12, 1e-12, 18)
     amplifier.sweeps(delta)
 
 
-def test_sweeps_refuses_a_doubled_step_and_a_reversed_sweep():
-    parts = programmed()
-    doubled = [parts[0] * 2] + parts[1:]
-    with pytest.raises(ValueError, match="step"):
-        amplifier.sweeps(np.concatenate(doubled))
-    reversed_sweep = [parts[0][::-1]] + parts[1:]
-    with pytest.raises(ValueError, match="step"):
-        amplifier.sweeps(np.concatenate(reversed_sweep))
+@pytest.mark.parametrize(
+    "change",
+    [
+        pytest.param(lambda x: x * 2, id="doubled"),
+        pytest.param(lambda x: -x, id="swapped sign"),
+        pytest.param(lambda x: x + 6e-12, id="off centre"),
+        pytest.param(lambda x: np.roll(x, 1), id="shifted by a cycle"),
+    ],
+)
+def test_sweeps_refuses_a_misplaced_input(change):
+    with pytest.raises(ValueError, match="programmed"):
+        amplifier.sweeps(change(amplifier.programmed()))
 
 
-def test_sweeps_refuses_a_sweep_that_misses_its_span():
-    parts = programmed(offset=60e-12)
-    with pytest.raises(ValueError, match="spans"):
-        amplifier.sweeps(np.concatenate(parts))
+def test_sweeps_refuses_a_missing_cycle():
+    with pytest.raises(ValueError, match="17 measured inputs, 18 programmed"):
+        amplifier.sweeps(amplifier.programmed()[:-1])
 
 
 def square_edges(time, rises, width=2e-9):
@@ -53,9 +58,9 @@ def square_edges(time, rises, width=2e-9):
 
 
 def test_cycle_edges_takes_one_edge_a_node_a_cycle_after_warm_up():
-    cycles = amplifier.WARM_UP + sum(sweep[1] for sweep in amplifier.SWEEPS)
-    references = 5e-9 + 12e-9 * np.arange(cycles)
-    time = np.arange(0, references[-1] + 14e-9, 2e-12)
+    cycles = amplifier.WARM_UP + sum(sweep[3] for sweep in amplifier.SWEEPS)
+    references = 3.3e-9 + 20e-9 * np.arange(cycles)
+    time = np.arange(0, references[-1] + 9e-9, 2e-12)
     lag = 30e-12
     waves = {"time": time, "v(ref_in)": square_edges(time, references),
              "v(div_in)": square_edges(time, references + lag),
@@ -73,33 +78,36 @@ def test_cycle_edges_takes_one_edge_a_node_a_cycle_after_warm_up():
     short = dict(waves, **{"v(ref_in)": square_edges(time, references[:-1])})
     with pytest.raises(ValueError, match="reference edges"):
         amplifier.cycle_edges(short, 1.8)
+    # an output that misses a cycle, as the extracted amplifier at slow did with 12 ns cycles
+    skipped = dict(waves, **{"v(ta_div)": square_edges(time, np.delete(references, 9) + 3e-9 + 6 * lag)})
+    with pytest.raises(ValueError, match="ta_div has 0 rising edges in cycle 9"):
+        amplifier.cycle_edges(skipped, 1.8)
 
 
-def synthetic_waves(transfer, pass_offset=5e-12, vdd=1.8, scatter=0.4e-12):
-    """Ramp edges one a cycle with a known output difference, exact at mid-supply, inputs scattered as by the solver."""
-    # first programmed inputs of the deck's sweeps
-    starts = {"fine": -22e-12, "mid": -260e-12, "negative": -2e-9, "positive": 0.5e-9, "pass": -40e-12}
-    parts = [starts[name] + step * np.arange(cycles) for name, cycles, _, _, step in amplifier.SWEEPS]
-    names = [sweep[0] for sweep in amplifier.SWEEPS]
-    delta_in = np.concatenate([[-26e-12, -24e-12]] + parts)
+def synthetic_waves(transfer, pass_transfer=lambda x: x + 5e-12, vdd=1.8, scatter=0.4e-12):
+    """Ramp edges one every 20 ns with a known output difference, exact at mid-supply, inputs scattered as by the
+    solver."""
+    delta_in = np.concatenate([WARM_INPUTS, amplifier.programmed()])
     delta_in = delta_in + np.random.default_rng(11).uniform(-scatter, scatter, delta_in.size)
-    in_pass = np.concatenate([np.zeros(amplifier.WARM_UP)] + [np.full(p.size, n == "pass") for p, n in zip(parts, names)])
-    references = 5e-9 + 20e-9 * np.arange(delta_in.size)
-    delta_out = np.where(in_pass, delta_in + pass_offset, transfer(delta_in))
+    in_pass = np.zeros(delta_in.size, dtype=bool)
+    part = amplifier.sweeps(amplifier.programmed())["pass"]
+    in_pass[amplifier.WARM_UP + part.start:amplifier.WARM_UP + part.stop] = True
+    references = 3.3e-9 + 20e-9 * np.arange(delta_in.size)
+    delta_out = np.where(in_pass, pass_transfer(delta_in), transfer(delta_in))
     rises = {"ref_in": references, "div_in": references + delta_in,
              "ta_ref": references + 4e-9, "ta_div": references + 4e-9 + delta_out}
     ramp = 1e-12
-    corners = []
-    for times in rises.values():
-        corners.append(np.concatenate([times - ramp, times + ramp, times + 5e-9, times + 5e-9 + 2 * ramp]))
-    time = np.unique(np.concatenate([[0.0, references[-1] + 19e-9]] + corners))
-    waves = {"time": time}
+    waves = {}
     for node, times in rises.items():
-        t = np.sort(np.concatenate([times - ramp, times + ramp, times + 5e-9, times + 5e-9 + 2 * ramp]))
-        order = np.argsort(np.concatenate([times - ramp, times + ramp, times + 5e-9, times + 5e-9 + 2 * ramp]), kind="stable")
-        v = np.concatenate([np.zeros(times.size), np.full(times.size, vdd), np.full(times.size, vdd), np.zeros(times.size)])[order]
-        waves[f"v({node})"] = np.interp(time, t, v)
-    return waves
+        corners = np.concatenate([times - ramp, times + ramp, times + 5e-9, times + 5e-9 + 2 * ramp])
+        levels = np.concatenate([np.zeros(times.size), np.full(2 * times.size, vdd), np.zeros(times.size)])
+        order = np.argsort(corners, kind="stable")
+        waves[node] = (corners[order], levels[order])
+    time = np.unique(np.concatenate([[0.0, references[-1] + 9e-9]] + [t for t, _ in waves.values()]))
+    result = {"time": time}
+    for node, (t, v) in waves.items():
+        result[f"v({node})"] = np.interp(time, t, v)
+    return result
 
 
 def bent(gain, offset, positive_end, negative_end):
@@ -116,7 +124,8 @@ def test_figures_known_answer():
     waves = synthetic_waves(bent(6.0, -100e-12, 150e-12, 150e-12))
     figures = amplifier.figures(waves, 1.8)
     assert figures["gain"] == pytest.approx(6.0, rel=1e-3)
-    assert 140 <= figures["linear_range_ps"] <= 170
+    # the grid's span from 140 to 180 ps bends
+    assert figures["linear_range_ps"] == pytest.approx(140, abs=1)
     assert figures["saturation_ok"] == 1
     assert figures["offset_ps"] == pytest.approx(-100, abs=0.5)
     assert figures["input_offset_ps"] == pytest.approx(100 / 6, abs=0.2)
@@ -125,18 +134,48 @@ def test_figures_known_answer():
     assert figures["pass_offset_ps"] == pytest.approx(5, abs=0.2)
 
 
+def test_figures_read_the_end_of_the_grid():
+    figures = amplifier.figures(synthetic_waves(bent(5.5, 0.0, 700e-12, 700e-12)), 1.8)
+    assert figures["linear_range_ps"] == pytest.approx(260, abs=1)
+    assert figures["saturation_ok"] == 1
+
+
 def test_figures_half_gain_and_swapped_sign():
     half = amplifier.figures(synthetic_waves(bent(3.0, 0.0, 150e-12, 150e-12)), 1.8)
     assert half["gain"] == pytest.approx(3.0, rel=1e-3)
+    assert half["linear_range_ps"] == pytest.approx(140, abs=1)
     swapped = amplifier.figures(synthetic_waves(bent(-6.0, 0.0, 150e-12, 150e-12)), 1.8)
     assert swapped["gain"] == pytest.approx(-6.0, rel=1e-3)
     assert swapped["saturation_ok"] == 0
 
 
+def test_figures_pass_through_doubled_and_reversed():
+    doubled = amplifier.figures(synthetic_waves(bent(6.0, 0.0, 700e-12, 700e-12), lambda x: 2 * x), 1.8)
+    assert doubled["pass_gain"] == pytest.approx(2.0, abs=2e-3)
+    reversed_pass = amplifier.figures(synthetic_waves(bent(6.0, 0.0, 700e-12, 700e-12), lambda x: -x), 1.8)
+    assert reversed_pass["pass_gain"] == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_figures_refuse_swapped_inputs():
+    waves = synthetic_waves(bent(6.0, 0.0, 700e-12, 700e-12))
+    swapped = dict(waves, **{"v(ref_in)": waves["v(div_in)"], "v(div_in)": waves["v(ref_in)"]})
+    with pytest.raises(ValueError, match="programmed"):
+        amplifier.figures(swapped, 1.8)
+
+
+@pytest.mark.parametrize("point", [-2e-9, -220e-12, 260e-12, 2e-9])
+def test_figures_saturation_sees_one_point(point):
+    def transfer(x):
+        y = bent(6.0, 0.0, 700e-12, 700e-12)(x)
+        return np.where(np.abs(x - point) < 10e-12, -y, y)
+
+    assert amplifier.figures(synthetic_waves(transfer), 1.8)["saturation_ok"] == 0
+
+
 @pytest.mark.parametrize("positive_end, negative_end", [(100e-12, 220e-12), (220e-12, 100e-12)])
 def test_figures_range_is_the_shorter_side(positive_end, negative_end):
     figures = amplifier.figures(synthetic_waves(bent(6.0, 0.0, positive_end, negative_end)), 1.8)
-    assert 90 <= figures["linear_range_ps"] <= 120
+    assert figures["linear_range_ps"] == pytest.approx(100, abs=1)
 
 
 def test_figures_garbled():
@@ -148,10 +187,80 @@ def test_figures_garbled():
     del missing["v(div_in)"]
     with pytest.raises(ValueError, match="div_in"):
         amplifier.figures(missing, 1.8)
+    nan = dict(waves, **{"v(ta_ref)": np.where(waves["time"] > 100e-9, np.nan, waves["v(ta_ref)"])})
+    with pytest.raises(ValueError):
+        amplifier.figures(nan, 1.8)
+
+
+def test_figures_from_a_waveform_file(tmp_path, monkeypatch, capsys):
+    waves = synthetic_waves(bent(6.0, -100e-12, 700e-12, 700e-12))
+    names = list(waves)
+    table = np.column_stack([waves[name] for name in names])
+    np.savetxt(tmp_path / "amplifier_waves.txt", table, header=" ".join(names), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    measure.run_post("amplifier", "amplifier_waves.txt", amplifier.figures)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain"]) == pytest.approx(6.0, rel=1e-3)
+    assert float(printed["linear_range_ps"]) == pytest.approx(260, abs=1)
+    lines = (tmp_path / "amplifier_waves.txt").read_text().splitlines()
+    (tmp_path / "amplifier_waves.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(SystemExit):
+        measure.run_post("amplifier", "amplifier_waves.txt", amplifier.figures)
+    assert "reference edges" in capsys.readouterr().err
+
+
+def grid_inputs(seed=5, scatter=1e-12):
+    """The deck's grid, -260 to +260 ps in 40 ps, with solver scatter."""
+    rng = np.random.default_rng(seed)
+    return np.arange(-260, 261, 40) * 1e-12 + rng.uniform(-scatter, scatter, 14)
+
+
+def test_grid_range_known_answer_both_signs():
+    delta_in = grid_inputs()
+    gain, linear_range = amplifier.grid_range(delta_in, bent(5.5, -80e-12, 150e-12, 150e-12)(delta_in))
+    assert gain == pytest.approx(5.5, rel=1e-9)
+    assert linear_range == pytest.approx(140e-12, abs=1.5e-12)
+    gain, linear_range = amplifier.grid_range(delta_in, -bent(5.5, -80e-12, 150e-12, 150e-12)(delta_in))
+    assert gain == pytest.approx(-5.5, rel=1e-9)
+    assert linear_range == pytest.approx(140e-12, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("ends, reach", [((100e-12, 900e-12), 100e-12), ((900e-12, 100e-12), 100e-12),
+                                         ((900e-12, 900e-12), 260e-12)], ids=["positive", "negative", "neither"])
+def test_grid_range_takes_the_shorter_side(ends, reach):
+    delta_in = grid_inputs()
+    assert amplifier.grid_range(delta_in, bent(6.0, 0.0, *ends)(delta_in))[1] == pytest.approx(reach, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("factor, reach", [(0.89, 60e-12), (0.91, 260e-12), (1.09, 260e-12), (1.11, 60e-12)])
+def test_grid_range_tolerance_of_one_span(factor, reach):
+    delta_in = np.arange(-260, 261, 40) * 1e-12
+    delta_out = 6.0 * delta_in
+    # the span from +60 to +100 ps alone takes another slope
+    delta_out[9:] += (factor - 1) * 6.0 * 40e-12
+    assert amplifier.grid_range(delta_in, delta_out)[1] == pytest.approx(reach, abs=1e-15)
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        pytest.param(lambda x, y: (x[1:], y[1:]), id="one side short"),
+        pytest.param(lambda x, y: (x * 2, y), id="doubled grid"),
+        pytest.param(lambda x, y: (x + 20e-12, y), id="no middle span"),
+        pytest.param(lambda x, y: (x[::-1], y[::-1]), id="reversed"),
+        pytest.param(lambda x, y: (x[:7], y[:7]), id="half"),
+    ],
+)
+def test_grid_range_garbled(change):
+    delta_in = grid_inputs()
+    with pytest.raises(ValueError):
+        amplifier.grid_range(*change(delta_in, bent(6.0, 0.0, 900e-12, 900e-12)(delta_in)))
 
 
 def grid_table(positive_end, negative_end, gain=6.0, seed=5):
-    """The bench's fine and mid inputs with up to 1 ps of solver scatter, through a bent transfer."""
+    """A 2 ps grid to ±22 ps and a 20 ps grid to ±260 ps with up to 1 ps of solver scatter, through a bent
+    transfer, for the sliding spans of measure.gain_and_range."""
     rng = np.random.default_rng(seed)
     delta_in = np.concatenate([np.arange(-22, 23, 2), np.arange(-260, 261, 20)]) * 1e-12
     delta_in = delta_in + rng.uniform(-1e-12, 1e-12, delta_in.size)

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import loop
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_fit_finds_the_lock_voltage_of_a_known_curve():
@@ -144,3 +148,32 @@ def test_pump_code_scales_against_the_measured_gain():
 def test_controls_hold_the_detector_clear_without_a_reference():
     held = next(line for line in loop.controls(1.8, band=5, release=False).splitlines() if line.startswith("vset_clear"))
     assert held.split()[3] == "1.8"
+
+
+def test_settling_stop_holds_the_counted_reference_edges():
+    delay = 13.6e-9
+    assert loop.settling_stop(14e-9, 50) == pytest.approx(1.004e-6)
+    for cycles in (21, 50):
+        stop = loop.settling_stop(delay, cycles)
+        edges = delay + loop.REFERENCE_LAG + loop.REFERENCE_PERIOD * np.arange(cycles + 2)
+        assert np.count_nonzero(edges < stop) == cycles
+    with pytest.raises(loop.SimulationError):
+        loop.settling_stop(delay, loop.LOCK_CYCLES)
+    with pytest.raises(loop.SimulationError):
+        loop.settling_stop(delay, 50.0)
+
+
+def cycles_needed(path, margin=1.2, window=100e-12):
+    """Reference edges until the model's error, scaled by the margin, stays inside the window, and the held ones."""
+    errors = np.loadtxt(path, ndmin=2)[:, 1]
+    outside = np.flatnonzero(np.abs(errors) * margin > window)
+    assert outside.size and outside[-1] < errors.size - loop.LOCK_CYCLES
+    return outside[-1] + 1 + loop.LOCK_CYCLES
+
+
+def test_settling_count_covers_the_model_at_each_corner():
+    # the model's phase steps from 1 ns on each corner's fit; fast settles last and sets the count
+    needed = {corner: cycles_needed(CASES / f"loop_model_{corner}.txt") for corner in ("tt", "slow", "fast")}
+    assert needed == {"tt": 45, "slow": 37, "fast": loop.SETTLING_CYCLES}
+    # without the margin fast needs three cycles fewer
+    assert cycles_needed(CASES / "loop_model_fast.txt", margin=1.0) == loop.SETTLING_CYCLES - 3

@@ -245,7 +245,7 @@ def test_locked_starts_drop_a_failed_cold_start_in_either_position():
     assert loop.locked_starts({16: good | {"cal_fail": 1}}) == {}
 
 
-def amplifier_table(differences, outputs):
+def amplifier_table(differences, outputs, delay=3e-9):
     """Edges of the four amplifier nodes, one rise a cycle, as ramps sampled every picosecond."""
     time = np.arange(0, fit.TA_LEAD + len(differences) * fit.TA_CYCLE, 1e-12)
     table = {"time": time}
@@ -254,8 +254,8 @@ def amplifier_table(differences, outputs):
         reference = fit.TA_LEAD + index * fit.TA_CYCLE + 2e-9
         edges["v(ref_in)"].append(reference)
         edges["v(div)"].append(reference + difference)
-        edges["v(ta_ref)"].append(reference + 3e-9)
-        edges["v(ta_div)"].append(reference + 3e-9 + output)
+        edges["v(ta_ref)"].append(reference + delay)
+        edges["v(ta_div)"].append(reference + delay + output)
     for name, times in edges.items():
         wave = np.zeros_like(time)
         for edge in times:
@@ -287,3 +287,30 @@ def test_amplifier_range_refuses_a_wrong_sign_and_a_missing_edge():
     table["v(ta_div)"] = np.where(table["time"] > fit.TA_LEAD + 4 * fit.TA_CYCLE, 0.0, table["v(ta_div)"])
     with pytest.raises(fit.SimulationError, match="rises 0 times"):
         fit.ta_figures(table, differences, 1.8, "missing")
+
+
+def test_amplifier_run_holds_one_edge_pair_a_reference_period():
+    assert fit.TA_CYCLE == pytest.approx(20e-9)
+    circuit = fit.ta_circuit(1.8, fit.ta_differences(True))
+    reference = next(line for line in circuit.splitlines() if line.startswith("vreference"))
+    assert reference.split()[-2] == "2e-08"
+    # a slow amplifier's late output 13 ns after its reference edge is read in its own cycle
+    differences = fit.ta_differences(True)
+    outputs = [6.0 * d for d in differences[:3]] + [-(6.0 * 400e-12 + 800e-12), 6.0 * 700e-12 + 500e-12]
+    gain, ranges, _ = fit.ta_figures(amplifier_table(differences, outputs, delay=7e-9), differences, 1.8, "slow")
+    assert gain == pytest.approx(6.0, rel=1e-2)
+    assert ranges["ta_range_late"] == pytest.approx(700e-12, rel=2e-2)
+
+
+def test_amplifier_spare_pair_must_pass():
+    differences = fit.ta_differences(True)
+    table = amplifier_table(differences, [6.0 * d for d in differences[:3]] + [-3e-9, 3e-9])
+    table["v(ta_ref)"] = np.where(table["time"] < fit.TA_LEAD + fit.TA_CYCLE - 1e-9, 0.0, table["v(ta_ref)"])
+    with pytest.raises(fit.SimulationError, match="cycle 0: v\\(ta_ref\\) rises 0 times"):
+        fit.ta_figures(table, differences, 1.8, "spare")
+
+
+def test_other_ends_leave_out_the_corners_own_temperature():
+    assert loop.other_ends(125.0) == (-40.0,)
+    assert loop.other_ends(-40.0) == (125.0,)
+    assert loop.other_ends(27.0) == (-40.0, 125.0)

@@ -29,7 +29,7 @@ The project needs ngspice, OpenVAF, Icarus Verilog (iverilog and vvp), Yosys wit
 | command | what it does |
 |---|---|
 | `make loop` | the closed loop at N = 20 at tt, from preset band, pump code and vctrl with a 1 ns initial phase error, with the model's phase step beside it, and prints its figures |
-| `make test` | the pytest tests, the logic's lint, then `signoff run` on every configuration in signoff/, then the open items |
+| `make test` | the pytest tests, the logic's lint, then `signoff run` on signoff/ta.toml with 2 cores beside signoff/nunta.toml with 6, then the open items; it fails if either configuration fails |
 | `make tuning`, `make amplifier` | one bench at one corner (`CORNER=slow`) |
 | `make model-bench` | the model bench at one corner (`CORNER=slow`): block fits, cold starts with the logic, bandwidth, peaking, lock time and jitter |
 | `make model-params` | refits model/params/tt.params, the logic bench's loop parameters, at tt |
@@ -44,7 +44,7 @@ The project needs ngspice, OpenVAF, Icarus Verilog (iverilog and vvp), Yosys wit
 | `make layout-plot` | renders doc/ta_layout.png from the GDS |
 | `make monitor` | the monitor bench at one corner (`CORNER=slow`), not yet in signoff/nunta.toml (doc/notes/monitor.md) |
 
-`bash .ci/run` installs the Python packages, checks that the tools are present and runs `make test`.
+`bash .ci/run` installs the Python packages, checks that the tools are present, adds a swap file where the machine has little swap, runs `make test`, and prints the wall time of each configuration and of the whole run. doc/notes/ci.md holds the time plan of every bench and fault.
 
 ## Results
 
@@ -112,7 +112,7 @@ These come from `python3 benches/logic.py` on model/params/tt.params, the loop p
 
 ### Loop bench
 
-The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fits a cubic tuning curve to the nearest band, presets the band, a pump code scaled from the measured gain and vctrl at the fitted lock voltage, and starts the reference 1 ns ahead of the divided clock. The bias, pump, filter and oscillator bias start from the operating point of those blocks alone at the preset codes, which also gives the capacitance at vctrl and at the filter's zero node. The settling run has the oscillator and divider as fitted behavioural stand-ins and every other block on transistors, for 1.2 µs. The transistor run has every block on transistors. It measures the divided period at the preset vctrl with the detector held clear, corrects vctrl by one step of the fitted gain, and starts 100 ps off lock for one warm-up cycle and ten counted reference cycles. Each cycle's charge is counted on the measured capacitances, and its sign is judged about the null of the run's own charge against error. The two runs and the model's fit at the corner go side by side. The bench then runs the model's phase step from the settling run's first error, and settling_error_pct compares the times at which the two errors fall to a tenth of their start.
+The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fits a cubic tuning curve to the nearest band, presets the band, a pump code scaled from the measured gain and vctrl at the fitted lock voltage, and starts the reference 1 ns ahead of the divided clock. The bias, pump, filter and oscillator bias start from the operating point of those blocks alone at the preset codes, which also gives the capacitance at vctrl and at the filter's zero node. The settling run has the oscillator and divider as fitted behavioural stand-ins and every other block on transistors, for 50 reference cycles, the count that the model's phase step at fast needs with a fifth of margin (doc/notes/loop.md). The transistor run has every block on transistors. It measures the divided period at the preset vctrl with the detector held clear, corrects vctrl by one step of the fitted gain, and starts 100 ps off lock for one warm-up cycle and ten counted reference cycles. Each cycle's charge is counted on the measured capacitances, and its sign is judged about the null of the run's own charge against error. The two runs and the model's fit at the corner go two at a time, the fit after the settling run. The bench then runs the model's phase step from the settling run's first error, and settling_error_pct compares the times at which the two errors fall to a tenth of their start.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

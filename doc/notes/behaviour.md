@@ -79,12 +79,12 @@ sys.path.insert(0, str(ROOT / "model"))
 import behaviour
 
 model = behaviour.phase_step(folder / "model", behaviour.read_params(parameter_file), fit["band"], fit["code"],
-                             RATIO, errors[0], arguments.settle_us * 1e-6)
+                             RATIO, errors[0], stop)
 transistor = behaviour.crossing_time(errors, REFERENCE_PERIOD)
 print(f"settling_error_pct = {behaviour.settling_error_pct(model['crossing'], transistor):.6g}")
 ```
 
-Here errors are the settling run's phase errors. Passing errors[0] as the initial error starts both runs from the same error. The bench's ±100 ps figure of the model is model["settle"], measured on reference edges placed as in the bench (first edge near 14 ns). settling_error_pct refuses a NaN, so a run that never falls to 10% fails the row.
+Here errors are the settling run's phase errors and stop is its end, half a period after its last counted reference edge. Passing errors[0] as the initial error starts both runs from the same error. The bench's ±100 ps figure of the model is model["settle"], measured on reference edges placed as in the bench (first edge near 14 ns). settling_error_pct refuses a NaN, so a run that never falls to 10% fails the row.
 
 ## Limits of the model
 

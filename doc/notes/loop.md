@@ -13,6 +13,49 @@ The loop was first closed with every block a behavioural stand-in (model/standin
 | swap6 | the above and the divider | 1 | 264 | 0.35 | 2107 |
 | swap7 | swap5 and the TDC | 1 | 434 | 4.98 | 1497 |
 
+## Length of the settling run
+
+The settling run lasts 50 reference cycles (SETTLING_CYCLES in benches/loop.py) at every corner and stops half a period after its 50th reference edge. The bench refuses a run with another number of edges. It had lasted 1.2 µs, 60 cycles, whatever its corner needed. The start is unchanged: the seeded operating point, vctrl at the fitted lock voltage, the detector released at 12 ns and the reference 1 ns ahead of the divided clock. The model's phase step runs to the same end.
+
+Its rows need two things. locked holds the last 20 cycles (LOCK_CYCLES) inside ±100 ps, so the error must have come inside the window for good 20 cycles before the end. settling_error_pct needs the time at which each error falls to a tenth of the first, which comes within the first eight cycles at every corner. The count comes from the model's phase step (model/behaviour.py) from a 1 ns step on each corner's fit, at the band and pump code that the loop bench sets there. The error undershoots after its first zero, and at fast the undershoot leaves the window, so fast settles last. The margin is a fifth on the error. The count holds 20 cycles after the model's error has come inside 83 ps for good, so that a loop whose errors are a fifth larger than the model's still holds the window.
+
+| corner | band, code | model undershoot | inside ±100 ps from | inside ±83 ps from | cycles with 20 held |
+|---|---|---|---|---|---|
+| tt | 9, 33 | −100.7 ps | 394 ns, 20th edge | 514 ns, 26th edge | 45 |
+| slow | 13, 37 | −84.7 ps | 154 ns, 8th edge | 354 ns, 18th edge | 37 |
+| fast | 3, 31 | −128.8 ps | 554 ns, 28th edge | 614 ns, 31st edge | 50 |
+
+The tt and fast fits are development runs of model/fit.py with the amplifier at the 20 ns reference period, at the present schematic netlists, through a configuration that includes signoff/nunta.toml (signoff sim at tt and at fast). The slow fit is the model bench's at slow on the same tree. The band and code at tt and fast are the loop bench's own tuning fit in the same runs, and at slow those of the loop bench at slow. tests/cases/loop_model_tt.txt, loop_model_slow.txt and loop_model_fast.txt hold the three phase steps, and tests/test_loop.py derives the count from them. The transistor runs start from 917 to 961 ps rather than 1 ns, which shortens their settling (the model at fast from 900 ps is inside ±100 ps from 494 ns). A change of the amplifier, the pump or the filter that deepens the undershoot calls for the count again.
+
+The loop bench with the 50 cycles ran once at fast without its transistor run (development run, signoff sim through a configuration that includes signoff/nunta.toml and gives the bench as `python3 benches/loop.py --skip-transistor`).
+
+| figure at fast, 50 cycles | value |
+|---|---|
+| locked | 1 |
+| first and final error | 917.0 and −31.9 ps |
+| undershoot | −129.5 ps |
+| inside ±100 ps from | 514 ns, the 26th edge |
+| largest error of the last 20 cycles | 69.1 ps |
+| tenth of the first error reached, settling run and model | 139.68 and 156.67 ns |
+| settling_error_pct | 12.17 |
+| settling run CPU | 615.7 s, of which 72 s operating point |
+
+The transistor loop at fast followed the model closely. It settled at 514 ns against the model's 554 ns, with an undershoot of −129.5 ps against −128.8 ps.
+
+The CPU of each part, from the child CPU time of each ngspice process, is below. The first column is the whole loop bench at slow on the present tree before the change (60 cycles, the amplifier fit at 14 ns). The others are the development runs without the transistor run, with the amplifier fit at 20 ns. The transistor run's own parts do not change with the count. The 50 cycle run at slow repeated the 60 cycle run's first 50 errors to the printed digit in 16% fewer time points (23,206 against 27,739), but it took 810 s against 726 s, because the machine was busier. The amplifier run in its fit took 82.2 s against 56.6 s in the model bench at slow an hour before. Figures of one machine vary by about a third with its load.
+
+| part | slow, 60 cycles | slow, 50 cycles | fast, 50 cycles | fast, 50 cycles, 25 ps cap |
+|---|---|---|---|---|
+| tuning fit, two scans | 66.3 s | 67.4 s | 70.1 s | 69.3 s |
+| seed | 0.7 s | 0.8 s | 1.1 s | 1.1 s |
+| settling run | 725.6 s | 810.4 s | 615.7 s | 988.3 s |
+| transistor thread: preset, seed, edges, ten cycles | 176.2, 0.8, 176.3 and 361.5 s | not run | not run | not run |
+| agreement fit, ten runs on one process | 107.0 s | 157.4 s | 127.5 s | 111.8 s |
+| model phase step | 2.0 s | 2.8 s | 1.7 s | 1.7 s |
+| wall time of the command | 13 min 17 s | 14 min 44 s | 11 min 31 s | 17 min 42 s |
+
+With the transistor run in place the bench's wall time is the tuning fit and the longer of the settling run and the transistor thread. The transistor thread took 715 s at slow in the first run. At that run's cost per time point the 50 cycle settling run would take about 625 s, so the transistor thread now sets the bench's wall time at slow.
+
 ## Time step
 
 The loop bench's runs cap the step at 100 ps with the ring on transistors and at 50 ps with the stand-in oscillator. `make loop-step` repeats both runs at tt with half of each cap. The lock figure is judged on the largest error of the last 20 cycles against ±100 ps, so its margin was 84 ps and a tenth of it 8.4 ps.
@@ -29,6 +72,24 @@ The loop bench's runs cap the step at 100 ps with the ring on transistors and at
 | supply power, transistor run | 7.584 mW | 7.583 mW |
 
 The largest error of the last 20 cycles moved by 2.4 ps, inside a tenth of its margin, and every flag held. Single cycles moved more. In the settling run the error of one cycle differed by up to 24 ps during the undershoot and by up to 9.5 ps in the last 20 cycles, and in the transistor run by up to 17 ps, so the time at which the error first stays inside ±100 ps moved by one reference cycle. The bench uses single-cycle errors only through the lock window and the sign of each cycle's charge, both of which held. The runs are those of the loop bench at tt with the tt columns of the README and the benches settling_half_step and cycles_half_step of benches/long.toml.
+
+### Step check of the 50 cycle run
+
+The settling run of 50 cycles at fast ran again with half of its 50 ps cap (`python3 benches/loop.py --skip-transistor --step-divisor 2`, development run at fast, signoff sim through a configuration that includes signoff/nunta.toml). Fast is the corner where the run's margin on the lock window is smallest.
+
+| figure at fast | 50 ps cap | 25 ps cap | change | a tenth of the margin |
+|---|---|---|---|---|
+| locked | 1 | 1 | | |
+| largest error of the last 20 cycles | 69.1 ps | 78.0 ps | 8.9 ps | 3.1 ps, of 30.9 ps to ±100 ps |
+| settling_error_pct | 12.17 | 16.21 | 4.04 points | 0.78 points, of 7.83 to 20% |
+| tenth of the first error reached, settling run | 139.68 ns | 134.86 ns | 4.82 ns | |
+| tenth of the first error reached, model | 156.67 ns | 156.72 ns | 0.05 ns | |
+| first and final error | 917.0 and −31.9 ps | 914.2 and −15.7 ps | | |
+| undershoot | −129.5 ps | −123.7 ps | | |
+| inside ±100 ps from | 514 ns | 534 ns | one cycle | |
+| settling run CPU | 615.7 s | 988.3 s | | |
+
+Both figures moved by more than a tenth of their margins, so the settling run at fast is not converged at its 50 ps cap, and its locked and settling_error_pct do not count at fast until a smaller cap is shown converged. Single cycles moved by up to 21.2 ps, and by up to 16.1 ps in the last 20. The check at tt above, on the 60 cycle run of an earlier tree, had held. A run at a quarter of the cap, which would show whether 25 ps is converged, was not made.
 
 ## Failures
 

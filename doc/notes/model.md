@@ -34,6 +34,8 @@ The oscillator's control input is a 90 fF capacitor in the hold and start-up run
 
 The amplifier's latches and flags have no operating point that gmin or source stepping reaches, and the pseudo-transient operating point ran for more than four minutes without finishing. The amplifier run therefore ramps vdd from zero in 1 ns with no operating point and discards its first edge pair, whose output difference came 30 ps off the later ones in a run at tt.
 
+The run gives one edge pair each 20 ns reference period, as the loop does. The spare first pair comes 8 ns in, after the amplifier's power-up clear has fallen (3.23 ns on the merged extraction at slow), and it is not read, but it must pass both edges. Otherwise the first read pair would be the first that the amplifier passed.
+
 ## Model bench
 
 `python3 benches/loop.py --model` runs the whole model at the corner. It fits the corner, writes loop.params into $SIGNOFF_DIR, runs the logic's cold start (`benches/logic.py --params loop.params --ratio N --case cold`) at N = 16, 18, 20, 22 and 24, and evaluates the loop at the band and pump code that each cold start set, at the control voltage where that band gives N × 50 MHz. lock_time_us is the logic's time to the lock flag, bias start-up included, worst N. jitter_ps comes from model/noise.py at N = 20 with that cold start's band and code. All ngspice and Icarus runs share one pool of two.
@@ -70,7 +72,7 @@ The tables above ran before the logic waited for the bias. With a reset step of 
 
 ### Cases
 
-Temperature trim. The bench fits −40 °C and 125 °C at the corner's process and supply (a .temp card after the corner's header) with the same runs, except that the amplifier run holds only the two small differences and the range is taken from the corner's own run. The logic's cold start at each N with the parameters of one end gives the band and code, and the loop is evaluated with the parameters of the other end at the control voltage where that band reaches N × 50 MHz. A band that cannot reach it in the window is a failed case.
+Temperature trim. The bench fits −40 °C and 125 °C at the corner's process and supply (a .temp card after the corner's header) with the same runs, except that the amplifier run holds only the two small differences and the range is taken from the corner's own run. An end at the corner's own temperature (125 °C at slow, −40 °C at fast) takes the corner's fit. The logic's cold start at each N with the parameters of one end gives the band and code, and the loop is evaluated with the parameters of the other end at the control voltage where that band reaches N × 50 MHz. A band that cannot reach it in the window is a failed case.
 
 Acquisition with the full pump offset. At the fast corner the cold start at N = 20 runs once more with pump_offset replaced by the largest up-minus-down current in boost over vctrl of 0.45, 0.85 and 1.25 V (code 58), which is what the pump carries during pass-through acquisition, not divided by the amplifier's gain. The logic's model adds pump_offset over the reset overlap of every cycle.
 
@@ -78,7 +80,7 @@ A case that cannot finish is printed on stderr as not finished and leaves its fi
 
 ## Loop bench hook
 
-Without --model the loop bench keeps its settling and transistor runs and then fits the corner (model/fit.py, about 3.4 minutes on two cores), runs the behavioural loop's phase step (model/behaviour.py) at the settling run's band, pump code, 1 ns initial error and length, and prints settling_error_pct, the difference of the two times to fall to a tenth of the first error, over the transistor loop's. The hook ran once outside the bench, with model/params/tt.params and the settling errors of an earlier loop bench run at tt (build/model/agreement.py): the phase step took 10.5 s of CPU time and gave 155.9 ns against 143.8 ns. That pairing is a check of the wiring only, because the earlier run had the oscillator before its flicker revision.
+Without --model the loop bench keeps its settling and transistor runs and fits the corner beside them (model/fit.py on one ngspice process, 107 s of CPU at slow), then runs the behavioural loop's phase step (model/behaviour.py) at the settling run's band, pump code, 1 ns initial error and length, and prints settling_error_pct, the difference of the two times to fall to a tenth of the first error, over the transistor loop's. The hook ran once outside the bench, with model/params/tt.params and the settling errors of an earlier loop bench run at tt (build/model/agreement.py): the phase step took 10.5 s of CPU time and gave 155.9 ns against 143.8 ns. That pairing is a check of the wiring only, because the earlier run had the oscillator before its flicker revision.
 
 ## Time step
 
@@ -100,6 +102,28 @@ The first amplifier run started from an operating point at reltol 1e-4. Dynamic 
 The first jitter call crashed on a run folder that did not exist, after every other figure had been printed, and the bench's non-zero exit voided all its rows. The bench now makes the folder, and a failed jitter run is reported as such.
 
 The first complete bench at tt took 9.3 minutes on two cores against the 8 minutes planned, most of it in the amplifier runs (148 s at the corner, about 80 s at each temperature end) and the three tuning scans (about 160 s each). The amplifier run now starts first, and the corner's fit ends after about 3.4 minutes. With both temperature ends and their trim runs the command still took 10.2 minutes at fast (00:39:42 to 00:49:51 in its run folder). The temperature ends cost about 600 s of CPU time, of which the amplifier runs take 190 s and the full curves 210 s. The bench is not yet within 8 minutes.
+
+The planted pump fault reruns the model bench at every corner, so the bench has 8 CPU minutes a corner on the time plan's scale. Each extreme corner lies at one temperature end (slow at 125 °C, fast at −40 °C), and the bench fitted that end a second time, with the same runs at the same temperature except the amplifier's wide differences. The corner's own fit now serves the end at its temperature (other_ends in benches/loop.py), and only the other end gets a fit of its own. At tt both ends still do. Every figure that the bench printed at slow and at fast came out the same with and without the second fit.
+
+| run, `signoff sim signoff/nunta.toml model` | wall time | CPU, the command and every process under it |
+|---|---|---|
+| slow, both ends fitted | 166 s | 321.6 s |
+| fast, both ends fitted | 215 s | 416.3 s |
+| fast, the corner's fit at −40 °C | 148 s | 285.6 s |
+| slow, the corner's fit at 125 °C | 171 s | 323.7 s |
+
+These are development runs on the present tree with the amplifier fit at 20 ns, one after another on one machine. The machine grew busier over them, and the same runs took more CPU. The corner's amplifier run at slow took 56.6 s in the first run and 80.8 s in the last, and the last run's fits took 149.3 s at the corner and 112.5 s at −40 °C against 107.2 s and 87.0 s in the first. The end that is no longer fitted cost 79.3 s at slow and 117.0 s at fast in the runs with both ends. The loop bench's settling run at slow took 725.6 s of CPU on the same machine and tree against the plan's 900 s, in the quieter hour. On that scale the cut bench takes about 5.0 minutes at slow from the first run's parts less the end at 125 °C, and 5.9 minutes at fast from its last run, taken when the machine was busier.
+
+| part, both ends fitted | slow | fast |
+|---|---|---|
+| fit at the corner | 107.2 s, of which the amplifier 56.6 s | 148.9 s, of which the amplifier 76.6 s |
+| fit at −40 °C | 87.0 s, of which the amplifier 34.7 s | 117.0 s, the corner's own temperature |
+| fit at 125 °C | 79.3 s, the corner's own temperature | 75.0 s, of which the amplifier 36.5 s |
+| jitter | 18.8 s | 25.0 s |
+| logic cold starts, trim and acquisition cases, and Python | 29 s | 50 s |
+| whole command | 321.6 s | 416.3 s |
+
+On the merged extraction of the drawn amplifier at slow the amplifier is not armed again within the 14 ns cycles that the run had, and the run stopped with "ta cycle 4: v(ta_div) rises 0 times". The same deck with the spare pair 3 ns in passed no output for it, 0.07 ns after the power-up clear had fallen, and gave the pair at 17.3 ns its reference output 7.0 ns later, at 24.3 ns. The cycles are now the 20 ns reference period and the spare pair comes 8 ns in. On the same extraction every pair then passed, the spare one too, at a gain of 5.78 over the small differences. The fit still stops there, on the late side's range, 1.223 ns against the sane span's 1.08 ns, because the +1.2 ns difference does not lie beyond the range of the extraction's late side at slow. Both runs are development runs of the fit's amplifier run alone, at slow, through a configuration that includes signoff/nunta.toml and gives the amplifier the layout and merged extraction in build/layout of the present tree (62 s of CPU with 14 ns cycles, 70 s with 20 ns). On the schematic the 20 ns cycles cost 56.6 s of CPU at slow against 52.8 s with 14 ns.
 
 With the planted pump fault the cold start at N = 16 ended with cal_fail, and the first form of the bench stopped with an error, which voided every row, bandwidth_high too. A ratio that does not lock is now left out of the loop figures and only lock_time_us goes unprinted.
 
@@ -196,6 +220,8 @@ At tt and −40 °C neither amplifier output rises again after a glitch at power
 ### Planted fault
 
 tests/faults/circuit_pump_legs_wide.patch draws the pump's seven code legs at twice the reference unit's width. On a copy of the tree in build/model_fault at tt, `signoff sim model/params/fit.toml model --corner tt` measured pump_unit 0.2347 µA against 0.1012 µA. The trim codes stayed near the clean run's (31, 30, 31 and 34 at N = 18 to 24 against 31, 34, 34 and 36), because the trim counts only the oscillator, and bw_max_mhz rose to 3.903 MHz against 2.8 MHz, so bandwidth_high was missed (bw_min_mhz 3.062 MHz). The cold start at N = 16 ended with cal_fail, so lock_time_us was not printed. The logic's cold starts at N = 20, 22 and 24 kept bands 12, 13 and 13.
+
+With the amplifier's fit at the 20 ns period the fault was run again at slow, on a copy of the tree with the patch applied (`signoff sim signoff/nunta.toml model --corner slow`, development run). pump_unit read 0.2034 µA against 0.0815 µA in the clean run, and bw_max_mhz 4.577 MHz against 2.195 MHz, so bandwidth_high was missed. The other rows were met (bw_min_mhz 4.256 MHz, peaking 1.356 dB, lock_time 18.38 µs, jitter 6.255 ps). The command took 169 s of wall time and 327 s of CPU.
 
 ### A run without its settings
 

@@ -53,16 +53,18 @@ A negative figure at the input means the outputs meet with the divided edge earl
 
 benches/amplifier.sp drives ref_in from a pulse source through 50 Ω with 0.5 ns edges into a 1 pF pad, and div_in through the divider's two-inverter output stage (1.5/4.5 µm) with 2 fF of counter clock pin. The outputs carry the PFD and a copy of the TDC's input stage (a minimum inverter into one of twice its size), with 10 fF of pump gate on each PFD output. The wire loads are cw_ref_in 15 fF, cw_div_in 21 fF, cw_through 15 fF, cw_ta_ref and cw_ta_div 9 fF and 6 fF on each PFD output.
 
-A first 5 ns transient measures the first edge pair at the pins, and the deck moves every divided edge by the difference from its programmed −26 ps (alterparam shift, then reset), so the sweeps are centred on zero at every corner. The second transient runs 65 cycles in 899 ns, one reference edge a cycle, with the divided edge stepping against it through the difference of the two pulse periods.
+A first 5 ns transient measures the first edge pair at the pins, and the deck moves every divided edge by the difference from its programmed −300 ps (alterparam shift, then reset), so the sweeps are centred on zero at every corner. The second transient runs 19 cycles of the 20 ns reference period in 380 ns, one reference edge a cycle, with the divided edge stepping against it through the difference of the pulse periods. No cycle is shorter than the reference period, because the extracted amplifier at slow needs about 14 ns after an edge to be armed again.
 
-| sweep | cycles | programmed input difference | cycle |
+| train | cycles | programmed input difference | reason |
 |---|---|---|---|
-| fine | 2 + 23 | −22 to +22 ps in 2 ps, the first two are warm-up | 12 ns |
-| mid | 27 | −260 to +260 ps in 20 ps | 14 ns |
-| negative, positive | 4 + 4 | −2 to −0.5 ns and 0.5 to 2 ns in 0.5 ns | 18 ns |
-| pass | 5 | −40 to +40 ps in 20 ps, in pass-through | 12 ns |
+| start | 1 + 1 | −300 ps, then −2 ns | warm-up, then the negative end of saturation |
+| grid | 14 | −260 to +260 ps in 40 ps | the span from −20 to +20 ps gives the gain, and the spans between neighbours the range |
+| pass | 2 | −40 and +40 ps, in pass-through | pass-through gain and offset |
+| positive | 1 | +2 ns | the positive end of saturation |
 
-benches/amplifier.py measures every difference at the pins (vdd/2, rising) and splits the cycles by count. Each sweep must rise in steps between half and one and a half of its programmed step and must reach its span (±20 ps fine, ±240 ps mid, 0.6 to 1.9 ns each side, ±30 ps pass), or the post fails. gain is the slope over the fine and mid points within ±20 ps, and linear_range_ps is the half-range over which every 40 ps span, taken with 5 ps of room on each side for the solver's scatter of the measured inputs, keeps its slope within 10% of that gain, so it reads at most about 260 ps. saturation_ok needs the output sign to follow the input from 200 ps to 2 ns. offset_ps and delay_ns are the intercepts of the output difference and of the mean delay over the fine points within ±20 ps, and input_offset_ps is −offset_ps / gain. pass_gain and pass_offset_ps are the line through the pass sweep. The deck prints ta_power_uw, the supply energy of ten fine cycles around zero given as the power at one edge pair every 20 ns.
+The warm-up cycle is needed: its output lies 132 ps off the grid's line at slow and 29 ps at fast on the extraction, while the first grid point lies on it. The +2 ns cycle comes last, because at slow the extracted amplifier is not ready again 20 ns after a +2 ns edge (see the results), and the run stops 17 ns after its reference pulse starts, which holds its outputs (14.4 ns after the reference edge at slow on the extraction). The deck switches to pass-through and back while the reference is low, 3 ns before the reference edge.
+
+benches/amplifier.py measures every difference at the pins (vdd/2, rising), splits the cycles by count and checks every measured input against its programmed one to within 5 ps, or the post fails. gain is the slope between the grid points at −20 and +20 ps. linear_range_ps is the input half-range over which every 40 ps span between neighbouring grid points keeps its slope within 10% of that gain. A side reaches the inner end of its first failing span, or its last grid point, so the figure reads at most about 260 ps. saturation_ok needs the output sign to follow the input at every amplified point from 200 ps to 2 ns, which are the grid's 220 and 260 ps and the 2 ns points on each side. offset_ps and delay_ns are read at zero input on the lines through the ±20 ps points, and input_offset_ps is −offset_ps / gain. pass_gain and pass_offset_ps are the line through the two pass points. The deck prints ta_power_uw, the supply power over the grid's two cycles at −20 and +20 ps, one edge pair every 20 ns.
 
 ## Solver step
 
@@ -80,29 +82,39 @@ The step was chosen once on a short copy of the bench at tt: five cycles of 14 n
 
 Halving the step from 10 to 5 ps at reltol 1e-3 moves the gain by 0.25% and each span slope by at most 0.35%, and reltol 1e-4 at 10 ps agrees with it to 0.35%. The bench uses reltol 1e-3 and a 10 ps maximum step. At 20 ps the last span moves by 3.9% and the output at zero by 19 ps. The whole bench was then rerun once at tt with a 5 ps maximum step, on the deck of the CI run of commit 754766f in plain ngspice with the kit's compatibility mode (ngbehavior=hsa). Against that CI run at 10 ps, the gain moved from 5.503 to 5.519 (0.30%), the linear range from 259.34 to 259.15 ps, every 40 ps span slope over the fine and mid sweeps by at most 0.66%, and the output offset from −103.9 to −105.4 ps. Both moves are far under a tenth of the rows' margins (0.04 of gain and 5.9 ps of range). A first try of that rerun started ngspice without the compatibility mode and read a gain of 3.74, so a copy of a deck must carry the same .spiceinit as the bench. The CPU times are from a shared machine.
 
+The bench as cut to 19 cycles of 20 ns reads its gain from two points, so the check was taken again on it, at fast on the merged extraction, the corner with the least gain margin (`signoff sim` of the bench and of a copy with a 5 ps maximum step, development configuration with the extraction). Halving the step moved the gain from 5.2427 to 5.2523, a move of 0.0096 against a tenth of the 0.143 margin to 5.1, and the linear range from 259.84 to 259.94 ps. saturation_ok stayed 1, and the 40 ps span slopes moved by at most 0.069. The 10 ps step stands.
+
+Two cheaper settings failed on an earlier 21-cycle plan of the cut bench (the same grid, with saturation points at ±1 ns as well), at fast on the extraction. A 20 ps maximum step read a gain of 5.1833 against 5.2427 at 10 ps, a move of 0.059. Device bypass (option bypass=1) saved 11 to 14% of the CPU, and after warm-up its figures agreed with the run without it (gain 5.2441 against 5.2427, and 5.2542 at 5 ps), but its operating point at fast was false. div_in started at 0.86 V with its driver's input at 0 and both outputs at mid-supply, so the warm-up cycle lost its output edge and the post failed. The bench does not use bypass.
+
 ## Results
 
-The figures come from the full bench in a configuration that includes the sign-off one (`signoff sim` of the amplifier bench through a configuration that only includes signoff/nunta.toml under another name, one corner a run, schematic), at reltol 1e-3 and a 10 ps maximum step. At tt and slow the post first failed (see the design failures). The whole bench was then rerun there with the fixed post and gave the same figures to the printed digits. The CPU times are from those reruns at tt and slow and from the one run at fast.
+The figures come from development runs of the bench at reltol 1e-3 and a 10 ps maximum step, one corner a run (`signoff sim` of the amplifier bench). The schematic runs use signoff/nunta.toml, and the extracted runs a development configuration that includes it and gives the amplifier its layout and merged extraction.
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| gain, fine points within ±20 ps | 5.50 | 5.94 | 5.27 |
-| linear_range_ps | 259.3 | 259.6 | 259.9 |
-| gain over each 40 ps span from −260 to +260 ps | 5.46 to 5.55 | 5.86 to 5.96 | 5.17 to 5.34 |
-| saturation_ok | 1 | 1 | 1 |
-| offset_ps | −103.9 | −183.5 | −17.7 |
-| input_offset_ps | 18.9 | 30.9 | 3.4 |
-| delay_ns | 3.71 | 5.06 | 2.84 |
-| pass_gain | 1.005 | 1.002 | 1.002 |
-| pass_offset_ps | −25.4 | −35.5 | −10.3 |
-| divided path delay at −2 ns (24 fast cells) | 1.67 ns | 2.20 ns | 1.31 ns |
-| divided path delay at +2 ns (24 slow cells) | 6.53 ns | 9.35 ns | 4.86 ns |
-| ta_power_uw, one edge pair every 20 ns | 793 | 758 | 858 |
-| CPU time, one thread, shared machine | 2882 s | 2786 s | 2681 s |
+| figure | tt, schematic | slow, schematic | fast, schematic | slow, extracted | fast, extracted |
+|---|---|---|---|---|---|
+| gain, grid points at ±20 ps | 5.505 | 5.930 | 5.235 | 5.849 | 5.243 |
+| linear_range_ps | 260.0 | 260.0 | 259.9 | 259.9 | 259.8 |
+| gain over each 40 ps span from −260 to +260 ps | 5.48 to 5.52 | 5.88 to 5.93 | 5.17 to 5.35 | 5.72 to 5.86 | 5.18 to 5.28 |
+| saturation_ok | 1 | 1 | 1 | 1 | 1 |
+| offset_ps | −104.5 | −184.1 | −17.4 | −451.4 | −152.9 |
+| input_offset_ps | 19.0 | 31.0 | 3.3 | 77.2 | 29.2 |
+| delay_ns | 3.71 | 5.06 | 2.84 | 6.73 | 3.91 |
+| pass_gain | 1.004 | 1.001 | 1.003 | 1.002 | 0.996 |
+| pass_offset_ps | −25.4 | −35.4 | −10.3 | −37.5 | −13.7 |
+| output at −2 ns | −4.09 ns | −4.95 ns | −3.54 ns | −5.95 ns | −4.14 ns |
+| output at +2 ns | 4.77 ns | 6.20 ns | 4.01 ns | 7.40 ns | 4.63 ns |
+| divided path delay at −2 ns (24 fast cells) | 1.67 ns | 2.20 ns | 1.31 ns | 3.01 ns | 1.84 ns |
+| divided path delay at +2 ns (24 slow cells) | 6.53 ns | 9.35 ns | 4.86 ns | 12.36 ns | 6.62 ns |
+| ta_power_uw, one edge pair every 20 ns | 795 | 762 | 854 | 1026 | 1174 |
+| CPU time, one thread | 342 s | 441 s, loaded | 373 s | 390 s | 501 s, loaded |
 
-The linear range reads the end of the mid sweep at all three corners, and no 40 ps span leaves 2% of the gain at zero, so the range itself lies beyond 260 ps. The gain follows the corner (5.27 to 5.94) through the averaging resistors, whose sheet resistance is low at the fast corner and high at the slow one, so they pull hardest where the gain is lowest. The output offset comes mostly from the receivers and the edge-rate difference, as the pass-through offset shows. Leaving pass-through for amplify moves the input difference at which the outputs meet by −6.4 ps at tt, −4.5 ps at slow and −6.9 ps at fast (from +25.3 to +18.9, +35.4 to +30.9 and +10.2 to +3.4 ps). The bench takes about 45 minutes of CPU a corner, over the 30 minutes it was meant to take.
+The CPU times are from a shared machine whose CPU seconds for one deck rise by about a third when it is loaded. The extracted run at slow took 390 s with the machine nearly idle and 514 s when loaded, for the same figures. A settling run of the loop bench at slow took 726 s on the same machine, so the extracted run at slow comes to about 484 s on the plan's scale, at the 8 minutes meant for it rather than under. The transient takes about 38,500 time points, one every 10 ps throughout, so the cost follows the simulated time.
 
-Taking the 24 fast cells (1.36 ns at 56.55 ps) from the divided path at −2 ns leaves 0.84 ns of receiver, flag, start cell, replica, end cell and selector at slow, so the divided chain held slow takes about 8.5 ns there.
+The linear range reads the end of the grid at every corner and on the extraction, and no 40 ps span leaves 2.3% of the gain at zero, so the range itself lies beyond 260 ps. The drawn bench, which fits nine points from −20 to +20 ps, gave 5.850 at slow and 5.240 at fast on the extraction and 5.247 at fast on the schematic, within 0.012 of the two-point gain here. The gain follows the corner through the averaging resistors, whose sheet resistance is low at the fast corner and high at the slow one, so they pull hardest where the gain is lowest. On the schematic the output offset comes mostly from the receivers and the edge-rate difference, as the pass-through offset shows. Leaving pass-through for amplify moves the input difference at which the outputs meet by −6.3 ps at tt, −4.3 ps at slow and −6.9 ps at fast on the schematic, and by +39.7 ps at slow and +15.4 ps at fast on the extraction.
+
+Taking the 24 fast cells (1.36 ns at 56.55 ps) from the divided path at −2 ns leaves 0.84 ns of receiver, flag, start cell, replica, end cell and selector at slow on the schematic, so the divided chain held slow takes about 8.5 ns there.
+
+At slow on the extraction the amplifier is not ready again 20 ns after a +2 ns input, while the schematic is. In an earlier plan of the bench, a +1 ns cycle that followed a +2 ns cycle read an output of 3.63 ns, against 5.86 ns when it followed a +260 ps cycle (a five-cycle development run at slow on the extraction), and its reference path took 7.26 ns against 6.96 ns. With −2 ns after +2 ns, the divided edge came 16 ns after the previous one and 3.6 ns after the previous divided output, and it was lost: ta_div rose only in the next cycle, 22.8 ns after div_in, and that cycle lost its ta_ref edge. On the schematic the +1 ns cycle after +2 ns read 5.21 ns, on the saturated line. The bench therefore puts +2 ns last. A steady +2 ns error in the loop brings the next divided edge 5.6 ns after the previous divided output at slow on the extraction, and that case has not been simulated.
 
 ## Drawn amplifier
 
