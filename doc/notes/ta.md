@@ -62,7 +62,7 @@ A first 5 ns transient measures the first edge pair at the pins, and the deck mo
 | pass | 2 | −40 and +40 ps, in pass-through | pass-through gain and offset |
 | positive | 1 | +2 ns | the positive end of saturation |
 
-The warm-up cycle is needed: its output lies 132 ps off the grid's line at slow and 29 ps at fast on the extraction, while the first grid point lies on it. The +2 ns cycle comes last, because at slow the extracted amplifier is not ready again 20 ns after a +2 ns edge (see the results), and the run stops 17 ns after its reference pulse starts, which holds its outputs (14.4 ns after the reference edge at slow on the extraction). The deck switches to pass-through and back while the reference is low, 3 ns before the reference edge.
+The warm-up cycle is needed, since its output lies 132 ps off the grid's line at slow and 29 ps at fast on the extraction, while the first grid point lies on it. The +2 ns cycle comes last, because at slow the extracted amplifier is not ready again 20 ns after a +2 ns edge (see the results), and the run stops 17 ns after its reference pulse starts, which holds its outputs (14.4 ns after the reference edge at slow on the extraction). The deck switches to pass-through and back while the reference is low, 3 ns before the reference edge.
 
 benches/amplifier.py measures every difference at the pins (vdd/2, rising), splits the cycles by count and checks every measured input against its programmed one to within 5 ps, or the post fails. gain is the slope between the grid points at −20 and +20 ps. linear_range_ps is the input half-range over which every 40 ps span between neighbouring grid points keeps its slope within 10% of that gain. A side reaches the inner end of its first failing span, or its last grid point, so the figure reads at most about 260 ps. saturation_ok needs the output sign to follow the input at every amplified point from 200 ps to 2 ns, which are the grid's 220 and 260 ps and the 2 ns points on each side. offset_ps and delay_ns are read at zero input on the lines through the ±20 ps points, and input_offset_ps is −offset_ps / gain. pass_gain and pass_offset_ps are the line through the two pass points. The deck prints ta_power_uw, the supply power over the grid's two cycles at −20 and +20 ps, one edge pair every 20 ns.
 
@@ -106,15 +106,15 @@ The figures come from development runs of the bench at reltol 1e-3 and a 10 ps m
 | divided path delay at −2 ns (24 fast cells) | 1.67 ns | 2.20 ns | 1.31 ns | 3.01 ns | 1.84 ns |
 | divided path delay at +2 ns (24 slow cells) | 6.53 ns | 9.35 ns | 4.86 ns | 12.36 ns | 6.62 ns |
 | ta_power_uw, one edge pair every 20 ns | 795 | 762 | 854 | 1026 | 1174 |
-| CPU time, one thread | 342 s | 441 s, loaded | 373 s | 390 s | 501 s, loaded |
+| CPU time, one thread | 342 s | 428 s | 373 s | 390 s | 501 s, loaded |
 
-The CPU times are from a shared machine whose CPU seconds for one deck rise by about a third when it is loaded. The extracted run at slow took 390 s with the machine nearly idle and 514 s when loaded, for the same figures. A settling run of the loop bench at slow took 726 s on the same machine, so the extracted run at slow comes to about 484 s on the plan's scale, at the 8 minutes meant for it rather than under. The transient takes about 38,500 time points, one every 10 ps throughout, so the cost follows the simulated time.
+The CPU times are from a shared machine, where one deck's CPU seconds vary by up to a third from run to run. The extracted run at slow took 390 s with the machine nearly idle and 514 s when loaded, and the schematic run at slow 428 s idle and 441 s loaded, each pair with the same figures. A settling run of the loop bench at slow took 726 s on the same machine, so the extracted run at slow comes to about 484 s on the plan's scale, at the 8 minutes meant for it rather than under. The transient takes about 38,500 time points, one every 10 ps throughout, so the cost follows the simulated time.
 
 The linear range reads the end of the grid at every corner and on the extraction, and no 40 ps span leaves 2.3% of the gain at zero, so the range itself lies beyond 260 ps. The drawn bench, which fits nine points from −20 to +20 ps, gave 5.850 at slow and 5.240 at fast on the extraction and 5.247 at fast on the schematic, within 0.012 of the two-point gain here. The gain follows the corner through the averaging resistors, whose sheet resistance is low at the fast corner and high at the slow one, so they pull hardest where the gain is lowest. On the schematic the output offset comes mostly from the receivers and the edge-rate difference, as the pass-through offset shows. Leaving pass-through for amplify moves the input difference at which the outputs meet by −6.3 ps at tt, −4.3 ps at slow and −6.9 ps at fast on the schematic, and by +39.7 ps at slow and +15.4 ps at fast on the extraction.
 
 Taking the 24 fast cells (1.36 ns at 56.55 ps) from the divided path at −2 ns leaves 0.84 ns of receiver, flag, start cell, replica, end cell and selector at slow on the schematic, so the divided chain held slow takes about 8.5 ns there.
 
-At slow on the extraction the amplifier is not ready again 20 ns after a +2 ns input, while the schematic is. In an earlier plan of the bench, a +1 ns cycle that followed a +2 ns cycle read an output of 3.63 ns, against 5.86 ns when it followed a +260 ps cycle (a five-cycle development run at slow on the extraction), and its reference path took 7.26 ns against 6.96 ns. With −2 ns after +2 ns, the divided edge came 16 ns after the previous one and 3.6 ns after the previous divided output, and it was lost: ta_div rose only in the next cycle, 22.8 ns after div_in, and that cycle lost its ta_ref edge. On the schematic the +1 ns cycle after +2 ns read 5.21 ns, on the saturated line. The bench therefore puts +2 ns last. A steady +2 ns error in the loop brings the next divided edge 5.6 ns after the previous divided output at slow on the extraction, and that case has not been simulated.
+At slow on the extraction the amplifier is not ready again 20 ns after a +2 ns input, while the schematic is. In an earlier plan of the bench, a +1 ns cycle that followed a +2 ns cycle read an output of 3.63 ns, against 5.86 ns when it followed a +260 ps cycle (a five-cycle development run at slow on the extraction), and its reference path took 7.26 ns against 6.96 ns. With −2 ns after +2 ns, the divided edge came 16 ns after the previous one and 3.6 ns after the previous divided output, and it was lost. ta_div rose only in the next cycle, 22.8 ns after div_in, and that cycle lost its ta_ref edge. On the schematic the +1 ns cycle after +2 ns read 5.21 ns, on the saturated line. The bench therefore puts +2 ns last. A steady +2 ns error in the loop brings the next divided edge 7.6 ns after the previous divided output at slow on the extraction, 1 ns later than in the +1 ns case, and that case has not been simulated.
 
 ## Drawn amplifier
 
@@ -135,7 +135,7 @@ The step check ran once at fast, the corner with the least margin. A copy of the
 
 ### The extraction in the loop's benches
 
-A development configuration that gave the amplifier its layout and merged extraction in signoff/nunta.toml ran the amplifier and loop benches at tt once (`signoff sim` of each bench at tt). The amplifier bench met its rows: gain 5.465, linear range 259.4 ps, saturation 1, input offset 52.6 ps against 18.9 ps on the schematic, delay 5.04 ns, 1084 µW against 793 µW, in 52 minutes of CPU. The loop bench locked (lock_typical and lock_corners 1, loop_count 1, 8.29 mW), but missed loop_correction, with a null of 305.8 ps in the transistor run, and model_agreement, at 130.7 %. So signoff/nunta.toml still simulates the schematic amplifier. The offset must come down first, through equal loads on the switch buffer and its replica, and the benches' 12 and 14 ns cycles must move to the reference period.
+A development configuration that gave the amplifier its layout and merged extraction in signoff/nunta.toml ran the amplifier and loop benches at tt once (`signoff sim` of each bench at tt). The amplifier bench met its rows: gain 5.465, linear range 259.4 ps, saturation 1, input offset 52.6 ps against 18.9 ps on the schematic, delay 5.04 ns, 1084 µW against 793 µW, in 52 minutes of CPU. The loop bench locked (lock_typical and lock_corners 1, loop_count 1, 8.29 mW), but missed loop_correction, with a null of 305.8 ps in the transistor run, and model_agreement, at 130.7 %. So signoff/nunta.toml still simulates the schematic amplifier. The offset must come down first, through equal loads on the switch buffer and its replica. The amplifier bench and the model's amplifier fit now run at the 20 ns reference period, and the monitor bench's 14 ns cycles must move to it too.
 
 ## Attempts at the linear range
 
@@ -156,5 +156,5 @@ The two-path form failed because the start of one path's chain and the other pat
 | The averaging resistors lower the ratio: the short bench gives 5.5 at tt, against 6.05 in the bare chain. | Each resistor feeds a node from the other chain's node one cell earlier, which helps a slow cell more than a fast one. | Kept, since 5.5 lies inside 5.1 to 6.9; the ratio is measured at every corner (results above). |
 | The divided chain held slow takes about 8.5 ns at slow (amplifier bench, slow), over the 8 ns that the 20 ns period allows it. | 24 slow cells at about 6 τf reach 8 ns at τf = 55.6 ps, and the cells run at 56.55 ps at slow. Held slow from the start, the cells take about 355 ps each, 5% more than the slow cells of the cell run just after the switch. | Not fixed in this revision. A faster cell (less pfet width or shorter resistors) would shorten it. |
 | The post failed at tt and slow with "a slope needs at least 3 points, the span holds 2". | The mid points sit on a 20 ps grid, and the solver scatters the measured inputs by up to about a picosecond, so a 40 ps span sometimes held only two of them. The post's test had used exact inputs. | measure.gain_and_range takes each span with 5 ps of room on both sides. The post's tests now scatter their inputs. |
-| At −40 °C with tt and ss devices no reference edge passes the amplifier (the model bench's fit at −40 °C). | In each edge flag the arm node is pulled up by two stacked 0.84/0.15 pfets against the keeper xarm_hold_n, 0.42/1. The keeper's current rises at cold while the pfets' falls, and arm stalls at about 0.66 V at tt and 0.52 V at ss, below the keeper inverter's threshold, so neither flag is ever armed. The output rises seen at −40 °C were glitches at power-up, before the first reference edge. A DC point of the flag alone with arm forced between 0.3 and 0.75 V gives a net pull-up of at least −1.4 µA at tt −40 °C, −7.3 µA at ss −40 °C and +5.5 µA at ff −40 °C, against +20.4 µA at tt 27 °C. | The keeper is 0.42/4. A scratch copy of the amplifier with the keeper at 0.42/4 armed within 190 ps of clear at tt −40 °C, passed every cycle at tt, ss and ff −40 °C in a copy of the fit's amplifier run, and left the 27 °C output differences unchanged to 0.1 ps. Its net pull-up is at least +27.9 µA at ss −40 °C. With the keeper in the block, the model bench (signoff sim of a development configuration at tt) finished the fits at −40 °C and 125 °C and both temperature-trim cases. Trimmed at −40 °C and measured at 125 °C the crossover ran from 1.532 to 1.605 MHz with 1.029 dB of peaking, and trimmed at 125 °C and measured at −40 °C it ran from 2.161 to 2.308 MHz with 0.845 dB. The amplifier gain was 5.307 at −40 °C and 5.712 at 125 °C. The model bench (signoff sim of a development configuration at slow) finished them too, with 1.566 to 1.646 MHz and 0.842 dB trimmed cold and measured hot, 2.233 to 2.478 MHz and 0.689 dB trimmed hot and measured cold, and a gain of 5.572 at −40 °C and 5.837 at 125 °C, which is the slow corner's own temperature. At the corner itself both runs gave the figures of the loop model note's section "After the sequencer fix" to the printed digits. At tt the crossover ran from 1.846 to 1.953 MHz with 0.933 dB of peaking, a lock time of 19.04 µs and 8.65 ps of jitter, and at slow from 1.929 to 2.195 MHz with 0.717 dB, 19.34 µs and 9.08 ps. Neither the model bench at fast nor the amplifier bench has been rerun with the keeper. |
+| At −40 °C with tt and ss devices no reference edge passes the amplifier (the model bench's fit at −40 °C). | In each edge flag the arm node is pulled up by two stacked 0.84/0.15 pfets against the keeper xarm_hold_n, 0.42/1. The keeper's current rises at cold while the pfets' falls, and arm stalls at about 0.66 V at tt and 0.52 V at ss, below the keeper inverter's threshold, so neither flag is ever armed. The output rises seen at −40 °C were glitches at power-up, before the first reference edge. A DC point of the flag alone with arm forced between 0.3 and 0.75 V gives a net pull-up of at least −1.4 µA at tt −40 °C, −7.3 µA at ss −40 °C and +5.5 µA at ff −40 °C, against +20.4 µA at tt 27 °C. | The keeper is 0.42/4. A scratch copy of the amplifier with the keeper at 0.42/4 armed within 190 ps of clear at tt −40 °C, passed every cycle at tt, ss and ff −40 °C in a copy of the fit's amplifier run, and left the 27 °C output differences unchanged to 0.1 ps. Its net pull-up is at least +27.9 µA at ss −40 °C. With the keeper in the block, the model bench (signoff sim of a development configuration at tt) finished the fits at −40 °C and 125 °C and both temperature-trim cases. Trimmed at −40 °C and measured at 125 °C the crossover ran from 1.532 to 1.605 MHz with 1.029 dB of peaking, and trimmed at 125 °C and measured at −40 °C it ran from 2.161 to 2.308 MHz with 0.845 dB. The amplifier gain was 5.307 at −40 °C and 5.712 at 125 °C. The model bench (signoff sim of a development configuration at slow) finished them too, with 1.566 to 1.646 MHz and 0.842 dB trimmed cold and measured hot, 2.233 to 2.478 MHz and 0.689 dB trimmed hot and measured cold, and a gain of 5.572 at −40 °C and 5.837 at 125 °C, which is the slow corner's own temperature. At the corner itself both runs gave the figures of the loop model note's section "After the sequencer fix" to the printed digits. At tt the crossover ran from 1.846 to 1.953 MHz with 0.933 dB of peaking, a lock time of 19.04 µs and 8.65 ps of jitter, and at slow from 1.929 to 2.195 MHz with 0.717 dB, 19.34 µs and 9.08 ps. The amplifier bench in its 19 cycle form has since run with the keeper at tt, slow and fast (Results). |
 | The cell run's first version printed no terms ("RHS invalid"). | A vector made before reset does not survive it. | The buffer delay is carried across reset as a control variable. |
