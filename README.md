@@ -54,24 +54,24 @@ Every figure below comes from a bench run on the schematic netlists (transistors
 
 | row | limit | tt | slow | fast | bench and source |
 |---|---|---|---|---|---|
-| tuning_low, lowest band at 0.45 V | at most 0.8 GHz | 0.515 | 0.411 | 0.660 | tuning, schematic, CI run of commit 71bd98d |
-| tuning_high, highest band at 1.25 V | at least 1.2 GHz | 1.796 | 1.420 | 2.194 | tuning, schematic, CI run of commit 71bd98d |
-| band_overlap | at least 25 % | 83.9 | 81.7 | 86.3 | tuning, schematic, CI run of commit 71bd98d |
-| ta_gain | 5.1 to 6.9 | 5.50 | 5.94 | 5.27 | amplifier, schematic, CI run of commit 71bd98d |
-| ta_linear_range | at least 200 ps | 259.3 | 259.6 | 259.9 | amplifier, schematic, CI run of commit 71bd98d |
-| ta_saturation_sign | 1 | 1 | 1 | 1 | amplifier, schematic, CI run of commit 71bd98d |
-| bandwidth_low, crossover after trim, N = 16 to 24 | at least 1.3 MHz | 1.846 | 1.929 | 1.553 | model, CI run of commit 71bd98d |
-| bandwidth_high, the same | at most 2.8 MHz | 1.953 | 2.195 | 1.741 | model, CI run of commit 71bd98d |
-| peaking, worst N (stretch) | at most 1.5 dB | 0.93 | 0.72 | 1.35 | model, CI run of commit 71bd98d |
-| lock_time, cold start, worst N | at most 25 µs | 19.04 | 19.34 | 19.16 | model with the logic, CI run of commit 71bd98d |
-| jitter, estimate at 1.0 GHz | at most 10 ps | 8.65 | 9.08 | 8.14 | model, estimate, CI run of commit 71bd98d |
-| jitter_stretch | at most 8 ps | 8.65 | 9.08 | 8.14 | model, estimate, missed, CI run of commit 71bd98d |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop, settling run with fitted oscillator and divider, the rest schematic, CI run of commit 71bd98d |
-| loop_count | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 71bd98d |
-| loop_correction | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 71bd98d |
-| power_analog, in lock at 1.0 GHz | at most 20 mW | 7.99 | | | loop, transistor run, schematic, CI run of commit 71bd98d |
-| model_agreement, phase-step settling | at most 20 % | 3.92 | 7.21 | 12.16 | loop, model against the settling run, CI run of commit 71bd98d |
-| logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | 0, 9, 0 | | | logic, RTL in Icarus, CI run of commit 71bd98d |
+| tuning_low, lowest band at 0.45 V | at most 0.8 GHz | 0.515 | 0.411 | 0.660 | tuning, schematic, CI run of commit 6228767 |
+| tuning_high, highest band at 1.25 V | at least 1.2 GHz | 1.796 | 1.420 | 2.194 | tuning, schematic, CI run of commit 6228767 |
+| band_overlap | at least 25 % | 83.9 | 81.7 | 86.3 | tuning, schematic, CI run of commit 6228767 |
+| ta_gain | 5.1 to 6.9 | 5.50 | 5.93 | 5.24 | amplifier, schematic, CI run of commit 6228767 |
+| ta_linear_range | at least 200 ps | 260.0 | 260.0 | 259.9 | amplifier, schematic, CI run of commit 6228767 |
+| ta_saturation_sign | 1 | 1 | 1 | 1 | amplifier, schematic, CI run of commit 6228767 |
+| bandwidth_low, crossover after trim, N = 16 to 24 | at least 1.3 MHz | 1.846 | 1.929 | 1.552 | model, CI run of commit 6228767 |
+| bandwidth_high, the same | at most 2.8 MHz | 1.953 | 2.195 | 1.739 | model, CI run of commit 6228767 |
+| peaking, worst N (stretch) | at most 1.5 dB | 0.93 | 0.72 | 1.35 | model, CI run of commit 6228767 |
+| lock_time, cold start, worst N | at most 25 µs | 19.04 | 19.34 | 19.16 | model with the logic, CI run of commit 6228767 |
+| jitter, estimate at 1.0 GHz, at the corner's own trim | at most 10 ps | 8.65 | 9.08 | 8.15 | model, estimate, CI run of commit 6228767 |
+| jitter_stretch | at most 8 ps | 8.65 | 9.08 | 8.15 | model, estimate, missed, CI run of commit 6228767 |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop, settling run with fitted oscillator and divider, the rest schematic, CI run of commit 6228767 |
+| loop_count | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 6228767 |
+| loop_correction | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 6228767 |
+| power_analog, in lock at 1.0 GHz | at most 20 mW | 7.99 | | | loop, transistor run, schematic, CI run of commit 6228767 |
+| model_agreement, phase-step settling | at most 20 % | 3.88 | 7.21 | 12.17 | loop, model against the settling run, CI run of commit 6228767 |
+| logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | 0, 9, 0 | | | logic, RTL in Icarus, CI run of commit 6228767 |
 
 The tuning rows come from the tuning bench after the oscillator's bias mirrors were revised (doc/notes/vco.md). The model rows come from the model bench, which fits the blocks at its corner, runs the logic's cold start at N = 16 to 24 in Icarus around the fitted loop and takes the trim code that the logic set (doc/notes/model.md). The jitter is an estimate from .noise and the ring's impulse sensitivity, not a noiseless transient (doc/notes/noise.md). Every row that is not met, and every part not built yet, stands in signoff/pending with its reason.
 
@@ -119,17 +119,17 @@ The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fi
 | band, pump code | 9, 33 | 13, 37 | 3, 31 |
 | fitted lock vctrl, Kvco | 0.836 V, 710 MHz/V | 0.819 V, 625 MHz/V | 0.867 V, 746 MHz/V |
 | locked, settling run | 1 | 1 | 1 |
-| first and final error, settling run | 932.8 and −7.6 ps | 960.9 and −5.6 ps | 916.4 and −13.7 ps |
-| inside ±100 ps from, settling run | 414 ns | 134 ns | 554 ns |
-| tenth of the first error reached, settling run and model | 134.9 and 140.5 ns | 120.9 and 130.6 ns | 142.2 and 156.5 ns |
-| divided period at the preset vctrl and after its correction | 20.018 and 19.984 ns | 19.975 and 20.010 ns | 19.996 and 19.996 ns |
-| first and last counted error, transistor run | 65.2 and −115.2 ps | 92.9 and −4.0 ps | 72.3 and −56.1 ps |
-| null of charge against error, and its slope | 5.8 ps, 0.0202 fC/ps | 26.1 ps, 0.0168 fC/ps | −7.2 ps, 0.0274 fC/ps |
+| first and final error, settling run | 933.1 and −21.7 ps | 960.3 and 3.6 ps | 917.0 and −31.9 ps |
+| inside ±100 ps from, settling run | 154 ns | 154 ns | 514 ns |
+| tenth of the first error reached, settling run and model | 135.2 and 140.4 ns | 121.7 and 130.5 ns | 139.7 and 156.7 ns |
+| divided period at the preset vctrl and after its correction | 20.008 and 19.993 ns | 19.982 and 19.993 ns | 19.986 and 20.008 ns |
+| first and last counted error, transistor run | 75.2 and −77.7 ps | 74.1 and −32.7 ps | 79.1 and −16.1 ps |
+| null of charge against error, and its slope | 6.1 ps, 0.0205 fC/ps | 29.0 ps, 0.0191 fC/ps | −2.7 ps, 0.0214 fC/ps |
 | oscillator cycles in each divided cycle, transistor run | 20 | 20 | 20 |
-| supply power, transistor run | 7.99 mW | 6.48 mW | 10.26 mW |
-| CPU time, settling and transistor run | 2015 s and 1047 s | 1859 s and 944 s | 2405 s and 1573 s |
+| supply power, transistor run | 7.99 mW | 6.49 mW | 10.26 mW |
+| CPU time, settling and transistor run | 762 s and 469 s | 723 s and 426 s | 832 s and 589 s |
 
-The columns come from the CI run of commit 754766f on a clean clone (`bash .ci/run`, signoff/nunta.toml). At tt the corrected vctrl left the divided period 16 ps short, so the counted errors drift from +65 to −115 ps while the pump pulls them back, each cycle with the sign of its error about the null (doc/notes/loop.md).
+The columns come from the CI run of commit 6228767 on a clean clone (`bash .ci/run`, signoff/nunta.toml). The settling run at fast is not yet shown converged at its step (doc/notes/loop.md, signoff/pending).
 
 ### Whole transistor loop
 
@@ -149,7 +149,7 @@ The columns come from the CI run of commit 754766f on a clean clone (`bash .ci/r
 | pfd | reset pulse | 421.5 ps | | | pfd bench |
 | tdc | tap delay | 34.79 ps | 45.72 ps | 27.30 ps | tdc bench |
 | tdc | power at 50 MHz | 132 µW | 122 µW | 153 µW | tdc bench |
-| ta | power at 50 MHz | 584 µW | | | amplifier bench, signoff run |
+| ta | power at 50 MHz, ±20 ps input | 795 µW | 762 µW | 854 µW | amplifier bench, CI run of commit 6228767 |
 
 Each block's note in doc/notes/ gives its design, ports and the rest of its figures.
 
@@ -166,7 +166,7 @@ layout/ta.py draws the amplifier from the kit's layers and its parts from layout
 | layout fault, one resistor head's via left out | caught by LVS | signoff/ta.toml, CI run of commit 71bd98d |
 | ta_gain_drawn, 5.1 to 6.9 | 5.479 at tt, 5.850 at slow, 5.240 at fast | signoff/ta.toml in the CI run of commit 71bd98d, SIGNOFF PASS |
 
-The schematic gives 5.50, 5.94 and 5.27 on the amplifier bench (CI run of commit 71bd98d). The extracted output offset is larger, −288, −451 and −153 ps against −104, −184 and −18 ps, and the delay at zero input grows by about 35% (doc/notes/ta.md).
+The schematic gives 5.50, 5.93 and 5.24 on the amplifier bench (CI run of commit 6228767). The extracted output offset is larger, −288, −451 and −153 ps against −104, −184 and −18 ps, and the delay at zero input grows by about 35% (doc/notes/ta.md).
 
 Magic's extraction gives every finger as its own device, 3576 transistors against the schematic's 1048. layout/merge.py joins parallel fingers into one device of nf fingers and keeps every capacitor. On the drawn bench at tt the merged netlist gave a gain of 3.920 against 3.923 from Magic's own netlist, in 10.2 minutes against 27.4, so signoff/ta.toml simulates the merged one. Those two runs were of a first floorplan whose two flag wires ran side by side across the block and coupled 22 fF, which cut the gain. With the flags at opposite ends of the track band the drawn bench gives the gains in the table, the same to the printed digits as a run of `signoff run signoff/ta.toml` on commit fd26145.
 
