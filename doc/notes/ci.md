@@ -54,3 +54,7 @@ The plan misses two of its own bounds. The whole specification comes to about 35
 ## Budget rules
 
 Every bench's `minutes` is at most three times its planned CPU minutes a run and at most 30, so that a bench that overruns fails with its log inside CI's time. Every run's length is a count of cycles, steps or points, written beside it in its deck or script. A bench that does not fit yet waits as a make target, with its rows in signoff/pending naming its measured minutes. A change of a bench updates its row here.
+
+## Swap file inside the project
+
+A clean-clone run of commit 0f2c696, which put the swap file in build/, passed but took 3901 s. signoff reran every row of signoff/nunta.toml in a clean copy before the faults (faults 2169 s against 260 s), which the run of commit 6228767, with the swap file outside the project, did not. .ci/run now names the swap file with mktemp, outside the project, and that form has not yet had a clean-clone run of its own.
