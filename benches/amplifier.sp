@@ -110,5 +110,7 @@ let ta_power_uw = 1e6 * ta_current * @vdd[dc]
 print ta_power_uw
 
 wrdata amplifier_waves.txt v(ref_in) v(div_in) v(ta_ref) v(ta_div)
+* run's own cpu for the time plan
+rusage time
 .endc
 .end

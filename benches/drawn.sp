@@ -84,5 +84,7 @@ reset
 * the amplifier bench's step, converged to 1% (the amplifier's design note)
 tran 10p 222n 0 10p
 wrdata drawn_waves.txt v(ref_in) v(div_in) v(ta_ref) v(ta_div)
+* run's own cpu for the time plan
+rusage time
 .endc
 .end

@@ -168,9 +168,9 @@ def _susceptance_capacitance(name, imaginary, frequency):
     return capacitance
 
 
-def seed_circuit(vdd, fit, control):
+def seed_circuit(vdd, fit, control, blocks=SEED_BLOCKS):
     """Bias, pump, filter and oscillator alone at the preset codes, with vctrl held at the preset voltage."""
-    wanted = {f"x{block}" for block in SEED_BLOCKS}
+    wanted = {f"x{block}" for block in blocks}
     body = [line for line in logical_lines(top_body(())) if line.split() and line.split()[0] in wanted]
     nets = {word for line in body for word in line.split()[1:-1]}
     wires = [line for line in logical_lines(top_body(()))
@@ -207,18 +207,155 @@ def seed(folder, vdd, fit, control, name):
 
 def seed_lines(nodes, standins, prefix):
     """Initial conditions that start the whole loop from the seeded blocks' operating point."""
-    seeded = [block for block in SEED_BLOCKS if block not in standins]
+    seeded = [block for block in SEED_BLOCKS + DIVIDED_BLOCKS + ("pfd",) if block not in standins]
+    ports = set(top_ports())
     lines = []
     for name, value in sorted(nodes.items()):
         block = name.split(".")[0][1:] if "." in name else None
         if block is not None and block not in seeded:
             continue
-        if block is None and name == "vtune" and "vco" in standins:
+        if block is None and name in ("vtune",) + DIVIDED_NETS and "vco" in standins:
             continue
         if name == "xfilter.zero":
             continue
-        lines.append(f".ic v({prefix}{name})={value:.6g}")
+        # a port of the top cell is the bench's own net
+        net = name if block is None and name in ports else prefix + name
+        lines.append(f".ic v({net})={value:.6g}")
     return "\n".join(lines) + "\n"
+
+
+# blocks and nets that the divided seed adds to the seeded ones
+DIVIDED_BLOCKS = ("divider", "outbuf")
+DIVIDED_NETS = ("osc", "div", "clk_out")
+# the amplifier's divided input, switching charge over vdd at tt (4.28 fC)
+AMPLIFIER_INPUT = 2.4e-15
+
+
+def divided_seed(folder, vdd, fit, control, name, state=False):
+    """The seeded blocks with the ring, divider and output buffer running at a held vctrl: a divided edge in steady
+    cycles, the period after it and, with state, every node just after that edge. The whole loop started from that
+    state runs on in the same cycle, so its first divided edge comes a period less the snapshot's delay after its
+    start, and no run of the whole loop is needed to place the reference."""
+    circuit = (seed_circuit(vdd, fit, control, SEED_BLOCKS + DIVIDED_BLOCKS) + f"cload clk_out 0 100f\n"
+               f"camplifier div 0 {AMPLIFIER_INPUT:g}\n" + kick("", vdd))
+    stop = (SEED_CYCLES + 0.6) * REFERENCE_PERIOD
+    control_lines = ("set numdgt=12\noption method=trap\noption klu\noption bypass=1\n"
+                     f"save v(div)\ntran 20p {stop:.9g} 0 {step(())}\nrusage all\nset wr_singlescale\nset wr_vecnames\n"
+                     f"wrdata {name}.txt v(div)")
+    log = simulate(deck(f"nunta {name}", circuit, control_lines), folder, name)
+    table = measure.read_wrdata(folder / f"{name}.txt")
+    edge, period = steady_edge(measure.crossings(table["time"], table["v(div)"], vdd / 2), name)
+    if not state:
+        return None, None, period, cpu_figures(log)
+    # the same run again to just after the edge, keeping every node at its last points only
+    snapshot = edge + SNAPSHOT_DELAY
+    control_lines = ("set numdgt=12\noption method=trap\noption klu\noption bypass=1\n"
+                     f"tran 20p {snapshot:.9g} {snapshot - 40e-12:.9g} {step(())}\nrusage all\n"
+                     f"set filetype=ascii\nwrite {name}_state.raw")
+    simulate(deck(f"nunta {name}_state", circuit, control_lines), folder, name + "_state")
+    last = read_raw_point(folder / f"{name}_state.raw", -1)
+    blocks = {f"x{block}" for block in ("vco",) + DIVIDED_BLOCKS}
+    nodes = {node: value for node, value in last.items()
+             if "#" not in node and (node in DIVIDED_NETS or node.split(".")[0] in blocks)}
+    if not any(node.startswith("xdivider.") for node in nodes) or "xvco.ring1" not in nodes:
+        raise SimulationError(f"{name}: the state holds no divider or ring node")
+    return nodes, period - SNAPSHOT_DELAY, period, cpu_figures(log)
+
+
+# a first cycle that may be short and three whole ones
+SEED_CYCLES = 4
+# the snapshot is taken this long after its divided edge, well clear of it
+SNAPSHOT_DELAY = 1e-9
+
+
+def steady_edge(edges, name):
+    """The first divided edge with a whole period before and after it, and the period after it."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    whole = np.abs(np.diff(edges) / REFERENCE_PERIOD - 1) <= 0.05
+    for index in range(1, edges.size - 1):
+        if whole[index - 1] and whole[index]:
+            return edges[index], edges[index + 1] - edges[index]
+    raise SimulationError(f"{name}: divided edges at {np.round(edges * 1e9, 3)} ns hold no edge with a whole "
+                          "period before and after it")
+
+
+def read_raw_point(path, point=0):
+    """Node voltages of one point of an ascii ngspice raw file (0 the first, -1 the last), by lower-case name."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SimulationError(f"cannot read {path}: {error}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise SimulationError(f"{path} is not an ascii raw file") from error
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise SimulationError(f"{path}: variable line '{line}' not understood")
+        names.append((fields[1].lower(), fields[2]))
+    fields = " ".join(lines[values_at:]).split()
+    if points < 1 or len(fields) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(fields)} values, {points} points of {count} expected")
+    index = point if point >= 0 else points + point
+    if not 0 <= index < points:
+        raise SimulationError(f"{path} has no point {point}")
+    first = index * (count + 1) + 1
+    values = {}
+    for (node, kind), field in zip(names, fields[first:first + count]):
+        if kind != "voltage":
+            continue
+        node = node[2:-1] if node.startswith("v(") and node.endswith(")") else node
+        try:
+            values[node] = float(field)
+        except ValueError as error:
+            raise SimulationError(f"{path}: {node} is '{field}'") from error
+        if not math.isfinite(values[node]):
+            raise SimulationError(f"{path}: {node} is {field}")
+    return values
+
+
+# the detector and its outputs, settled alone
+DETECTOR_NETS = ("up", "upb", "dn", "dnb")
+# half a reference period, which holds the detector's start from mid-supply
+DETECTOR_SETTLE_CYCLES = 0.5
+
+
+def detector_seed(folder, vdd, fit, name):
+    """The detector alone, clear and with both inputs low, run until it has settled. At the whole loop's operating
+    point its outputs sit near mid-supply, and the pump's half-open switches then move vctrl by about 5 mV in the
+    first nanoseconds; its settled state as initial conditions holds the pump off from the start."""
+    body = [line for line in logical_lines(top_body(())) if line.split() and line.split()[0] == "xpfd"]
+    nets = {word for line in body for word in line.split()[1:-1]}
+    wires = [line for line in logical_lines(top_body(())) if line.startswith("cw_") and line.split()[1] in nets]
+    lines = ["vdd vdd 0 {vdd}", "vta_ref ta_ref 0 0", "vta_div ta_div 0 0", controls(vdd, fit["band"], fit["code"], release=False)]
+    lines += [line.replace(" vss ", " 0 ") for line in body + wires if not line.startswith(("cw_ta_ref", "cw_ta_div"))]
+    stop = DETECTOR_SETTLE_CYCLES * REFERENCE_PERIOD
+    control_lines = ("set numdgt=12\noption method=trap\noption klu\n"
+                     f"tran 20p {stop:.9g} 0 20p\nrusage all\nset filetype=ascii\nwrite {name}.raw")
+    simulate(deck(f"nunta {name}", "\n".join(lines) + "\n", control_lines), folder, name)
+    state = read_raw_point(folder / f"{name}.raw", -1)
+    nodes = {node: value for node, value in state.items()
+             if "#" not in node and (node in DETECTOR_NETS or node.startswith("xpfd."))}
+    for net, level in (("up", 0), ("dn", 0), ("upb", vdd), ("dnb", vdd)):
+        if abs(nodes.get(net, math.nan) - level) > 0.05 * vdd:
+            raise SimulationError(f"{name}: {net} settles at {nodes.get(net)} V, not {level:g} with the detector clear")
+    return nodes
+
+
+def starting_level(table, level, vdd, name):
+    """The whole loop's divided clock must start where the divided seed's did, or the reference is misplaced."""
+    start = float(table["v(div)"][0])
+    if abs(start - level) > 0.1 * vdd:
+        raise SimulationError(f"{name}: the divided clock starts at {start:.3f} V, the edge seed held {level:.3f} V")
+
+
+def fit_oscillator(fit, standins):
+    return {key: fit[key] for key in ("f0", "k1", "k2", "k3")} | {"v0": MIDDLE} if "vco" in standins else None
 
 
 SCAN_START = 5e-9
@@ -335,7 +472,8 @@ def bench_circuit(vdd, fit, reference_delay, standins, oscillator, prefix="xnunt
     # The whole loop's operating point can land on the beta multiplier's zero-current state, so
     # the bias, pump, filter and oscillator bias start from their operating point alone.
     lines.append(seed_lines(fit["seed"], standins, prefix))
-    if "vco" not in standins:
+    # a state from the divided seed already holds the ring's start
+    if "vco" not in standins and "xvco.ring1" not in fit["seed"]:
         lines.append(kick(prefix, vdd))
     return "\n".join(lines) + "\n"
 
@@ -390,12 +528,11 @@ def settling_stop(delay, cycles):
 def settling(folder, vdd, fit, standins, osdi, cycles, name="settling"):
     """Closed loop from the preset band, pump code and vctrl, and a 1 ns initial phase error, for a count of
     reference cycles."""
-    oscillator = None
-    if "vco" in standins:
-        oscillator = {key: fit[key] for key in ("f0", "k1", "k2", "k3")} | {"v0": MIDDLE}
+    oscillator = fit_oscillator(fit, standins)
     if {"vco", "divider"} <= set(standins):
-        # the divided stand-in starts at phase zero and first rises three quarters of a period in
+        # the divided stand-in starts at phase zero, high, falls a quarter and rises three quarters of a period in
         lead = 0.75 * REFERENCE_PERIOD + STANDIN_BUFFER_DELAY
+        fit = fit | {"seed": fit["seed"] | detector_seed(folder, vdd, fit, name + "_detector_seed")}
     else:
         lead, _ = first_divided_edge(folder, vdd, fit, standins, oscillator, osdi, INITIAL_ERROR + 1e-9, name + "_edges")
     delay = lead - INITIAL_ERROR - REFERENCE_LAG
@@ -420,17 +557,18 @@ def settling(folder, vdd, fit, standins, osdi, cycles, name="settling"):
 
 def transistor_cycles(folder, vdd, fit, osdi):
     """Ten reference cycles on transistors alone, started in lock with a small phase error."""
-    after = START_ERROR + 1e-9
-    _, preset_period = first_divided_edge(folder, vdd, fit, (), None, osdi, after, "transistor_preset")
+    _, _, preset_period, _ = divided_seed(folder, vdd, fit, fit["lock"], "transistor_preset")
     control = corrected_control(fit["lock"], preset_period, fit["kvco"])
     nodes, capacitance = seed(folder, vdd, fit, control, "transistor_seed")
-    started = fit | {"lock": control, "seed": nodes}
-    lead, period = first_divided_edge(folder, vdd, started, (), None, osdi, after, "transistor_edges")
+    divided_state, lead, period, _ = divided_seed(folder, vdd, fit, control, "transistor_edges", state=True)
+    detector = detector_seed(folder, vdd, fit, "transistor_detector_seed")
+    started = fit | {"lock": control, "seed": nodes | divided_state | detector}
     delay = lead - START_ERROR - REFERENCE_LAG
     circuit = bench_circuit(vdd, started, delay, (), None)
     stop = delay + (TRANSISTOR_WARM_UP + TRANSISTOR_CYCLES + 0.5) * REFERENCE_PERIOD
     vectors = ["v(ref_in)", "v(div)", "v(xnunta.osc)", "v(xnunta.vctrl)", "v(xnunta.xfilter.zero)", "i(vdd)"]
     table, log = transient(folder, "transistor", circuit, stop, vectors, osdi, step(()), LOOP_OPTIONS)
+    starting_level(table, divided_state["div"], vdd, "transistor")
     reference, divided = edges_of(table, vdd)
     reference = reference[reference < stop - 0.5 * REFERENCE_PERIOD]
     if reference.size != TRANSISTOR_WARM_UP + TRANSISTOR_CYCLES:
@@ -743,7 +881,9 @@ def model_agreement(folder, parameters_path, band, code, errors, stop):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--standin", default="vco,divider",
+    # The tdc only loads the amplifier's outputs in the loop; its stand-in holds that load and halves the settling
+    # run's time (doc/notes/loop.md). The transistor run keeps every block on transistors.
+    parser.add_argument("--standin", default="vco,divider,tdc",
                         help="blocks replaced by stand-ins in the settling run (comma list, or none)")
     parser.add_argument("--settle-cycles", type=int, default=SETTLING_CYCLES, help="reference cycles of the settling run")
     parser.add_argument("--skip-transistor", action="store_true")

@@ -134,6 +134,8 @@ if $measured_runs = 80
 else
   echo "only $measured_runs of 80 runs measured, no swing given"
 end
+* run's own cpu for the time plan
+rusage time
 .endc
 
 .end

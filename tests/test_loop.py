@@ -177,3 +177,62 @@ def test_settling_count_covers_the_model_at_each_corner():
     assert needed == {"tt": 45, "slow": 37, "fast": loop.SETTLING_CYCLES}
     # without the margin fast needs three cycles fewer
     assert cycles_needed(CASES / "loop_model_fast.txt", margin=1.0) == loop.SETTLING_CYCLES - 3
+
+
+def test_raw_point_reads_the_first_and_last_point_of_each_node():
+    values = loop.read_raw_point(CASES / "start_state.raw")
+    assert values["div"] == 1.8 and values["xdivider.chain1"] == pytest.approx(6.22037e-7)
+    assert values["xvco.ring1"] == 0.0
+    assert "vdd#branch" not in values and "i(vdd)" not in values
+    last = loop.read_raw_point(CASES / "start_state.raw", -1)
+    assert last["div"] == 1.799 and last["xvco.ring1"] == 0.01 and last == loop.read_raw_point(CASES / "start_state.raw", 1)
+    with pytest.raises(loop.SimulationError):
+        loop.read_raw_point(CASES / "start_state.raw", 2)
+
+
+def test_raw_point_refuses_a_short_or_garbled_file(tmp_path):
+    text = (CASES / "start_state.raw").read_text()
+    short = tmp_path / "short.raw"
+    short.write_text(text.split("Values:")[0] + "Values:\n 0\t0.0\n\t1.8\n")
+    with pytest.raises(loop.SimulationError):
+        loop.read_raw_point(short)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(text.replace("6.220370000000e-07", "nan?x"))
+    with pytest.raises(loop.SimulationError):
+        loop.read_raw_point(garbled)
+    with pytest.raises(loop.SimulationError):
+        loop.read_raw_point(tmp_path / "missing.raw")
+
+
+def test_seed_lines_take_the_divided_state_unless_the_oscillator_stands_in():
+    nodes = {"xdivider.chain1": 0.1, "div": 1.8, "xvco.ring1": 0.0, "xbias.reference": 0.85}
+    text = loop.seed_lines(nodes, (), "xnunta.")
+    assert ".ic v(xnunta.xdivider.chain1)=0.1" in text and ".ic v(div)=1.8" in text
+    stood_in = loop.seed_lines(nodes, ("vco", "divider"), "xnunta.")
+    assert "xdivider" not in stood_in and "div)" not in stood_in and "ring1" not in stood_in
+
+
+def test_starting_level_refuses_a_divided_clock_that_starts_elsewhere():
+    table = {"v(div)": np.array([1.79, 0.0])}
+    loop.starting_level(table, 1.8, 1.8, "run")
+    with pytest.raises(loop.SimulationError):
+        loop.starting_level(table, 0.0, 1.8, "run")
+    with pytest.raises(loop.SimulationError):
+        loop.starting_level({"v(div)": np.array([0.0, 1.8])}, 1.8, 1.8, "run")
+
+
+def test_steady_edge_skips_a_short_first_cycle_in_either_order():
+    # a short first cycle (slow corner): 2.0, 12.0, then whole periods
+    edge, period = loop.steady_edge(np.array([2.035, 12.001, 32.005, 51.994, 71.99]) * 1e-9, "run")
+    assert edge == pytest.approx(32.005e-9) and period == pytest.approx(19.989e-9)
+    edge, period = loop.steady_edge(np.array([51.994, 2.035, 71.99, 32.005, 12.001]) * 1e-9, "run")
+    assert edge == pytest.approx(32.005e-9)
+    # whole periods from the start: the second edge is the first with a whole period before it
+    edge, period = loop.steady_edge(np.array([6.0, 26.0, 46.02]) * 1e-9, "run")
+    assert edge == pytest.approx(26e-9) and period == pytest.approx(20.02e-9)
+    with pytest.raises(loop.SimulationError):
+        loop.steady_edge(np.array([2.0, 12.0, 32.0]) * 1e-9, "run")
+    with pytest.raises(loop.SimulationError):
+        loop.steady_edge(np.array([6.0, 16.0, 26.0, 36.0]) * 1e-9, "run")
+    with pytest.raises(loop.SimulationError):
+        loop.steady_edge(np.array([]), "run")

@@ -112,7 +112,7 @@ These come from `python3 benches/logic.py` on model/params/tt.params, the loop p
 
 ### Loop bench
 
-The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fits a cubic tuning curve to the nearest band, presets the band, a pump code scaled from the measured gain and vctrl at the fitted lock voltage, and starts the reference 1 ns ahead of the divided clock. The bias, pump, filter and oscillator bias start from the operating point of those blocks alone at the preset codes, which also gives the capacitance at vctrl and at the filter's zero node. The settling run has the oscillator and divider as fitted behavioural stand-ins and every other block on transistors, for 50 reference cycles, the count that the model's phase step at fast needs with a fifth of margin (doc/notes/loop.md). The transistor run has every block on transistors. It measures the divided period at the preset vctrl with the detector held clear, corrects vctrl by one step of the fitted gain, and starts 100 ps off lock for one warm-up cycle and ten counted reference cycles. Each cycle's charge is counted on the measured capacitances, and its sign is judged about the null of the run's own charge against error. The two runs and the model's fit at the corner go two at a time, the fit after the settling run. The bench then runs the model's phase step from the settling run's first error, and settling_error_pct compares the times at which the two errors fall to a tenth of their start.
+The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fits a cubic tuning curve to the nearest band, presets the band, a pump code scaled from the measured gain and vctrl at the fitted lock voltage, and starts the reference 1 ns ahead of the divided clock. The bias, pump, filter and oscillator bias start from the operating point of those blocks alone at the preset codes, which also gives the capacitance at vctrl and at the filter's zero node, and the detector from its state after settling alone while clear. The settling run has the oscillator and divider as fitted behavioural stand-ins, the tdc as the load of its inputs, and every other block on transistors, for 50 reference cycles, the count that the model's phase step at fast needs with a fifth of margin (doc/notes/loop.md). The transistor run has every block on transistors. It takes the divided period at the preset vctrl from the seeded blocks with the ring, divider and output buffer running alone, corrects vctrl by one step of the fitted gain, starts the whole loop from that smaller circuit's state at the corrected vctrl, and places the reference 100 ps ahead of its first divided edge for one warm-up cycle and ten counted reference cycles. Each cycle's charge is counted on the measured capacitances, and its sign is judged about the null of the run's own charge against error. The two runs and the model's fit at the corner go two at a time, the fit after the settling run. The bench then runs the model's phase step from the settling run's first error, and settling_error_pct compares the times at which the two errors fall to a tenth of their start.
 
 | figure | tt | slow | fast |
 |---|---|---|---|

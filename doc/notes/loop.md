@@ -56,6 +56,44 @@ The CPU of each part, from the child CPU time of each ngspice process, is below.
 
 With the transistor run in place the bench's wall time is the tuning fit and the longer of the settling run and the transistor thread. The transistor thread took 715 s at slow in the first run. At that run's cost per time point the 50 cycle settling run would take about 625 s, so the transistor thread now sets the bench's wall time at slow.
 
+## Stand-in tdc and seeds
+
+The loop bench's runs were cut for the time plan (doc/notes/ci.md) in three ways.
+
+The settling run has the tdc as a stand-in. In the loop the tdc only loads the amplifier's two outputs, each through one input inverter, and its codes go to the logic, which the loop bench does not hold. Its stand-in (model/standin.spice) carries 1.6 fF on each input, the switching charge of the tdc's input over vdd. That charge came from a deck that drives both inputs from ideal sources with 50 ps edges (development runs, signoff sim at each corner): 2.89 fC at tt, 2.75 fC at slow and 3.10 fC at fast, 1.61, 1.61 and 1.64 fF. The transistor run keeps every block on transistors.
+
+The transistor run's divided period at the preset vctrl and the time of its first divided edge come from the divided seed. That is the seed circuit with the ring, the divider and the output buffer running, loaded as in the loop, with the amplifier's divided input as 2.4 fF (its switching charge at tt, 4.28 fC, from the same kind of deck). It had taken two runs of the whole loop with the reference held low, 237 and 212 s of CPU at tt in the CI run of commit 6228767, most of it the whole loop's operating point. The divided seed runs four divided cycles and takes the first divided edge with a whole period before and after it, since the divider's first cycle depends on its starting state and was 10 ns long in one run at slow. At the corrected vctrl it runs again to 1 ns after that edge and keeps every node of the ring, divider and output buffer there. The whole loop starts from that running state, so its first divided edge comes one period less 1 ns after its start, and the reference is placed 100 ps ahead of it. The bench refuses a run whose divided clock starts at another level than the state's. Two earlier forms failed. Started from the divided seed's operating point rather than a running state, the whole loop met a divider whose first cycle could be short, and at slow one run's edges came at 2.0, 12.0 and 32.0 ns. Placing the reference against a later edge left the amplifier an unpaired divided edge before the first reference edge, and at slow the warm-up cycle then carried a long up pulse that raised vctrl by 30 mV and the counted errors ran to −610 ps (development runs at slow).
+
+The detector seed runs the detector alone, clear and with both inputs low, for half a reference period, and its state starts the settling and transistor runs. At the whole loop's operating point the detector's outputs sat at 0.885 V though the detector was clear, and the pump's half-open switches moved vctrl from 0.8365 to 0.8412 V in the first 3.5 ns (a 12 ns cut of the transistor run at tt with the detector's outputs saved, development run). That shortened the first divided periods and moved every transistor run's start.
+
+| transistor thread | tt, CI run of commit 6228767 | tt, with the seeds | slow, with the seeds | fast, with the seeds |
+|---|---|---|---|---|
+| preset period run | 236.7 s | 14.8 s, divided seed | 14.0 s | 21.4 s |
+| run to the snapshot, seed, detector seed | 211.7 s, first divided edge run | 15.4, 6.1 and 1.3 s | 12.6, 4.4 and 0.7 s | 21.8, 7.8 and 1.2 s |
+| transistor run | 468.9 s, 113 s of it the operating point | 682.7 s, 280 s of it the operating point | 596.6 s, 248 s | 864.0 s, 263 s |
+| preset and start periods | 20.0079 and 19.9933 ns | 19.984 and 20.003 ns | 19.965 and 19.994 ns | 19.979 and 20.008 ns |
+| error at the first counted cycle and at the last | 75.2 and −77.7 ps | 74.2 and −16.3 ps | 68.3 and −31.7 ps | 70.8 and 10.7 ps |
+| null of charge against error | 6.1 ps | 14.9 ps | 25.0 ps | 0.6 ps |
+| count_ok, correction_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| supply power | 7.991 mW | 7.986 mW | 6.483 mW | 10.248 mW |
+
+The columns with the seeds are development runs of the loop bench without its settling run (signoff sim through a configuration that includes signoff/nunta.toml), the three corners side by side on a machine that ran three more simulations. Their transistor runs spent about 40% of their CPU on the whole loop's operating point, which took longer than in the CI run, where the ring started from two held nodes and the divider from its own operating point. In 1 ns cuts of an earlier form of the transistor run at tt, the operating point took 131 s with the ring and divider held, 110 s with the divider's top nets alone held and 62 s with neither, where the divider then starts at mid-supply. With the running state the start period now matches the corrected vctrl to within 8 ps at each corner, and the counted errors stay inside ±100 ps.
+
+The settling run with the tdc on transistors and with its stand-in, both with the detector seed, at tt (development runs, signoff sim through a configuration that includes signoff/nunta.toml, the first beside three other loop runs):
+
+| settling run at tt, 50 cycles | tdc on transistors | tdc stand-in |
+|---|---|---|
+| locked | 1 | 1 |
+| first error | 933.8 ps | 977.5 ps |
+| undershoot | −92.3 ps | −97.2 ps |
+| inside ±100 ps from | 154 ns | 174 ns |
+| largest error of the last 20 cycles | 60.5 ps | 51.5 ps |
+| final error | −22.2 ps | −25.7 ps |
+| settling_error_pct | 6.51 | 0.70 |
+| settling run CPU | 760.3 s | 439.2 s |
+
+Two earlier runs of the same pair side by side on one machine, without the detector seed, took 608.3 and 322.2 s, so the stand-in halves the run. With the tdc on transistors vctrl still rises from 0.8362 to 0.8422 V in the first 2 ns while up and dn stay below 20 mV (a 5 ns cut at tt with the detector's nets saved, development run). The pump's switches stay off, so the charge comes from elsewhere, and its source was not found. It appears in the runs whose operating point ends in true gmin stepping (every run with the tdc on transistors, the transistor run too, where vctrl rises by 4.7 mV in 3 ns) and not in those that end in dynamic gmin stepping (the settling run with the stand-in). Initial conditions on the tdc's nets from a run of the tdc alone made the operating point slower still (over 270 s against 161 s in a 3 ns cut at tt, stopped). The start puts the loop 44 ps nearer. The undershoot scales with the first error (1.05 against 1.047), and the last 20 cycles differ by up to 9 ps, less than single cycles move when the step cap is halved (below). settling_error_pct differs by 5.8 points, because the run with the tdc on transistors crosses a tenth of its first error 10 ns earlier after its different start.
+
 ## Time step
 
 The loop bench's runs cap the step at 100 ps with the ring on transistors and at 50 ps with the stand-in oscillator. `make loop-step` repeats both runs at tt with half of each cap. The lock figure is judged on the largest error of the last 20 cycles against ±100 ps, so its margin was 84 ps and a tenth of it 8.4 ps.
@@ -90,6 +128,21 @@ The settling run of 50 cycles at fast ran again with half of its 50 ps cap (`pyt
 | settling run CPU | 615.7 s | 988.3 s | | |
 
 Both figures moved by more than a tenth of their margins, so the settling run at fast is not converged at its 50 ps cap, and its locked and settling_error_pct do not count at fast until a smaller cap is shown converged. Single cycles moved by up to 21.2 ps, and by up to 16.1 ps in the last 20. The check at tt above, on the 60 cycle run of an earlier tree, had held. A run at a quarter of the cap, which would show whether 25 ps is converged, was not made.
+
+The check ran again at fast on the run with the tdc stand-in and the detector seed, at the cap, at half of it and at a quarter of it (development runs, signoff sim through a configuration that includes signoff/nunta.toml, `python3 benches/loop.py --skip-transistor --step-divisor 1, 2 and 4`).
+
+| figure at fast, tdc stand-in | 50 ps cap | 25 ps cap | 12.5 ps cap |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| largest error of the last 20 cycles | 76.0 ps | 77.0 ps | 90.9 ps |
+| settling_error_pct | 10.95 | 13.67 | 2.30 |
+| tenth of the first error reached, settling run | 141.00 ns | 137.87 ns | 152.99 ns |
+| errors of the 6th to 8th cycles | 281.8, 171.0, 95.4 ps | 279.9, 165.8, 82.5 ps | 338.2, 225.5, 135.4 ps |
+| undershoot | −138.5 ps | −139.2 ps | −127.5 ps |
+| final error | −26.2 ps | −30.8 ps | −40.2 ps |
+| settling run CPU | 482.9 s | 693.0 s | 1101.1 s |
+
+The 25 ps run agreed with the 50 ps run on the lock figure but the 12.5 ps run did not. It pulled the error in more slowly through the cycles in which the amplifier saturates, by up to 58 ps a cycle, and its last 20 cycles came within 9.1 ps of the window. The step cap is coarse against the amplifier's fast cells (56.55 ps at slow and less at the other corners), which the amplifier bench runs at a 10 ps cap. So the settling run at fast is not converged at any of the three caps, its locked and settling_error_pct at fast do not count, and a 12.5 ps cap alone would take 1101 s, past the 15 minutes of one run on the plan's scale.
 
 ## Failures
 
