@@ -180,18 +180,18 @@ def test_settling_count_covers_the_model_at_each_corner():
 
 
 def test_raw_point_reads_the_first_and_last_point_of_each_node():
-    values = loop.read_raw_point(CASES / "start_state.raw")
+    values = loop.read_raw_point(CASES / "start_state.txt")
     assert values["div"] == 1.8 and values["xdivider.chain1"] == pytest.approx(6.22037e-7)
     assert values["xvco.ring1"] == 0.0
     assert "vdd#branch" not in values and "i(vdd)" not in values
-    last = loop.read_raw_point(CASES / "start_state.raw", -1)
-    assert last["div"] == 1.799 and last["xvco.ring1"] == 0.01 and last == loop.read_raw_point(CASES / "start_state.raw", 1)
+    last = loop.read_raw_point(CASES / "start_state.txt", -1)
+    assert last["div"] == 1.799 and last["xvco.ring1"] == 0.01 and last == loop.read_raw_point(CASES / "start_state.txt", 1)
     with pytest.raises(loop.SimulationError):
-        loop.read_raw_point(CASES / "start_state.raw", 2)
+        loop.read_raw_point(CASES / "start_state.txt", 2)
 
 
 def test_raw_point_refuses_a_short_or_garbled_file(tmp_path):
-    text = (CASES / "start_state.raw").read_text()
+    text = (CASES / "start_state.txt").read_text()
     short = tmp_path / "short.raw"
     short.write_text(text.split("Values:")[0] + "Values:\n 0\t0.0\n\t1.8\n")
     with pytest.raises(loop.SimulationError):
