@@ -66,11 +66,11 @@ Every figure below comes from a bench run on the schematic netlists (transistors
 | lock_time, cold start, worst N | at most 25 µs | 19.04 | 19.34 | 19.16 | model with the logic, CI run of commit 6228767 |
 | jitter, estimate at 1.0 GHz, at the corner's own trim | at most 10 ps | 8.65 | 9.08 | 8.15 | model, estimate, CI run of commit 6228767 |
 | jitter_stretch | at most 8 ps | 8.65 | 9.08 | 8.15 | model, estimate, missed, CI run of commit 6228767 |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop, settling run with fitted oscillator and divider, the rest schematic, CI run of commit 6228767 |
-| loop_count | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 6228767 |
-| loop_correction | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 6228767 |
-| power_analog, in lock at 1.0 GHz | at most 20 mW | 7.99 | | | loop, transistor run, schematic, CI run of commit 6228767 |
-| model_agreement, phase-step settling | at most 20 % | 3.88 | 7.21 | 12.17 | loop, model against the settling run, CI run of commit 6228767 |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop, settling run with fitted oscillator and divider and the tdc as its input load, the rest schematic, CI run of commit 7ca4029 |
+| loop_count | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 7ca4029 |
+| loop_correction | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 7ca4029 |
+| power_analog, in lock at 1.0 GHz | at most 20 mW | 7.99 | | | loop, transistor run, schematic, CI run of commit 7ca4029 |
+| model_agreement, phase-step settling | at most 20 % | 0.70 | 1.34 | 10.95 | loop, model against the settling run, CI run of commit 7ca4029 |
 | logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | 0, 9, 0 | | | logic, RTL in Icarus, CI run of commit 6228767 |
 
 The tuning rows come from the tuning bench after the oscillator's bias mirrors were revised (doc/notes/vco.md). The model rows come from the model bench, which fits the blocks at its corner, runs the logic's cold start at N = 16 to 24 in Icarus around the fitted loop and takes the trim code that the logic set (doc/notes/model.md). The jitter is an estimate from .noise and the ring's impulse sensitivity, not a noiseless transient (doc/notes/noise.md). Every row that is not met, and every part not built yet, stands in signoff/pending with its reason.
@@ -119,17 +119,17 @@ The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fi
 | band, pump code | 9, 33 | 13, 37 | 3, 31 |
 | fitted lock vctrl, Kvco | 0.836 V, 710 MHz/V | 0.819 V, 625 MHz/V | 0.867 V, 746 MHz/V |
 | locked, settling run | 1 | 1 | 1 |
-| first and final error, settling run | 933.1 and −21.7 ps | 960.3 and 3.6 ps | 917.0 and −31.9 ps |
-| inside ±100 ps from, settling run | 154 ns | 154 ns | 514 ns |
-| tenth of the first error reached, settling run and model | 135.2 and 140.4 ns | 121.7 and 130.5 ns | 139.7 and 156.7 ns |
-| divided period at the preset vctrl and after its correction | 20.008 and 19.993 ns | 19.982 and 19.993 ns | 19.986 and 20.008 ns |
-| first and last counted error, transistor run | 75.2 and −77.7 ps | 74.1 and −32.7 ps | 79.1 and −16.1 ps |
-| null of charge against error, and its slope | 6.1 ps, 0.0205 fC/ps | 29.0 ps, 0.0191 fC/ps | −2.7 ps, 0.0214 fC/ps |
+| first and final error, settling run | 977.5 and −25.7 ps | 1000.7 and −6.6 ps | 917.5 and −26.2 ps |
+| inside ±100 ps from, settling run | 174 ns | 154 ns | 554 ns |
+| tenth of the first error reached, settling run and model | 141.7 and 142.7 ns | 133.1 and 131.3 ns | 141.0 and 156.4 ns |
+| divided period at the preset vctrl and after its correction | 19.984 and 20.003 ns | 19.965 and 19.995 ns | 19.979 and 20.008 ns |
+| first and last counted error, transistor run | 74.2 and −16.3 ps | 68.3 and −31.7 ps | 70.8 and 10.7 ps |
+| null of charge against error, and its slope | 14.9 ps, 0.0218 fC/ps | 25.0 ps, 0.0187 fC/ps | 0.6 ps, 0.0288 fC/ps |
 | oscillator cycles in each divided cycle, transistor run | 20 | 20 | 20 |
-| supply power, transistor run | 7.99 mW | 6.49 mW | 10.26 mW |
-| CPU time, settling and transistor run | 762 s and 469 s | 723 s and 426 s | 832 s and 589 s |
+| supply power, transistor run | 7.99 mW | 6.48 mW | 10.25 mW |
+| CPU time, settling and transistor run | 479 s and 667 s | 428 s and 613 s | 535 s and 818 s |
 
-The columns come from the CI run of commit 6228767 on a clean clone (`bash .ci/run`, signoff/nunta.toml). The settling run at fast is not yet shown converged at its step (doc/notes/loop.md, signoff/pending).
+The columns come from the CI run of commit 7ca4029 on a clean clone (`bash .ci/run`, signoff/nunta.toml). The settling run at fast is not shown converged at any step cap tried (doc/notes/loop.md, signoff/pending).
 
 ### Whole transistor loop
 

@@ -1,55 +1,72 @@
 # CI time plan
 
-CI runs `bash .ci/run` on a clean clone and has 120 minutes. The plan is meant to hold the whole specification within 40 minutes on a machine whose loop settling run at the slow corner takes 900 s of CPU, and within about 85 minutes on one twice as slow, which needs at most 280 CPU minutes in all and no run over 15 minutes. Every figure is in CPU minutes on that scale. A figure measured on another machine is multiplied by 900 s over that machine's own settling run at slow in the same run.
+CI runs `bash .ci/run` on a clean clone and has 120 minutes. The plan is meant to hold the whole specification within 40 minutes on a machine whose loop settling run at the slow corner takes 900 s of CPU, and within about 85 minutes on one twice as slow, which needs at most 280 CPU minutes in all and no run over 15 minutes. Every figure is in CPU minutes on that scale.
 
 signoff gives each run of a bench (one corner or one mismatch sample) one core from its pool. `make test` runs signoff/ta.toml on a pool of 2 beside signoff/nunta.toml on a pool of 6. The loop bench runs two ngspice processes at a time inside its one core (the settling run and the transistor thread, then the model's fit after the settling run), and the model bench two, so the table counts their threads, and the longest thread sets the run's wall time. The [[fault]] entries rerun their rows after every row of their configuration.
 
+## Scale
+
+The scale was set by the loop settling run at slow as it stood then, 60 reference cycles with the tdc on transistors. That run has since been cut twice, to 50 cycles and then to the tdc as a stand-in (doc/notes/loop.md), so a CI run's figure for it is brought back to the form that set the scale before it is compared with 900 s. The 50 cycle run at slow took 23,206 time points against 27,739 for 60 cycles, a ratio of 1.195. The settling runs at slow with the tdc on transistors and with its stand-in, side by side on one machine, took 889.8 and 582.7 s, a ratio of 1.527 (at tt the pair took 608.3 and 322.2 s). A CI run's settling run at slow is thus multiplied by 1.825 before the 900 s is divided by it. The plan of the CI run of commit 6228767 had divided 900 s by its 50 cycle figure alone, 722.7 s, a scale of 1.245 that should have been 1.042, so that plan's figures read a fifth high.
+
 ## Plan
 
-Built benches take their figures from the clean-clone CI run of commit 6228767 (`bash .ci/run` with an empty HOME, 1873 s of wall time, signoff/nunta.toml 1860 s and signoff/ta.toml 746 s). Its loop settling run at slow took 722.7 s of CPU, so every figure of that run is multiplied by 900 / 722.7 = 1.245. For the command benches the CPU is the sum of the child CPU seconds that each ngspice log records. The deck benches record no CPU, so their figure is the run's wall time, which the busy machine made longer than its CPU (the amplifier at slow took 390 s of CPU alone and 576 s of wall time in the CI run). Figures marked estimate are for benches not built yet.
+Built benches take their figures from the clean-clone CI run of commit 7ca4029 (`bash .ci/run` with an empty HOME, 1665 s of wall time, signoff/nunta.toml 1647 s and signoff/ta.toml 738 s). Its loop settling run at slow took 428.4 s of CPU, 781.7 s in the form that set the scale, so every figure of that run is multiplied by 900 / 781.7 = 1.151. For the command benches the CPU is the sum of the child CPU seconds that each ngspice log records. The deck benches now print ngspice's own analysis time at their end, and that is their figure. Figures marked estimate are for benches and parts not built yet, on the plan's scale.
 
 | bench or fault | configuration | runs | threads a run | CPU minutes a run, slowest corner | CPU minutes, all runs | minutes cap | source |
 |---|---|---|---|---|---|---|---|
-| tuning | nunta | 3 corners | 1 | 4.3 (fast, wall) | 9.9 | 6 | CI run |
-| amplifier | nunta | 3 corners | 1 | 12.8 (fast, wall) | 36.2 | 24 | CI run |
-| loop | nunta | 3 corners | 2 | 43.6 (fast) | 120.4 | 30 | CI run |
-| model | nunta | 3 corners | 2 | 9.3 (tt, ngspice only) | 22.5 | 20 | CI run |
-| logic | nunta | 1 | 1 | 1.2 (wall) | 1.2 | 3 | CI run |
-| drawn | ta | 3 corners | 1 | 9.1 (tt, wall) | 24.3 | 12 | CI run |
-| DRC, LVS and extraction | ta | 1 | 1 | 0.4 (wall) | 0.4 | | CI run |
-| logic fault (Gray bit order) | nunta | 1 rerun of logic | 1 | 1.2 | 1.2 | | as the logic bench |
-| pump fault (pump legs wide) | nunta | 3 reruns of model | 2 | 9.3 | 22.5 | | as the model bench |
+| tuning | nunta | 3 corners | 1 | 4.3 (fast) | 9.9 | 6 | CI run |
+| amplifier | nunta | 3 corners | 1 | 10.4 (fast) | 30.5 | 24 | CI run |
+| loop | nunta | 3 corners | 2 | 32.1 (fast) | 85.1 | 30 | CI run |
+| model | nunta | 3 corners | 2 | 8.1 (tt, ngspice only) | 19.5 | 20 | CI run |
+| logic | nunta | 1 | 1 | 1.0 (wall) | 1.0 | 3 | CI run |
+| drawn | ta | 3 corners | 1 | 7.4 (tt) | 20.3 | 12 | CI run |
+| DRC, LVS and extraction | ta | 1 | 1 | 0.8 (wall) | 0.8 | | CI run |
+| logic fault (Gray bit order) | nunta | 1 rerun of logic | 1 | 1.0 | 1.0 | | as the logic bench |
+| pump fault (pump legs wide) | nunta | 3 reruns of model | 2 | 8.1 | 19.5 | | as the model bench |
 | layout fault (resistor via) | ta | 1 rerun of LVS | 1 | 0.1 (wall) | 0.1 | | CI run |
 | monitor | make target | 3 corners | 1 | 8 (estimate after a cut, 24 to 26 measured before) | 24 | | estimate |
-| spur | not built | 3 corners | 1 | 6 (estimate) | 18 | | estimate |
-| offset | not built | 3 corners and 16 samples at tt | 1 | 2.5 (estimate) | 47.5 | | estimate |
+| spur | not built | 3 corners | 1 | 3 (estimate, an operating point and four reference cycles at the amplifier bench's 33 s a cycle) | 9 | | estimate |
+| offset | not built | 3 corners and 16 samples at tt | 1 | 3 (estimate, a warm-up cycle and two input differences at each of two vctrl) | 57 | | estimate |
 | flow | not built | 1 | 3 | 17 (trial of the stock flow) | 17 | | estimate |
-| fourth circuit fault | not built | 3 reruns of offset | 1 | 2.5 (estimate) | 7.5 | | estimate |
+| fourth circuit fault | not built | 3 reruns of offset | 1 | 3 (estimate) | 9 | | estimate |
+| model agreement on both sides, steps of −1 ns and +150 ps | loop, not built | 2 more settling runs a corner | 1 each | 8.2 (fast, 40 cycles each at the settling run's 10.7 s a cycle) | 44.4 | | estimate |
+| full-period sweep of the drawn bench | ta, not built | 19 more cycles a corner | 1 | 12.8 (tt, at the drawn bench's 35 s a cycle) | 35 | | estimate |
 
 | total | CPU minutes |
 |---|---|
-| built benches and faults | 239 |
-| benches and faults not built yet | 114 |
-| whole specification | 353 |
+| built benches and faults | 187.7 |
+| benches, parts and faults not built yet | 195.4 |
+| whole specification | 383.1 |
+
+The 40 cycles of each added settling run come from the model's phase steps at fast and tt on the agreement fits of development runs: the error stays within a tenth of the step around its final value from the 25th, 26th and 25th cycle at fast for steps of +1 ns, −1 ns and +150 ps, and from the 8th, 9th and 21st at tt, and 40 cycles hold 15 more.
 
 The loop bench's threads in the CI run, in CPU seconds before scaling:
 
 | part | tt | slow | fast |
 |---|---|---|---|
-| tuning fit (band scan, curve, seed) | 90 | 85 | 95 |
-| settling run, 50 cycles | 762 | 723 | 832 |
-| model's fit, after the settling run | 159 | 145 | 173 |
-| transistor thread (preset period, seed, first divided edge, ten cycles) | 919 | 839 | 1031 |
-| of which the ten cycles | 469 | 426 | 589 |
-| bench wall time | 1040 s | 955 s | 1142 s |
+| tuning fit (band scan, curve, seed) | 81 | 73 | 83 |
+| settling run, 50 cycles, with its detector seed | 480 | 429 | 536 |
+| model's fit, after the settling run | 170 | 164 | 167 |
+| transistor thread (divided seed, seed, running state, detector seed, transistor run) | 713 | 651 | 885 |
+| of which the transistor run | 667 | 613 | 818 |
+| bench wall time | 821 s | 736 s | 981 s |
+
+Against the CI run of commit 6228767 the settling runs took 36 to 41% less CPU (762, 723 and 832 s before) and the transistor threads 14 to 22% less (919, 839 and 1031 s before). The transistor runs themselves took longer (469, 426 and 589 s before), because the whole loop's operating point takes longer with the ring and divider held at their running state (doc/notes/loop.md).
 
 ## Longest chain
 
-The longest run is the loop bench at fast, 1142 s of wall time in the CI run (23.7 minutes on the plan's scale), set by its transistor thread after its tuning fit. The longest fault rerun after it is the pump fault's model bench at tt, 326 s (6.8 minutes). On the plan's scale the chain is about 31 minutes, and the CI run took 1873 s, 38.9 minutes on the plan's scale, of which the faults after the rows took 260 s.
+The longest run is the loop bench at fast, 981 s of wall time in the CI run (18.8 minutes on the plan's scale), set by its transistor thread after its tuning fit. The longest fault rerun after it is the pump fault's model bench at tt, about 304 s (5.8 minutes). The faults of signoff/nunta.toml took 213 s after its rows' 1433 s. The CI run took 1665 s, 31.9 minutes on the plan's scale.
 
 ## Over the plan
 
-The plan misses two of its own bounds. The whole specification comes to about 353 CPU minutes against 280, and single runs pass 15 minutes: the settling run at fast (17.3 minutes alone) and the transistor thread at each corner (17.4 to 21.4 minutes). The transistor thread's preset period and first divided edge are two runs of about 53 ns that spend most of their CPU in the seeded operating point, so one operating point for both is the next cut of the loop. The settling run at fast needs its 50 cycles (doc/notes/loop.md), and its step is not yet shown converged there. The deck benches' figures are wall times on a busy machine and will fall when measured as CPU. The monitor, spur and offset benches must come in at the estimates above. These misses stand in signoff/pending as ci_plan.
+The plan misses its bounds. The whole specification comes to about 383 CPU minutes against 280. The largest parts not built are the offset bench's 19 runs, the two added settling runs of the loop bench and the drawn bench's full-period sweep, and the largest built one is the loop bench. Single runs pass 15 minutes: the transistor thread at fast takes 17.0 minutes, of which its whole-loop operating point takes about 5. The amplifier bench takes 10.4 minutes a corner on the schematic against the 8 that it may take on the extraction, and the model bench 8.1 at tt against the 8 of a bench whose row a fault reruns. These misses stand in signoff/pending as ci_plan.
+
+## Attempts
+
+| attempt | change | total on the plan's scale | longest single run |
+|---|---|---|---|
+| 1, CI run of commit 6228767 | counts for every bench, the amplifier bench cut to 19 cycles, the settling run to 50, faults after the rows | 353 as then scaled, about 314 on the corrected scale (200 built and 114 estimated), without the two added settling runs and the full-period sweep | transistor thread at fast, 21.4 minutes as then scaled |
+| 2, CI run of commit 7ca4029 | the tdc as a stand-in in the settling run, the transistor thread's whole-loop runs for its period and first edge replaced by the divided seed, the detector seed, deck benches on their own CPU | 383 with every part of the specification counted, of which 188 built | transistor thread at fast, 17.0 minutes |
 
 ## Budget rules
 
@@ -57,4 +74,4 @@ Every bench's `minutes` is at most three times its planned CPU minutes a run and
 
 ## Swap file inside the project
 
-A clean-clone run of commit 0f2c696, which put the swap file in build/, passed but took 3901 s. signoff reran every row of signoff/nunta.toml in a clean copy before the faults (faults 2169 s against 260 s), which the run of commit 6228767, with the swap file outside the project, did not. .ci/run now names the swap file with mktemp, outside the project, and that form has not yet had a clean-clone run of its own.
+A clean-clone run of commit 0f2c696, which put the swap file in build/, passed but took 3901 s. signoff reran every row of signoff/nunta.toml in a clean copy before the faults (faults 2169 s against 260 s), which the run of commit 6228767, with the swap file outside the project, did not. .ci/run now names the swap file with mktemp, outside the project, and that form passed CI on commit ab6f015 in 1545 s, and the clean-clone run of commit 7ca4029 below used it too.
