@@ -64,7 +64,7 @@ The settling run has the tdc as a stand-in. In the loop the tdc only loads the a
 
 The transistor run's divided period at the preset vctrl and the time of its first divided edge come from the divided seed. That is the seed circuit with the ring, the divider and the output buffer running, loaded as in the loop, with the amplifier's divided input as 2.4 fF (its switching charge at tt, 4.28 fC, from the same kind of deck). It had taken two runs of the whole loop with the reference held low, 237 and 212 s of CPU at tt in the CI run of commit 6228767, most of it the whole loop's operating point. The divided seed runs four divided cycles and takes the first divided edge with a whole period before and after it, since the divider's first cycle depends on its starting state and was 10 ns long in one run at slow. At the corrected vctrl it runs again to 1 ns after that edge and keeps every node of the ring, divider and output buffer there. The whole loop starts from that running state, so its first divided edge comes one period less 1 ns after its start, and the reference is placed 100 ps ahead of it. The bench refuses a run whose divided clock starts at another level than the state's. Two earlier forms failed. Started from the divided seed's operating point rather than a running state, the whole loop met a divider whose first cycle could be short, and at slow one run's edges came at 2.0, 12.0 and 32.0 ns. Placing the reference against a later edge left the amplifier an unpaired divided edge before the first reference edge, and at slow the warm-up cycle then carried a long up pulse that raised vctrl by 30 mV and the counted errors ran to −610 ps (development runs at slow).
 
-The detector seed runs the detector alone, clear and with both inputs low, for half a reference period, and its state starts the settling and transistor runs. At the whole loop's operating point the detector's outputs sat at 0.885 V though the detector was clear, and the pump's half-open switches moved vctrl from 0.8365 to 0.8412 V in the first 3.5 ns (a 12 ns cut of the transistor run at tt with the detector's outputs saved, development run). That shortened the first divided periods and moved every transistor run's start.
+The detector seed runs the detector alone, clear and with both inputs low, for half a reference period, and its state starts the settling and transistor runs. At the whole loop's operating point the detector's outputs sat at 0.885 V though the detector was clear (a 12 ns cut of the transistor run at tt with the detector's outputs saved, development run), and the seed holds them low from the start. In that cut vctrl rose from 0.8365 to 0.8412 V in the first 3.5 ns. The detector seed did not remove that rise, whose source was not found (below).
 
 | transistor thread | tt, CI run of commit 6228767 | tt, with the seeds | slow, with the seeds | fast, with the seeds |
 |---|---|---|---|---|
