@@ -327,8 +327,8 @@ DETECTOR_SETTLE_CYCLES = 0.5
 
 def detector_seed(folder, vdd, fit, name):
     """The detector alone, clear and with both inputs low, run until it has settled. At the whole loop's operating
-    point its outputs sit near mid-supply, and the pump's half-open switches then move vctrl by about 5 mV in the
-    first nanoseconds; its settled state as initial conditions holds the pump off from the start."""
+    point its outputs sit near mid-supply though it is clear; its settled state as initial conditions holds them low
+    from the start."""
     body = [line for line in logical_lines(top_body(())) if line.split() and line.split()[0] == "xpfd"]
     nets = {word for line in body for word in line.split()[1:-1]}
     wires = [line for line in logical_lines(top_body(())) if line.startswith("cw_") and line.split()[1] in nets]
