@@ -881,8 +881,8 @@ def model_agreement(folder, parameters_path, band, code, errors, stop):
 
 def main():
     parser = argparse.ArgumentParser()
-    # The tdc only loads the amplifier's outputs in the loop; its stand-in holds that load and halves the settling
-    # run's time (doc/notes/loop.md). The transistor run keeps every block on transistors.
+    # The tdc only loads the amplifier's outputs in the loop; its stand-in holds that load and cuts a third to a half of
+    # the settling run's time (doc/notes/loop.md). The transistor run keeps every block on transistors.
     parser.add_argument("--standin", default="vco,divider,tdc",
                         help="blocks replaced by stand-ins in the settling run (comma list, or none)")
     parser.add_argument("--settle-cycles", type=int, default=SETTLING_CYCLES, help="reference cycles of the settling run")

@@ -92,7 +92,7 @@ The settling run with the tdc on transistors and with its stand-in, both with th
 | settling_error_pct | 6.51 | 0.70 |
 | settling run CPU | 760.3 s | 439.2 s |
 
-Two earlier runs of the same pair side by side on one machine, without the detector seed, took 608.3 and 322.2 s, so the stand-in halves the run. With the tdc on transistors vctrl still rises from 0.8362 to 0.8422 V in the first 2 ns while up and dn stay below 20 mV (a 5 ns cut at tt with the detector's nets saved, development run). The pump's switches stay off, so the charge comes from elsewhere, and its source was not found. It appears in the runs whose operating point ends in true gmin stepping (every run with the tdc on transistors, the transistor run too, where vctrl rises by 4.7 mV in 3 ns) and not in those that end in dynamic gmin stepping (the settling run with the stand-in). Initial conditions on the tdc's nets from a run of the tdc alone made the operating point slower still (over 270 s against 161 s in a 3 ns cut at tt, stopped). The start puts the loop 44 ps nearer. The undershoot scales with the first error (1.05 against 1.047), and the last 20 cycles differ by up to 9 ps, less than single cycles move when the step cap is halved (below). settling_error_pct differs by 5.8 points, because the run with the tdc on transistors crosses a tenth of its first error 10 ns earlier after its different start.
+Two earlier runs of the same pair side by side on one machine, without the detector seed, took 608.3 and 322.2 s, and the pair at slow 889.8 and 582.7 s, so the stand-in cuts a third to a half of the run. With the tdc on transistors vctrl still rises from 0.8362 to 0.8422 V in the first 2 ns while up and dn stay below 20 mV (a 5 ns cut at tt with the detector's nets saved, development run). The pump's switches stay off, so the charge comes from elsewhere, and its source was not found. It appears in the runs whose operating point ends in true gmin stepping (every run with the tdc on transistors, the transistor run too, where vctrl rises by 4.7 mV in 3 ns) and not in those that end in dynamic gmin stepping (the settling run with the stand-in). Initial conditions on the tdc's nets from a run of the tdc alone made the operating point slower still (over 270 s against 161 s in a 3 ns cut at tt, stopped). The start puts the loop 44 ps nearer. The undershoot scales with the first error (1.05 against 1.047), and the last 20 cycles differ by up to 9 ps, less than single cycles move when the step cap is halved (below). settling_error_pct differs by 5.8 points, because the run with the tdc on transistors crosses a tenth of its first error 10 ns earlier after its different start.
 
 ## Time step
 
