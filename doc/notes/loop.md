@@ -191,3 +191,7 @@ The detector's clear is now released at 12 ns, after the amplifier has settled a
 With the later release the CI run of commit 656ca27 started both runs cleanly at tt and slow (settling runs from 933 and 961 ps, transistor runs from +90 and +108 ps), but loop_correction still failed there. In each transistor run the first cycle's charge had the wrong sign (−0.09 fC at +90 ps at tt, −0.94 fC at +108 ps at slow), and at slow one later cycle near +29 ps did too, close to the amplifier's input offset of 30.9 ps at slow (amplifier bench). The amplifier's first edge pair after its start is known to come out differently from the later ones (the model's fit discards it), and a loop with a static offset corrects about its lock point, not about zero. The CI run's tt figures show that the first cycle carried no pulse at all: its charge, −0.094 fC, is the pump's offset of −4.5 nA over one period (model fit at tt).
 
 The transistor run now places one warm-up reference cycle before the ten that it counts, as the amplifier bench and the fit discard their first edge pair. The loop rests where the amplified difference and the pump's offset cancel, so each cycle's sign is judged about the null of a least-squares line of the run's own charge against its error, the line's slope must be positive, and cycles within 20 ps of the null are not judged. The null itself is bounded by the static phase error row of the offset bench, not here. On the CI run's cycles after the first, the null reads 5.8 ps at tt, 30.9 ps at slow and −8.1 ps at fast, and every cycle beyond 20 ps of it has the right sign. The loop bench at slow on commit 5217467, with the warm-up cycle, printed correction_ok 1 with the null at 26.1 ps and a slope of 0.0168 fC/ps, its first counted cycle at +92.9 ps carrying +0.757 fC. The CI run of commit 754766f met loop_correction at tt, slow and fast, with nulls of 5.8, 26.1 and −7.2 ps. At tt the corrected vctrl left the divided period at 19.984 ns against 20.018 ns before the correction, about twice the step that the fitted gain asked for and 16 ps short, so the counted errors drift from +65 to −115 ps while the pump pulls them back. At slow the period moved from 19.975 to 20.010 ns, 35 ps against 25 ps asked, and at fast it stayed at 19.996 ns for a step of 0.3 mV. The cause of the larger step has not been found.
+
+### Amplifier state from a run of its own
+
+A first form of the detector seed also settled the amplifier and the tdc alone, with the reference low and the divided clock held, and started the whole loop from their state. In the settling run at tt the amplifier then let the first divided edge through without its output (the stand-in's divided clock starts high and the seed had held it low), up stayed high for 24 ns, and with the level matched the loop ended 7.5 ns off after 21 cycles (development runs at tt). The amplifier's state after a held input is not the state it has after its own start, so the seed now holds the detector alone. Initial conditions on the tdc alone made the whole loop's operating point slower, not faster, so the tdc is not seeded either.
