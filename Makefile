@@ -80,14 +80,17 @@ pytest:
 .PHONY: layout
 layout: build/layout/ta.gds build/layout/ta_merged.spice
 
-build/layout/ta.gds: layout/ta.py $(wildcard layout/ta_*.py)
+build/layout/ta.gds: layout/ta.py layout/draw.py $(wildcard layout/ta_*.py)
 	$(PYTHON_EXE) layout/ta.py $@
 
 # Magic's extraction of the drawn amplifier with its parallel fingers merged,
-# the netlist that signoff/ta.toml simulates
-build/layout/ta_merged.spice: build/layout/ta.gds layout/merge.py layout/extract.toml
+# the netlist that signoff/ta.toml simulates; it appears only once the three
+# loads of each switch polarity agree
+build/layout/ta_merged.spice: build/layout/ta.gds layout/merge.py layout/loads.py layout/extract.toml
 	signoff extract layout/extract.toml ta
-	$(PYTHON) layout/merge.py build/extracted/ta.spice $@
+	$(PYTHON) layout/merge.py build/extracted/ta.spice $@.new
+	$(PYTHON) layout/loads.py $@.new
+	mv $@.new $@
 
 # the layout plot in doc/, rendered from the built GDS
 .PHONY: layout-plot

@@ -9,9 +9,9 @@ xmode vdd vss through ref_edge mode mode_b ta_latch
 * loads div_edge as the mode latch loads ref_edge
 xmode_dummy vdd vss through div_edge dummy dummy_b ta_latch
 
-* edge flags, cleared together
-xflag_ref vdd vss ref_edge clear clear_b ref_flag ref_flag_b ta_flag
-xflag_div vdd vss div_edge clear clear_b div_flag div_flag_b ta_flag
+* edge flags, each cleared on its own side
+xflag_ref vdd vss ref_edge clear_ref clear_ref_b ref_flag ref_flag_b ta_flag
+xflag_div vdd vss div_edge clear_div clear_div_b div_flag div_flag_b ta_flag
 
 * chain starts, one fast cell pair on each flag
 xstart_ref vdd vss ref_flag_b ref_start vss vdd ta_cell
@@ -20,7 +20,10 @@ xstart_div vdd vss div_flag_b div_start vss vdd ta_cell
 xstart_div_b vdd vss div_flag div_start_b vss vdd ta_cell
 
 * reference chain, first half held fast, second half held slow
-xchain_ref vdd vss ref_start ref_start_b ref_middle ref_middle_b ref_last ref_last_b vss vdd vdd vss ta_chain
+xchain_ref vdd vss ref_start ref_start_b ref_middle ref_middle_b ref_last ref_last_b vss vdd hold hold_b ta_chain
+* second half fast while the reference side clears
+xhold vdd vss clear_ref hold vss vdd ta_cell
+xhold_b vdd vss hold hold_b vss vdd ta_cell
 
 * switch buffers on the k-th node, one per polarity
 xswitch vdd vss ref_middle slow ta_switch
@@ -54,7 +57,7 @@ xcopy_b vdd vss ref_end_b ref_out_b ta_switch_b
 xcopy_load vdd vss ref_out ta_load
 xcopy_load_b vdd vss ref_out_b ta_load_b
 xcopy_cell vdd vss ref_out copy_dummy vss vdd ta_cell
-xcopy_cell_b vdd vss ref_out_b copy_dummy_b vss vdd ta_cell
+xcopy_cell_b vdd vss ref_out_b ref_wait1 vss vdd ta_cell
 
 * end loads, each end carries a buffer input and what the other end drives
 xend_ref_select vdd vss ref_end ta_select_load
@@ -62,7 +65,16 @@ xend_ref_clear vdd vss ref_end_b ta_clear_load
 xend_div_input vdd vss div_end ta_input_load
 xend_div_input_b vdd vss div_end_b ta_input_load
 
-xclear vdd vss ref_out_b div_end_b clear clear_b ta_clear
+* The reference side clears after its end and a wait of slow cells, so that
+* a divided edge inside the range leaves its chain before the reset reaches
+* the switch nets. The clear ends when the end itself returns.
+xwait2 vdd vss ref_wait1 ref_wait2 vdd vss ta_cell
+xwait3 vdd vss ref_wait2 ref_wait3 vdd vss ta_cell
+xwait4 vdd vss ref_wait3 ref_wait4 vdd vss ta_cell
+xwait5 vdd vss ref_wait4 ref_wait5 vdd vss ta_cell
+xwait6 vdd vss ref_wait5 ref_wait_b vdd vss ta_cell
+xclear_ref vdd vss ref_wait_b ref_out_b clear_ref clear_ref_b ta_clear
+xclear_div vdd vss vss div_end_b clear_div clear_div_b ta_clear
 
 * output multiplexers, flags in pass-through
 xselect_ref vdd vss ref_out ref_flag mode mode_b ta_ref ta_select
@@ -72,13 +84,13 @@ xselect_div vdd vss div_end div_flag mode mode_b ta_div ta_select
 .subckt ta_cell vdd vss in out slow slow_b
 * always-on stacked unit
 xunit_n out in unit_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one unit, sets the slow delay; 0.5 um keeps fingers off the kit's 0.42 um bin edge
-xunit_on_n unit_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the switched stack, so the gain is a device count
+xunit_on_n unit_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.21 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ longer than a switched unit, offsets the averaging resistors for a gain of 6
 xunit_p out in unit_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for near equal edges
-xunit_on_p unit_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the switched stack, so the gain is a device count
+xunit_on_p unit_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.21 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ longer than a switched unit, offsets the averaging resistors for a gain of 6
 * five switched stacked units as fingers
-xdrive_n out in drive_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ five units, fast drive six times the slow
+xdrive_n out in drive_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ five units beside the weaker always-on unit
 xenable_n drive_n slow_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.435 as=0.435 pd=4.74 ps=4.74 $ five units, at the rail away from the output
-xdrive_p out in drive_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ five units, fast drive six times the slow
+xdrive_p out in drive_p vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ five units beside the weaker always-on unit
 xenable_p drive_p slow vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ five units, at the rail away from the output
 .ends
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and each finding below was worked through with the plan's own numbers before it was accepted. R1 to R12 come from the first reading, S1 to S3 from a second reading of the plan and the specification, F1 to F6 from a reading of the first closed loop on transistors, its netlists and its bench runs, and T1 and T2 from a reading of the amplifier's replica form before it was built. No finding eased a limit. The last column says whether the test or run that covers the finding exists in this repository now.
+The plan was read by reviewers who had only the specification and the plan, and each finding below was worked through with the plan's own numbers before it was accepted. R1 to R12 come from the first reading, S1 to S3 from a second reading of the plan and the specification, F1 to F6 from a reading of the first closed loop on transistors, its netlists and its bench runs, T1 and T2 from a reading of the amplifier's replica form before it was built, and D3, D4 and D7 from a reading of the drawn amplifier, its extraction and the bench times. No finding eased a limit. The last column says whether the test or run that covers the finding exists in this repository now.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +151,21 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - 24 cells with the switch at the 12th, k·τf about 350 ps at fast.
      - amplifier bench at fast
      - yes
+   * - D3
+     - The three copies of the switch buffer drove different wiring in the first drawing, 141.0 and 152.1 fF on the switch nets against 37.7 and 22.8 fF on the replica outputs and 45.6 and 32.1 fF on the third copy's outputs, so the extracted input offset grew from 18.9 to 52.6 ps at tt.
+     - static_phase_error at slow
+     - The replica and copy outputs drive 48 load cells each, drawn as the chain cell's switched stacks, with rails and a met2 spur that match the switch nets. The six nets agree within 0.1% in the extraction, and layout/loads.py fails ``make layout`` beyond 5%. The input offsets that the amplifier bench reads on the extraction are in the README.
+     - layout/loads.py in every build of the layout, amplifier bench on the extraction at every corner; the offset bench is not built yet
+     - partly
+   * - D4
+     - Clear waited for both chain ends, and the divided chain held slow takes 8.5 ns at slow on the schematic and about 11 ns on the extraction, so a reference edge after a divided lag of a few nanoseconds was lost.
+     - acquisition, detector pairing
+     - Each flag clears on its own side. The reference side clears six cells after its end and switches its chain's second half fast while it clears, so it is armed again well inside the period, and the divided side no longer holds it. The drawn bench sweeps the divided edge through the whole reference period in both modes (row ta_full_period).
+     - drawn bench on the extraction at every corner, both modes
+     - yes
+   * - D7
+     - The amplifier bench took 45 to 52 minutes of CPU a corner, and CI took 84 of its 120 minutes before the extraction and the monitor joined it.
+     - CI time-out
+     - The amplifier bench is cut to 19 cycles of the 20 ns period, with the step check rerun on the cut plan at fast on the extraction. Every bench's CPU minutes stand in the time plan (doc/notes/ci.md), which is over its total and is listed in signoff/pending.
+     - amplifier bench, time plan, CI wall time in the README
+     - partly

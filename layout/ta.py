@@ -3,143 +3,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "rpm": (86, 20), "poly_resistor": (66, 13),
-    "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
-}
+import ta_buffer
+import ta_input
+import ta_output
+from draw import CONTACT, NTAP, PTAP, VDD_RAIL, VSS_RAIL, WELL, Cell, Row, mid, rails, strip
 
-# contacted diffusion between gates: licon to gate 0.055 on each side
-BETWEEN = 0.28
-# diffusion end: enclosure 0.06, licon 0.17, licon to gate 0.055
-END = 0.285
-CONTACT = 0.17
-CONTACT_PITCH = 0.34
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-class Cell:
-    # labels of part cells are left out of the whole amplifier, whose ports are labelled in its top cell
-    quiet = False
-
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.name = name
-        self.pins = {}
-        self.width = 0.0
-
-    def box(self, layer, x0, y0, x1, y1):
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        if Cell.quiet:
-            return
-        index = self.layout.layer(*LAYERS[layer + "_label"])
-        self.cell.shapes(index).insert(db.Text(text, db.Trans(um(x), um(y))))
-
-    def place(self, child, x, y, mirror=False, rotation=0):
-        trans = db.Trans(rotation, mirror, um(x), um(y))
-        self.cell.insert(db.CellInstArray(child.cell.cell_index(), trans))
-
-    # li strip over a column of diffusion contacts, 0.08 past its ends
-    def contact_column(self, x, y0, y1, count):
-        span = count * CONTACT + (count - 1) * (CONTACT_PITCH - CONTACT)
-        bottom = (y0 + y1 - span) / 2
-        for index in range(count):
-            y = bottom + index * CONTACT_PITCH + CONTACT / 2
-            self.square("licon", x, y, CONTACT)
-        self.box("li", x - 0.085, bottom - 0.08, x + 0.085, bottom + span + 0.08)
-
-    # licon and mcon on li, met1 0.03 past the sides and 0.06 past the ends
-    def mcon(self, x, y, vertical=True):
-        self.square("mcon", x, y, CONTACT)
-        if vertical:
-            self.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
-        else:
-            self.box("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
-
-    # poly pad with its licon, npc and li, the li 0.08 past the licon in x
-    def poly_contact(self, x, y, npc=True):
-        self.square("licon", x, y, CONTACT)
-        self.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
-        self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-        if npc:
-            self.square("npc", x, y, 0.37)
-
-    def via(self, x, y):
-        self.square("via", x, y, 0.15)
-        self.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-        self.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-
-    def via2(self, x, y):
-        self.square("via2", x, y, 0.2)
-        self.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-        self.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-
-    # wires of a layer's usual width, between two points on one axis
-    def wire(self, layer, x0, y0, x1, y1, width=None):
-        half = (width or {"met1": 0.26, "met2": 0.26, "met3": 0.33, "li": 0.17}[layer]) / 2
-        self.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
-
-
-def contacts_for(width):
-    return max(1, int((width - 0.12 - CONTACT) / CONTACT_PITCH + 1e-9) + 1)
-
-
-class Row:
-    """One diffusion strip with gates between contacted columns."""
-
-    def __init__(self, cell, x, y, width, kind, lengths):
-        self.cell, self.y0, self.y1 = cell, y, y + width
-        self.columns, self.gates = [], []
-        position = x + END - 0.085 - 0.055
-        self.columns.append(position)
-        edge = x + END
-        for index, length in enumerate(lengths):
-            self.gates.append((edge, edge + length))
-            edge += length
-            if index < len(lengths) - 1:
-                self.columns.append(edge + 0.14)
-                edge += BETWEEN
-        self.columns.append(edge + 0.14)
-        self.x0, self.x1 = x, edge + END
-        cell.box("diff", self.x0, self.y0, self.x1, self.y1)
-        count = contacts_for(width)
-        for column in self.columns:
-            cell.contact_column(column, self.y0, self.y1, count)
-        self.contact_count = count
-
-    def gate(self, index, y0, y1):
-        left, right = self.gates[index]
-        self.cell.box("poly", left, y0, right, y1)
-
-    def li_bottom(self):
-        span = self.contact_count * CONTACT + (self.contact_count - 1) * (CONTACT_PITCH - CONTACT)
-        return (self.y0 + self.y1 - span) / 2 - 0.08
-
-    def li_top(self):
-        span = self.contact_count * CONTACT + (self.contact_count - 1) * (CONTACT_PITCH - CONTACT)
-        return (self.y0 + self.y1 + span) / 2 + 0.08
-
-
-def strip(cell, x, y0, y1):
-    cell.box("li", x - 0.085, y0, x + 0.085, y1)
-
-
-# cell heights, bottom up
-VSS_RAIL = (0.00, 0.48)
-# taps and their li reach the cell edge, so that rows sharing a rail share them
-PTAP = (0.00, 0.41)
+# chain cell heights, bottom up
 SLOW_B_BAR = (0.70, 1.03)
 SLOW_B_RAIL = (0.69, 1.04)
 N_ROW = (1.40, 1.90)
@@ -148,71 +17,40 @@ P_ON_JOG = (2.78, 2.93)
 P_ROW = (3.05, 4.05)
 SLOW_BAR = (4.39, 4.72)
 SLOW_RAIL = (4.38, 4.73)
-VDD_RAIL = (5.00, 5.48)
-NTAP = (5.07, 5.48)
-WELL = (P_ROW[0] - 0.18, NTAP[1] + 0.18)
 CELL_PITCH = 7.40
 CELL_LEFT = -0.70
 IN_PAD = -0.40
+# the always-on stack's rail devices, longer to set the gain
+ALWAYS_ON = 0.21
 
 
-def mid(pair):
-    return (pair[0] + pair[1]) / 2
+# gates of the chain cell's rows, left to right
+ENABLES = [0, 3, 4, 7, 8]
+INPUTS = [1, 2, 5, 6, 9, 10]
+# columns: stack nodes, sources on the rails, outputs
+INNER = [1, 3, 5, 7, 9]
+SOURCES = [0, 4, 8, 12]
+OUTPUTS = [2, 6, 10]
 
 
-def rails(cell, left, right):
-    cell.box("met1", left, VSS_RAIL[0], right, VSS_RAIL[1])
-    cell.box("met1", left, VDD_RAIL[0], right, VDD_RAIL[1])
-    # taps stop short of the cell edge, so that the well encloses them in a lone cell
-    cell.box("tap", left + 0.2, PTAP[0], right - 0.2, PTAP[1])
-    cell.box("psdm", left, PTAP[0] - 0.125, right, PTAP[1] + 0.125)
-    cell.box("li", left, PTAP[0], right, PTAP[1])
-    cell.box("tap", left + 0.2, NTAP[0], right - 0.2, NTAP[1])
-    cell.box("nsdm", left, NTAP[0] - 0.125, right, NTAP[1] + 0.125)
-    cell.box("li", left, NTAP[0], right, NTAP[1])
-    cell.box("nwell", left, WELL[0], right, WELL[1])
-    x = left + 0.45
-    while x < right - 0.40:
-        cell.square("licon", x, mid(PTAP), CONTACT)
-        cell.square("mcon", x, mid(PTAP), CONTACT)
-        cell.square("licon", x, mid(NTAP), CONTACT)
-        cell.square("mcon", x, mid(NTAP), CONTACT)
-        x += 0.43
-
-
-def close_part(cell, width):
-    """A part cell's rails and taps across its width, its supplies labelled, its width set."""
-    rails(cell, 0.0, width)
-    cell.label("met1", "vss", width / 2, mid(VSS_RAIL))
-    cell.label("met1", "vdd", width / 2, mid(VDD_RAIL))
-    cell.width = width
-    return cell
-
-
-def draw_chain_cell(layout):
-    """ta_cell: an always-on unit stack and five switched stacks, in a row of twelve gates."""
-    cell = Cell(layout, "ta_cell")
-    lengths = [0.15] * 12
+def switched_stacks(cell, last=0.15):
+    """The chain cell's rows with the five switched stacks' enables, bars, rails, sources and stack nodes."""
+    lengths = [0.15] * 11 + [last]
     n_row = Row(cell, 0.0, N_ROW[0], N_ROW[1] - N_ROW[0], "n", lengths)
     p_row = Row(cell, 0.0, P_ROW[0], P_ROW[1] - P_ROW[0], "p", lengths)
     right = CELL_LEFT + CELL_PITCH
     cell.box("nsdm", CELL_LEFT, N_ROW[0] - 0.125, right, N_ROW[1] + 0.125)
     cell.box("psdm", CELL_LEFT, P_ROW[0] - 0.125, right, P_ROW[1] + 0.125)
     rails(cell, CELL_LEFT, right)
-    enables = [0, 3, 4, 7, 8]
-    inputs = [1, 2, 5, 6, 9, 10]
-    inner = [1, 3, 5, 7, 9]
-    sources = [0, 4, 8, 12]
-    outputs = [2, 6, 10]
     # switched gates to their bars
-    for gate in enables:
+    for gate in ENABLES:
         n_row.gate(gate, SLOW_B_BAR[0], N_ROW[1] + 0.13)
         p_row.gate(gate, P_ROW[0] - 0.13, SLOW_BAR[1])
     bar_left = n_row.gates[0][0]
-    bar_right = n_row.columns[inner[-1]] + 0.135
+    bar_right = n_row.columns[INNER[-1]] + 0.135
     cell.box("poly", bar_left, SLOW_B_BAR[0], bar_right, SLOW_B_BAR[1])
     cell.box("poly", bar_left, SLOW_BAR[0], bar_right, SLOW_BAR[1])
-    for column in inner:
+    for column in INNER:
         x = n_row.columns[column]
         cell.square("licon", x, mid(SLOW_B_BAR), CONTACT)
         cell.box("li", x - 0.085, SLOW_B_BAR[0], x + 0.085, SLOW_B_BAR[1])
@@ -220,22 +58,43 @@ def draw_chain_cell(layout):
         cell.square("licon", x, mid(SLOW_BAR), CONTACT)
         cell.box("li", x - 0.085, SLOW_BAR[0], x + 0.085, SLOW_BAR[1])
         cell.square("mcon", x, mid(SLOW_BAR), CONTACT)
-    npc_left = n_row.columns[inner[0]] - 0.185
-    npc_right = n_row.columns[inner[-1]] + 0.185
+    npc_left = n_row.columns[INNER[0]] - 0.185
+    npc_right = n_row.columns[INNER[-1]] + 0.185
     cell.box("npc", npc_left, mid(SLOW_B_BAR) - 0.185, npc_right, mid(SLOW_B_BAR) + 0.185)
     cell.box("npc", npc_left, mid(SLOW_BAR) - 0.185, npc_right, mid(SLOW_BAR) + 0.185)
     # switched rails stop short of the edges, so a chain can split them
     cell.box("met1", CELL_LEFT + 0.07, SLOW_B_RAIL[0], right - 0.07, SLOW_B_RAIL[1])
     cell.box("met1", CELL_LEFT + 0.07, SLOW_RAIL[0], right - 0.07, SLOW_RAIL[1])
+    # sources to the taps
+    for column in SOURCES:
+        strip(cell, n_row.columns[column], PTAP[0], n_row.li_bottom() + 0.1)
+        strip(cell, p_row.columns[column], p_row.li_top() - 0.1, NTAP[1])
+    # stack nodes joined over each row
+    for row in (n_row, p_row):
+        y = mid((row.y0, row.y1))
+        for column in INNER:
+            cell.mcon(row.columns[column], y)
+        cell.box("met1", row.columns[INNER[0]] - 0.115, y - 0.145, row.columns[INNER[-1]] + 0.115, y + 0.145)
+    cell.label("met1", "vss", 0.0, mid(VSS_RAIL))
+    cell.label("met1", "vdd", 0.0, mid(VDD_RAIL))
+    cell.width = CELL_PITCH
+    return n_row, p_row
+
+
+def draw_chain_cell(layout):
+    """ta_cell: an always-on unit stack and five switched stacks, in a row of twelve gates."""
+    cell = Cell(layout, "ta_cell")
+    n_row, p_row = switched_stacks(cell, ALWAYS_ON)
     # input gates through the middle bar
-    for gate in inputs:
+    for gate in INPUTS:
         n_row.gate(gate, N_ROW[0] - 0.13, P_ROW[1] + 0.13)
-    cell.box("poly", IN_PAD - 0.135, IN_BAR[0], n_row.gates[inputs[-1]][1], IN_BAR[1])
+    cell.box("poly", IN_PAD - 0.135, IN_BAR[0], n_row.gates[INPUTS[-1]][1], IN_BAR[1])
     cell.poly_contact(IN_PAD, mid(IN_BAR))
     cell.square("mcon", IN_PAD, mid(IN_BAR), CONTACT)
     cell.square("met1", IN_PAD, mid(IN_BAR), 0.29)
     # unit stack always on: nfet gate to vdd, pfet gate to vss
-    n_on_x = n_row.x1 + 0.40
+    # pads stay where a 0.15 gate put them, clear of the next cell's input pad
+    n_on_x = n_row.x1 + 0.55 - ALWAYS_ON
     p_on_x = n_on_x + 0.50
     gate = n_row.gates[11]
     cell.box("poly", gate[0], N_ROW[0] - 0.13, gate[1], IN_BAR[1])
@@ -248,30 +107,30 @@ def draw_chain_cell(layout):
     cell.poly_contact(p_on_x, p_pad, npc=False)
     strip(cell, p_on_x, PTAP[0], p_pad + 0.165)
     cell.box("npc", n_on_x - 0.185, mid(IN_BAR) - 0.185, p_on_x + 0.185, p_pad + 0.185)
-    # sources to the taps
-    for column in sources:
-        strip(cell, n_row.columns[column], PTAP[0], n_row.li_bottom() + 0.1)
-        strip(cell, p_row.columns[column], p_row.li_top() - 0.1, NTAP[1])
     # output columns join the rows and the middle bar
-    for column in outputs:
+    for column in OUTPUTS:
         x = n_row.columns[column]
         strip(cell, x, n_row.li_bottom(), p_row.li_top())
         cell.mcon(x, mid(IN_BAR))
-    cell.box("met1", n_row.columns[outputs[0]] - 0.115, mid(IN_BAR) - 0.145, CELL_PITCH + IN_PAD + 0.145, mid(IN_BAR) + 0.145)
-    # stack nodes joined over each row
-    for row in (n_row, p_row):
-        y = mid((row.y0, row.y1))
-        for column in inner:
-            cell.mcon(row.columns[column], y)
-        cell.box("met1", row.columns[inner[0]] - 0.115, y - 0.145, row.columns[inner[-1]] + 0.115, y + 0.145)
-    cell.label("met1", "vss", 0.0, mid(VSS_RAIL))
-    cell.label("met1", "vdd", 0.0, mid(VDD_RAIL))
+    cell.box("met1", n_row.columns[OUTPUTS[0]] - 0.115, mid(IN_BAR) - 0.145, CELL_PITCH + IN_PAD + 0.145, mid(IN_BAR) + 0.145)
     cell.label("met1", "slow_b", 0.0, mid(SLOW_B_RAIL))
     cell.label("met1", "slow", 0.0, mid(SLOW_RAIL))
     cell.label("met1", "in", IN_PAD, mid(IN_BAR))
-    cell.label("met1", "out", n_row.columns[outputs[-1]], mid(IN_BAR))
-    cell.pins = {"in": (IN_PAD, mid(IN_BAR)), "out": (n_row.columns[outputs[-1]], mid(IN_BAR))}
-    cell.width = CELL_PITCH
+    cell.label("met1", "out", n_row.columns[OUTPUTS[-1]], mid(IN_BAR))
+    cell.pins = {"in": (IN_PAD, mid(IN_BAR)), "out": (n_row.columns[OUTPUTS[-1]], mid(IN_BAR))}
+    return cell
+
+
+def draw_load_cell(layout):
+    """ta_load_cell: a chain cell's switched stacks alone, every diffusion on its rail.
+
+    48 of them make the 240 fingers of ta_load on the net rail and of ta_load_b on
+    the net_b rail, with the switch nets' rails, bars and neighbours.
+    """
+    cell = Cell(layout, "ta_load_cell")
+    switched_stacks(cell)
+    cell.label("met1", "net_b", 0.0, mid(SLOW_B_RAIL))
+    cell.label("met1", "net", 0.0, mid(SLOW_RAIL))
     return cell
 
 
@@ -308,7 +167,7 @@ def draw_path(layout, name, chain_cell, resistor, switched, gap):
     The top row is the true chain, the bottom row, mirrored, the complement.
     switched: rails of the 24 chain cells are the slow nets, and the start cells
     end at pins for the replica buffers placed in the gap; otherwise the first
-    twelve are held fast, the last twelve slow, and a wire crosses the gap.
+    twelve are held fast, the last twelve on the hold nets, and a wire crosses the gap.
     """
     cell = Cell(layout, name)
     last = 24
@@ -341,7 +200,7 @@ def draw_path(layout, name, chain_cell, resistor, switched, gap):
     if switched:
         groups = [([0], fast), (list(range(1, last + 1)), ("slow", "slow_b")), ([last + 1], fast)]
     else:
-        groups = [(list(range(0, 13)), fast), (list(range(13, last + 1)), ("vdd", "vss")), ([last + 1], fast)]
+        groups = [(list(range(0, 13)), fast), (list(range(13, last + 1)), ("hold", "hold_b")), ([last + 1], fast)]
     for slots, (slow, slow_b) in groups:
         for base, sign in ((TOP_ROW, 1), (ROW, -1)):
             for first, second in zip(slots, slots[1:]):
@@ -358,12 +217,12 @@ def draw_path(layout, name, chain_cell, resistor, switched, gap):
                     tie(cell, x + 4.2, base + sign * mid(SLOW_B_RAIL), base + sign * mid(VDD_RAIL))
                 elif slow_b == "vss":
                     cell.box("met1", x + 4.05, base + sign * VSS_RAIL[1], x + 4.35, base + sign * SLOW_B_RAIL[0])
-        if slow == "slow":
+        if slow not in ("vss", "vdd"):
             x = origins[slots[0]] + 3.5
-            cell.label("met1", "slow", x, TOP_ROW + mid(SLOW_RAIL))
-            cell.label("met1", "slow_b", x, TOP_ROW + mid(SLOW_B_RAIL))
-            cell.pins["slow"] = (x, TOP_ROW + mid(SLOW_RAIL))
-            cell.pins["slow_b"] = (x, TOP_ROW + mid(SLOW_B_RAIL))
+            cell.label("met1", slow, x, TOP_ROW + mid(SLOW_RAIL))
+            cell.label("met1", slow_b, x, TOP_ROW + mid(SLOW_B_RAIL))
+            cell.pins[slow] = (x, TOP_ROW + mid(SLOW_RAIL))
+            cell.pins[slow_b] = (x, TOP_ROW + mid(SLOW_B_RAIL))
             # the complement row's rails join the true row's over the resistors
             for rail, dx in ((SLOW_RAIL, 0.0), (SLOW_B_RAIL, 0.7)):
                 x = origins[slots[-1]] + 4.9 + dx
@@ -424,8 +283,7 @@ def draw_path(layout, name, chain_cell, resistor, switched, gap):
              "middle": (origins[12] + 2 + 0.5 * 0, in_top), "middle_b": (origins[12] + 2, in_bottom),
              "end": (end_origin + 5.0, in_top), "end_b": (end_origin + 5.0, in_bottom),
              "vss": (1.0, TOP_ROW + mid(VSS_RAIL)), "vdd": (1.0, TOP_ROW + mid(VDD_RAIL))}
-    if switched:
-        ports.update(cell.pins)
+    ports.update(cell.pins)
     for port, (x, y) in ports.items():
         cell.label("met1", port, x, y)
     cell.pins.update(ports)
@@ -442,9 +300,10 @@ def tie(cell, x, y0, y1):
 
 # rows of the amplifier, bottom up: base and whether the row is mirrored
 ROWS = {
-    "load_div": (0.0, False), "div_true": (10.96, True), "div_complement": (21.72, False),
+    "load_div_outer": (0.0, True), "load_div": (0.0, False), "div_true": (10.96, True), "div_complement": (21.72, False),
     "centre_div": (32.68, True), "centre_ref": (32.68, False), "ref_complement": (43.64, True),
     "ref_true": (54.40, False), "load_ref": (65.36, True),
+    "load_ref_outer": (65.36, False),
 }
 DIV_PATH = 27.20
 REF_PATH = 38.16
@@ -452,9 +311,16 @@ SPACER = 1.0
 # Horizontal met3 tracks across the centre rows. The two flags, which switch
 # together near zero input, lie at the two ends of the band with quiet nets
 # between them; side by side they coupled 22 fF and cut the extracted gain.
-TRACKS = {"div_edge": 27.86, "div_flag": 28.6, "mode": 29.6, "mode_b": 30.3, "div_in": 30.445, "clear": 31.5,
-          "clear_b": 32.2, "through": 34.09, "ref_in": 34.915, "ref_flag": 35.3, "slow_b": 36.0,
+TRACKS = {"div_edge": 27.86, "div_flag": 28.6, "mode": 29.6, "mode_b": 30.3, "clear_div": 31.5,
+          "clear_div_b": 32.2, "clear_ref": 32.9, "clear_ref_b": 33.6, "ref_flag": 35.3, "slow_b": 36.0,
           "ref_out_b": 36.2, "middle_b": 36.7, "ref_edge": 37.5}
+
+
+# met2 spurs over the load rows' supply rails, in um. Each brings its load to
+# its switch net's extracted capacitance, for the wiring that load cells do not
+# repeat: the switch nets' drops and joins, the resistor wires crossing them and
+# the chain cells' inputs and outputs beside the enables.
+SPURS = {"div_chain": 74.0, "div_chain_b": 140.0, "ref_out": 64.0, "ref_out_b": 82.0}
 
 
 class Amplifier:
@@ -525,6 +391,34 @@ class Amplifier:
                              base + sign * (tap[1] + 0.125))
                 self.top.box("li", left + 0.2, base + sign * tap[0], right - 0.2, base + sign * tap[1])
 
+    def load_chain(self, cell, rows, origins):
+        """Load cells in two rows that share their vss rail, the switched rails joined along each row."""
+        for row in rows:
+            base, mirrored = ROWS[row]
+            sign = -1 if mirrored else 1
+            for origin in origins:
+                self.put(cell, row, origin)
+            for first, second in zip(origins, origins[1:]):
+                for rail in (SLOW_RAIL, SLOW_B_RAIL):
+                    self.top.box("met1", first + CELL_PITCH + CELL_LEFT - 0.1, base + sign * rail[0],
+                                 second + CELL_LEFT + 0.1, base + sign * rail[1])
+
+    def feed(self, point, rows, rail, reach=None):
+        """met2 from a pin through a switched rail of each row, with a via on each, on to height reach."""
+        x, y = point
+        heights = [y] if reach is None else [y, reach]
+        for row in rows:
+            base, mirrored = ROWS[row]
+            heights.append(base - mid(rail) if mirrored else base + mid(rail))
+            self.top.via(x, heights[-1])
+        self.top.via(x, y)
+        self.top.wire("met2", x, min(heights), x, max(heights))
+
+    def spur(self, point, length):
+        """met2 along a supply rail from a feed, to the right for a positive length."""
+        x, y = point
+        self.top.wire("met2", x, y, x + length, y)
+
     def implant(self, row, x):
         """nsdm across a joint of two parts whose n implants overlap too little in height."""
         base, mirrored = ROWS[row]
@@ -533,17 +427,12 @@ class Amplifier:
 
 
 def draw_amplifier(layout):
-    import ta_buffer
-    import ta_input
-    import ta_output
-
     Cell.quiet = True
     chain_cell = draw_chain_cell(layout)
     resistor = draw_resistor(layout)
     switch = ta_buffer.draw_ta_switch(layout)
     switch_b = ta_buffer.draw_ta_switch_b(layout)
-    load = ta_buffer.draw_ta_load(layout)
-    load_b = ta_buffer.draw_ta_load_b(layout)
+    load_cell = draw_load_cell(layout)
     receiver = ta_input.draw_ta_receiver(layout)
     latch = ta_input.draw_ta_latch(layout)
     flag = ta_input.draw_ta_flag(layout)
@@ -591,8 +480,10 @@ def draw_amplifier(layout):
     amplifier.tie(next_origin, "centre_div", fast=False)
     replica_next = {"in": (next_origin + IN_PAD, ROWS["load_div"][0] + mid(IN_BAR))}
     replica_next_b = {"in": (next_origin + IN_PAD, ROWS["centre_div"][0] - mid(IN_BAR))}
-    replica_load = put(load, "load_div", replica["out"][0] - load.pins["net"][0])
-    replica_load_b = put(load_b, "centre_div", replica_b["out"][0] - load_b.pins["net"][0])
+    # the replicas' loads: 48 load cells in the two bottom rows, as the divided chain's 48 cells
+    replica_loads = ("load_div", "load_div_outer")
+    replica_load_origins = [next_origin + CELL_PITCH * (index + 1) for index in range(24)]
+    amplifier.load_chain(load_cell, replica_loads, replica_load_origins)
 
     # switch buffers under the reference chain's middle
     switch_x = slots[12] + 2.45 - switch.pins["in"][0]
@@ -617,14 +508,28 @@ def draw_amplifier(layout):
     div_input_b = put(input_load, "div_complement", width)["in"]
     clearing = put(clear, "div_complement", width + input_load.width)
     select_div = put(select, "div_true", width + 6.0)
-    copy_load = put(load, "load_ref", width - 50.0)
     copy_cell = width + 17.5
     put(chain_cell, "load_ref", copy_cell)
     amplifier.tie(copy_cell, "load_ref", fast=True)
-    copy_load_b = put(load_b, "centre_ref", width - 40.0)
-    copy_cell_b = width - 5.0
+    # the copies' loads: 48 load cells in the two top rows, ending at the copy's next cell
+    copy_loads = ("load_ref", "load_ref_outer")
+    copy_load_origins = [copy_cell - CELL_PITCH * (24 - index) for index in range(24)]
+    amplifier.load_chain(load_cell, copy_loads, copy_load_origins)
+    # the complement copy's dummy cell starts the wait, five cells held slow, then the reference clear stage
+    wait = 5
+    copy_cell_b = width - 5.0 - CELL_PITCH * wait
     put(chain_cell, "centre_ref", copy_cell_b)
     amplifier.tie(copy_cell_b, "centre_ref", fast=True)
+    wait_origins = [copy_cell_b + CELL_PITCH * (index + 1) for index in range(wait)]
+    for origin in wait_origins:
+        put(chain_cell, "centre_ref", origin)
+        amplifier.tie(origin, "centre_ref", fast=False)
+    clearing_ref = put(clear, "centre_ref", wait_origins[-1] + CELL_PITCH + CELL_LEFT)
+    # hold drivers under the reference chain's second half
+    hold_origins = [slots[18], slots[19]]
+    for origin in hold_origins:
+        put(chain_cell, "centre_ref", origin)
+        amplifier.tie(origin, "centre_ref", fast=True)
 
     for row, x in (("ref_true", width + select_load.width), ("ref_true", width + select_load.width + switch.width),
                    ("ref_complement", width + clear_load.width)):
@@ -657,8 +562,15 @@ def draw_amplifier(layout):
     # mode and clear between the two ends
     amplifier.trunk("mode", [mode["q"], select_ref["mode"], select_div["mode"]])
     amplifier.trunk("mode_b", [mode["q_b"], select_ref["mode_b"], select_div["mode_b"]])
-    amplifier.trunk("clear", [clearing["clear"], flag_ref["clear"], flag_div["clear"]])
-    amplifier.trunk("clear_b", [clearing["clear_b"], flag_ref["clear_b"], flag_div["clear_b"]])
+    amplifier.trunk("clear_div", [clearing["clear"], flag_div["clear"]])
+    amplifier.trunk("clear_div_b", [clearing["clear_b"], flag_div["clear_b"]])
+    hold_in = (hold_origins[0] + IN_PAD, base + mid(IN_BAR))
+    amplifier.trunk("clear_ref", [clearing_ref["clear"], flag_ref["clear"], hold_in])
+    amplifier.trunk("clear_ref_b", [clearing_ref["clear_b"], flag_ref["clear_b"]])
+    # hold nets up to the reference chain's second half, on the complement row's rails
+    for origin, rail in ((hold_origins[1], SLOW_RAIL), (hold_origins[1] + CELL_PITCH, SLOW_B_RAIL)):
+        amplifier.vertical((origin + IN_PAD, base + mid(IN_BAR)), ROWS["ref_complement"][0] - mid(rail))
+        amplifier.drop((origin + IN_PAD, ROWS["ref_complement"][0] - mid(rail)))
 
     # divided path: start to replica to chain, with the replica's loads
     amplifier.jog(div["start"], replica["in"])
@@ -669,10 +581,14 @@ def draw_amplifier(layout):
     amplifier.drop(replica_next_b["in"])
     amplifier.jog(replica["out"], div["chain"])
     amplifier.jog(replica_b["out"], div["chain_b"])
-    amplifier.vertical(replica["out"], replica_load["net"][1])
-    amplifier.drop(replica_load["net"])
-    amplifier.vertical(replica_b["out"], replica_load_b["net"][1])
-    amplifier.drop(replica_load_b["net"])
+    # the load rows' pfet rails join at their far end, as the divided chain's do,
+    # so that the nfet spur along the shared vss rail passes under no join
+    amplifier.feed(replica["out"], replica_loads[:1], SLOW_RAIL)
+    far = (replica_load_origins[-1] + 4.9, ROWS["load_div"][0] + mid(SLOW_RAIL))
+    amplifier.feed(far, replica_loads, SLOW_RAIL, reach=ROWS["load_div_outer"][0] - mid(VDD_RAIL))
+    amplifier.spur((far[0], ROWS["load_div_outer"][0] - mid(VDD_RAIL)), -SPURS["div_chain"])
+    amplifier.feed(replica_b["out"], replica_loads, SLOW_B_RAIL)
+    amplifier.spur((replica_b["out"][0], ROWS["load_div"][0]), SPURS["div_chain_b"])
 
     # reference middle to the switch buffers, their outputs to the divided chain's rails
     middle = (slots[12] + 2.45, ref["middle"][1])
@@ -700,18 +616,27 @@ def draw_amplifier(layout):
     amplifier.drop(clear_load_in)
     amplifier.jog(copy["out"], select_ref["chain"])
     ref_out_track = ROWS["load_ref"][0] - 4.36
-    for point in (copy["out"], copy_load["net"], (copy_cell + IN_PAD, ROWS["load_ref"][0] - mid(IN_BAR))):
+    copy_feed = (copy_load_origins[-1] + 5.6, ref_out_track)
+    for point in (copy["out"], (copy_cell + IN_PAD, ROWS["load_ref"][0] - mid(IN_BAR))):
         amplifier.vertical(point, ref_out_track)
         top.via2(point[0], ref_out_track)
-    top.wire("met3", copy_load["net"][0], ref_out_track, copy["out"][0], ref_out_track)
-    # the complement copy feeds the clear stage from the right, over the selector wires
-    amplifier.rise(clearing["ref_end_b"])
-    top.wire("met3", clearing["ref_end_b"][0], clearing["ref_end_b"][1], copy_b["out"][0], clearing["ref_end_b"][1])
-    top.via2(copy_b["out"][0], clearing["ref_end_b"][1])
-    top.wire("met2", copy_b["out"][0], clearing["ref_end_b"][1], copy_b["out"][0], copy_b["out"][1])
+    top.via2(*copy_feed)
+    amplifier.feed((copy_feed[0], ROWS["load_ref"][0] - mid(SLOW_RAIL)), copy_loads, SLOW_RAIL,
+                   reach=ROWS["load_ref_outer"][0] + mid(VDD_RAIL))
+    amplifier.spur((copy_feed[0], ROWS["load_ref_outer"][0] + mid(VDD_RAIL)), -SPURS["ref_out"])
+    top.wire("met3", copy_feed[0], ref_out_track, copy["out"][0], ref_out_track)
+    # the complement copy to the wait and the reference clear stage, whose first input ends the wait
     amplifier.drop(copy_b["out"])
-    amplifier.trunk("ref_out_b", [(copy_b["out"][0], TRACKS["ref_out_b"] - 1.0), copy_load_b["net"],
-                                  (copy_cell_b + IN_PAD, base + mid(IN_BAR))])
+    amplifier.trunk("ref_out_b", [copy_b["out"], (copy_cell_b + IN_PAD, base + mid(IN_BAR)), clearing_ref["div_end_b"]])
+    wait_end = (wait_origins[-1] + CELL_PITCH + IN_PAD, base + mid(IN_BAR))
+    amplifier.jog(wait_end, clearing_ref["ref_end_b"])
+    # the via's height along the jog, so that no notch is left under it
+    top.box("met2", wait_end[0] - 0.13, wait_end[1] - 0.16, clearing_ref["ref_end_b"][0] + 0.13, wait_end[1] + 0.16)
+    # the divided clear stage's other input held on vss
+    amplifier.vertical(clearing["ref_end_b"], ROWS["div_complement"][0] + mid(VSS_RAIL))
+    amplifier.drop((clearing["ref_end_b"][0], ROWS["div_complement"][0] + mid(VSS_RAIL)))
+    amplifier.feed(copy_b["out"], copy_loads, SLOW_B_RAIL)
+    amplifier.spur((copy_b["out"][0], ROWS["load_ref"][0]), -SPURS["ref_out_b"])
 
     # divided end to its selector, its complement to the clear stage
     amplifier.jog(div["end"], select_div["chain"])
@@ -742,19 +667,6 @@ def draw_amplifier(layout):
     return top
 
 
-def write_parts(parts, arguments):
-    """Each part alone in build/layout/CELL.gds (or the folder given), for checking it on its own."""
-    folder = Path(arguments[0]) if arguments else Path("build/layout")
-    folder.mkdir(parents=True, exist_ok=True)
-    for draw in parts:
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = draw(layout)
-        layout.write(str(folder / f"{cell.name}.gds"))
-        pins = ", ".join(f"{name} ({x:.3f}, {y:.3f})" for name, (x, y) in cell.pins.items())
-        print(f"{cell.name} width {cell.width:.3f} {pins}")
-
-
 def main(arguments):
     target = Path(arguments[0]) if arguments else Path("build/layout/ta.gds")
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -762,12 +674,8 @@ def main(arguments):
     layout.dbu = 0.001
     amplifier = draw_amplifier(layout)
     layout.write(str(target))
-    print(f"{target}: {amplifier.width:.2f} um wide, {PATH_HEIGHT * 2 + ROW * 4:.2f} um high")
+    print(f"{target}: {amplifier.width:.2f} um wide, {PATH_HEIGHT * 2 + ROW * 6:.2f} um high")
 
 
 if __name__ == "__main__":
-    # the part modules import this file as ta, so the script runs as that module too
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
-    import ta
-
-    ta.main(sys.argv[1:])
+    main(sys.argv[1:])

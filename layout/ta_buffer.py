@@ -2,14 +2,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ta as base
+import draw
 
 # rows, the gate bars between them
 N_TOP = 2.45
 P_BOTTOM = 3.05
 # licon 0.19 from the ndiff below and 0.115 from the pfets' psdm above
 GATE_BAR = (2.56, 2.89)
-STRAP = base.mid(GATE_BAR)
+STRAP = draw.mid(GATE_BAR)
 GAP = 0.27
 LENGTH = 0.15
 # a chain cell's output strap reaches 0.445 over its edge at y 2.26 to 2.55, so
@@ -25,11 +25,11 @@ def snap(value):
 
 def gate_contact(cell, x):
     # li across the licon, so it clears the source contacts above and below
-    cell.square("licon", x, STRAP, base.CONTACT)
+    cell.square("licon", x, STRAP, draw.CONTACT)
     cell.box("poly", x - 0.135, GATE_BAR[0], x + 0.135, GATE_BAR[1])
     cell.box("li", x - 0.165, STRAP - 0.085, x + 0.165, STRAP + 0.085)
     cell.square("npc", x, STRAP, 0.37)
-    cell.square("mcon", x, STRAP, base.CONTACT)
+    cell.square("mcon", x, STRAP, draw.CONTACT)
 
 
 def line(cell, x0, x1):
@@ -47,8 +47,8 @@ class Stage:
 
     def __init__(self, cell, x, fingers, n_width, p_width):
         lengths = [LENGTH] * fingers
-        self.n_row = base.Row(cell, x, N_TOP - n_width, n_width, "n", lengths)
-        self.p_row = base.Row(cell, x, P_BOTTOM, p_width, "p", lengths)
+        self.n_row = draw.Row(cell, x, N_TOP - n_width, n_width, "n", lengths)
+        self.p_row = draw.Row(cell, x, P_BOTTOM, p_width, "p", lengths)
         for left, right in self.n_row.gates:
             cell.box("poly", left, self.n_row.y0 - 0.13, right, self.p_row.y1 + 0.13)
         self.input = self.n_row.columns[0]
@@ -56,19 +56,19 @@ class Stage:
         gate_contact(cell, self.input)
         columns = self.n_row.columns
         for index in range(0, len(columns), 2):
-            base.strip(cell, columns[index], base.PTAP[0], self.n_row.li_bottom() + 0.1)
-            base.strip(cell, columns[index], self.p_row.li_top() - 0.1, base.NTAP[1])
+            draw.strip(cell, columns[index], draw.PTAP[0], self.n_row.li_bottom() + 0.1)
+            draw.strip(cell, columns[index], self.p_row.li_top() - 0.1, draw.NTAP[1])
         self.drains = columns[1::2]
         for column in self.drains:
-            base.strip(cell, column, self.n_row.li_bottom(), self.p_row.li_top())
-            cell.square("mcon", column, STRAP, base.CONTACT)
+            draw.strip(cell, column, self.n_row.li_bottom(), self.p_row.li_top())
+            cell.square("mcon", column, STRAP, draw.CONTACT)
         self.x1 = self.n_row.x1
         self.n_y0 = self.n_row.y0
         self.p_y1 = self.p_row.y1
 
 
 def draw_buffer(layout, name, stages):
-    cell = base.Cell(layout, name)
+    cell = draw.Cell(layout, name)
     x = LEFT
     drawn = []
     for fingers, n_width, p_width in stages:
@@ -86,7 +86,7 @@ def draw_buffer(layout, name, stages):
     pad(cell, "out", out)
     cell.box("nsdm", 0.0, min(stage.n_y0 for stage in drawn) - 0.125, width, N_TOP + 0.125)
     cell.box("psdm", 0.0, P_BOTTOM - 0.125, width, max(stage.p_y1 for stage in drawn) + 0.125)
-    return base.close_part(cell, width)
+    return draw.close_part(cell, width)
 
 
 def draw_ta_switch(layout):
@@ -109,53 +109,8 @@ def draw_ta_switch_b(layout):
     ])
 
 
-def draw_load(layout, name, kind, fingers, finger_width):
-    """Fingers with every diffusion on the rail and the gates strapped along the bar."""
-    cell = base.Cell(layout, name)
-    lengths = [LENGTH] * fingers
-    if kind == "n":
-        row = base.Row(cell, LEFT, N_TOP - finger_width, finger_width, kind, lengths)
-        gate_y = (row.y0 - 0.13, GATE_BAR[1])
-    else:
-        row = base.Row(cell, LEFT, P_BOTTOM, finger_width, kind, lengths)
-        gate_y = (GATE_BAR[0], row.y1 + 0.13)
-    width = snap(row.columns[-1] + 0.115 + EDGE)
-    for left, right in row.gates:
-        cell.box("poly", left, gate_y[0], right, gate_y[1])
-    for column in row.columns:
-        if kind == "n":
-            base.strip(cell, column, base.PTAP[0], row.li_bottom() + 0.1)
-        else:
-            base.strip(cell, column, row.li_top() - 0.1, base.NTAP[1])
-    # gate strap, a contact between every two gates
-    first, last = row.columns[0], row.columns[-1]
-    cell.box("poly", first - 0.135, GATE_BAR[0], last + 0.135, GATE_BAR[1])
-    cell.box("npc", first - 0.185, STRAP - 0.185, last + 0.185, STRAP + 0.185)
-    cell.box("li", first - 0.165, STRAP - 0.085, last + 0.165, STRAP + 0.085)
-    for column in row.columns:
-        cell.square("licon", column, STRAP, base.CONTACT)
-        cell.square("mcon", column, STRAP, base.CONTACT)
-    line(cell, first - 0.115, last + 0.115)
-    pad(cell, "net", first)
-    if kind == "n":
-        cell.box("nsdm", 0.0, row.y0 - 0.125, width, row.y1 + 0.125)
-    else:
-        cell.box("psdm", 0.0, row.y0 - 0.125, width, row.y1 + 0.125)
-    return base.close_part(cell, width)
-
-
-def draw_ta_load(layout):
-    # 150 fingers of 1.6 um, the schematic's 240 um
-    return draw_load(layout, "ta_load", "p", 150, 1.6)
-
-
-def draw_ta_load_b(layout):
-    # 75 fingers of 1.6 um, the schematic's 120 um
-    return draw_load(layout, "ta_load_b", "n", 75, 1.6)
-
-
-PARTS = [draw_ta_switch, draw_ta_switch_b, draw_ta_load, draw_ta_load_b]
+PARTS = [draw_ta_switch, draw_ta_switch_b]
 
 
 if __name__ == "__main__":
-    base.write_parts(PARTS, sys.argv[1:])
+    draw.write_parts(PARTS, sys.argv[1:])

@@ -4,9 +4,9 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ta as base
+import draw
 
-CONTACT = base.CONTACT
+CONTACT = draw.CONTACT
 N_BOTTOM = 0.70
 P_BOTTOM = 3.05
 # gate endcap past diffusion
@@ -24,22 +24,22 @@ class Strip:
     def __init__(self, cell, x, y, gates, gaps=None):
         self.cell, self.y0 = cell, y
         self.widths = [width for _, width in gates]
-        self.columns, self.gates, steps = [x + base.END - 0.14], [], []
-        edge = x + base.END
+        self.columns, self.gates, steps = [x + draw.END - 0.14], [], []
+        edge = x + draw.END
         for index, (length, width) in enumerate(gates):
             self.gates.append((edge, edge + length))
             edge += length
             if index < len(gates) - 1:
                 # a width step sits 0.25 from the wider gate and 0.08 from the narrower one's endcap
                 following = gates[index + 1][1]
-                gap = base.BETWEEN if following == width else 0.33
+                gap = draw.BETWEEN if following == width else 0.33
                 if gaps:
                     gap = max(gap, gaps[index])
                 self.columns.append(edge + gap / 2)
                 steps.append(edge + 0.25 if width > following else edge + gap - 0.25)
                 edge += gap
         self.columns.append(edge + 0.14)
-        self.x0, self.x1 = x, edge + base.END
+        self.x0, self.x1 = x, edge + draw.END
         for index, width in enumerate(self.widths):
             left = self.x0 if index == 0 else steps[index - 1]
             right = self.x1 if index == len(gates) - 1 else steps[index]
@@ -48,9 +48,9 @@ class Strip:
         for index, x_column in enumerate(self.columns):
             near = [self.widths[i] for i in (index - 1, index) if 0 <= i < len(gates)]
             width = min(near)
-            count = base.contacts_for(width)
+            count = draw.contacts_for(width)
             cell.contact_column(x_column, y, y + width, count)
-            span = count * CONTACT + (count - 1) * (base.CONTACT_PITCH - CONTACT)
+            span = count * CONTACT + (count - 1) * (draw.CONTACT_PITCH - CONTACT)
             bottom = y + (width - span) / 2
             self.li.append((bottom - 0.08, bottom + span + 0.08))
 
@@ -68,25 +68,25 @@ class Strip:
         self.cell.box("poly", left, y0, right, y1)
 
     def li_mid(self, index):
-        return base.mid(self.li[index])
+        return draw.mid(self.li[index])
 
     def to_rail(self, index, rail):
         x = self.columns[index]
         if rail == "vss":
-            base.strip(self.cell, x, base.PTAP[0], self.li[index][0] + 0.1)
+            draw.strip(self.cell, x, draw.PTAP[0], self.li[index][0] + 0.1)
         else:
-            base.strip(self.cell, x, self.li[index][1] - 0.1, base.NTAP[1])
+            draw.strip(self.cell, x, self.li[index][1] - 0.1, draw.NTAP[1])
 
 
 def start(layout, name, width, n_top, p_bottom):
-    cell = base.Cell(layout, name)
+    cell = draw.Cell(layout, name)
     cell.width = width
-    base.rails(cell, 0.0, width)
+    draw.rails(cell, 0.0, width)
     # implants stay out of the rail bands
     cell.box("nsdm", 0.0, RAIL_CLEAR[0], width, n_top + 0.125)
     cell.box("psdm", 0.0, p_bottom - 0.125, width, RAIL_CLEAR[1])
-    cell.label("met1", "vss", width / 2, base.mid(base.VSS_RAIL))
-    cell.label("met1", "vdd", width / 2, base.mid(base.VDD_RAIL))
+    cell.label("met1", "vss", width / 2, draw.mid(draw.VSS_RAIL))
+    cell.label("met1", "vdd", width / 2, draw.mid(draw.VDD_RAIL))
     return cell
 
 
@@ -134,7 +134,7 @@ def pin(cell, name, x, y, contact=True):
 def draw_ta_receiver(layout):
     left = 0.20
     p_bottom = 3.10
-    width = left * 2 + base.END * 2 + 0.15 * 3 + 0.33 + base.BETWEEN
+    width = left * 2 + draw.END * 2 + 0.15 * 3 + 0.33 + draw.BETWEEN
     cell = start(layout, "ta_receiver", round(width, 3), N_BOTTOM + 1.26, p_bottom)
     # middle [in] vss [middle] out
     n_row = Strip(cell, left, N_BOTTOM, [(0.15, 1.26), (0.15, 1.0)])
@@ -175,9 +175,9 @@ def draw_ta_latch(layout):
     # clock_b [clock] vdd [data] pass_p [clock] store [clock_b] hold_p [q] vdd [store] q
     p_widths = [0.84, 0.84, 0.84, 0.42, 0.42, 0.84]
     gaps = [0.28, 0.28, 0.33, 0.28, 0.33]
-    length = base.END * 2 + unit * 6 + sum(gaps)
+    length = draw.END * 2 + unit * 6 + sum(gaps)
     second = left + length + 0.27
-    width = round(second + base.END * 2 + unit + left, 3)
+    width = round(second + draw.END * 2 + unit + left, 3)
     cell = start(layout, "ta_latch", width, N_BOTTOM + 0.84, p_bottom)
     n_row = Strip(cell, left, N_BOTTOM, [(unit, w) for w in n_widths], gaps)
     p_row = Strip(cell, left, p_bottom, [(unit, w) for w in p_widths], gaps)
@@ -252,7 +252,7 @@ def draw_ta_flag(layout):
     # wider gaps keep the upper nfets 0.27 apart and put the flag_n gate under the last flag_p finger
     p_gaps = [0.28, 0.33, 0.28, 0.39, 0.33, 0.41, 0.28]
     # positions first, to size the cell
-    probe = base.Cell(db.Layout(), "probe")
+    probe = draw.Cell(db.Layout(), "probe")
     p_probe = Strip(probe, left, p_bottom, p_gates, p_gaps)
     n_start = p_probe.columns[7] - 0.145
     # flag [flag_b] vss [clear_b] set_block [arm] set_stack [clock] flag_b [clock] set_stack [arm] set_block [clear_b] vss
@@ -265,8 +265,8 @@ def draw_ta_flag(layout):
     n_row = Strip(cell, n_start, N_BOTTOM, [(unit, 1.0)] * 7)
     hold = Strip(cell, left, N_BOTTOM, [(4.0, 0.42)])
     keep = Strip(cell, left, upper, [(unit, 0.42)])
-    disarm = Strip(cell, p_row.gates[3][0] - base.END, upper, [(unit, 0.84)])
-    flag_hold = Strip(cell, p_row.gates[5][0] - base.END, upper, [(1.0, 0.42)])
+    disarm = Strip(cell, p_row.gates[3][0] - draw.END, upper, [(unit, 0.84)])
+    flag_hold = Strip(cell, p_row.gates[5][0] - draw.END, upper, [(1.0, 0.42)])
     px, pg, nx = p_row.columns, p_row.gates, n_row.columns
     # rails
     for index in (1, 4, 6, 8):
@@ -277,7 +277,7 @@ def draw_ta_flag(layout):
     disarm.to_rail(1, "vss")
     hold.to_rail(1, "vss")
     flag_hold.to_rail(1, "vss")
-    cell.box("li", hold.columns[1] - 0.085, base.PTAP[0], flag_hold.columns[1] + 0.085, hold.li[1][1])
+    cell.box("li", hold.columns[1] - 0.085, draw.PTAP[0], flag_hold.columns[1] + 0.085, hold.li[1][1])
     p_end = p_bottom - ENDCAP
     n_end = N_BOTTOM - ENDCAP
     u_end = upper - ENDCAP
@@ -417,4 +417,4 @@ def draw_ta_flag(layout):
 
 
 if __name__ == "__main__":
-    base.write_parts((draw_ta_receiver, draw_ta_latch, draw_ta_flag), sys.argv[1:])
+    draw.write_parts((draw_ta_receiver, draw_ta_latch, draw_ta_flag), sys.argv[1:])

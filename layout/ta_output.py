@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ta as base
+import draw
 
 # the well encloses pfet diffusion by 0.18, and cells abut
 EDGE = 0.18
@@ -33,17 +33,17 @@ class Strip:
             self.columns.append(edge + 0.15 + right)
         self.x0, self.x1 = x, self.columns[-1] + SIDE
         cell.box("diff", self.x0, self.y0, self.x1, self.y1)
-        count = base.contacts_for(width)
+        count = draw.contacts_for(width)
         # contacts centred on the 5 nm grid
         shift = round((self.y0 + self.y1) / 2 / 0.005) * 0.005 * 2 - self.y0 - self.y1
         for column in self.columns:
             cell.contact_column(column, self.y0 + shift, self.y1, count)
-        span = count * base.CONTACT + (count - 1) * (base.CONTACT_PITCH - base.CONTACT)
+        span = count * draw.CONTACT + (count - 1) * (draw.CONTACT_PITCH - draw.CONTACT)
         self.li_bottom = (self.y0 + shift + self.y1 - span) / 2 - 0.08
         self.li_top = (self.y0 + shift + self.y1 + span) / 2 + 0.08
 
 
-class Part(base.Cell):
+class Part(draw.Cell):
     def __init__(self, layout, name):
         super().__init__(layout, name)
         self.npc = db.Region()
@@ -60,7 +60,7 @@ class Part(base.Cell):
 
     def pad(self, x, y):
         self.poly_contact(x, y, npc=False)
-        self.npc.insert(db.Box(base.um(x - 0.185), base.um(y - 0.185), base.um(x + 0.185), base.um(y + 0.185)))
+        self.npc.insert(db.Box(draw.um(x - 0.185), draw.um(y - 0.185), draw.um(x + 0.185), draw.um(y + 0.185)))
 
     def gate_pin(self, name, x, y):
         """A gate pad that is also the port's pin."""
@@ -69,21 +69,21 @@ class Part(base.Cell):
 
     def pin(self, name, x, y, contact=True):
         if contact:
-            self.square("mcon", x, y, base.CONTACT)
+            self.square("mcon", x, y, draw.CONTACT)
         self.square("met1", x, y, 0.32)
         self.label("met1", name, x, y)
         self.pins[name] = (x, y)
 
     def wire(self, x0, x1, y):
         for x in (x0, x1):
-            self.square("mcon", x, y, base.CONTACT)
+            self.square("mcon", x, y, draw.CONTACT)
         self.box("met1", x0 - 0.145, y - 0.145, x1 + 0.145, y + 0.145)
 
     def li_bar(self, x0, x1, y):
         self.box("li", x0 - 0.085, y - 0.085, x1 + 0.085, y + 0.085)
 
     def strap(self, x, n, p):
-        base.strip(self, x, n.li_bottom, p.li_top)
+        draw.strip(self, x, n.li_bottom, p.li_top)
 
     def sources(self, n, p, columns):
         for column in columns:
@@ -91,10 +91,10 @@ class Part(base.Cell):
             self.up(p, column)
 
     def down(self, n, column):
-        base.strip(self, n.columns[column], base.PTAP[0], n.li_bottom + 0.1)
+        draw.strip(self, n.columns[column], draw.PTAP[0], n.li_bottom + 0.1)
 
     def up(self, p, column):
-        base.strip(self, p.columns[column], p.li_top - 0.1, base.NTAP[1])
+        draw.strip(self, p.columns[column], p.li_top - 0.1, draw.NTAP[1])
 
     # joins pfet drains over the row
     def join(self, p, columns):
@@ -108,10 +108,10 @@ class Part(base.Cell):
         self.box("nsdm", 0.0, self.n_bottom - 0.125, width, N_TOP + 0.125)
         self.box("psdm", 0.0, self.p_bottom - 0.125, width, P_TOP + 0.125)
         # pad cuts closer than the npc spacing share one box
-        npc = self.layout.layer(*base.LAYERS["npc"])
-        for group in self.npc.sized(base.um(0.135), base.um(0.135), 4).merged().each():
-            self.cell.shapes(npc).insert(group.bbox().enlarged(-base.um(0.135), -base.um(0.135)))
-        return base.close_part(self, width)
+        npc = self.layout.layer(*draw.LAYERS["npc"])
+        for group in self.npc.sized(draw.um(0.135), draw.um(0.135), 4).merged().each():
+            self.cell.shapes(npc).insert(group.bbox().enlarged(-draw.um(0.135), -draw.um(0.135)))
+        return draw.close_part(self, width)
 
 
 # one inverter, its output dummy left open
@@ -218,4 +218,4 @@ PARTS = [draw_ta_clear, draw_ta_select, draw_ta_select_load, draw_ta_clear_load,
 
 
 if __name__ == "__main__":
-    base.write_parts(PARTS, sys.argv[1:])
+    draw.write_parts(PARTS, sys.argv[1:])

@@ -1,0 +1,9 @@
+* no card on div_chain_b
+.subckt ta vdd vss
+C0 slow vdd 100f
+C1 div_chain vdd 100f
+C2 ref_out vdd 100f
+C3 slow_b vss 100f
+C4 div_chain_bx vss 100f
+C5 ref_out_b vss 100f
+.ends

@@ -67,6 +67,11 @@ The plan misses its bounds. The whole specification comes to about 383 CPU minut
 |---|---|---|---|
 | 1, CI run of commit 6228767 | counts for every bench, the amplifier bench cut to 19 cycles, the settling run to 50, faults after the rows | 353 as then scaled, about 314 on the corrected scale (200 built and 114 estimated), without the two added settling runs and the full-period sweep | transistor thread at fast, 21.4 minutes as then scaled |
 | 2, CI run of commit 7ca4029 | the tdc as a stand-in in the settling run, the transistor thread's whole-loop runs for its period and first edge replaced by the divided seed, the detector seed, deck benches on their own CPU | 383 with every part of the specification counted, of which 188 built | transistor thread at fast, 17.0 minutes |
+| 3, development runs of the amplifier bench at fast on the merged extraction | a truncation tolerance of 1 (option trtol) so that steps grow where the chains are quiet, with a larger step limit | not adopted, so the total of attempt 2 stands | as attempt 2 |
+
+Attempt 3 went at the cost of a transistor cycle, which sets the amplifier, drawn, monitor, offset and spur benches and the transistor runs alike. The amplifier bench at fast on the merged extraction (`signoff sim` of copies of its deck, one corner a run, idle machine) took 465.6 s of analysis at its 10 ps step with a gain of 5.2427. With trtol=1 it took 345.1 s at a 20 ps step and 279.6 s at 50 ps, but read gains of 5.3571 and 5.5364, and at 50 ps a linear range of 180.2 ps against 259.8 ps. With trtol=1, reltol 2e-4 and a 100 ps step it took 435.8 s and read 5.2918. A tenth of the gain's margin at fast is 0.014, so every form moved the gain by 3.5 to 31 times what the step check allows, and the 10 ps step without trtol stands.
+
+The plan's rows are set by counts that the locked rows fix. The amplifier bench needs its 14 grid points for the 40 ps spans of ta_linear_range, the two saturation ends, two pass-through points and a warm-up cycle. The settling runs need their cycles from the model's settling counts at fast, and the offset bench 16 samples at tt. At about 33 s of CPU a cycle of the amplifier bench on the plan's scale (CI run of commit 7ca4029), which the step check does not let fall, the whole specification stays near 380 CPU minutes.
 
 ## Budget rules
 

@@ -10,15 +10,15 @@ A cell (ta_cell) is one always-on stacked inverter in parallel with five switche
 
 Each chain (ta_chain) is a true and a complement chain of 24 cells. Cross-connected res_high_po resistors of about 6 kΩ join each true cell output to the complement output one stage earlier, which has the same polarity, and the other way round, as in the dissertation's Figure 7(a). The first pair carries no resistor. The first 12 cells and the last 12 cells take separate switch ports.
 
-Each flag drives a start cell pair, a fast cell on the flag and one on its complement. The reference start cells drive the reference chain, whose first k = 12 cells are held fast and whose last 12 are held slow. Its 12th node pair drives the switch buffers, ta_switch from the true node onto slow and ta_switch_b from the complement node onto slow_b. Each buffer is four tapered inverters with a minimum first stage, and each net carries the 48 enables of its polarity in the divided chain (240 fingers). The divided start cells drive replicas of the two buffers, whose outputs start the divided chain pair. Each replica output carries a copy of its switch net's load (ta_load, ta_load_b, one device of 240 fingers with the gate on the net), and each replica input carries one held-slow cell input, as the 12th reference node carries the 13th cell. The switch nets in turn carry one cell input each, as the replicas carry the divided chain's first cells. Every cell of the divided chain takes the switch nets.
+Each flag drives a start cell pair, a fast cell on the flag and one on its complement. The reference start cells drive the reference chain, whose first k = 12 cells are held fast and whose last 12 are held slow. Its 12th node pair drives the switch buffers, ta_switch from the true node onto slow and ta_switch_b from the complement node onto slow_b. Each buffer is four tapered inverters with a minimum first stage, and each net carries the 48 enables of its polarity in the divided chain (240 fingers). The divided start cells drive replicas of the two buffers, whose outputs start the divided chain pair. Each replica output carries a copy of its switch net's load (ta_load, ta_load_b, one device of 240 fingers with the gate on the net, drawn as 48 cells of the chain cell's switched stacks with rails that match the switch nets), and each replica input carries one held-slow cell input, as the 12th reference node carries the 13th cell. The switch nets in turn carry one cell input each, as the replicas carry the divided chain's first cells. Every cell of the divided chain takes the switch nets.
 
 Both chain ends go through a fast end cell pair (xend_ref, xend_div), like the k-th cell. The reference end cells drive a third copy of the two buffers, with the same load as the switch nets, onto ref_out and ref_out_b. The divided end cells drive the divided output and the clear stage directly and carry a buffer input each (ta_input_load), and the reference end cells carry the selector and clear inputs as dummies, so both ends see the same load.
 
 With Δ the divided arrival minus the reference arrival, the divided edge has crossed k − Δ/τf cells when the switch nets reach the divided chain. The remaining N − k + Δ/τf cells run at τs, so the outputs differ by A·Δ. The start cells, the k cells, the buffer delay d, the slow half and N all cancel, because d reaches the divided output through the replica and the reference output through the third copy. The linear range runs from −(N − k)·τf to k·τf. Outside it the divided edge leaves its chain before the switch or enters it after, and the difference grows at unity slope with the correct sign.
 
-The clear stage (ta_clear) waits for ref_out_b and the divided end, clears both flags, and the chains reset. The divided chain returns to fast when the reference chain's reset edge passes its 12th node. Two multiplexers (ta_select) give ref_out and the divided end in amplify mode and the flags in pass-through mode, through the same gates in both modes. The mode is latched from through while the reference input is low.
+Each flag has its own clear stage (ta_clear), so that neither side waits for the other. The divided clear stage clears the divided flag once the divided end falls and stops when the end returns. The reference clear stage waits for ref_out_b and for ref_out_b again after six cells (the copy's dummy cell and five cells held slow), clears the reference flag, and stops when ref_out_b returns. The wait lets a divided edge within the linear range leave its chain before the reference chain's reset edge passes its 12th node, where the divided chain returns to fast. While the reference side clears, two fast cells (xhold, xhold_b) switch the reference chain's second half to fast, so that the reset passes it in about a sixth of the time and the reference flag is armed well inside the period. Two multiplexers (ta_select) give ref_out and the divided end in amplify mode and the flags in pass-through mode, through the same gates in both modes. The mode is latched from through while the reference input is low.
 
-The block holds 110 cells (880 transistors), 168 other transistors and 92 resistors.
+The block holds 117 cells (936 transistors), 178 other transistors and 92 resistors.
 
 | port | direction | description |
 |---|---|---|
@@ -118,7 +118,7 @@ At slow on the extraction the amplifier is not ready again 20 ns after a +2 ns i
 
 ## Drawn amplifier
 
-The layout and its failures are in doc/notes/ta_layout.md. The drawn bench (benches/drawn.sp) holds the amplifier alone with the amplifier bench's sources, the PFD and the TDC's input stages as loads, and the same wire loads. It runs two warm-up cycles and nine more with the divided edge at −20 to +20 ps in 5 ps steps, one every 20 ns reference period, and fits the gain over them. `signoff run signoff/ta.toml` on commit fd26145, on the extracted netlist with parallel fingers merged, gave these figures.
+The layout and its failures are in doc/notes/ta_layout.md. The drawn bench (benches/drawn.sp) holds the amplifier alone with the amplifier bench's sources, the PFD and the TDC's input stages as loads, and the same wire loads. It runs two warm-up cycles and five more with the divided edge at −20 to +20 ps in 10 ps steps, one every 20 ns reference period, fits the gain over them, and then sweeps the whole period (section "Full period"). The runs of this section had nine gain points in 5 ps steps and no full period. `signoff run signoff/ta.toml` on commit fd26145, on the extracted netlist with parallel fingers merged, gave these figures.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -135,7 +135,26 @@ The step check ran once at fast, the corner with the least margin. A copy of the
 
 ### The extraction in the loop's benches
 
-A development configuration that gave the amplifier its layout and merged extraction in signoff/nunta.toml ran the amplifier and loop benches at tt once (`signoff sim` of each bench at tt). The amplifier bench met its rows: gain 5.465, linear range 259.4 ps, saturation 1, input offset 52.6 ps against 18.9 ps on the schematic, delay 5.04 ns, 1084 µW against 793 µW, in 52 minutes of CPU. The loop bench locked (lock_typical and lock_corners 1, loop_count 1, 8.29 mW), but missed loop_correction, with a null of 305.8 ps in the transistor run, and model_agreement, at 130.7 %. So signoff/nunta.toml still simulates the schematic amplifier. The offset must come down first, through equal loads on the switch buffer and its replica. The amplifier bench and the model's amplifier fit now run at the 20 ns reference period, and the monitor bench's 14 ns cycles must move to it too.
+A development configuration that gave the amplifier its layout and merged extraction in signoff/nunta.toml ran the amplifier and loop benches at tt once (`signoff sim` of each bench at tt). The amplifier bench met its rows: gain 5.465, linear range 259.4 ps, saturation 1, input offset 52.6 ps against 18.9 ps on the schematic, delay 5.04 ns, 1084 µW against 793 µW, in 52 minutes of CPU. The loop bench locked (lock_typical and lock_corners 1, loop_count 1, 8.29 mW), but missed loop_correction, with a null of 305.8 ps in the transistor run, and model_agreement, at 130.7 %. So signoff/nunta.toml then still simulated the schematic amplifier.
+
+With equal loads, a clear for each side and the gain centred (sections "Full period" and "Design failures"), signoff/nunta.toml gives the amplifier its layout and merged extraction, and the amplifier, loop and model benches simulate it at the 20 ns reference period. Development runs of this revision (`signoff sim` of each bench, one corner a run, 6 to 8 runs on 8 cores) gave these figures on the extraction and, at slow, on the schematic.
+
+| figure | tt, extracted | slow, extracted | fast, extracted | slow, schematic |
+|---|---|---|---|---|
+| amplifier gain | 6.004 | 6.465 | 5.596 | 6.579 |
+| input offset | −2.0 ps | 3.8 ps | −10.0 ps | 4.9 ps |
+| pass-through offset | −37.2 ps | −48.7 ps | −21.7 ps | −35.4 ps |
+| ta_power_uw | 1269 | 1196 | 1375 | 817 |
+| amplifier bench CPU | | 648.9 s | | 548.3 s |
+| loop bench, every row | | met | | met |
+| settling run, first and final error | | 1005.3 and −29.8 ps | | 960.9 and −42.7 ps |
+| transistor run, null of charge against error | | 2.1 ps | | −1.3 ps |
+| model_agreement | | 1.30 % | | 6.12 % |
+| settling run and transistor thread CPU | | 693.8 s and 787.9 s | | 572.0 s and 723.5 s |
+| model bench, amplifier gain and late range in its fit | | 6.444 and 0.815 ns | | 6.445 and 0.525 ns |
+| model bench, every row but the stretch jitter | | met, jitter 8.66 ps | | met, jitter 8.66 ps |
+
+The input offset that remains is within 10 ps of zero at every corner, against 18.9 to 30.9 ps for the schematic of the joint clear, and the output offset fell when the reference chain's second half took its enables from driven nets (hold and hold_b) as the divided chain does (attempt 4 in the section "Full period"). The extraction moves it by 1.1 ps at slow. The offset bench, not built yet, is to judge it. The model's fit no longer stops on the late side's range, since the +1.2 ns difference now lies beyond it (0.815 ns against the sane span's 1.08 ns).
 
 ## Attempts at the linear range
 
@@ -158,3 +177,111 @@ The two-path form failed because the start of one path's chain and the other pat
 | The post failed at tt and slow with "a slope needs at least 3 points, the span holds 2". | The mid points sit on a 20 ps grid, and the solver scatters the measured inputs by up to about a picosecond, so a 40 ps span sometimes held only two of them. The post's test had used exact inputs. | measure.gain_and_range takes each span with 5 ps of room on both sides. The post's tests now scatter their inputs. |
 | At −40 °C with tt and ss devices no reference edge passes the amplifier (the model bench's fit at −40 °C). | In each edge flag the arm node is pulled up by two stacked 0.84/0.15 pfets against the keeper xarm_hold_n, 0.42/1. The keeper's current rises at cold while the pfets' falls, and arm stalls at about 0.66 V at tt and 0.52 V at ss, below the keeper inverter's threshold, so neither flag is ever armed. The output rises seen at −40 °C were glitches at power-up, before the first reference edge. A DC point of the flag alone with arm forced between 0.3 and 0.75 V gives a net pull-up of at least −1.4 µA at tt −40 °C, −7.3 µA at ss −40 °C and +5.5 µA at ff −40 °C, against +20.4 µA at tt 27 °C. | The keeper is 0.42/4. A scratch copy of the amplifier with the keeper at 0.42/4 armed within 190 ps of clear at tt −40 °C, passed every cycle at tt, ss and ff −40 °C in a copy of the fit's amplifier run, and left the 27 °C output differences unchanged to 0.1 ps. Its net pull-up is at least +27.9 µA at ss −40 °C. With the keeper in the block, the model bench (signoff sim of a development configuration at tt) finished the fits at −40 °C and 125 °C and both temperature-trim cases. Trimmed at −40 °C and measured at 125 °C the crossover ran from 1.532 to 1.605 MHz with 1.029 dB of peaking, and trimmed at 125 °C and measured at −40 °C it ran from 2.161 to 2.308 MHz with 0.845 dB. The amplifier gain was 5.307 at −40 °C and 5.712 at 125 °C. The model bench (signoff sim of a development configuration at slow) finished them too, with 1.566 to 1.646 MHz and 0.842 dB trimmed cold and measured hot, 2.233 to 2.478 MHz and 0.689 dB trimmed hot and measured cold, and a gain of 5.572 at −40 °C and 5.837 at 125 °C, which is the slow corner's own temperature. At the corner itself both runs gave the figures of the loop model note's section "After the sequencer fix" to the printed digits. At tt the crossover ran from 1.846 to 1.953 MHz with 0.933 dB of peaking, a lock time of 19.04 µs and 8.65 ps of jitter, and at slow from 1.929 to 2.195 MHz with 0.717 dB, 19.34 µs and 9.08 ps. The amplifier bench in its 19 cycle form has since run with the keeper at tt, slow and fast (Results). |
 | The cell run's first version printed no terms ("RHS invalid"). | A vector made before reset does not survive it. | The buffer delay is carried across reset as a control variable. |
+| The drawn amplifier's gain at fast was 5.240, 0.14 above the 5.1 floor (merged extraction), and the nominal is 6. | With six equal units the averaging resistors pull the gain to 5.50 at tt and 5.25 at fast. | Always-on rail devices of 0.21 µm. They gave 6.038, 6.597 and 5.621 at tt, slow and fast on the schematic and 6.018, 6.500 and 5.576 drawn (drawn bench, development runs), with a slow cell at slow 383 against 342 ps. With the joint clear the amplifier bench at slow on that extraction (development configuration) lost the reference edge after its +2 ns input, since the divided chain held slow ran 12% longer and ended after the next reference edge, so they waited for the clear's mend. With a clear for each side (section "Full period", attempt 4 drawn) they gave 6.001, 6.465 and 5.598 drawn, every edge of the full period passed, and the amplifier bench at slow met its rows. |
+
+## Full period
+
+The drawn bench runs on after its gain sweep with one divided edge in each reference cycle, at 8.75, 6.25, 3.75 and 1.25 ns of lag and as early, first in amplify and then in pass-through, with two cycles at −8.75 ns between them in which through rises. The points keep 1.25 ns from zero and from half the period, where the sign of the difference is undefined. The lags fall from cycle to cycle, so that every lag is followed by a checked cycle and the divided edges come 17.5 to 37.5 ns apart, as from a divider that runs at most 12.5% fast. The bench is one transient of 25 cycles (502 ns) at the gain sweep's 10 ps step. Its gain sweep runs two warm-up cycles and five more at −20 to +20 ps in 10 ps steps. The attempts below ran an earlier form with nine gain points in 5 ps steps and 29 cycles, which the time plan cut by four cycles.
+
+benches/drawn.py takes the divided input of a cycle as the one within half a period of its reference edge, and fails when that edge lies more than 0.5 ns from its programmed place. A ta_ref edge belongs to the last reference edge before it and a ta_div edge to the last divided edge before it, so a saturated output difference may exceed half the period. full_period_ok is 1 when each of the 16 checked cycles has one edge on each output and an output difference of the input's sign. The post also prints the missing and extra edges of each output, the cycles with a wrong sign, lag_recovered_ns (the largest lag whose next cycle passes, with the next cycles of all smaller lags passing too) and early_passed_ns (the largest early divided edge that passes, with all smaller ones), and writes each checked cycle to drawn_cycles.txt beside the waveforms.
+
+### The drawn amplifier
+
+`signoff sim` of the drawn bench on a copy of the merged extraction of commit c3e51aa (development configuration, one corner a run) gave these figures. The gain sweep's figures are those of the section "Drawn amplifier" to the printed digits.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gain | 5.479 | 5.850 | 5.240 |
+| full_period_ok | 0 | 0 | 1 |
+| ta_ref missing, extra | 2, 0 | 4, 0 | 0, 0 |
+| ta_div missing, extra | 2, 0 | 6, 0 | 0, 0 |
+| wrong_sign | 0 | 0 | 0 |
+| lag_recovered_ns | 3.75 | 1.25 | 8.75 |
+| early_passed_ns | 8.75 | 6.25 | 8.75 |
+| user CPU of the whole run | 467 s | 471 s | 475 s |
+
+The failing cycles are the same in amplify and in pass-through. At tt the cycle after 8.75 ns of lag loses its reference edge and the next cycle its divided edge. At slow the cycles after 8.75 and 3.75 ns of lag lose both edges, and the divided edge at −8.75 ns is lost. It comes 11.25 ns after the previous reference edge, and the amplifier is armed again only about 14 ns after a reference edge. The CPU time includes the extraction check and the match. The bench before the full period took 200 s at slow the same way.
+
+The step check ran once at slow on the extraction, the corner with the most failures. A copy of the bench's deck at a 5 ps largest step (the `signoff sim` deck run in ngspice with its .spiceinit, 750 s of CPU) passed and failed the same cycles with the same edge counts, and moved every output difference of the cycle table by at most 1 ps and the gain from 5.8496 to 5.8543. The full period's margins are nanoseconds, so the 10 ps step stands.
+
+### Cause
+
+The joint clear waits for both chain ends and ends when the first end resets. A divided edge that lags by more than the linear range runs through the divided chain held slow, 8.5 ns at slow on the schematic, so clear comes after the next reference edge. The schematic fails too, only less. The `signoff sim` deck of the drawn bench on the schematic at slow, run again in ngspice with the flags' arm nodes and the clear nets saved, gave the reference flag armed 10.46 ns after its edge, and 30.46 ns after it in the cycles with 8.75 ns of lag. 10.46 ns with 35% more delay is 14.1 ns, the figure seen on the extraction.
+
+### Attempts
+
+Each attempt is a scratch copy of the schematic, run through the drawn bench by `signoff sim` of a development configuration without layout keys, one corner a run. The CPU times are user times of whole runs on a shared machine.
+
+| attempt | form | corner | gain | offset_ps | full_period_ok | lag recovered, early passed | user CPU |
+|---|---|---|---|---|---|---|---|
+| 0 | the schematic as it is | slow | 5.941 | −184.0 | 0, 2 edges of each output missing | 3.75, 8.75 ns | 371 s |
+| 1 | each flag clears on its own side, the reference side after its end and four cells | slow | 5.933 | −183.6 | 1 | 8.75, 8.75 ns | 442 s |
+| 1 | the same | tt | 5.497 | −104.5 | 1 | 8.75, 8.75 ns | 390 s |
+| 1 | the same | fast | 5.241 | −18.0 | 1 | 8.75, 8.75 ns | 398 s |
+| 2 | attempt 1, with the reference chain's second half fast while its side clears | slow | 5.936 | −48.9 | 1 | 8.75, 8.75 ns | 422 s |
+| 3 | attempt 1, the wait six cells long and the clear ended by the end itself | slow | 5.933 | −183.9 | 1 | 8.75, 8.75 ns | 377 s |
+| 3 | the same, on the schematic with the always-on unit at l = 0.21 µm | slow | 6.588 | −177.5 | 1 | 8.75, 8.75 ns | 404 s |
+| 3 | the same | fast | 5.613 | −10.9 | 1 | 8.75, 8.75 ns | 411 s |
+| 3 | attempt 3 again, its reference clear stage's inputs as in attempt 4 | slow | 5.933 | −183.9 | 1 | 8.75, 8.75 ns | 1663 s |
+| 4 | attempt 3, with the reference chain's second half switched fast by clear_ref through two fast cells | slow | 5.935 | −64.9 | 1 | 8.75, 8.75 ns | 1608 s |
+
+In attempt 1 each flag clears on its own side, so a divided edge held in a slow chain no longer holds the reference flag, and the reference flag no longer waits for a divided edge that has not come. The existing clear stage serves each side with one input tied low. The reference side clears through the copy's dummy cell on ref_out_b, which had no load, and three cells held slow, about 1.1 ns at slow. Without a wait the reference reset would reach the switch nets about 1.3 ns after ref_out and speed up a divided edge of about 220 ps or more, which leaves its chain A·Δ after ref_out. Slow cells make the wait track the gain's own delays at every corner and in the extraction.
+
+A copy of the drawn bench with the divided edge programmed at ±200, ±260, ±300, ±400 and ±600 ps (`signoff sim` of a development configuration, schematic) compared the output differences with attempt 0. At slow attempt 1 agreed within 0.3 ps up to ±400 ps and gave 2.738 against 3.440 ns at +602 ps, which puts the point where the reset overtakes the divided edge near 470 ps. At fast it agreed within 0.2 ps up to +252 ps and gave 1.614 against 1.854 ns at +352 ps, near 300 ps. So attempt 1 keeps the gain and the ±260 ps range, but with only about 40 ps to spare at fast.
+
+Attempt 2 arms the reference flag sooner, but it moves the output offset at slow from −184 to −49 ps, since the held-slow half now hangs on buffered nets as the divided chain does. It is not taken, since the offset belongs to the offset bench.
+
+Attempt 3 waits six cells before clearing and stops clearing when ref_out_b returns, through the clear stage's second input, so the wait counts once and ref_out_b keeps its old load. The copy of the drawn bench gave output differences within 0.6 ps of attempt 0 up to +402 ps at slow and within 0.2 ps up to +352 ps at fast. At +602 ps at slow it gave 3.352 against 3.440 ns, and at +552 ps at fast 2.075 against 2.572 ns, which puts the overtaking point near 595 ps at slow and 360 ps at fast, 100 ps beyond the range.
+
+Saved-node runs at slow as above gave these recovery times, each from the deck of the attempt's `signoff sim` run at slow. With 35% more delay, as in the extraction, the reference flag must be armed within the 20 ns period and the divided flag's clear must end within the 17.5 ns between the bench's closest divided edges.
+
+| attempt | reference flag armed after its edge | the same, 35% more delay | divided clear ended after its edge, largest | the same, 35% more delay | left at 35% more delay |
+|---|---|---|---|---|---|
+| 0 | 10.46 ns, 30.46 ns after a lag of 8.75 ns | 14.1 ns, 41.1 ns | 21.82 ns | 29.5 ns | none |
+| 1 | 12.30 ns | 16.6 ns | 9.41 ns | 12.7 ns | 3.4 ns, 4.8 ns |
+| 3 | 12.11 ns | 16.3 ns | 10.05 ns | 13.6 ns | 3.7 ns, 3.9 ns |
+| 3, always-on unit at l = 0.21 µm | 13.12 ns | 17.7 ns | 10.77 ns | 14.5 ns | 2.3 ns, 3.0 ns |
+
+Attempt 3 is the mend proposed for the amplifier. It keeps the gain, the output offset and the ±260 ps range, with the overtaking point 100 ps beyond the range at fast, and leaves 3.7 ns of the period at slow with 35% more delay. It passed on the schematic with the always-on unit at l = 0.21 µm too, where the slower slow cells leave 2.3 ns at 35% more delay, and the reference side would miss only at 52% more delay than the schematic's. Attempt 3 was not run at tt, and the copy of the bench for the range was not run at tt or with the always-on unit at l = 0.21 µm.
+
+In the layout the clear pair clear and clear_b becomes clear_ref and clear_ref_b to the reference flag and clear_div and clear_div_b to the divided flag, each net with one flag's clear inputs, half its old load. The present clear stage takes ref_out_b and ref_wait_b, and a second ta_clear takes div_end_b with its other input on vss. The copy's dummy cell xcopy_cell_b now drives ref_wait1, and five lone cells held slow, with their enables on the rails as in the reference chain's second half, make ref_wait2 to ref_wait5 and ref_wait_b. Each of these nets carries one cell input, and ref_wait_b the clear stage's second input. The mend adds 50 transistors, no buffer and no switch net load.
+
+For lags beyond the reference path's delay the divided edge now finds its chain fast again, so the output difference no longer grows at unity slope. At slow attempt 3 gave 3.72, 4.14, 4.55 and 5.80 ns for lags of 1.25, 3.75, 6.25 and 8.75 ns in amplify, against 5.45 and 13.02 ns for 1.25 and 8.75 ns in attempt 0, always with the input's sign. A model that saturates at unity slope needs this curve.
+
+### Attempt 1 drawn
+
+Attempt 1 was drawn in a copy of the layout, with the three wait cells held slow after the copy's dummy cell in the centre_ref row, the reference clear stage abutting the last of them and the divided clear stage in the old stage's place. DRC was clean, LVS matched 1174 devices and 7 ports, and the layout fault was still caught. On its extraction (`signoff sim` of the drawn bench, development runs, one corner a run) every edge passed at tt, slow and fast, with lag_recovered_ns 8.75. The gain at tt and fast stayed at 6.02 and 5.57, but at slow it read 6.34, 5.74 and 3.95 on three orders of the clear tracks, against 6.50 without the split. A run of the deck cut to 225 ns at slow with the flag nodes saved gave the cause. The reference clear ends 18.5 to 18.8 ns after its edge, since it lasts until the reset has passed the whole reference chain with its held-slow half, the copy buffer and the wait. The reference arm node then stands at 1.08 to 1.37 V at the next reference edge instead of 1.71 V, so the reference set delay depends on the clear wire's load and drifts from cycle to cycle. The extraction came out about 59% slower than the schematic here, against the 63% at which the schematic run predicted a miss.
+
+Attempt 3 ends the reference clear when ref_out_b returns, which saves the wait's delay at the end of the clear. The reference chain's held-slow half still sets most of the clear's length at slow. Attempt 1 drawn was 59% slower than the schematic there, and attempt 3's 12.11 ns with 59% more delay is 19.3 ns, which leaves the reference flag less than a nanosecond to be armed. Attempt 4 therefore adds attempt 2's remedy to attempt 3: two fast cells on clear_ref drive the reference chain's second half through nets hold and hold_b, slow while the side is armed and fast while it clears. Attempt 4 moves the output offset at slow on the schematic from −183.9 to −64.9 ps, since the reference chain's slow half now takes its enables from driven nets as the divided chain does. The last two rows of the attempts table ran on this machine with the schematic of attempt 3 and of attempt 4, and attempt 3 repeated its earlier figures. Their CPU times are about four times those of the earlier rows for the same deck, on a slower machine.
+
+### Attempt 4 drawn
+
+Attempt 4 is the amplifier of this revision. In the layout the copy's dummy cell moved five pitches left in the centre_ref row, the five wait cells held slow follow it, and the reference clear stage abuts the last of them. The divided clear stage keeps the old stage's place with its reference input on vss. The two hold cells sit in the centre_ref row under the reference chain's 19th and 20th cells, and hold and hold_b rise in met2 to the second half's rails in the complement row, which are joined to the true row's at the chain's end as in the divided chain. clear_ref, clear_ref_b, clear_div and clear_div_b take four met3 tracks across the centre rows. The wiring added to ref_out_b is taken off its met2 spur (82 µm against 101 µm), and the three buffer outputs of each polarity agree within 0.1% (layout/loads.py). DRC and LVS were clean and the area is unchanged.
+
+`signoff sim` of the drawn bench on the merged extraction (development configuration, one corner a run, this revision's layout with the always-on unit at 0.15 µm) gave these figures.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gain | 5.476 | 5.829 | 5.237 |
+| output offset | −16.4 ps | −68.5 ps | +38.0 ps |
+| delay at zero input | 5.03 ns | 6.72 ns | 3.91 ns |
+| full_period_ok | 1 | 1 | 1 |
+| edges missing or extra, wrong signs | 0 | 0 | 0 |
+| lag_recovered_ns, early_passed_ns | 8.75, 8.75 | 8.75, 8.75 | 8.75, 8.75 |
+| user CPU of the whole run | 2019 s | 2049 s | 2036 s |
+
+Every edge passes at every corner in amplify and in pass-through, and the gain at slow stays within 0.5% of the joint clear's 5.850, so the reference flag is fully armed at each reference edge. The output offsets of −16.4, −68.5 and +38.0 ps compare with −103.9, −183.5 and −17.7 ps on the schematic with the joint clear (amplifier bench, results above). The offset bench, not built yet, is to judge the input offset that remains.
+
+With the clear mended the always-on unit's rail devices went to 0.21 µm again, to centre the gain (design failures). The same runs on that layout gave these figures.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gain | 6.001 | 6.465 | 5.598 |
+| full_period_ok | 1 | 1 | 1 |
+| edges missing or extra, wrong signs | 0 | 0 | 0 |
+| lag_recovered_ns, early_passed_ns | 8.75, 8.75 | 8.75, 8.75 | 8.75, 8.75 |
+| output offset | +11.5 ps | −25.0 ps | +56.1 ps |
+| delay at zero input | 5.37 ns | 7.23 ns | 4.10 ns |
+| user CPU of the whole run | 1868 s | 1892 s | 1860 s |
+
+The amplifier bench at slow on that extraction (`signoff sim` of a development configuration that is signoff/nunta.toml with this layout) met its rows with a gain of 6.465, a linear range of 259.6 ps and saturation_ok 1, and gave an input offset of 3.85 ps, a pass-through offset of −48.6 ps and 1196.5 µW, in 2079 s of CPU. With the joint clear the same extraction at 0.21 µm had lost the reference edge after the +2 ns input there. This layout is the one of this revision. Its figures at every corner are those of the CI run in the README.
