@@ -701,6 +701,34 @@ def centring_constant(fit, loop_gain, values, band, ratio=RATIO, target=BANDWIDT
     return code * gain_count(fit, values, band) / ratio, code
 
 
+def jitter_trims(own, own_start, trims, ends=TEMPERATURE_ENDS, ratio=JITTER_RATIO):
+    """Band and code at the ratio of the corner's own trim and of each trim at a temperature end other than its own.
+    Every one must have locked, and every other end must have its trim."""
+    cases = {"own": own_start}
+    for end, label in zip(ends, ("trim_cold", "trim_hot")):
+        if end == own:
+            continue
+        if label not in trims or ratio not in trims[label]:
+            raise SimulationError(f"the trim at {end:g} C has no cold start at N = {ratio}")
+        cases[label] = trims[label][ratio]
+    codes = {}
+    for label, start in cases.items():
+        if start.get("cal_fail") or not start.get("locked"):
+            raise SimulationError(f"the {label} cold start at N = {ratio} did not lock (cal_fail {start.get('cal_fail')})")
+        codes[label] = (int(start["band"]), int(start["trim_code"]))
+    return codes
+
+
+def lowest_crossover(crossovers):
+    """The case whose crossover is lowest; every crossover must be a positive number."""
+    if not crossovers:
+        raise ValueError("no trim to compare")
+    for label, crossover in crossovers.items():
+        if not (isinstance(crossover, (int, float, np.floating)) and np.isfinite(crossover) and crossover > 0):
+            raise ValueError(f"the {label} crossover {crossover!r} is not a positive number")
+    return min(crossovers, key=crossovers.get)
+
+
 def print_figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
@@ -830,6 +858,7 @@ def model_bench():
             fit.write_parameters(path, values, command + f", at {temperature:g} C")
             end_values[temperature] = (values, path)
             print_figure(f"ta_gain_{'cold' if temperature < 0 else 'hot'}", values["ta_gain"])
+        trims = {}
         if len(end_values) == 2:
             (cold, cold_path), (hot, hot_path) = (end_values[temperature] for temperature in TEMPERATURE_ENDS)
             trim_jobs = {label: {ratio: pool.submit(cold_start, folder, path, ratio, f"{label}_n{ratio}")
@@ -838,6 +867,7 @@ def model_bench():
             for label, trim, measured in (("cold_hot", "trim_cold", hot), ("hot_cold", "trim_hot", cold)):
                 try:
                     trimmed = {ratio: job.result() for ratio, job in trim_jobs[trim].items()}
+                    trims[trim] = trimmed
                     crossed_figures(fit, loop_gain, label, trimmed, measured)
                     print(f"trim_{label}_ok = 1")
                 except (SimulationError, ValueError) as error:
@@ -846,7 +876,22 @@ def model_bench():
 
         if jitter is not None:
             try:
-                result = jitter.result()
+                own_result = jitter.result()
+                print_figure("jitter_own_trim_ps", own_result["jitter_ps"])
+                codes = jitter_trims(own, starts[JITTER_RATIO], trims)
+                crossovers = {label: loop_at(fit, loop_gain, parameters, band, code, JITTER_RATIO)[0].crossover()
+                              for label, (band, code) in codes.items()}
+                for label, crossover in crossovers.items():
+                    print_figure(f"jitter_{label}_crossover_mhz", crossover / 1e6)
+                label = lowest_crossover(crossovers)
+                print(f"jitter_trim = {label}")
+                band, code = codes[label]
+                result = own_result
+                if label != "own":
+                    (folder / f"noise_{label}").mkdir(exist_ok=True)
+                    result = noise.jitter(folder / f"noise_{label}", vdd, parameters, band, code, JITTER_RATIO)
+                print(f"jitter_band = {band}")
+                print(f"jitter_code = {code}")
                 print_figure("jitter_ps", result["jitter_ps"])
                 for name, value in result["contributions_ps"].items():
                     print_figure(f"jitter_{name}_ps", value)

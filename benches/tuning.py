@@ -7,6 +7,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice
 
 TABLE = "tuning_table.txt"
+PUSHING_TABLE = "pushing_table.txt"
+# the deck's supply steps about its own vdd
+PUSHING_STEP = 0.1
+# the deck writes the control voltage with its printed digits
+PUSHING_SLACK = 1e-3
 BANDS = 16
 WINDOW = (0.45, 1.25)
 REQUIRED = (0.45, 0.65, 0.85, 1.05, 1.25)
@@ -124,6 +129,24 @@ def at_frequency(table, target=TARGET_HZ):
     return None
 
 
+def supply_pushing(path, point):
+    """Frequency change with supply at the lock point, from the deck's runs 50 mV below and above vdd in the band
+    and at the control voltage that at_frequency found."""
+    rows = spice.read_rows(path, ("band", "control voltage", "supply", "frequency"))
+    if len(rows) != 2:
+        raise ValueError(f"supply pushing has {len(rows)} runs, two expected")
+    (_, (band_a, tune_a, supply_a, frequency_a)), (_, (band_b, tune_b, supply_b, frequency_b)) = rows
+    for band, tune in ((band_a, tune_a), (band_b, tune_b)):
+        if band != point["band"] or abs(tune - point["vtune_v"]) > PUSHING_SLACK:
+            raise ValueError(f"supply pushing ran band {band:g} at {tune:.4f} V, the lock point is band "
+                             f"{point['band']} at {point['vtune_v']:.4f} V")
+    if abs(abs(supply_b - supply_a) - PUSHING_STEP) > PUSHING_SLACK:
+        raise ValueError(f"supply pushing ran {supply_a:g} and {supply_b:g} V, {PUSHING_STEP:g} V apart expected")
+    if frequency_a <= 0 or frequency_b <= 0:
+        raise ValueError("a supply pushing frequency is not positive")
+    return (frequency_b - frequency_a) / (supply_b - supply_a)
+
+
 def figures(table):
     check_monotonic(table)
     result = {
@@ -157,13 +180,15 @@ def main():
     try:
         table = read_table(Path(directory) / TABLE)
         result = figures(table)
+        point = at_frequency(table)
+        if point is None:
+            raise ValueError("no band reaches 1 GHz inside the window, so there is no lock point for supply pushing")
+        result["supply_pushing_mhz_per_v"] = supply_pushing(Path(directory) / PUSHING_TABLE, point) / 1e6
     except ValueError as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1
     for line in summary(table):
         print(line)
-    if "vco_power_mw" not in result:
-        print("tuning: no band reaches 1 GHz inside the window, power not given", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

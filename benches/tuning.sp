@@ -66,6 +66,9 @@ set osc_swing_least = 10
 set clk_out_swing_least = 10
 let measured = 0
 set measured_runs = 0
+* every frequency of the sweep, band * 5 + control index, kept in const across destroy
+setplot const
+let sweep = vector(80) * 0
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit3 = floor($band / 8)
   let bit2 = floor($band / 4) - 2 * bit3
@@ -106,6 +109,8 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let vco_power = vco_current * $supply_level
       let outbuf_power = outbuf_current * $supply_level
       echo "$band $control $&frequency $&vco_power $&outbuf_power" >> tuning_table.txt
+      let index = $band * 5 + floor(($control - 0.45) / 0.2 + 0.5)
+      let const.sweep[index] = frequency
       let swing = (osc_high - osc_low) / $supply_level
       if swing < $osc_swing_least
         set osc_swing_least = "$&swing"
@@ -133,6 +138,77 @@ if $measured_runs = 80
   echo "clk_out_swing_min = $clk_out_swing_least"
 else
   echo "only $measured_runs of 80 runs measured, no swing given"
+end
+* Supply pushing at 1 GHz: the band whose mid-window frequency lies nearest
+* 1 GHz among those that cross it, as the post picks it, at the control
+* voltage interpolated between its bracketing points, with vdd 50 mV low
+* and high. The band bits and the divider's select follow the supply.
+setplot const
+let best = -1
+let best_distance = 1e30
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let index = $band * 5
+  let low = sweep[index]
+  let index = $band * 5 + 2
+  let middle = sweep[index]
+  let index = $band * 5 + 4
+  let high = sweep[index]
+  let distance = abs(middle - 1e9)
+  if low > 0 and low <= 1e9 and high >= 1e9 and distance < best_distance
+    let best = $band
+    let best_distance = distance
+  end
+end
+echo "# band vtune_v supply_v frequency_hz" > pushing_table.txt
+if best >= 0
+  let lock_tune = -1
+  foreach point 0 1 2 3
+    let index = best * 5 + $point
+    let below = sweep[index]
+    let index = best * 5 + $point + 1
+    let above = sweep[index]
+    if lock_tune < 0 and below > 0 and below <= 1e9 and above >= 1e9
+      let lock_tune = 0.45 + 0.2 * ($point + (1e9 - below) / (above - below))
+    end
+  end
+  let bit3 = floor(best / 8)
+  let bit2 = floor(best / 4) - 2 * bit3
+  let bit1 = floor(best / 2) - 4 * bit3 - 2 * bit2
+  let bit0 = best - 8 * bit3 - 4 * bit2 - 2 * bit1
+  set lock_band = "$&best"
+  set lock_level = "$&lock_tune"
+  alter vcontrol dc = $lock_level
+  foreach offset -0.05 0.05
+    let level = $supply_level + $offset
+    set pushed = "$&level"
+    alter vdd dc = $pushed
+    alter vselect_high dc = $pushed
+    let level = bit0 * $pushed
+    alter vband0 dc = level
+    let level = bit1 * $pushed
+    alter vband1 dc = level
+    let level = bit2 * $pushed
+    alter vband2 dc = level
+    let level = bit3 * $pushed
+    alter vband3 dc = level
+    let crossing = $pushed / 2
+    set pushed_half = "$&crossing"
+    tran 20p 10n 0 20p
+    let start_time = -1
+    let end_time = -1
+    meas tran start_time when v(osc)=$pushed_half rise=2 td=3n
+    meas tran end_time when v(osc)=$pushed_half rise=6 td=3n
+    if start_time > 0 and end_time > start_time
+      let frequency = 4 / (end_time - start_time)
+      echo "$lock_band $lock_level $pushed $&frequency" >> pushing_table.txt
+    else
+      echo "supply pushing: no oscillation at $pushed V"
+    end
+    destroy all
+    setplot const
+  end
+else
+  echo "supply pushing: no band crosses 1 GHz in the sweep"
 end
 * run's own cpu for the time plan
 rusage time

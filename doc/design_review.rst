@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and each finding below was worked through with the plan's own numbers before it was accepted. R1 to R12 come from the first reading, S1 to S3 from a second reading of the plan and the specification, F1 to F6 from a reading of the first closed loop on transistors, its netlists and its bench runs, T1 and T2 from a reading of the amplifier's replica form before it was built, and D3, D4 and D7 from a reading of the drawn amplifier, its extraction and the bench times. No finding eased a limit. The last column says whether the test or run that covers the finding exists in this repository now.
+The plan was read by reviewers who had only the specification and the plan, and each finding below was worked through with the plan's own numbers before it was accepted. R1 to R12 come from the first reading, S1 to S3 from a second reading of the plan and the specification, F1 to F6 from a reading of the first closed loop on transistors, its netlists and its bench runs, T1 and T2 from a reading of the amplifier's replica form before it was built, and D1 to D8 from a reading of the drawn amplifier, its extraction, the loop bench's methods and the bench times. No finding eased a limit. The last column says whether the test or run that covers the finding exists in this repository now.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - bandwidth rows
      - Count the gain with the divider forced to ÷16 and set code = ⌊K·N/Δcount⌋.
      - model bench at every N, logic bench trims at N = 16 and 24
-     - no
+     - yes
    * - R2
      - Bandwidth was not defined and the budget was centred on 2 MHz. The nominal loop crossed over at 1.94 MHz while its closed-loop −3 dB point was 2.81 MHz.
      - bandwidth_high
      - Bandwidth is the open-loop crossover with the −3 dB point printed beside it. The target is 1.91 MHz, the geometric centre of the window, with a ±0.342 stack.
      - model bench, rows bandwidth_low and bandwidth_high
-     - no
+     - yes
    * - R3
      - With a receiver on ref_in alone, its delay and its dependence on the reference edge rate are not divided by A. Two inverters at the slow corner take 120 ps against 68 ps of budget.
      - static phase error
@@ -42,37 +42,37 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - jitter with strong flicker
      - Budget the oscillator at the slow corner and the lowest bandwidth with L(1 MHz) ≤ −95 dBc/Hz including flicker, and give the ring 6 mW.
      - model bench jitter_ps with flicker from .noise
-     - no
+     - yes
    * - R6
      - The filter was precharged from the vtrim_mid tap, which sources only I_b. 28 pF at 10 to 20 µA takes 1.2 to 2.4 µs, so the first band decisions saw vtune 0.3 to 0.4 V low.
      - cold start
      - The pump's unity-gain buffer drives vctrl to vtrim_mid while hold is set, and band search waits 2 µs, a third longer than the bias start-up at slow.
      - pump bench hold settling, logic bench cold start
-     - pump bench only
+     - yes
    * - R7
      - Taps hung I_b·R from a rail, so vtrim_mid moved from 0.85 V to about 1.2 V hot and 0.6 V cold, and a band passed by a fixed 15 % test could need vtune of 1.61 V at N = 24.
      - lock at the temperature ends
      - vtrim_mid from a buffered divider of vdd with the taps around it, the neighbouring band counted and the nearer kept, and a reach test on the two gain counts.
      - bias bench over temperature, tuning and model benches at slow and fast, logic bench band-edge case
-     - bias and tuning benches only
+     - yes
    * - R8
      - Rewriting N from 16 to 24, or a large drift, left the loop in a band it could not reach, restarting acquisition forever with cal_fail clear.
      - lock
      - Accepted writes of N or an override restart band search, acquisition times out after 4 µs into band search and trim, and a second failure sets cal_fail.
      - logic bench cases for a rewrite while locked and an unreachable target
-     - no
+     - yes
    * - R9
      - Chain inputs fed from replicas of the enable buffer leave a mismatch δ that gives gain 2A−1 or 1 for \|Δ\| < δ, which moves the crossover anywhere from 0.46 to 3.4 MHz at the lock point.
      - linear range, bandwidth, lock
      - One buffered enable net per flag drives its own chain input and the other path's tri-states. A chain starts at its first cell's threshold and the other path is cut at the enable devices' threshold, so enable_b leads enable by about 33 ps to balance the true and complement chains (doc/notes/ta.md).
-     - amplifier bench, Δ in 2 ps steps through zero
-     - yes, the linear range is not met yet
+     - amplifier bench, grid of 40 ps spans through zero, and the drawn bench in 10 ps steps from −20 to +20 ps
+     - yes
    * - R10
      - The zero follows R·C1, 27 % low at the fast corner. Trimmed to 1.3 MHz there, the phase margin was 58° and the peaking 2.5 dB.
      - margin, stretch peaking row
      - R ≈ 18 kΩ, C1 ≈ 33 pF and C2 ≈ 1 pF give 64 to 70° and at most 1.54 dB over corners and trim spread.
      - model bench peaking_db at every corner and N
-     - no
+     - yes
    * - R11
      - The idle-branch buffer with standard-Vt pairs could not follow vctrl from 0.55 to 0.83 V cold. A 0.28 V idle error dumps about 5.6 fC a cycle, 108 to 267 ps of static phase error.
      - static phase error
@@ -90,19 +90,19 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - loss of lock undetected
      - Sum the counter's per-cycle differences in a 12-bit accumulator in the reference domain, so that a stopped clock reads −1024, and treat a missing lagging edge as out of range.
      - logic bench stopped-clock case
-     - no
+     - yes
    * - S2
      - The acquisition and track tests were given in picoseconds, but the logic sees TDC taps of about 19 ps fast and 60 ps slow. A threshold of 4 codes chosen at typical is 75 ps at the fast corner, where pass-through leaves the pump's offsets undivided by A (about 102 ps at the TDC), so a fast part times out twice and sets cal_fail.
      - cold start at the fast corner
      - Thresholds are set in TDC codes from the fast corner's tap delay and the largest static error that each mode can carry, the track test is judged about the code's running mean, and acquisition is run in the model at the fast corner with the full undivided pump offset.
      - model fast-corner acquisition case, logic bench thresholds
-     - no
+     - partly, the model's fast-corner acquisition case runs, and the thresholds still come from a 19 ps tap (D8)
    * - S3
      - The trim runs once and the pump code then stays fixed. With the beta multiplier's current in both the trim span and the pump unit current, I·R rises 2.03 times from −40 to 125 °C, so a bandwidth trimmed cold reaches about 3.4 MHz hot (limit 2.8 MHz) and one trimmed hot falls to about 1 MHz cold (limit 1.3 MHz).
      - bandwidth over temperature
      - The pump unit current and the trim-tap current both come from a supply-divider voltage across res_high_po, so the trim span is a resistor ratio times a fraction of vdd. The beta multiplier biases the amplifiers only.
      - bias bench span over temperature, model runs trimmed at one temperature end and measured at the other
-     - bias bench only
+     - yes
    * - F1
      - The ten transistor cycles did not start in lock. At tt the preset vctrl left the divided period at 20.02 to 20.04 ns, so the error grew from 100 to 258 ps, while the operating point had the beta multiplier off and the pump's gates far from their running values. The charge counted from the capacitors' plate areas read the start's relaxation through R as charge against the error.
      - loop_correction, lock_corners
@@ -113,7 +113,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - In the two-path amplifier the start of one path's chain and the other path's cut fall near the same time at zero input, so edge rates and thresholds bend the gain exactly where the loop locks (5.19 near zero, up to 8.1 at ±100 ps, a linear range of 48.6 ps at tt).
      - ta_linear_range, bandwidth margin
      - The replica form. A reference chain of 24 cells, its first 12 fast, switches the divided chain from fast to slow through a switch buffer, so at lock the divided edge sits in the middle of its chain where every cell is alike.
-     - amplifier bench, 2 ps steps through zero, at tt, slow and fast
+     - amplifier bench, grid of 40 ps spans through zero, at tt, slow and fast
      - yes
    * - F3
      - The fast drive was a stacked tri-state beside a single unit inverter, and their ratio followed the corner (4.87 fast, 5.19 tt, 5.46 slow).
@@ -151,6 +151,18 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - 24 cells with the switch at the 12th, k·τf about 350 ps at fast.
      - amplifier bench at fast
      - yes
+   * - D1
+     - The transistor run's corrected period came out at twice the asked step at tt, and its counted errors drifted outside ±100 ps, while a null fitted from its own ten cycles had no bound.
+     - loop_correction
+     - Not built. The preset period is to be the mean of at least 8 periods, the correction repeated until it lies within 2 ps of 20 ns, and correction_ok bounded by the 120 ps static phase error.
+     - loop bench transistor run
+     - no
+   * - D2
+     - The loop bench sets its pump code from round(58 · 400 MHz / Kvco), 33, 37 and 31 at tt, slow and fast, where the logic's trim sets 35, 43 and 31 at N = 20, so at slow the loop runs 14% below the chip's loop gain.
+     - lock_corners, model_agreement
+     - Not built. The loop bench is to take the band and code that the logic's band search and trim set, from the model bench's fit.
+     - loop bench
+     - no
    * - D3
      - The three copies of the switch buffer drove different wiring in the first drawing, 141.0 and 152.1 fF on the switch nets against 37.7 and 22.8 fF on the replica outputs and 45.6 and 32.1 fF on the third copy's outputs, so the extracted input offset grew from 18.9 to 52.6 ps at tt.
      - static_phase_error at slow
@@ -163,9 +175,27 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - Each flag clears on its own side. The reference side clears six cells after its end and switches its chain's second half fast while it clears, so it is armed again well inside the period, and the divided side no longer holds it. The drawn bench sweeps the divided edge through the whole reference period in both modes (row ta_full_period).
      - drawn bench on the extraction at every corner, both modes
      - yes
+   * - D5
+     - model_agreement compares one crossing of a +1 ns step, where the amplifier is saturated, so it compares mostly how model and transistors slew.
+     - model_agreement
+     - Not built. Three steps (+1 ns, −1 ns and one inside the linear range) are to be compared on their whole error traces.
+     - loop bench
+     - no
+   * - D6
+     - The jitter was estimated at the corner's own trim only, while a part trimmed at one temperature end and run at the other has a lower crossover and more mirror flicker inside the loop.
+     - jitter
+     - The model bench estimates the jitter at N = 20 at the lowest crossover among the corner's own trim and the trims at the other temperature ends, each on the corner's own parameters.
+     - model bench jitter_ps with jitter_own_trim_ps and each trim's crossover
+     - yes
    * - D7
      - The amplifier bench took 45 to 52 minutes of CPU a corner, and CI took 84 of its 120 minutes before the extraction and the monitor joined it.
      - CI time-out
      - The amplifier bench is cut to 19 cycles of the 20 ns period, with the step check rerun on the cut plan at fast on the extraction. Every bench's CPU minutes stand in the time plan (doc/notes/ci.md), which is over its total and is listed in signoff/pending.
      - amplifier bench, time plan, CI wall time in the README
      - partly
+   * - D8
+     - The logic's windows in TDC codes were set from a 19 ps tap, while the TDC bench measures 27.3, 34.8 and 45.7 ps at fast, tt and slow, and a cycle in which the amplifier passes no edge leaves the TDC holding its last code.
+     - lock detect, acquisition
+     - Not built. The windows are to be derived again from the measured taps, and a cycle without a new sample counted as out of range.
+     - logic bench
+     - no

@@ -314,3 +314,43 @@ def test_other_ends_leave_out_the_corners_own_temperature():
     assert loop.other_ends(125.0) == (-40.0,)
     assert loop.other_ends(-40.0) == (125.0,)
     assert loop.other_ends(27.0) == (-40.0, 125.0)
+
+
+def started(band, code, locked=1, cal_fail=0):
+    return {"locked": locked, "band": band, "trim_code": code, "cal_fail": cal_fail}
+
+
+def test_jitter_trims_take_the_other_ends_at_the_ratio():
+    trims = {"trim_cold": {20: started(13, 33)}, "trim_hot": {20: started(12, 45)}}
+    assert loop.jitter_trims(125.0, started(13, 43), trims) == {"own": (13, 43), "trim_cold": (13, 33)}
+    assert loop.jitter_trims(-40.0, started(3, 31), trims) == {"own": (3, 31), "trim_hot": (12, 45)}
+    assert loop.jitter_trims(27.0, started(9, 35), trims) == {"own": (9, 35), "trim_cold": (13, 33),
+                                                             "trim_hot": (12, 45)}
+
+
+def test_jitter_trims_refuse_a_missing_or_unlocked_trim():
+    with pytest.raises(loop.SimulationError, match="-40 C"):
+        loop.jitter_trims(125.0, started(13, 43), {"trim_hot": {20: started(13, 43)}})
+    with pytest.raises(loop.SimulationError, match="N = 20"):
+        loop.jitter_trims(125.0, started(13, 43), {"trim_cold": {16: started(9, 30)}})
+    with pytest.raises(loop.SimulationError, match="trim_cold"):
+        loop.jitter_trims(125.0, started(13, 43), {"trim_cold": {20: started(13, 33, cal_fail=1)}})
+    with pytest.raises(loop.SimulationError, match="own"):
+        loop.jitter_trims(125.0, started(13, 43, locked=0), {"trim_cold": {20: started(13, 33)}})
+
+
+def test_lowest_crossover_in_either_order():
+    assert loop.lowest_crossover({"own": 2.11e6, "trim_cold": 1.72e6}) == "trim_cold"
+    assert loop.lowest_crossover({"trim_cold": 2.11e6, "own": 1.72e6}) == "own"
+    assert loop.lowest_crossover({"own": 1.9e6, "trim_cold": 2.4e6, "trim_hot": 1.6e6}) == "trim_hot"
+
+
+def test_lowest_crossover_refuses_garbled_values():
+    with pytest.raises(ValueError):
+        loop.lowest_crossover({})
+    with pytest.raises(ValueError, match="trim_cold"):
+        loop.lowest_crossover({"own": 2e6, "trim_cold": float("nan")})
+    with pytest.raises(ValueError, match="own"):
+        loop.lowest_crossover({"own": -1.0, "trim_cold": 2e6})
+    with pytest.raises(ValueError, match="own"):
+        loop.lowest_crossover({"own": "2e6", "trim_cold": 2e6})

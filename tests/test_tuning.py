@@ -134,12 +134,75 @@ def run_script(directory):
     return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
 
 
+def lock_point(tmp_path):
+    return tuning.at_frequency(tuning.read_table(write(tmp_path, rows())))
+
+
+def write_pushing(tmp_path, runs):
+    path = tmp_path / tuning.PUSHING_TABLE
+    path.write_text("# band vtune_v supply_v frequency_hz\n" + "".join(f"{band} {tune!r} {supply!r} {frequency!r}\n"
+                                                                        for band, tune, supply, frequency in runs))
+    return path
+
+
+def test_lock_point_of_the_known_table(tmp_path):
+    point = lock_point(tmp_path)
+    # band 10 reaches 1 GHz where 1 + 0.5 (v - 0.45) = 1 / (0.5 * 1.05^10)
+    assert point["band"] == 10
+    assert point["vtune_v"] == pytest.approx(0.45 + 2 * (1 / (0.5 * 1.05**10) - 1), abs=1e-3)
+
+
+def test_supply_pushing_of_known_runs_in_either_order(tmp_path):
+    point = lock_point(tmp_path)
+    tune = point["vtune_v"]
+    runs = [(10, tune, 1.75, 0.99e9), (10, tune, 1.85, 1.01e9)]
+    assert tuning.supply_pushing(write_pushing(tmp_path, runs), point) == pytest.approx(200e6, rel=1e-9)
+    assert tuning.supply_pushing(write_pushing(tmp_path, runs[::-1]), point) == pytest.approx(200e6, rel=1e-9)
+    falling = [(10, tune, 1.75, 1.01e9), (10, tune, 1.85, 0.99e9)]
+    assert tuning.supply_pushing(write_pushing(tmp_path, falling), point) == pytest.approx(-200e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("runs, message", [
+    ([(10, None, 1.75, 0.99e9)], "two expected"),
+    ([(11, None, 1.75, 0.99e9), (11, None, 1.85, 1.01e9)], "band 11"),
+    ([(10, 0.80, 1.75, 0.99e9), (10, 0.80, 1.85, 1.01e9)], "lock point"),
+    ([(10, None, 1.70, 0.99e9), (10, None, 1.90, 1.01e9)], "apart"),
+    ([(10, None, 1.75, -0.99e9), (10, None, 1.85, 1.01e9)], "not positive"),
+])
+def test_supply_pushing_refuses_wrong_runs(tmp_path, runs, message):
+    point = lock_point(tmp_path)
+    runs = [(band, point["vtune_v"] if tune is None else tune, supply, frequency)
+            for band, tune, supply, frequency in runs]
+    with pytest.raises(ValueError, match=message):
+        tuning.supply_pushing(write_pushing(tmp_path, runs), point)
+
+
+def test_supply_pushing_refuses_a_missing_or_garbled_table(tmp_path):
+    point = lock_point(tmp_path)
+    with pytest.raises(ValueError, match="cannot read"):
+        tuning.supply_pushing(tmp_path / "absent.txt", point)
+    path = tmp_path / tuning.PUSHING_TABLE
+    path.write_text("10 0.9 1.75\n")
+    with pytest.raises(ValueError, match="fields"):
+        tuning.supply_pushing(path, point)
+
+
 def test_script_prints_figures(tmp_path):
     write(tmp_path, rows())
+    tune = lock_point(tmp_path)["vtune_v"]
+    write_pushing(tmp_path, [(10, tune, 1.75, 0.99e9), (10, tune, 1.85, 1.01e9)])
     result = run_script(tmp_path)
     assert result.returncode == 0
     assert "f_min_ghz = 0.5\n" in result.stdout
     assert "overlap_min_pct = 83.3333\n" in result.stdout
+    assert "supply_pushing_mhz_per_v = 200\n" in result.stdout
+
+
+def test_script_fails_without_the_pushing_runs(tmp_path):
+    write(tmp_path, rows())
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "supply pushing" in result.stderr or "cannot read" in result.stderr
 
 
 def test_script_fails_without_figures(tmp_path):
