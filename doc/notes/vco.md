@@ -45,7 +45,7 @@ The output buffer (`outbuf`) is three inverters tapered by three (nfet 1, 3 and 
 
 `benches/tuning.sp` holds the oscillator with `osc` loaded by the divider (set to divide by 20, `div` loaded by 5 fF) and the output buffer, `clk_out` loaded by 100 fF, and cw_ wire loads on `osc`, `clk_out`, `vtune` and the band bits. `vtune` is driven through 3 kΩ, as by the filter's transmission gate, and the band bits through 1 kΩ. A control loop steps the band code from 0 to 15 and `vtune` over 0.45, 0.65, 0.85, 1.05 and 1.25 V. Each point is a new transient whose length follows the period of the previous, slower point. The frequency is averaged over four periods after 3 ns or three periods of settling. The deck writes `tuning_table.txt` (band, vtune, frequency, oscillator and buffer supply power) in the run folder, and `benches/tuning.py` derives the figures from it.
 
-After the sweep the deck takes the band and control voltage where the oscillator runs at 1 GHz, found as the script finds them (the band nearest 1 GHz at 0.85 V among those that cross it, the control voltage interpolated between its bracketing points), and runs the oscillator there twice more with vdd 50 mV below and above its corner's value, the band bits and the divider's select following the supply. Each run lasts 10 ns at a 20 ps step and averages four periods after 3 ns. It writes `pushing_table.txt` (band, vtune, supply, frequency), and the script gives supply_pushing_mhz_per_v, the frequency change over the 0.1 V between the two runs. It fails when the table is missing or garbled, holds other than two runs, or was run at another band or control voltage than its own lock point.
+After the sweep the deck takes the band and control voltage where the oscillator runs at 1 GHz, found as the script finds them (the band nearest 1 GHz at 0.85 V among those that cross it, the control voltage interpolated between its bracketing points), and runs the oscillator there twice more with vdd 50 mV below and above its corner's value, the band bits and the divider's select following the supply. Each run lasts 10 ns at a 20 ps step and averages four periods after 3 ns. It writes `pushing_table.txt` (band, vtune, supply, frequency), and the script gives supply_pushing_mhz_per_v, the frequency change over the 0.1 V between the two runs. It fails when the table is missing or garbled, holds other than two runs, or was run at another band or control voltage than its own lock point. At tt on the schematic (`signoff sim` of the tuning bench, development run) it gave 294.2 MHz/V in band 9 at 0.832 V, beside a Kvco of 701.6 MHz/V there, and a copy of the deck with the two runs at a 10 ps step gave 293.7 MHz/V.
 
 The script fails without figures on a missing or garbled table, a missing band or control voltage, a NaN, or a frequency that does not rise with `vtune` in a band or with the band code at a given `vtune`.
 
