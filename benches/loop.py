@@ -32,6 +32,8 @@ TRANSISTOR_CYCLES = 10
 TRANSISTOR_WARM_UP = 1
 # cycles within this of the run's own null are not judged for sign
 CORRECTION_FLOOR = 20e-12
+# the specification's static phase error, the bound on the null of charge against error
+STATIC_PHASE_ERROR = 120e-12
 LOCK_CYCLES = 20
 # Reference cycles of the settling run. The model's phase step from 1 ns at fast, the corner that settles last,
 # stays inside 83 ps, room for errors a fifth larger than the model's, from its 31st edge, and the lock measure
@@ -231,22 +233,25 @@ DIVIDED_NETS = ("osc", "div", "clk_out")
 AMPLIFIER_INPUT = 2.4e-15
 
 
-def divided_seed(folder, vdd, fit, control, name, state=False):
+def divided_seed(folder, vdd, fit, control, name, state=False, cycles=None):
     """The seeded blocks with the ring, divider and output buffer running at a held vctrl: a divided edge in steady
-    cycles, the period after it and, with state, every node just after that edge. The whole loop started from that
-    state runs on in the same cycle, so its first divided edge comes a period less the snapshot's delay after its
-    start, and no run of the whole loop is needed to place the reference."""
+    cycles, the period after it, the mean of the MEAN_PERIODS whole periods after it and, with state, every node just
+    after that edge. The whole loop started from that state runs on in the same cycle, so its first divided edge
+    comes a period less the snapshot's delay after its start, and no run of the whole loop is needed to place the
+    reference."""
     circuit = (seed_circuit(vdd, fit, control, SEED_BLOCKS + DIVIDED_BLOCKS) + f"cload clk_out 0 100f\n"
                f"camplifier div 0 {AMPLIFIER_INPUT:g}\n" + kick("", vdd))
-    stop = (SEED_CYCLES + 0.6) * REFERENCE_PERIOD
+    stop = ((SEED_CYCLES if cycles is None else cycles) + 0.6) * REFERENCE_PERIOD
     control_lines = ("set numdgt=12\noption method=trap\noption klu\noption bypass=1\n"
                      f"save v(div)\ntran 20p {stop:.9g} 0 {step(())}\nrusage all\nset wr_singlescale\nset wr_vecnames\n"
                      f"wrdata {name}.txt v(div)")
     log = simulate(deck(f"nunta {name}", circuit, control_lines), folder, name)
     table = measure.read_wrdata(folder / f"{name}.txt")
-    edge, period = steady_edge(measure.crossings(table["time"], table["v(div)"], vdd / 2), name)
+    edges = measure.crossings(table["time"], table["v(div)"], vdd / 2)
+    edge, period = steady_edge(edges, name)
+    mean = mean_period(edges, name) if cycles is not None else period
     if not state:
-        return None, None, period, cpu_figures(log)
+        return None, None, mean, cpu_figures(log)
     # the same run again to just after the edge, keeping every node at its last points only
     snapshot = edge + SNAPSHOT_DELAY
     control_lines = ("set numdgt=12\noption method=trap\noption klu\noption bypass=1\n"
@@ -259,11 +264,18 @@ def divided_seed(folder, vdd, fit, control, name, state=False):
              if "#" not in node and (node in DIVIDED_NETS or node.split(".")[0] in blocks)}
     if not any(node.startswith("xdivider.") for node in nodes) or "xvco.ring1" not in nodes:
         raise SimulationError(f"{name}: the state holds no divider or ring node")
-    return nodes, period - SNAPSHOT_DELAY, period, cpu_figures(log)
+    return nodes, period - SNAPSHOT_DELAY, mean, cpu_figures(log)
 
 
 # a first cycle that may be short and three whole ones
 SEED_CYCLES = 4
+# The corrected period is the mean of eight whole periods after the first steady edge, which a run of eleven
+# cycles holds after a short first cycle.
+MEAN_PERIODS = 8
+MEAN_CYCLES = 11
+# the correction repeats until the mean period lies this close to the reference period
+PERIOD_TOLERANCE = 2e-12
+CORRECTIONS = 4
 # the snapshot is taken this long after its divided edge, well clear of it
 SNAPSHOT_DELAY = 1e-9
 
@@ -277,6 +289,35 @@ def steady_edge(edges, name):
             return edges[index], edges[index + 1] - edges[index]
     raise SimulationError(f"{name}: divided edges at {np.round(edges * 1e9, 3)} ns hold no edge with a whole "
                           "period before and after it")
+
+
+def mean_period(edges, name, periods=MEAN_PERIODS):
+    """Mean of the given number of periods after the first steady edge, each a whole reference period within 5%."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    first, _ = steady_edge(edges, name)
+    index = int(np.flatnonzero(edges == first)[0])
+    if edges.size < index + periods + 1:
+        raise SimulationError(f"{name}: {edges.size - index - 1} divided periods after the first steady edge, "
+                              f"{periods} needed")
+    span = edges[index:index + periods + 1]
+    if np.any(np.abs(np.diff(span) / REFERENCE_PERIOD - 1) > 0.05):
+        raise SimulationError(f"{name}: divided periods {np.round(np.diff(span) * 1e9, 3)} ns are not all whole")
+    return float((span[-1] - span[0]) / periods)
+
+
+def corrections(measure_at, control, kvco, tolerance=PERIOD_TOLERANCE, limit=CORRECTIONS):
+    """Repeated steps of the fitted gain until the mean divided period that measure_at(control) returns lies within
+    tolerance of the reference period: the control voltages and periods in order, the last one inside."""
+    history = []
+    for _ in range(limit + 1):
+        period = measure_at(control)
+        history.append((control, period))
+        if abs(period - REFERENCE_PERIOD) <= tolerance:
+            return history
+        control = corrected_control(control, period, kvco)
+    raise SimulationError("the divided period stayed outside ±" f"{tolerance * 1e12:g} ps of the reference period "
+                          f"after {limit} corrections: " + ", ".join(f"{p * 1e9:.4f} ns at {c:.5f} V"
+                                                                      for c, p in history))
 
 
 def read_raw_point(path, point=0):
@@ -555,12 +596,29 @@ def settling(folder, vdd, fit, standins, osdi, cycles, name="settling"):
             "settle_ns": settle * 1e9, "cycles": errors.size} | cpu_figures(log), errors, stop
 
 
+def judged_correction(errors, charges):
+    """Whether each cycle's charge has the sign of its error about the null of charge against error, with a
+    positive slope and the null inside the static phase error; the null and the slope beside it."""
+    null, slope = measure.correction_null(errors, charges)
+    ok = bool(slope > 0 and abs(null) <= STATIC_PHASE_ERROR
+              and measure.correction_ok(errors, charges, CORRECTION_FLOOR, null))
+    return ok, null, slope
+
+
 def transistor_cycles(folder, vdd, fit, osdi):
     """Ten reference cycles on transistors alone, started in lock with a small phase error."""
-    _, _, preset_period, _ = divided_seed(folder, vdd, fit, fit["lock"], "transistor_preset")
-    control = corrected_control(fit["lock"], preset_period, fit["kvco"])
+    runs = []
+
+    def measured(control):
+        name = f"transistor_preset{len(runs)}"
+        runs.append(divided_seed(folder, vdd, fit, control, name, state=True, cycles=MEAN_CYCLES))
+        return runs[-1][2]
+
+    history = corrections(measured, fit["lock"], fit["kvco"])
+    control = history[-1][0]
+    preset_period = history[0][1]
+    divided_state, lead, period, _ = runs[-1]
     nodes, capacitance = seed(folder, vdd, fit, control, "transistor_seed")
-    divided_state, lead, period, _ = divided_seed(folder, vdd, fit, control, "transistor_edges", state=True)
     detector = detector_seed(folder, vdd, fit, "transistor_detector_seed")
     started = fit | {"lock": control, "seed": nodes | divided_state | detector}
     delay = lead - START_ERROR - REFERENCE_LAG
@@ -590,14 +648,15 @@ def transistor_cycles(folder, vdd, fit, osdi):
     np.savetxt(folder / "transistor_cycles.txt", np.column_stack((errors[:-1], charges)), header="error_s charge_c")
     # The loop rests where the amplified difference and the pump's offset cancel, not at zero, so each cycle's sign
     # is judged about the null of the run's own charge against error. The null itself is the offset bench's row.
-    null, slope = measure.correction_null(errors[:-1], charges)
-    correction_ok = slope > 0 and measure.correction_ok(errors[:-1], charges, CORRECTION_FLOOR, null)
+    correction_ok, null, slope = judged_correction(errors[:-1], charges)
 
     power = measure.average_power(table["time"], -table["i(vdd)"], vdd, reference[0], reference[-1])
     return {"count_ok": int(count_ok), "correction_ok": int(correction_ok), "power_mw": power * 1e3,
             "preset_period_ns": preset_period * 1e9, "vctrl_corrected": control, "start_period_ns": period * 1e9,
+            "corrections": len(history) - 1,
             "c_vctrl_pf": capacitance["vctrl"] * 1e12, "c_zero_pf": capacitance["zero"] * 1e12,
             "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12, "null_ps": null * 1e12,
+            "errors_largest_ps": float(np.max(np.abs(errors))) * 1e12,
             "charge_slope_fc_per_ps": slope * 1e3,
             "counts_min": int(per_divided.min()), "counts_max": int(per_divided.max())} | cpu_figures(log)
 

@@ -236,3 +236,58 @@ def test_steady_edge_skips_a_short_first_cycle_in_either_order():
         loop.steady_edge(np.array([6.0, 16.0, 26.0, 36.0]) * 1e-9, "run")
     with pytest.raises(loop.SimulationError):
         loop.steady_edge(np.array([]), "run")
+
+
+def test_mean_period_of_eight_after_the_first_steady_edge():
+    # a short first cycle, then whole periods of 20.01 ns
+    edges = np.concatenate(([3.0e-9], 12.0e-9 + 20.01e-9 * np.arange(11)))
+    assert loop.mean_period(edges, "run") == pytest.approx(20.01e-9, abs=1e-15)
+    assert loop.mean_period(edges[::-1], "run") == pytest.approx(20.01e-9, abs=1e-15)
+    # unequal periods: the mean of the eight after the steady edge at 32.01 ns
+    uneven = np.array([2.0, 12.0, 32.0, 52.03, 71.99, 92.02, 112.0, 131.98, 152.01, 172.0, 192.04]) * 1e-9
+    assert loop.mean_period(uneven, "run") == pytest.approx((192.04e-9 - 32.0e-9) / 8, abs=1e-15)
+
+
+def test_mean_period_refuses_too_few_or_broken_periods():
+    with pytest.raises(loop.SimulationError, match="8 needed"):
+        loop.mean_period(12.0e-9 + 20e-9 * np.arange(8), "run")
+    broken = 12.0e-9 + 20e-9 * np.arange(11)
+    broken[6] += 3e-9
+    with pytest.raises(loop.SimulationError, match="not all whole"):
+        loop.mean_period(broken, "run")
+
+
+def test_corrections_stop_inside_two_picoseconds():
+    # the true gain is 0.8 of the fitted one, so each step leaves a fifth of the frequency error
+    def period_at(control):
+        return loop.RATIO / (loop.TARGET + 0.8 * 700e6 * (control - 0.84))
+    history = loop.corrections(period_at, 0.80, 700e6)
+    assert len(history) > 2
+    assert abs(history[-1][1] - loop.REFERENCE_PERIOD) <= 2e-12
+    assert all(abs(period - loop.REFERENCE_PERIOD) > 2e-12 for _, period in history[:-1])
+    assert [control for control, _ in history] == sorted(control for control, _ in history)
+    # from above the lock voltage the steps fall
+    falling = loop.corrections(period_at, 0.88, 700e6)
+    assert [control for control, _ in falling] == sorted((control for control, _ in falling), reverse=True)
+    # a period already inside needs no step
+    assert len(loop.corrections(lambda control: 20.001e-9, 0.84, 700e6)) == 1
+
+
+def test_corrections_refuse_a_loop_that_does_not_close():
+    with pytest.raises(loop.SimulationError, match="after 4 corrections"):
+        loop.corrections(lambda control: 19.9e-9, 0.84, 700e6)
+
+
+def test_correction_judged_about_its_null_within_the_static_error():
+    errors = np.array([90, 60, 30, 0, -30, -60]) * 1e-12
+    ok, null, slope = loop.judged_correction(errors, 0.02e3 * (errors - 10e-12))
+    assert ok and null == pytest.approx(10e-12) and slope == pytest.approx(20.0)
+    # a null beyond 120 ps fails though every sign follows it
+    wide = errors + 150e-12
+    ok, null, _ = loop.judged_correction(wide, 0.02e3 * (wide - 150e-12))
+    assert not ok and null == pytest.approx(150e-12)
+    ok, _, _ = loop.judged_correction(-wide, 0.02e3 * (-wide + 150e-12))
+    assert not ok
+    # a charge against the error fails
+    ok, _, slope = loop.judged_correction(errors, -0.02e3 * errors)
+    assert not ok and slope < 0

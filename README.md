@@ -18,7 +18,7 @@ ref_in ----> +------+ ta_ref -> +-----+ up, dn -> +------+ vctrl -> +--------+ v
                                             +---------+
 ```
 
-The nine analog blocks are hand-written SPICE subcircuits on sky130_fd_pr devices, one a file in analog/, and analog/nunta.spice joins them with estimated wire loads. The amplifier is the one drawn block. layout/ta.py draws it with klayout.db, and signoff/ta.toml simulates its extracted netlist. The benches of signoff/nunta.toml still simulate its schematic (signoff/pending, ta_layout). The logic in rtl/ runs start-up, band search, bandwidth trim, lock detection and the monitor, clocked at the reference (doc/logic.rst). The model in model/ is fitted to the blocks at each corner and serves the bandwidth, lock time and jitter rows (doc/notes/model.md, doc/notes/behaviour.md, doc/notes/noise.md). The transistor loop benches preset the codes that the logic would set.
+The nine analog blocks are hand-written SPICE subcircuits on sky130_fd_pr devices, one a file in analog/, and analog/nunta.spice joins them with estimated wire loads. The amplifier is the one drawn block. layout/ta.py draws it with klayout.db, and signoff/ta.toml and every bench of signoff/nunta.toml that holds it simulate its extracted netlist. The logic in rtl/ runs start-up, band search, bandwidth trim, lock detection and the monitor, clocked at the reference (doc/logic.rst). The model in model/ is fitted to the blocks at each corner and serves the bandwidth, lock time and jitter rows (doc/notes/model.md, doc/notes/behaviour.md, doc/notes/noise.md). The transistor loop benches preset the codes that the logic would set.
 
 ## Tools
 
@@ -48,7 +48,7 @@ The project needs ngspice, OpenVAF, Icarus Verilog (iverilog and vvp), Yosys wit
 
 ## Results
 
-Every figure below comes from a bench run on the schematic netlists (transistors, no layout extracted) or from the model fitted to them, except those of the drawn amplifier, which come from its extracted netlist, through `signoff sim` of one bench at one corner with a configuration that includes signoff/nunta.toml. Each row names its bench. The model rows are model figures.
+Every figure below comes from a bench run on transistors, with the amplifier as its merged extraction and the other blocks as schematics, or from the model fitted to them. Each row names its bench, its netlist and the run that made it. The model rows are model figures.
 
 ### Specification rows
 
@@ -155,20 +155,22 @@ Each block's note in doc/notes/ gives its design, ports and the rest of its figu
 
 ### Drawn amplifier
 
-layout/ta.py draws the amplifier from the kit's layers and its parts from layout/ta_input.py, layout/ta_buffer.py and layout/ta_output.py (doc/notes/ta_layout.md). The two paths are mirrored about the centre rows, each with its true and complement chains facing across 46 averaging resistors. The switch buffers sit under the reference chain's middle, and their replicas and the copies drive loads of the same device as the 48 enables.
+layout/ta.py draws the amplifier from the kit's layers, and its parts come from layout/ta_input.py, layout/ta_buffer.py and layout/ta_output.py, which take their shared helpers from layout/draw.py (doc/notes/ta_layout.md). The two paths are mirrored about the centre rows, each with its true and complement chains facing across 46 averaging resistors. The switch buffers sit under the reference chain's middle. Their replicas and the third copies drive 48 load cells each, drawn as the chain cell's switched stacks with rails and a spur that match the switch nets, and layout/loads.py stops `make layout` when the three nets of a polarity differ by more than 5% in extracted capacitance. Each edge flag clears on its own side, and the reference side switches its chain's second half fast while it clears, so every edge passes wherever the divided edge falls in the period (doc/notes/ta.md, section "Full period").
 
 | check | result | run |
 |---|---|---|
-| DRC, KLayout deck and Magic's full rules | no violation | signoff/ta.toml, CI run of commit 71bd98d |
-| LVS, Netgen | 1140 devices and 7 ports match | signoff/ta.toml, CI run of commit 71bd98d |
-| extraction, capacitance only | 2325 fF of wiring | signoff/ta.toml, CI run of commit 71bd98d |
-| ta.area_um2 | 17219 µm² (262.45 by 65.36 µm) | signoff/ta.toml, CI run of commit 71bd98d |
-| layout fault, one resistor head's via left out | caught by LVS | signoff/ta.toml, CI run of commit 71bd98d |
-| ta_gain_drawn, 5.1 to 6.9 | 5.479 at tt, 5.850 at slow, 5.240 at fast | signoff/ta.toml in the CI run of commit 71bd98d, SIGNOFF PASS |
+| DRC, KLayout deck and Magic's full rules | no violation | signoff/ta.toml, CI run of commit RUN |
+| LVS, Netgen | 1206 devices and 7 ports match | signoff/ta.toml, CI run of commit RUN |
+| extraction, capacitance only | 3207 fF of wiring | signoff/ta.toml, CI run of commit RUN |
+| buffer loads, pfet and nfet enables | 141.2, 141.1 and 141.1 fF, 152.2, 152.0 and 152.1 fF, spread 0.1% | layout/loads.py in `make layout`, CI run of commit RUN |
+| ta.area_um2 | 20125 µm² (262.45 by 76.32 µm) | signoff/ta.toml, CI run of commit RUN |
+| layout fault, one resistor head's via left out | caught by LVS | signoff/ta.toml, CI run of commit RUN |
+| ta_gain_drawn, 5.1 to 6.9 | 6.001 at tt, 6.465 at slow, 5.598 at fast | drawn bench, extracted, CI run of commit RUN |
+| ta_full_period, 1 | 1 at tt, slow and fast, no edge missing or extra and no wrong sign in amplify or pass-through | drawn bench, extracted, CI run of commit RUN |
 
-The schematic gives 5.50, 5.93 and 5.24 on the amplifier bench (CI run of commit 6228767). The extracted output offset is larger, −288, −451 and −153 ps against −104, −184 and −18 ps, and the delay at zero input grows by about 35% (doc/notes/ta.md).
+The drawn bench also gives an output offset of 11.6, −25.0 and 55.9 ps and a delay at zero input of 5.37, 7.23 and 4.10 ns at tt, slow and fast. Every bench of signoff/nunta.toml that holds the amplifier simulates the same merged extraction.
 
-Magic's extraction gives every finger as its own device, 3576 transistors against the schematic's 1048. layout/merge.py joins parallel fingers into one device of nf fingers and keeps every capacitor. On the drawn bench at tt the merged netlist gave a gain of 3.920 against 3.923 from Magic's own netlist, in 10.2 minutes against 27.4, so signoff/ta.toml simulates the merged one. Those two runs were of a first floorplan whose two flag wires ran side by side across the block and coupled 22 fF, which cut the gain. With the flags at opposite ends of the track band the drawn bench gives the gains in the table, the same to the printed digits as a run of `signoff run signoff/ta.toml` on commit fd26145.
+Magic's extraction gives every finger as its own device. layout/merge.py joins parallel fingers into one device of nf fingers and keeps every capacitor, and signoff/ta.toml and signoff/nunta.toml simulate the merged netlist. On the drawn bench of a first floorplan at tt the merged netlist gave a gain of 3.920 against 3.923 from Magic's own netlist, in 10.2 minutes against 27.4.
 
 ![Drawn amplifier](doc/ta_layout.png)
 

@@ -94,6 +94,18 @@ The settling run with the tdc on transistors and with its stand-in, both with th
 
 Two earlier runs of the same pair side by side on one machine, without the detector seed, took 608.3 and 322.2 s, and the pair at slow 889.8 and 582.7 s, so the stand-in cuts a third to a half of the run. With the tdc on transistors vctrl still rises from 0.8362 to 0.8422 V in the first 2 ns while up and dn stay below 20 mV (a 5 ns cut at tt with the detector's nets saved, development run). The pump's switches stay off, so the charge comes from elsewhere, and its source was not found. It appears in the runs whose operating point ends in true gmin stepping (every run with the tdc on transistors, the transistor run too, where vctrl rises by 4.7 mV in 3 ns) and not in those that end in dynamic gmin stepping (the settling run with the stand-in). Initial conditions on the tdc's nets from a run of the tdc alone made the operating point slower still (over 270 s against 161 s in a 3 ns cut at tt, stopped). The start puts the loop 44 ps nearer. The undershoot scales with the first error (1.05 against 1.047), and the last 20 cycles differ by up to 9 ps, less than single cycles move when the step cap is halved (below). settling_error_pct differs by 5.8 points, because the run with the tdc on transistors crosses a tenth of its first error 10 ns earlier after its different start.
 
+## Transistor run in lock
+
+The transistor run's control voltage is corrected until the divided period lies within 2 ps of the reference period (PERIOD_TOLERANCE in benches/loop.py). Each step runs the divided seed for eleven cycles at the control voltage and takes the mean of the eight whole periods after its first steady edge (mean_period), then moves the control voltage by one step of the fitted gain (corrections, at most four steps). The last of these runs also gives the running state from which the whole loop starts. correction_ok needs, besides a charge of the error's sign in every cycle about the null of charge against error and a positive slope, a null within the specification's 120 ps static phase error. The bench prints the null (transistor_null_ps), the number of steps (transistor_corrections), the mean period at the preset and at the last step (transistor_preset_period_ns, transistor_start_period_ns) and the largest counted error (transistor_errors_largest_ps).
+
+Single periods of the divided seed scatter by about ±8 ps from cycle to cycle at a held control voltage (development runs of the loop bench at each corner on this tree). The one period that the bench used to correct on was thus a poor measure of the mean, and a correction from it could land at about twice the asked step or at none. The means of eight periods in the same runs were these.
+
+| corner | mean at the preset vctrl | after one step | after two steps | CPU a step |
+|---|---|---|---|---|
+| tt | 19.9874 ns | 20.0014 ns | | |
+| slow | 19.9642 ns | 20.0011 ns | | |
+| fast | 19.9883 ns | 20.0025 ns | 20.0002 ns | 70 to 76 s, and 8 to 11 s for the state |
+
 ## Time step
 
 The loop bench's runs cap the step at 100 ps with the ring on transistors and at 50 ps with the stand-in oscillator. `make loop-step` repeats both runs at tt with half of each cap. The lock figure is judged on the largest error of the last 20 cycles against ±100 ps, so its margin was 84 ps and a tenth of it 8.4 ps.
