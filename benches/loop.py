@@ -273,9 +273,11 @@ SEED_CYCLES = 4
 # cycles holds after a short first cycle.
 MEAN_PERIODS = 8
 MEAN_CYCLES = 11
-# the correction repeats until the mean period lies this close to the reference period
+# One step of the fitted gain on the mean of eight periods. The single period that the bench corrected on before
+# scatters by about 8 ps, which made the double step. A second step would cost a third of the transistor thread's
+# margin under its cap at fast.
 PERIOD_TOLERANCE = 2e-12
-CORRECTIONS = 4
+CORRECTIONS = 1
 # the snapshot is taken this long after its divided edge, well clear of it
 SNAPSHOT_DELAY = 1e-9
 
@@ -306,18 +308,17 @@ def mean_period(edges, name, periods=MEAN_PERIODS):
 
 
 def corrections(measure_at, control, kvco, tolerance=PERIOD_TOLERANCE, limit=CORRECTIONS):
-    """Repeated steps of the fitted gain until the mean divided period that measure_at(control) returns lies within
-    tolerance of the reference period: the control voltages and periods in order, the last one inside."""
+    """Steps of the fitted gain on the mean divided period that measure_at(control, last) returns, until it lies within
+    tolerance of the reference period or limit steps are taken; last is True for the run after the final step. The
+    control voltages and periods in order."""
     history = []
-    for _ in range(limit + 1):
-        period = measure_at(control)
+    for step_index in range(limit + 1):
+        period = measure_at(control, step_index == limit)
         history.append((control, period))
-        if abs(period - REFERENCE_PERIOD) <= tolerance:
+        if abs(period - REFERENCE_PERIOD) <= tolerance or step_index == limit:
             return history
         control = corrected_control(control, period, kvco)
-    raise SimulationError("the divided period stayed outside ±" f"{tolerance * 1e12:g} ps of the reference period "
-                          f"after {limit} corrections: " + ", ".join(f"{p * 1e9:.4f} ns at {c:.5f} V"
-                                                                      for c, p in history))
+    return history
 
 
 def read_raw_point(path, point=0):
@@ -609,14 +610,19 @@ def transistor_cycles(folder, vdd, fit, osdi):
     """Ten reference cycles on transistors alone, started in lock with a small phase error."""
     runs = []
 
-    def measured(control):
+    def measured(control, last):
+        # the running state is kept from the run after the last step, or from one already inside the tolerance
         name = f"transistor_preset{len(runs)}"
-        runs.append(divided_seed(folder, vdd, fit, control, name, state=True, cycles=MEAN_CYCLES))
+        runs.append(divided_seed(folder, vdd, fit, control, name, state=True, cycles=MEAN_CYCLES) if last
+                    else divided_seed(folder, vdd, fit, control, name, cycles=MEAN_CYCLES))
         return runs[-1][2]
 
     history = corrections(measured, fit["lock"], fit["kvco"])
     control = history[-1][0]
     preset_period = history[0][1]
+    if runs[-1][0] is None:
+        runs[-1] = divided_seed(folder, vdd, fit, control, f"transistor_preset{len(runs)}", state=True,
+                                cycles=MEAN_CYCLES)
     divided_state, lead, period, _ = runs[-1]
     nodes, capacitance = seed(folder, vdd, fit, control, "transistor_seed")
     detector = detector_seed(folder, vdd, fit, "transistor_detector_seed")
@@ -653,7 +659,7 @@ def transistor_cycles(folder, vdd, fit, osdi):
     power = measure.average_power(table["time"], -table["i(vdd)"], vdd, reference[0], reference[-1])
     return {"count_ok": int(count_ok), "correction_ok": int(correction_ok), "power_mw": power * 1e3,
             "preset_period_ns": preset_period * 1e9, "vctrl_corrected": control, "start_period_ns": period * 1e9,
-            "corrections": len(history) - 1,
+            "corrections": len(history) - 1, "period_error_ps": (period - REFERENCE_PERIOD) * 1e12,
             "c_vctrl_pf": capacitance["vctrl"] * 1e12, "c_zero_pf": capacitance["zero"] * 1e12,
             "start_error_ps": errors[0] * 1e12, "end_error_ps": errors[-1] * 1e12, "null_ps": null * 1e12,
             "errors_largest_ps": float(np.max(np.abs(errors))) * 1e12,

@@ -154,8 +154,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - D1
      - The transistor run's corrected period came out at twice the asked step at tt, and its counted errors drifted outside ±100 ps, while a null fitted from its own ten cycles had no bound.
      - loop_correction
-     - The divided period is the mean of eight whole periods of the divided seed, the correction is repeated until that mean lies within 2 ps of 20 ns, and correction_ok also needs the null of charge against error within the 120 ps static phase error. Single periods scatter by about ±8 ps at a held vctrl, which explains the double step.
-     - loop bench transistor run at every corner, transistor_null_ps, transistor_corrections and transistor_errors_largest_ps
+     - The divided period is the mean of eight whole periods of the divided seed, and correction_ok also needs the null of charge against error within the 120 ps static phase error. Single periods scatter by about ±8 ps at a held vctrl, which explains the double step, so one step on the mean serves, and the bench prints the mean's distance from 20 ns after it.
+     - loop bench transistor run at every corner, transistor_null_ps, transistor_period_error_ps and transistor_errors_largest_ps
      - yes
    * - D2
      - The loop bench sets its pump code from round(58 · 400 MHz / Kvco), 33, 37 and 31 at tt, slow and fast, where the logic's trim sets 35, 43 and 31 at N = 20, so at slow the loop runs 14% below the chip's loop gain.

@@ -259,23 +259,33 @@ def test_mean_period_refuses_too_few_or_broken_periods():
 
 def test_corrections_stop_inside_two_picoseconds():
     # the true gain is 0.8 of the fitted one, so each step leaves a fifth of the frequency error
-    def period_at(control):
+    def period_at(control, last):
         return loop.RATIO / (loop.TARGET + 0.8 * 700e6 * (control - 0.84))
-    history = loop.corrections(period_at, 0.80, 700e6)
+    history = loop.corrections(period_at, 0.80, 700e6, limit=4)
     assert len(history) > 2
     assert abs(history[-1][1] - loop.REFERENCE_PERIOD) <= 2e-12
     assert all(abs(period - loop.REFERENCE_PERIOD) > 2e-12 for _, period in history[:-1])
     assert [control for control, _ in history] == sorted(control for control, _ in history)
     # from above the lock voltage the steps fall
-    falling = loop.corrections(period_at, 0.88, 700e6)
+    falling = loop.corrections(period_at, 0.88, 700e6, limit=4)
     assert [control for control, _ in falling] == sorted((control for control, _ in falling), reverse=True)
     # a period already inside needs no step
-    assert len(loop.corrections(lambda control: 20.001e-9, 0.84, 700e6)) == 1
+    assert len(loop.corrections(lambda control, last: 20.001e-9, 0.84, 700e6)) == 1
 
 
-def test_corrections_refuse_a_loop_that_does_not_close():
-    with pytest.raises(loop.SimulationError, match="after 4 corrections"):
-        loop.corrections(lambda control: 19.9e-9, 0.84, 700e6)
+def test_corrections_stop_after_their_limit_and_mark_the_last_run():
+    calls = []
+
+    def period_at(control, last):
+        calls.append(last)
+        return 19.9e-9
+    history = loop.corrections(period_at, 0.84, 700e6, limit=1)
+    # a short period is a fast oscillator, so the step lowers vctrl
+    assert len(history) == 2 and history[1][0] < history[0][0]
+    assert calls == [False, True]
+    calls.clear()
+    assert len(loop.corrections(period_at, 0.84, 700e6, limit=3)) == 4
+    assert calls == [False, False, False, True]
 
 
 def test_correction_judged_about_its_null_within_the_static_error():

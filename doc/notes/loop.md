@@ -96,7 +96,7 @@ Two earlier runs of the same pair side by side on one machine, without the detec
 
 ## Transistor run in lock
 
-The transistor run's control voltage is corrected until the divided period lies within 2 ps of the reference period (PERIOD_TOLERANCE in benches/loop.py). Each step runs the divided seed for eleven cycles at the control voltage and takes the mean of the eight whole periods after its first steady edge (mean_period), then moves the control voltage by one step of the fitted gain (corrections, at most four steps). The last of these runs also gives the running state from which the whole loop starts. correction_ok needs, besides a charge of the error's sign in every cycle about the null of charge against error and a positive slope, a null within the specification's 120 ps static phase error. The bench prints the null (transistor_null_ps), the number of steps (transistor_corrections), the mean period at the preset and at the last step (transistor_preset_period_ns, transistor_start_period_ns) and the largest counted error (transistor_errors_largest_ps).
+The transistor run's control voltage is corrected on the mean divided period. Each run of the divided seed lasts eleven cycles at its control voltage and takes the mean of the eight whole periods after its first steady edge (mean_period). The bench measures that mean at the preset vctrl, moves the control voltage by one step of the fitted gain (corrections), and measures it again in the run that also gives the running state from which the whole loop starts. It prints the last mean's distance from 20 ns (transistor_period_error_ps). The steps stop early when a mean lies within 2 ps of 20 ns (PERIOD_TOLERANCE). A first form repeated the step until the mean lay within 2 ps, which took two steps at fast in the CI run of commit 63f6a51 and brought that run's loop bench to 1537 s of wall time against its 30-minute cap, so the bench takes one step (CORRECTIONS in benches/loop.py), since the double step had come from the single period (below). correction_ok needs, besides a charge of the error's sign in every cycle about the null of charge against error and a positive slope, a null within the specification's 120 ps static phase error. The bench prints the null (transistor_null_ps), the number of steps (transistor_corrections), the last mean's distance from 20 ns, the mean period at the preset and at the last step (transistor_preset_period_ns, transistor_start_period_ns) and the largest counted error (transistor_errors_largest_ps).
 
 Single periods of the divided seed scatter by about ±8 ps from cycle to cycle at a held control voltage (development runs of the loop bench at each corner on this tree). The one period that the bench used to correct on was thus a poor measure of the mean, and a correction from it could land at about twice the asked step or at none. The means of eight periods in the same runs were these.
 
