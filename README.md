@@ -54,24 +54,24 @@ Every figure below comes from a bench run on transistors, with the amplifier as 
 
 | row | limit | tt | slow | fast | bench and source |
 |---|---|---|---|---|---|
-| tuning_low, lowest band at 0.45 V | at most 0.8 GHz | 0.515 | 0.411 | 0.660 | tuning, schematic, CI run of commit 6228767 |
-| tuning_high, highest band at 1.25 V | at least 1.2 GHz | 1.796 | 1.420 | 2.194 | tuning, schematic, CI run of commit 6228767 |
-| band_overlap | at least 25 % | 83.9 | 81.7 | 86.3 | tuning, schematic, CI run of commit 6228767 |
-| ta_gain | 5.1 to 6.9 | 5.50 | 5.93 | 5.24 | amplifier, schematic, CI run of commit 6228767 |
-| ta_linear_range | at least 200 ps | 260.0 | 260.0 | 259.9 | amplifier, schematic, CI run of commit 6228767 |
-| ta_saturation_sign | 1 | 1 | 1 | 1 | amplifier, schematic, CI run of commit 6228767 |
-| bandwidth_low, crossover after trim, N = 16 to 24 | at least 1.3 MHz | 1.846 | 1.929 | 1.552 | model, CI run of commit 6228767 |
-| bandwidth_high, the same | at most 2.8 MHz | 1.953 | 2.195 | 1.739 | model, CI run of commit 6228767 |
-| peaking, worst N (stretch) | at most 1.5 dB | 0.93 | 0.72 | 1.35 | model, CI run of commit 6228767 |
-| lock_time, cold start, worst N | at most 25 µs | 19.04 | 19.34 | 19.16 | model with the logic, CI run of commit 6228767 |
-| jitter, estimate at 1.0 GHz, at the corner's own trim | at most 10 ps | 8.65 | 9.08 | 8.15 | model, estimate, CI run of commit 6228767 |
-| jitter_stretch | at most 8 ps | 8.65 | 9.08 | 8.15 | model, estimate, missed, CI run of commit 6228767 |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop, settling run with fitted oscillator and divider and the tdc as its input load, the rest schematic, CI run of commit 7ca4029 |
-| loop_count | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 7ca4029 |
-| loop_correction | 1 | 1 | 1 | 1 | loop, transistor run, schematic, CI run of commit 7ca4029 |
-| power_analog, in lock at 1.0 GHz | at most 20 mW | 7.99 | | | loop, transistor run, schematic, CI run of commit 7ca4029 |
-| model_agreement, phase-step settling | at most 20 % | 0.70 | 1.34 | 10.95 | loop, model against the settling run, CI run of commit 7ca4029 |
-| logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | 0, 9, 0 | | | logic, RTL in Icarus, CI run of commit 6228767 |
+| tuning_low, lowest band at 0.45 V | at most 0.8 GHz | 0.515 | 0.411 | 0.660 | tuning, schematic, CI run of commit 23fcb63 |
+| tuning_high, highest band at 1.25 V | at least 1.2 GHz | 1.796 | 1.420 | 2.194 | tuning, schematic, CI run of commit 23fcb63 |
+| band_overlap | at least 25 % | 83.9 | 81.7 | 86.3 | tuning, schematic, CI run of commit 23fcb63 |
+| ta_gain | 5.1 to 6.9 | 6.004 | 6.465 | 5.596 | amplifier, extracted, CI run of commit 23fcb63 |
+| ta_linear_range | at least 200 ps | 259.9 | 259.9 | 259.8 | amplifier, extracted, CI run of commit 23fcb63 |
+| ta_saturation_sign | 1 | 1 | 1 | 1 | amplifier, extracted, CI run of commit 23fcb63 |
+| bandwidth_low, crossover after trim, N = 16 to 24 | at least 1.3 MHz | 1.989 | 2.110 | 1.723 | model, CI run of commit 23fcb63 |
+| bandwidth_high, the same | at most 2.8 MHz | 2.104 | 2.396 | 1.931 | model, CI run of commit 23fcb63 |
+| peaking, worst N (stretch) | at most 1.5 dB | 0.88 | 0.67 | 1.24 | model, CI run of commit 23fcb63 |
+| lock_time, cold start, worst N | at most 25 µs | 19.04 | 19.40 | 19.16 | model with the logic, CI run of commit 23fcb63 |
+| jitter, estimate at 1.0 GHz at N = 20, at the lowest trimmed crossover | at most 10 ps | 8.84 | 9.84 | 7.63 | model, estimate, CI run of commit 23fcb63 |
+| jitter_stretch | at most 8 ps | 8.84 | 9.84 | 7.63 | model, estimate, missed at tt and slow, CI run of commit 23fcb63 |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop, settling run with fitted oscillator and divider and the tdc as its input load, the amplifier extracted, the rest schematic, CI run of commit 23fcb63 |
+| loop_count | 1 | 1 | 1 | 1 | loop, transistor run, amplifier extracted, CI run of commit 23fcb63 |
+| loop_correction | 1 | 1 | 1 | 1 | loop, transistor run, amplifier extracted, CI run of commit 23fcb63 |
+| power_analog, in lock at 1.0 GHz | at most 20 mW | 8.46 | | | loop, transistor run, amplifier extracted, CI run of commit 23fcb63 |
+| model_agreement, phase-step settling | at most 20 % | 6.81 | 1.30 | 16.73 | loop, model against the settling run, CI run of commit 23fcb63 |
+| logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | 0, 9, 0 | | | logic, RTL in Icarus, CI run of commit 23fcb63 |
 
 The tuning rows come from the tuning bench after the oscillator's bias mirrors were revised (doc/notes/vco.md). The model rows come from the model bench, which fits the blocks at its corner, runs the logic's cold start at N = 16 to 24 in Icarus around the fitted loop and takes the trim code that the logic set (doc/notes/model.md). The jitter is an estimate from .noise and the ring's impulse sensitivity, not a noiseless transient (doc/notes/noise.md). Every row that is not met, and every part not built yet, stands in signoff/pending with its reason.
 
@@ -81,19 +81,22 @@ The plot is doc/phase_noise.png, generated by `make noise-plot` (8.65 ps at tt).
 
 ### Model bench
 
-The band and trim code row was read again in the CI run of commit 754766f and is the same. The other rows come from the model bench runs named in doc/notes/model.md.
+The columns come from the CI run of commit 23fcb63, with the amplifier extracted.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band and trim code at N = 16, 20, 24 | 4/33, 9/35, 12/37 | 9/41, 13/43, 15/48 | 0/27, 3/31, 8/31 |
-| closed-loop −3 dB frequency, lowest and highest over N | 2.64 and 2.82 MHz | 2.91 and 3.38 MHz | 2.15 and 2.40 MHz |
-| amplifier gain in the fit's short run | 5.49 | 5.84 | 4.97 |
+| closed-loop −3 dB frequency, lowest and highest over N | 2.88 and 3.07 MHz | 3.23 and 3.74 MHz | 2.39 and 2.70 MHz |
+| amplifier gain in the fit's short run | 5.95 | 6.44 | 5.55 |
 | pump unit current | 0.101 µA | 0.081 µA | 0.126 µA |
 | filter R, C1 and C2 | 18.08 kΩ, 32.74 pF, 1.094 pF | 21.65 kΩ, 36.74 pF, 1.209 pF | 15.10 kΩ, 28.96 pF, 0.984 pF |
 | bias start from zero current | 1.28 µs | 1.49 µs | 1.06 µs |
-| largest jitter sources | sum mirror 5.67 ps, nbias mirror 5.38 ps | 6.05 ps, 5.53 ps | 5.22 ps, 5.22 ps |
+| jitter at the corner's own trim, crossover at N = 20 | 8.28 ps, 2.06 MHz | 8.66 ps, 2.29 MHz | 7.63 ps, 1.88 MHz |
+| crossover at N = 20 with the code trimmed at −40 °C and at 125 °C | 1.84 and 2.28 MHz | 1.80 MHz and the own trim | the own trim and 2.38 MHz |
+| jitter at the lowest of those, and its code | 8.84 ps, code 31 trimmed at −40 °C | 9.84 ps, code 33 trimmed at −40 °C | 7.63 ps, the own code 31 |
+| largest jitter sources there | sum mirror 5.78 ps, nbias mirror 5.53 ps | 6.49 ps, 6.08 ps | 4.94 ps, 4.84 ps |
 
-The fast corner also runs the acquisition case with the full undivided pump offset in boost, which locked. The trim at one temperature end measured at the other ran at the fast corner only, because the amplifier stops at −40 °C with tt and ss devices (signoff/pending).
+The fast corner also runs the acquisition case with the full undivided pump offset in boost, which locked. Every corner runs the trims at both temperature ends and measures each at the other end and at the corner itself (doc/notes/noise.md, section "Lowest trimmed crossover").
 
 ### Logic bench
 
@@ -112,24 +115,24 @@ These come from `python3 benches/logic.py` on model/params/tt.params, the loop p
 
 ### Loop bench
 
-The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fits a cubic tuning curve to the nearest band, presets the band, a pump code scaled from the measured gain and vctrl at the fitted lock voltage, and starts the reference 1 ns ahead of the divided clock. The bias, pump, filter and oscillator bias start from the operating point of those blocks alone at the preset codes, which also gives the capacitance at vctrl and at the filter's zero node, and the detector from its state after settling alone while clear. The settling run has the oscillator and divider as fitted behavioural stand-ins, the tdc as the load of its inputs, and every other block on transistors, for 50 reference cycles, the count that the model's phase step at fast needs with a fifth of margin (doc/notes/loop.md). The transistor run has every block on transistors. It takes the divided period at the preset vctrl from the seeded blocks with the ring, divider and output buffer running alone, corrects vctrl by one step of the fitted gain, starts the whole loop from that smaller circuit's state at the corrected vctrl, and places the reference 100 ps ahead of its first divided edge for one warm-up cycle and ten counted reference cycles. Each cycle's charge is counted on the measured capacitances, and its sign is judged about the null of the run's own charge against error. The two runs and the model's fit at the corner go two at a time, the fit after the settling run. The bench then runs the model's phase step from the settling run's first error, and settling_error_pct compares the times at which the two errors fall to a tenth of their start.
+The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fits a cubic tuning curve to the nearest band, presets the band, a pump code scaled from the measured gain and vctrl at the fitted lock voltage, and starts the reference 1 ns ahead of the divided clock. The bias, pump, filter and oscillator bias start from the operating point of those blocks alone at the preset codes, which also gives the capacitance at vctrl and at the filter's zero node, and the detector from its state after settling alone while clear. The settling run has the oscillator and divider as fitted behavioural stand-ins, the tdc as the load of its inputs, and every other block on transistors with the amplifier extracted, for 50 reference cycles, the count that the model's phase step at fast needs with a fifth of margin (doc/notes/loop.md). The transistor run has every block on transistors. It takes the mean of eight divided periods at the preset vctrl from the seeded blocks with the ring, divider and output buffer running alone, corrects vctrl by one step of the fitted gain, measures the mean again, starts the whole loop from that smaller circuit's state at the corrected vctrl, and places the reference 100 ps ahead of its first divided edge for one warm-up cycle and ten counted reference cycles. Each cycle's charge is counted on the measured capacitances, and its sign is judged about the null of the run's own charge against error, which must lie within the 120 ps static phase error. The two runs and the model's fit at the corner go two at a time, the fit after the settling run. The bench then runs the model's phase step from the settling run's first error, and settling_error_pct compares the times at which the two errors fall to a tenth of their start.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band, pump code | 9, 33 | 13, 37 | 3, 31 |
 | fitted lock vctrl, Kvco | 0.836 V, 710 MHz/V | 0.819 V, 625 MHz/V | 0.867 V, 746 MHz/V |
 | locked, settling run | 1 | 1 | 1 |
-| first and final error, settling run | 977.5 and −25.7 ps | 1000.7 and −6.6 ps | 917.5 and −26.2 ps |
-| inside ±100 ps from, settling run | 174 ns | 154 ns | 554 ns |
-| tenth of the first error reached, settling run and model | 141.7 and 142.7 ns | 133.1 and 131.3 ns | 141.0 and 156.4 ns |
-| divided period at the preset vctrl and after its correction | 19.984 and 20.003 ns | 19.965 and 19.995 ns | 19.979 and 20.008 ns |
-| first and last counted error, transistor run | 74.2 and −16.3 ps | 68.3 and −31.7 ps | 70.8 and 10.7 ps |
-| null of charge against error, and its slope | 14.9 ps, 0.0218 fC/ps | 25.0 ps, 0.0187 fC/ps | 0.6 ps, 0.0288 fC/ps |
+| first and final error, settling run | 983.9 and −39.2 ps | 1005.3 and −29.8 ps | 916.1 and −33.4 ps |
+| inside ±100 ps from, settling run | 414 ns | 314 ns | 514 ns |
+| tenth of the first error reached, settling run and model | 127.7 and 136.4 ns | 123.8 and 122.2 ns | 129.6 and 151.3 ns |
+| mean of eight divided periods at the preset vctrl and after one step | 19.9874 and 20.0014 ns | 19.9642 and 20.0010 ns | 19.9883 and 20.0025 ns |
+| first and last counted error, transistor run | 62.1 and −44.7 ps | 69.8 and −61.9 ps | 66.9 and −57.6 ps |
+| null of charge against error, and its slope | −8.7 ps, 0.0280 fC/ps | 2.1 ps, 0.0177 fC/ps | −17.8 ps, 0.0230 fC/ps |
 | oscillator cycles in each divided cycle, transistor run | 20 | 20 | 20 |
-| supply power, transistor run | 7.99 mW | 6.48 mW | 10.25 mW |
-| CPU time, settling and transistor run | 479 s and 667 s | 428 s and 613 s | 535 s and 818 s |
+| supply power, transistor run | 8.46 mW | 6.92 mW | 10.78 mW |
+| CPU time, settling and transistor run | 644 s and 758 s | 622 s and 688 s | 720 s and 889 s |
 
-The columns come from the CI run of commit 7ca4029 on a clean clone (`bash .ci/run`, signoff/nunta.toml). The settling run at fast is not shown converged at any step cap tried (doc/notes/loop.md, signoff/pending).
+The columns come from the CI run of commit 23fcb63 on a clean clone (`bash .ci/run`, signoff/nunta.toml, 2029 s of wall time). The settling run at fast is not shown converged at any step cap tried (doc/notes/loop.md, signoff/pending).
 
 ### Whole transistor loop
 
@@ -139,7 +142,9 @@ The columns come from the CI run of commit 7ca4029 on a clean clone (`bash .ci/r
 
 | block | figure | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| vco | oscillator power at 1 GHz | 5.97 mW | 4.61 mW | 7.80 mW | tuning bench |
+| vco | oscillator power at 1 GHz | 6.15 mW | 4.78 mW | 8.27 mW | tuning bench, CI run of commit 23fcb63 |
+| vco | Kvco at 1 GHz | 702 MHz/V | 624 MHz/V | 723 MHz/V | tuning bench, CI run of commit 23fcb63 |
+| vco | supply pushing at 1 GHz, vctrl held, vdd ± 50 mV | 294 MHz/V | 362 MHz/V | 234 MHz/V | tuning bench, CI run of commit 23fcb63 |
 | outbuf | power at 1 GHz | 0.58 mW | 0.53 mW | 0.63 mW | tuning bench |
 | divider | N = 16 to 24 divided correctly | all | all | all | divider bench |
 | divider | power at 1 GHz, N = 20 | 0.174 mW | 0.163 mW | 0.188 mW | divider bench |
@@ -149,7 +154,7 @@ The columns come from the CI run of commit 7ca4029 on a clean clone (`bash .ci/r
 | pfd | reset pulse | 421.5 ps | | | pfd bench |
 | tdc | tap delay | 34.79 ps | 45.72 ps | 27.30 ps | tdc bench |
 | tdc | power at 50 MHz | 132 µW | 122 µW | 153 µW | tdc bench |
-| ta | power at 50 MHz, ±20 ps input | 795 µW | 762 µW | 854 µW | amplifier bench, CI run of commit 6228767 |
+| ta | power at 50 MHz, ±20 ps input | 1269 µW | 1196 µW | 1375 µW | amplifier bench, extracted, CI run of commit 23fcb63 |
 
 Each block's note in doc/notes/ gives its design, ports and the rest of its figures.
 
@@ -159,14 +164,14 @@ layout/ta.py draws the amplifier from the kit's layers, and its parts come from 
 
 | check | result | run |
 |---|---|---|
-| DRC, KLayout deck and Magic's full rules | no violation | signoff/ta.toml, CI run of commit RUN |
-| LVS, Netgen | 1206 devices and 7 ports match | signoff/ta.toml, CI run of commit RUN |
-| extraction, capacitance only | 3207 fF of wiring | signoff/ta.toml, CI run of commit RUN |
-| buffer loads, pfet and nfet enables | 141.2, 141.1 and 141.1 fF, 152.2, 152.0 and 152.1 fF, spread 0.1% | layout/loads.py in `make layout`, CI run of commit RUN |
-| ta.area_um2 | 20125 µm² (262.45 by 76.32 µm) | signoff/ta.toml, CI run of commit RUN |
-| layout fault, one resistor head's via left out | caught by LVS | signoff/ta.toml, CI run of commit RUN |
-| ta_gain_drawn, 5.1 to 6.9 | 6.001 at tt, 6.465 at slow, 5.598 at fast | drawn bench, extracted, CI run of commit RUN |
-| ta_full_period, 1 | 1 at tt, slow and fast, no edge missing or extra and no wrong sign in amplify or pass-through | drawn bench, extracted, CI run of commit RUN |
+| DRC, KLayout deck and Magic's full rules | no violation | signoff/ta.toml, CI run of commit 23fcb63 |
+| LVS, Netgen | 1206 devices and 7 ports match | signoff/ta.toml, CI run of commit 23fcb63 |
+| extraction, capacitance only | 3207 fF of wiring | signoff/ta.toml, CI run of commit 23fcb63 |
+| buffer loads, pfet and nfet enables | 141.2, 141.1 and 141.1 fF, 152.2, 152.0 and 152.1 fF, spread 0.1% | layout/loads.py in `make layout`, CI run of commit 23fcb63 |
+| ta.area_um2 | 20125 µm² (262.45 by 76.32 µm) | signoff/ta.toml, CI run of commit 23fcb63 |
+| layout fault, one resistor head's via left out | caught by LVS | signoff/ta.toml, CI run of commit 23fcb63 |
+| ta_gain_drawn, 5.1 to 6.9 | 6.001 at tt, 6.465 at slow, 5.598 at fast | drawn bench, extracted, CI run of commit 23fcb63 |
+| ta_full_period, 1 | 1 at tt, slow and fast, no edge missing or extra and no wrong sign in amplify or pass-through | drawn bench, extracted, CI run of commit 23fcb63 |
 
 The drawn bench also gives an output offset of 11.6, −25.0 and 55.9 ps and a delay at zero input of 5.37, 7.23 and 4.10 ns at tt, slow and fast. Every bench of signoff/nunta.toml that holds the amplifier simulates the same merged extraction.
 

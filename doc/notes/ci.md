@@ -6,23 +6,23 @@ signoff gives each run of a bench (one corner or one mismatch sample) one core f
 
 ## Scale
 
-The scale was set by the loop settling run at slow as it stood then, 60 reference cycles with the tdc on transistors. That run has since been cut twice, to 50 cycles and then to the tdc as a stand-in (doc/notes/loop.md), so a CI run's figure for it is brought back to the form that set the scale before it is compared with 900 s. The 50 cycle run at slow took 23,206 time points against 27,739 for 60 cycles, a ratio of 1.195. The settling runs at slow with the tdc on transistors and with its stand-in, side by side on one machine, took 889.8 and 582.7 s, a ratio of 1.527 (at tt the pair took 608.3 and 322.2 s). A CI run's settling run at slow is thus multiplied by 1.825 before the 900 s is divided by it. The plan of the CI run of commit 6228767 had divided 900 s by its 50 cycle figure alone, 722.7 s, a scale of 1.245 that should have been 1.042, so that plan's figures read a fifth high.
+The scale was set by the loop settling run at slow as it stood then, 60 reference cycles with the tdc on transistors and the amplifier's schematic. That run has since been cut twice, to 50 cycles and then to the tdc as a stand-in (doc/notes/loop.md), and now holds the amplifier's merged extraction, so a CI run's figure for it is brought back to the form that set the scale before it is compared with 900 s. The 50 cycle run at slow took 23,206 time points against 27,739 for 60 cycles, a ratio of 1.195. The settling runs at slow with the tdc on transistors and with its stand-in, side by side on one machine, took 889.8 and 582.7 s, a ratio of 1.527 (at tt the pair took 608.3 and 322.2 s). The settling runs at slow with the amplifier's schematic and with its extraction, side by side on one machine (development runs of the loop bench on this revision), took 572.0 and 693.8 s, a ratio of 0.824. A CI run's settling run at slow is thus multiplied by 1.825 and by 0.824 before the 900 s is divided by it. The plan of the CI run of commit 6228767 had divided 900 s by its 50 cycle figure alone, 722.7 s, a scale of 1.245 that should have been 1.042, so that plan's figures read a fifth high.
 
 ## Plan
 
-Built benches take their figures from the clean-clone CI run of commit 7ca4029 (`bash .ci/run` with an empty HOME, 1665 s of wall time, signoff/nunta.toml 1647 s and signoff/ta.toml 738 s). Its loop settling run at slow took 428.4 s of CPU, 781.7 s in the form that set the scale, so every figure of that run is multiplied by 900 / 781.7 = 1.151. For the command benches the CPU is the sum of the child CPU seconds that each ngspice log records. The deck benches now print ngspice's own analysis time at their end, and that is their figure. Figures marked estimate are for benches and parts not built yet, on the plan's scale.
+Built benches take their figures from the clean-clone CI run of commit 23fcb63 (`bash .ci/run` with an empty HOME, 2029 s of wall time, signoff/nunta.toml 2012 s and signoff/ta.toml 1672 s). Its loop settling run at slow took 622.4 s of CPU, 936.5 s in the form that set the scale, so every figure of that run is multiplied by 900 / 936.5 = 0.961. For the command benches the CPU is the sum of the child CPU seconds that each ngspice log records. The deck benches print ngspice's own analysis time at their end, and that is their figure. Figures marked estimate are for benches and parts not built yet, on the plan's scale.
 
 | bench or fault | configuration | runs | threads a run | CPU minutes a run, slowest corner | CPU minutes, all runs | minutes cap | source |
 |---|---|---|---|---|---|---|---|
-| tuning | nunta | 3 corners | 1 | 4.3 (fast) | 9.9 | 6 | CI run |
-| amplifier | nunta | 3 corners | 1 | 10.4 (fast) | 30.5 | 24 | CI run |
-| loop | nunta | 3 corners | 2 | 32.1 (fast) | 85.1 | 30 | CI run |
-| model | nunta | 3 corners | 2 | 8.1 (tt, ngspice only) | 19.5 | 20 | CI run |
-| logic | nunta | 1 | 1 | 1.0 (wall) | 1.0 | 3 | CI run |
-| drawn | ta | 3 corners | 1 | 7.4 (tt) | 20.3 | 12 | CI run |
-| DRC, LVS and extraction | ta | 1 | 1 | 0.8 (wall) | 0.8 | | CI run |
-| logic fault (Gray bit order) | nunta | 1 rerun of logic | 1 | 1.0 | 1.0 | | as the logic bench |
-| pump fault (pump legs wide) | nunta | 3 reruns of model | 2 | 8.1 | 19.5 | | as the model bench |
+| tuning, with supply pushing | nunta | 3 corners | 1 | 3.3 (fast) | 7.9 | 6 | CI run |
+| amplifier, extracted | nunta | 3 corners | 1 | 11.9 (tt) | 34.3 | 24 | CI run |
+| loop, amplifier extracted | nunta | 3 corners | 2 | 32.6 (fast) | 88.1 | 30 | CI run |
+| model, amplifier extracted | nunta | 3 corners | 2 | 8.7 (tt, ngspice only) | 21.2 | 20 | CI run |
+| logic | nunta | 1 | 1 | 1.2 (wall) | 1.2 | 3 | CI run |
+| drawn, with the full period | ta | 3 corners | 1 | 15.1 (tt) | 40.8 | 30 | CI run |
+| DRC, LVS and extraction | ta | 1 | 1 | 0.5 (wall) | 0.5 | | CI run |
+| logic fault (Gray bit order) | nunta | 1 rerun of logic | 1 | 1.2 | 1.2 | | as the logic bench |
+| pump fault (pump legs wide) | nunta | 3 reruns of model | 2 | 8.7 | 21.2 | | as the model bench |
 | layout fault (resistor via) | ta | 1 rerun of LVS | 1 | 0.1 (wall) | 0.1 | | CI run |
 | monitor | make target | 3 corners | 1 | 8 (estimate after a cut, 24 to 26 measured before) | 24 | | estimate |
 | spur | not built | 3 corners | 1 | 3 (estimate, an operating point and four reference cycles at the amplifier bench's 33 s a cycle) | 9 | | estimate |
@@ -30,36 +30,35 @@ Built benches take their figures from the clean-clone CI run of commit 7ca4029 (
 | flow | not built | 1 | 3 | 17 (trial of the stock flow) | 17 | | estimate |
 | fourth circuit fault | not built | 3 reruns of offset | 1 | 3 (estimate) | 9 | | estimate |
 | model agreement on both sides, steps of −1 ns and +150 ps | loop, not built | 2 more settling runs a corner | 1 each | 8.2 (fast, 40 cycles each at the settling run's 10.7 s a cycle) | 44.4 | | estimate |
-| full-period sweep of the drawn bench | ta, not built | 19 more cycles a corner | 1 | 12.8 (tt, at the drawn bench's 35 s a cycle) | 35 | | estimate |
 
 | total | CPU minutes |
 |---|---|
-| built benches and faults | 187.7 |
-| benches, parts and faults not built yet | 195.4 |
-| whole specification | 383.1 |
+| built benches and faults | 216.5 |
+| benches, parts and faults not built yet | 160.4 |
+| whole specification | 376.9 |
 
-The 40 cycles of each added settling run come from the model's phase steps at fast and tt on the agreement fits of development runs: the error stays within a tenth of the step around its final value from the 25th, 26th and 25th cycle at fast for steps of +1 ns, −1 ns and +150 ps, and from the 8th, 9th and 21st at tt, and 40 cycles hold 15 more.
+The drawn bench now holds the full-period sweep that the plan of the CI run of commit 7ca4029 estimated at 35 minutes, in 25 cycles with its gain sweep cut from nine points to five. The amplifier, loop and model benches simulate the amplifier's merged extraction, which the plan of that run had not counted. The 40 cycles of each added settling run come from the model's phase steps at fast and tt on the agreement fits of development runs: the error stays within a tenth of the step around its final value from the 25th, 26th and 25th cycle at fast for steps of +1 ns, −1 ns and +150 ps, and from the 8th, 9th and 21st at tt, and 40 cycles hold 15 more.
 
 The loop bench's threads in the CI run, in CPU seconds before scaling:
 
 | part | tt | slow | fast |
 |---|---|---|---|
-| tuning fit (band scan, curve, seed) | 81 | 73 | 83 |
-| settling run, 50 cycles, with its detector seed | 480 | 429 | 536 |
-| model's fit, after the settling run | 170 | 164 | 167 |
-| transistor thread (divided seed, seed, running state, detector seed, transistor run) | 713 | 651 | 885 |
-| of which the transistor run | 667 | 613 | 818 |
-| bench wall time | 821 s | 736 s | 981 s |
+| tuning fit (band scan, curve, seed) | 87 | 75 | 110 |
+| settling run, 50 cycles, with its detector seed | 645 | 623 | 720 |
+| model's fit, after the settling run | 197 | 188 | 176 |
+| transistor thread (two divided seeds of eleven cycles, the running state, seed, detector seed, transistor run) | 866 | 783 | 1028 |
+| of which the transistor run | 758 | 688 | 889 |
+| bench wall time | 1011 s | 931 s | 1180 s |
 
-Against the CI run of commit 6228767 the settling runs took 36 to 41% less CPU (762, 723 and 832 s before) and the transistor threads 14 to 22% less (919, 839 and 1031 s before). The transistor runs themselves took longer (469, 426 and 589 s before), because the whole loop's operating point takes longer with the ring and divider held at their running state (doc/notes/loop.md).
+The two divided seeds of eleven cycles, for the mean of eight periods at the preset vctrl and after one step, took 60 to 84 s each, against 41 s for the one seed of four cycles before. A form that repeated the step until the mean lay within 2 ps took two steps at fast and a loop bench wall time of 1537 s in the CI run of commit 63f6a51, against the bench's 30-minute cap, and was cut to one step (doc/notes/loop.md).
 
 ## Longest chain
 
-The longest run is the loop bench at fast, 981 s of wall time in the CI run (18.8 minutes on the plan's scale), set by its transistor thread after its tuning fit. The longest fault rerun after it is the pump fault's model bench at tt, about 304 s (5.8 minutes). The faults of signoff/nunta.toml took 213 s after its rows' 1433 s. The CI run took 1665 s, 31.9 minutes on the plan's scale.
+The longest run is the loop bench at fast, 1180 s of wall time in the CI run (18.9 minutes on the plan's scale), set by its transistor thread after its tuning fit. The longest fault rerun after it is the pump fault's model bench at tt, about 405 s (6.5 minutes). The faults of signoff/nunta.toml took 289 s after its rows' 1723 s. signoff/ta.toml runs its three drawn corners on two cores in 1672 s. The CI run took 2029 s, 32.5 minutes on the plan's scale.
 
 ## Over the plan
 
-The plan misses its bounds. The whole specification comes to about 383 CPU minutes against 280. The largest parts not built are the offset bench's 19 runs, the two added settling runs of the loop bench and the drawn bench's full-period sweep, and the largest built one is the loop bench. Single runs pass 15 minutes: the transistor thread at fast takes 17.0 minutes, of which its whole-loop operating point takes about 5. The amplifier bench takes 10.4 minutes a corner on the schematic against the 8 that it may take on the extraction, and the model bench 8.1 at tt against the 8 of a bench whose row a fault reruns. These misses stand in signoff/pending as ci_plan.
+The plan misses its bounds. The whole specification comes to about 377 CPU minutes against 280. The largest parts not built are the offset bench's 19 runs and the two added settling runs of the loop bench, and the largest built one is the loop bench. Single runs pass 15 minutes: the loop bench at fast takes 18.9 minutes of wall time, set by its transistor thread, and the drawn bench at tt 15.1 minutes of CPU. The amplifier bench takes 11.9 minutes a corner on the extraction against the 8 that it may take, and the model bench 8.7 at tt against the 8 of a bench whose row a fault reruns. These misses stand in signoff/pending as ci_plan.
 
 ## Attempts
 
