@@ -145,15 +145,15 @@ The columns come from the CI run of commit 23fcb63 on a clean clone (`bash .ci/r
 | vco | oscillator power at 1 GHz | 6.15 mW | 4.78 mW | 8.27 mW | tuning bench, CI run of commit 23fcb63 |
 | vco | Kvco at 1 GHz | 702 MHz/V | 624 MHz/V | 723 MHz/V | tuning bench, CI run of commit 23fcb63 |
 | vco | supply pushing at 1 GHz, vctrl held, vdd ± 50 mV | 294 MHz/V | 362 MHz/V | 234 MHz/V | tuning bench, CI run of commit 23fcb63 |
-| outbuf | power at 1 GHz | 0.58 mW | 0.53 mW | 0.63 mW | tuning bench |
-| divider | N = 16 to 24 divided correctly | all | all | all | divider bench |
-| divider | power at 1 GHz, N = 20 | 0.174 mW | 0.163 mW | 0.188 mW | divider bench |
-| pump | power, amplify | 69.6 µW | 68.5 µW | 70.8 µW | pump bench |
-| bias | ibias | 1.995 µA | 1.596 µA | 2.487 µA | bias bench |
-| bias | power | 54.6 µW | 47.3 µW | 63.8 µW | bias bench |
-| pfd | reset pulse | 421.5 ps | | | pfd bench |
-| tdc | tap delay | 34.79 ps | 45.72 ps | 27.30 ps | tdc bench |
-| tdc | power at 50 MHz | 132 µW | 122 µW | 153 µW | tdc bench |
+| outbuf | power at 1 GHz | 0.58 mW | 0.53 mW | 0.63 mW | tuning bench, CI run of commit 23fcb63 |
+| divider | N = 16 to 24 divided correctly | all | all | all | divider bench, runs named in doc/notes/divider.md |
+| divider | power at 1 GHz, N = 20 | 0.174 mW | 0.163 mW | 0.188 mW | divider bench, runs named in doc/notes/divider.md |
+| pump | power, amplify | 69.6 µW | 68.5 µW | 70.8 µW | pump bench, runs named in doc/notes/pump.md |
+| bias | ibias | 1.995 µA | 1.596 µA | 2.487 µA | bias bench, runs named in doc/notes/bias.md |
+| bias | power | 54.6 µW | 47.3 µW | 63.8 µW | bias bench, runs named in doc/notes/bias.md |
+| pfd | reset pulse | 421.5 ps | | | pfd bench, runs named in doc/notes/pfdtdc.md |
+| tdc | tap delay | 34.79 ps | 45.72 ps | 27.30 ps | tdc bench, runs named in doc/notes/pfdtdc.md |
+| tdc | power at 50 MHz | 132 µW | 122 µW | 153 µW | tdc bench, runs named in doc/notes/pfdtdc.md |
 | ta | power at 50 MHz, ±20 ps input | 1269 µW | 1196 µW | 1375 µW | amplifier bench, extracted, CI run of commit 23fcb63 |
 
 Each block's note in doc/notes/ gives its design, ports and the rest of its figures.
