@@ -31,90 +31,95 @@ cw_ref_in ref_in vss 15f $ 100 um
 * divider to amplifier and counter
 cw_div div vss 21f $ 140 um
 * amplifier to detector and tdc, kept equal
-cw_ta_ref ta_ref vss 9f $ 60 um
-cw_ta_div ta_div vss 9f $ 60 um
-cw_up up vss 6f $ 40 um
-cw_upb upb vss 6f $ 40 um
-cw_dn dn vss 6f $ 40 um
-cw_dnb dnb vss 6f $ 40 um
+* 60 um each
+cw_ta_ref ta_ref vss 9f
+cw_ta_div ta_div vss 9f
+* 40 um each
+cw_up up vss 6f
+cw_upb upb vss 6f
+cw_dn dn vss 6f
+cw_dnb dnb vss 6f
 * across the filter capacitor
-cw_vctrl vctrl vss 15f $ 100 um
-cw_vtune vtune vss 15f $ 100 um
+* 100 um each
+cw_vctrl vctrl vss 15f
+cw_vtune vtune vss 15f
 cw_ibias ibias vss 12f $ 80 um
 cw_vtrim_lo vtrim_lo vss 15f $ 100 um
 cw_vtrim_mid vtrim_mid vss 21f $ 140 um
 cw_vtrim_hi vtrim_hi vss 15f $ 100 um
 cw_osc osc vss 7.5f $ 50 um
 cw_clk_out clk_out vss 3f $ 20 um
-cw_enable enable vss 15f $ 100 um
-cw_clear clear vss 15f $ 100 um
-cw_through through vss 15f $ 100 um
-cw_boost boost vss 15f $ 100 um
-cw_hold hold vss 15f $ 100 um
-cw_tune_sel0 tune_sel0 vss 15f $ 100 um
-cw_tune_sel1 tune_sel1 vss 15f $ 100 um
-cw_band0 band0 vss 15f $ 100 um
-cw_band1 band1 vss 15f $ 100 um
-cw_band2 band2 vss 15f $ 100 um
-cw_band3 band3 vss 15f $ 100 um
-cw_p0 p0 vss 15f $ 100 um
-cw_p1 p1 vss 15f $ 100 um
-cw_p2 p2 vss 15f $ 100 um
-cw_pump0 pump0 vss 15f $ 100 um
-cw_pump1 pump1 vss 15f $ 100 um
-cw_pump2 pump2 vss 15f $ 100 um
-cw_pump3 pump3 vss 15f $ 100 um
-cw_pump4 pump4 vss 15f $ 100 um
-cw_pump5 pump5 vss 15f $ 100 um
-cw_pump6 pump6 vss 15f $ 100 um
+* 100 um each
+cw_enable enable vss 15f
+cw_clear clear vss 15f
+cw_through through vss 15f
+cw_boost boost vss 15f
+cw_hold hold vss 15f
+cw_tune_sel0 tune_sel0 vss 15f
+cw_tune_sel1 tune_sel1 vss 15f
+cw_band0 band0 vss 15f
+cw_band1 band1 vss 15f
+cw_band2 band2 vss 15f
+cw_band3 band3 vss 15f
+cw_p0 p0 vss 15f
+cw_p1 p1 vss 15f
+cw_p2 p2 vss 15f
+cw_pump0 pump0 vss 15f
+cw_pump1 pump1 vss 15f
+cw_pump2 pump2 vss 15f
+cw_pump3 pump3 vss 15f
+cw_pump4 pump4 vss 15f
+cw_pump5 pump5 vss 15f
+cw_pump6 pump6 vss 15f
 * tdc to monitor logic
-cw_tdc0 tdc0 vss 3f $ 20 um
-cw_tdc1 tdc1 vss 3f $ 20 um
-cw_tdc2 tdc2 vss 3f $ 20 um
-cw_tdc3 tdc3 vss 3f $ 20 um
-cw_tdc4 tdc4 vss 3f $ 20 um
-cw_tdc5 tdc5 vss 3f $ 20 um
-cw_tdc6 tdc6 vss 3f $ 20 um
-cw_tdc7 tdc7 vss 3f $ 20 um
-cw_tdc8 tdc8 vss 3f $ 20 um
-cw_tdc9 tdc9 vss 3f $ 20 um
-cw_tdc10 tdc10 vss 3f $ 20 um
-cw_tdc11 tdc11 vss 3f $ 20 um
-cw_tdc12 tdc12 vss 3f $ 20 um
-cw_tdc13 tdc13 vss 3f $ 20 um
-cw_tdc14 tdc14 vss 3f $ 20 um
-cw_tdc15 tdc15 vss 3f $ 20 um
-cw_tdc16 tdc16 vss 3f $ 20 um
-cw_tdc17 tdc17 vss 3f $ 20 um
-cw_tdc18 tdc18 vss 3f $ 20 um
-cw_tdc19 tdc19 vss 3f $ 20 um
-cw_tdc20 tdc20 vss 3f $ 20 um
-cw_tdc21 tdc21 vss 3f $ 20 um
-cw_tdc22 tdc22 vss 3f $ 20 um
-cw_tdc23 tdc23 vss 3f $ 20 um
-cw_tdc24 tdc24 vss 3f $ 20 um
-cw_tdc25 tdc25 vss 3f $ 20 um
-cw_tdc26 tdc26 vss 3f $ 20 um
-cw_tdc27 tdc27 vss 3f $ 20 um
-cw_tdc28 tdc28 vss 3f $ 20 um
-cw_tdc29 tdc29 vss 3f $ 20 um
-cw_tdc30 tdc30 vss 3f $ 20 um
-cw_tdc31 tdc31 vss 3f $ 20 um
-cw_tdc32 tdc32 vss 3f $ 20 um
-cw_tdc33 tdc33 vss 3f $ 20 um
-cw_tdc34 tdc34 vss 3f $ 20 um
-cw_tdc35 tdc35 vss 3f $ 20 um
-cw_tdc36 tdc36 vss 3f $ 20 um
-cw_tdc37 tdc37 vss 3f $ 20 um
-cw_tdc38 tdc38 vss 3f $ 20 um
-cw_tdc39 tdc39 vss 3f $ 20 um
-cw_tdc40 tdc40 vss 3f $ 20 um
-cw_tdc41 tdc41 vss 3f $ 20 um
-cw_tdc42 tdc42 vss 3f $ 20 um
-cw_tdc43 tdc43 vss 3f $ 20 um
-cw_tdc44 tdc44 vss 3f $ 20 um
-cw_tdc45 tdc45 vss 3f $ 20 um
-cw_tdc46 tdc46 vss 3f $ 20 um
-cw_tdc47 tdc47 vss 3f $ 20 um
-cw_tdc_sign tdc_sign vss 3f $ 20 um
+* 20 um each
+cw_tdc0 tdc0 vss 3f
+cw_tdc1 tdc1 vss 3f
+cw_tdc2 tdc2 vss 3f
+cw_tdc3 tdc3 vss 3f
+cw_tdc4 tdc4 vss 3f
+cw_tdc5 tdc5 vss 3f
+cw_tdc6 tdc6 vss 3f
+cw_tdc7 tdc7 vss 3f
+cw_tdc8 tdc8 vss 3f
+cw_tdc9 tdc9 vss 3f
+cw_tdc10 tdc10 vss 3f
+cw_tdc11 tdc11 vss 3f
+cw_tdc12 tdc12 vss 3f
+cw_tdc13 tdc13 vss 3f
+cw_tdc14 tdc14 vss 3f
+cw_tdc15 tdc15 vss 3f
+cw_tdc16 tdc16 vss 3f
+cw_tdc17 tdc17 vss 3f
+cw_tdc18 tdc18 vss 3f
+cw_tdc19 tdc19 vss 3f
+cw_tdc20 tdc20 vss 3f
+cw_tdc21 tdc21 vss 3f
+cw_tdc22 tdc22 vss 3f
+cw_tdc23 tdc23 vss 3f
+cw_tdc24 tdc24 vss 3f
+cw_tdc25 tdc25 vss 3f
+cw_tdc26 tdc26 vss 3f
+cw_tdc27 tdc27 vss 3f
+cw_tdc28 tdc28 vss 3f
+cw_tdc29 tdc29 vss 3f
+cw_tdc30 tdc30 vss 3f
+cw_tdc31 tdc31 vss 3f
+cw_tdc32 tdc32 vss 3f
+cw_tdc33 tdc33 vss 3f
+cw_tdc34 tdc34 vss 3f
+cw_tdc35 tdc35 vss 3f
+cw_tdc36 tdc36 vss 3f
+cw_tdc37 tdc37 vss 3f
+cw_tdc38 tdc38 vss 3f
+cw_tdc39 tdc39 vss 3f
+cw_tdc40 tdc40 vss 3f
+cw_tdc41 tdc41 vss 3f
+cw_tdc42 tdc42 vss 3f
+cw_tdc43 tdc43 vss 3f
+cw_tdc44 tdc44 vss 3f
+cw_tdc45 tdc45 vss 3f
+cw_tdc46 tdc46 vss 3f
+cw_tdc47 tdc47 vss 3f
+cw_tdc_sign tdc_sign vss 3f
 .ends

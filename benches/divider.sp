@@ -10,10 +10,12 @@ vsense vdd vdd_divider 0
 
 * oscillator tap stand-in
 vstimulus stimulus 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/fin-edge} {1/fin})
-Xd1n stimulusb stimulus 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ predriver
-Xd1p stimulusb stimulus vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ predriver
-Xd2n osc stimulusb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ tap inverter edges
-Xd2p osc stimulusb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tap inverter edges
+* predriver
+Xd1n stimulusb stimulus 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xd1p stimulusb stimulus vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* tap inverter edges
+Xd2n osc stimulusb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xd2p osc stimulusb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * osc wire and output buffer input
 cw_osc osc 0 7.5f
@@ -31,8 +33,9 @@ Xdut vdd_divider 0 osc p0 p1 p2 div divider
 
 * amplifier receiver and counter clock
 cw_div div 0 21f
-Xr1n receiver div 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 3 ff input
-Xr1p receiver div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 3 ff input
+* about 3 ff input
+Xr1n receiver div 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xr1p receiver div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ccounter div 0 2f
 
 .options method=trap
