@@ -136,7 +136,7 @@ The columns come from the CI run of commit 23fcb63 on a clean clone (`bash .ci/r
 
 ### Whole transistor loop
 
-`make loop-full` runs the whole loop on transistors for 2.5 µs at tt from the same preset state, with 1866 devices and 86 wire capacitors. It ran once, before ibias was preset, so the loop started with the bias off and ran with a starved pump until the bias start-up had raised ibias. It locked. The error came inside ±100 ps at 1615 ns and stayed there, and the last error was −0.14 ps. The run took 117,540 time points and 6267 s of CPU (104 minutes, one thread), more than 25 minutes, so the loop bench uses the settling run and the ten transistor cycles that the specification allows.
+`make loop-full` runs the whole loop on transistors for 2.5 µs at tt from the same preset state. It ran once, as a development run on the tree that commit 1dc69ba landed, with the amplifier's schematic of that revision, 1866 devices and 86 wire capacitors. It has not been run on the drawn amplifier or on any later revision, so its figures describe that revision alone. It ran before that commit's ibias preset, so the loop started with the bias off and ran with a starved pump until the bias start-up had raised ibias. It locked. The error came inside ±100 ps at 1615 ns and stayed there, and the last error was −0.14 ps. The run took 117,540 time points and 6267 s of CPU (104 minutes, one thread), more than 25 minutes, so the loop bench uses the settling run and the ten transistor cycles that the specification allows.
 
 ### Blocks
 
