@@ -16,15 +16,25 @@ PERIOD = 20e-9
 # the gain sweep's waveforms end before the first divided edge of the full period
 GAIN_END = 141e-9
 
-# full period, from cycle 7: programmed input difference and mode of each cycle, None for a warm-up
+# full period, from cycle 7: programmed input difference, mode at the cycle's reference edge, and case, one of
+# sweep, switch (through changes after the cycle's falling reference edge) and after (the cycle after a switch)
 LAGS = (8.75e-9, 6.25e-9, 3.75e-9, 1.25e-9, -1.25e-9, -3.75e-9, -6.25e-9, -8.75e-9)
-SCHEDULE = (tuple((lag, "amplify") for lag in LAGS) + ((-8.75e-9, None), (-8.75e-9, None))
-            + tuple((lag, "pass") for lag in LAGS))
+# near lock, clear of the amplifier's output offset in amplify and in pass-through
+NEAR = 150e-12
+LATE = 2e-9
+SCHEDULE = (tuple((lag, "amplify", "sweep") for lag in LAGS) + ((NEAR, "amplify", "switch"),)
+            + tuple((lag, "pass", "sweep") for lag in LAGS)
+            + ((-NEAR, "pass", "switch"), (LATE, "amplify", "switch"), (LATE, "pass", "switch"),
+               (LATE, "amplify", "after")))
 ALL_CYCLES = CYCLES + len(SCHEDULE)
 # the last cycle's outputs are counted this long after its reference edge
 LAST_WINDOW = 18e-9
 # a measured input difference this far from the programmed one means the sources are wrong
 INPUT_SLACK = 0.5e-9
+# a checked input this near zero has no defined sign
+SIGN_CLEAR = 100e-12
+# through must cross mid-supply within this time after the reference's falling crossing
+SWITCH_LATE = 1e-9
 
 
 def figures(waves, vdd):
@@ -51,11 +61,42 @@ def _count(times, starts, ends):
     return np.searchsorted(times, ends) - np.searchsorted(times, starts)
 
 
+def switches(waves, vdd, references, schedule=SCHEDULE, first=CYCLES):
+    """Delay of through's mid-supply crossing after the reference's falling crossing in each switch cycle, with
+    through rising after an amplify cycle and falling after a pass cycle, and no crossing elsewhere."""
+    key = "v(through)"
+    if key not in waves:
+        raise ValueError(f"the waveform file has no {key}")
+    time = waves["time"]
+    falls = measure.crossings(time, waves["v(ref_in)"], vdd / 2, "fall")
+    rises = measure.crossings(time, waves[key], vdd / 2, "rise")
+    drops = measure.crossings(time, waves[key], vdd / 2, "fall")
+    wanted = [index for index, (_, _, case) in enumerate(schedule) if case == "switch"]
+    if rises.size + drops.size != len(wanted):
+        raise ValueError(f"through crosses mid-supply {rises.size + drops.size} times, {len(wanted)} switches scheduled")
+    crossings = sorted([(moment, "amplify") for moment in rises] + [(moment, "pass") for moment in drops])
+    delays = {}
+    for index, (moment, before) in zip(wanted, crossings):
+        start = references[index]
+        end = references[index + 1] if index + 1 < references.size else start + LAST_WINDOW
+        fall = falls[(falls > start) & (falls < end)]
+        if fall.size != 1:
+            raise ValueError(f"the reference has {fall.size} falling edges in switch cycle {first + index}, one expected")
+        if schedule[index][1] != before:
+            raise ValueError(f"through leaves {before} in cycle {first + index}, scheduled in {schedule[index][1]}")
+        if not 0 < moment - fall[0] < SWITCH_LATE:
+            raise ValueError(f"through crosses {(moment - fall[0]) * 1e9:.3f} ns after the falling reference edge"
+                             f" of switch cycle {first + index}, within {SWITCH_LATE * 1e9:g} ns wanted")
+        delays[index] = moment - fall[0]
+    return delays
+
+
 def full_period_cycles(waves, vdd, schedule=SCHEDULE, first=CYCLES):
-    """One row a checked cycle of the full period: cycle, mode, input difference, output edge counts, output
-    difference (NaN unless one edge of each) and pass. The divided input of a cycle is the one within half a period
-    of its reference edge, a ta_ref edge belongs to the last reference edge before it and a ta_div edge to the
-    last divided edge before it."""
+    """One row a checked cycle of the full period: cycle, mode, case, input difference, output edge counts,
+    output difference (NaN unless one edge of each), through's delay after the falling reference edge in a switch
+    cycle (NaN elsewhere) and pass. The divided input of a cycle is the one within half a period of its reference
+    edge, a ta_ref edge belongs to the last reference edge before it and a ta_div edge to the last divided edge
+    before it."""
     if "time" not in waves:
         raise ValueError("the waveform file has no time")
     time = waves["time"]
@@ -72,22 +113,24 @@ def full_period_cycles(waves, vdd, schedule=SCHEDULE, first=CYCLES):
         raise ValueError(f"the waveforms end {(time[-1] - references[-1]) * 1e9:.2f} ns after the last reference edge,"
                          f" {LAST_WINDOW * 1e9:g} ns needed")
     references = references[first:]
+    delays = switches(waves, vdd, references, schedule, first)
     divided = np.empty(references.size)
-    for index, (reference, (programmed, _)) in enumerate(zip(references, schedule)):
+    for index, (reference, (programmed, _, _)) in enumerate(zip(references, schedule)):
         near = edges["div_in"][np.abs(edges["div_in"] - reference) < PERIOD / 2]
         if near.size != 1:
             raise ValueError(f"the divided input has {near.size} edges in cycle {first + index}, one expected")
         if abs(near[0] - reference - programmed) > INPUT_SLACK:
             raise ValueError(f"cycle {first + index} has an input difference of {(near[0] - reference) * 1e9:.3f} ns,"
                              f" {programmed * 1e9:g} ns programmed")
+        if abs(near[0] - reference) < SIGN_CLEAR:
+            raise ValueError(f"cycle {first + index} has an input difference of {(near[0] - reference) * 1e12:.1f} ps,"
+                             f" within {SIGN_CLEAR * 1e12:g} ps of zero where its sign is not defined")
         divided[index] = near[0]
     last = references[-1] + LAST_WINDOW
     ref_counts = _count(edges["ta_ref"], references, np.append(references[1:], last))
     div_counts = _count(edges["ta_div"], divided, np.append(divided[1:], last))
     rows = []
-    for index, (programmed, mode) in enumerate(schedule):
-        if mode is None:
-            continue
+    for index, (programmed, mode, case) in enumerate(schedule):
         delta_in = divided[index] - references[index]
         delta_out = np.nan
         if ref_counts[index] == 1 and div_counts[index] == 1:
@@ -95,9 +138,9 @@ def full_period_cycles(waves, vdd, schedule=SCHEDULE, first=CYCLES):
             div_out = edges["ta_div"][np.searchsorted(edges["ta_div"], divided[index])]
             delta_out = div_out - ref_out
         good = bool(np.isfinite(delta_out) and np.sign(delta_out) == np.sign(delta_in))
-        rows.append({"cycle": first + index, "mode": mode, "programmed": programmed, "delta_in": delta_in,
-                     "ta_ref": int(ref_counts[index]), "ta_div": int(div_counts[index]), "delta_out": delta_out,
-                     "pass": good})
+        rows.append({"cycle": first + index, "mode": mode, "case": case, "programmed": programmed,
+                     "delta_in": delta_in, "ta_ref": int(ref_counts[index]), "ta_div": int(div_counts[index]),
+                     "delta_out": delta_out, "switch": delays.get(index, np.nan), "pass": good})
     return rows
 
 
@@ -112,9 +155,10 @@ def largest_passing(groups):
 
 
 def full_period(rows):
-    """full_period_ok, missing and extra output edges, wrong signs, and two recovery figures: the largest lag
-    whose next cycle passes with every smaller lag's next cycle too, and the largest early divided edge that passes with every
-    smaller one (0 when the smallest fails)."""
+    """full_period_ok, missing and extra output edges, wrong signs, mode_changes_ok over the switch cycles and the
+    cycles after them, through's mean delay after the falling reference edge, and two recovery figures from the
+    sweeps: the largest lag whose next cycle passes with every smaller lag's next cycle too, and the largest early
+    divided edge that passes with every smaller one (0 when the smallest fails)."""
     if not rows:
         raise ValueError("the full period has no checked cycle")
     result = {"full_period_ok": float(all(row["pass"] for row in rows))}
@@ -124,15 +168,23 @@ def full_period(rows):
         result[f"{node}_extra"] = float(np.sum(np.maximum(counts - 1, 0)))
     result["wrong_sign"] = float(sum(1 for row in rows if np.isfinite(row["delta_out"]) and not row["pass"]))
 
+    changes = [row for index, row in enumerate(rows)
+               if row["case"] != "sweep" or (index > 0 and rows[index - 1]["case"] == "switch")]
+    result["mode_changes_ok"] = float(all(row["pass"] for row in changes))
+    delays = [row["switch"] for row in rows if np.isfinite(row["switch"])]
+    if delays:
+        result["switch_delay_ps"] = float(np.mean(delays)) * 1e12
+
+    # the recovery figures come from the sweeps alone
     following = {}
     for row, after in zip(rows, rows[1:]):
-        if after["cycle"] == row["cycle"] + 1 and row["programmed"] > 0:
+        if after["cycle"] == row["cycle"] + 1 and row["case"] == "sweep" and row["programmed"] > 0:
             following.setdefault(row["programmed"], []).append(after["pass"])
     if not following:
         raise ValueError("no lag of the full period is followed by a checked cycle")
     earlies = {}
     for row in rows:
-        if row["programmed"] < 0:
+        if row["case"] == "sweep" and row["programmed"] < 0:
             earlies.setdefault(-row["programmed"], []).append(row["pass"])
     if not earlies:
         raise ValueError("the full period has no early divided edge")
@@ -157,10 +209,10 @@ def all_figures(waves, vdd):
 
 
 def cycle_table(rows):
-    lines = ["cycle mode delta_in_ns ta_ref ta_div delta_out_ns pass"]
+    lines = ["cycle mode case delta_in_ns ta_ref ta_div delta_out_ns switch_ps pass"]
     for row in rows:
-        lines.append(f"{row['cycle']} {row['mode']} {row['delta_in'] * 1e9:.3f} {row['ta_ref']} {row['ta_div']}"
-                     f" {row['delta_out'] * 1e9:.3f} {int(row['pass'])}")
+        lines.append(f"{row['cycle']} {row['mode']} {row['case']} {row['delta_in'] * 1e9:.3f} {row['ta_ref']}"
+                     f" {row['ta_div']} {row['delta_out'] * 1e9:.3f} {row['switch'] * 1e12:.0f} {int(row['pass'])}")
     return "\n".join(lines) + "\n"
 
 

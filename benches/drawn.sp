@@ -10,38 +10,43 @@ drawn amplifier bench
 vdd vdd 0 {vdd}
 vmeter vdd vdd_ta 0
 
-* 25 cycles of the 20 ns reference period. At 12 ns the extracted amplifier
+* 28 cycles of the 20 ns reference period. At 12 ns the extracted amplifier
 * at slow missed every other edge.
-vref ref_source 0 pulse(0 {vdd} 3n 0.5n 0.5n 9.5n 20n 25)
+vref ref_source 0 pulse(0 {vdd} 3n 0.5n 0.5n 9.5n 20n 28)
 rref_source ref_source ref_in 50
 cref_pad ref_in 0 1p
 
 * gain sweep, 7 cycles with the divided edge 10 ps later each cycle
 vdiv div_source div_period pulse(0 {vdd} {3.119n + shift} 100p 100p 9n 20.01n 7)
 * Full period from cycle 7, one divided edge a cycle at 8.75 to -8.75 ns in
-* 2.5 ns steps in amplify, two cycles at -8.75 ns for the mode change, then
-* the same in pass-through. The points keep 1.25 ns from zero and from half
-* the period, where the sign is undefined. The steps fall, so that each lag is
-* followed by a checked cycle and the divided edges come 17.5 to 37.5 ns apart.
+* 2.5 ns steps in amplify, one cycle at +150 ps that enters pass-through, the
+* same steps in pass-through, one cycle at -150 ps that leaves it, and three
+* cycles at +2 ns that enter, leave and follow. The sweep's points keep
+* 1.25 ns from zero and from half the period, where the sign is undefined,
+* and the near-lock points lie beyond the amplifier's offset. Each divided
+* edge starts 159 ps plus shift after its lag, as the sweep's -40 ps does.
 vdiv_period div_period 0 pwl(0 0
-+ 151.869n 0 151.969n {vdd} 160.969n {vdd} 161.069n 0
-+ 169.369n 0 169.469n {vdd} 178.469n {vdd} 178.569n 0
-+ 186.869n 0 186.969n {vdd} 195.969n {vdd} 196.069n 0
-+ 204.369n 0 204.469n {vdd} 213.469n {vdd} 213.569n 0
-+ 221.869n 0 221.969n {vdd} 230.969n {vdd} 231.069n 0
-+ 239.369n 0 239.469n {vdd} 248.469n {vdd} 248.569n 0
-+ 256.869n 0 256.969n {vdd} 265.969n {vdd} 266.069n 0
-+ 274.369n 0 274.469n {vdd} 283.469n {vdd} 283.569n 0
-+ 294.369n 0 294.469n {vdd} 303.469n {vdd} 303.569n 0
-+ 314.369n 0 314.469n {vdd} 323.469n {vdd} 323.569n 0
-+ 351.869n 0 351.969n {vdd} 360.969n {vdd} 361.069n 0
-+ 369.369n 0 369.469n {vdd} 378.469n {vdd} 378.569n 0
-+ 386.869n 0 386.969n {vdd} 395.969n {vdd} 396.069n 0
-+ 404.369n 0 404.469n {vdd} 413.469n {vdd} 413.569n 0
-+ 421.869n 0 421.969n {vdd} 430.969n {vdd} 431.069n 0
-+ 439.369n 0 439.469n {vdd} 448.469n {vdd} 448.569n 0
-+ 456.869n 0 456.969n {vdd} 465.969n {vdd} 466.069n 0
-+ 474.369n 0 474.469n {vdd} 483.469n {vdd} 483.569n 0)
++ {151.909n + shift} 0 {152.009n + shift} {vdd} {161.009n + shift} {vdd} {161.109n + shift} 0
++ {169.409n + shift} 0 {169.509n + shift} {vdd} {178.509n + shift} {vdd} {178.609n + shift} 0
++ {186.909n + shift} 0 {187.009n + shift} {vdd} {196.009n + shift} {vdd} {196.109n + shift} 0
++ {204.409n + shift} 0 {204.509n + shift} {vdd} {213.509n + shift} {vdd} {213.609n + shift} 0
++ {221.909n + shift} 0 {222.009n + shift} {vdd} {231.009n + shift} {vdd} {231.109n + shift} 0
++ {239.409n + shift} 0 {239.509n + shift} {vdd} {248.509n + shift} {vdd} {248.609n + shift} 0
++ {256.909n + shift} 0 {257.009n + shift} {vdd} {266.009n + shift} {vdd} {266.109n + shift} 0
++ {274.409n + shift} 0 {274.509n + shift} {vdd} {283.509n + shift} {vdd} {283.609n + shift} 0
++ {303.309n + shift} 0 {303.409n + shift} {vdd} {312.409n + shift} {vdd} {312.509n + shift} 0
++ {331.909n + shift} 0 {332.009n + shift} {vdd} {341.009n + shift} {vdd} {341.109n + shift} 0
++ {349.409n + shift} 0 {349.509n + shift} {vdd} {358.509n + shift} {vdd} {358.609n + shift} 0
++ {366.909n + shift} 0 {367.009n + shift} {vdd} {376.009n + shift} {vdd} {376.109n + shift} 0
++ {384.409n + shift} 0 {384.509n + shift} {vdd} {393.509n + shift} {vdd} {393.609n + shift} 0
++ {401.909n + shift} 0 {402.009n + shift} {vdd} {411.009n + shift} {vdd} {411.109n + shift} 0
++ {419.409n + shift} 0 {419.509n + shift} {vdd} {428.509n + shift} {vdd} {428.609n + shift} 0
++ {436.909n + shift} 0 {437.009n + shift} {vdd} {446.009n + shift} {vdd} {446.109n + shift} 0
++ {454.409n + shift} 0 {454.509n + shift} {vdd} {463.509n + shift} {vdd} {463.609n + shift} 0
++ {483.009n + shift} 0 {483.109n + shift} {vdd} {492.109n + shift} {vdd} {492.209n + shift} 0
++ {505.159n + shift} 0 {505.259n + shift} {vdd} {514.259n + shift} {vdd} {514.359n + shift} 0
++ {525.159n + shift} 0 {525.259n + shift} {vdd} {534.259n + shift} {vdd} {534.359n + shift} 0
++ {545.159n + shift} 0 {545.259n + shift} {vdd} {554.259n + shift} {vdd} {554.359n + shift} 0)
 
 * divider output stage
 xdriver1_n div_pre div_source 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -51,8 +56,13 @@ xdriver2_p div_in div_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 
 * counter clock pin of the logic
 cdiv_counter div_in 0 2f
 
-* pass-through from cycle 15, taken after the reference falls
-vthrough through 0 pwl(0 0 293.9n 0 294n {vdd})
+* through as the logic's falling-edge register drives it, crossing mid-supply
+* about 300 ps after ref_in falls with a 150 ps ramp, into pass-through in
+* cycles 15 and 25 and out of it in cycles 24 and 26. Its corners lie on the
+* 10 ps step grid: at 5 ps off it the step collapsed at the next reference
+* edge, at slow on the extraction and on the schematic.
+vthrough through 0 pwl(0 0 313.53n 0 313.68n {vdd} 493.53n {vdd} 493.68n 0
++ 513.53n 0 513.68n {vdd} 533.53n {vdd} 533.68n 0)
 
 xta vdd_ta 0 ref_in div_in through ta_ref ta_div ta
 
@@ -90,7 +100,7 @@ cw_dnb dnb 0 6f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ref_in) v(div_in) v(ta_ref) v(ta_div)
+save v(ref_in) v(div_in) v(through) v(ta_ref) v(ta_div)
 let half = @vdd[dc] / 2
 
 * The first edge pair sets shift, so that the sweep starts at -40 ps at the
@@ -108,8 +118,8 @@ alterparam shift = $&shift_new
 reset
 
 * the amplifier bench's step, converged to 1% (the amplifier's design note)
-tran 10p 502n 0 10p
-wrdata drawn_waves.txt v(ref_in) v(div_in) v(ta_ref) v(ta_div)
+tran 10p 562n 0 10p
+wrdata drawn_waves.txt v(ref_in) v(div_in) v(through) v(ta_ref) v(ta_div)
 * run's own cpu for the time plan
 rusage time
 .endc

@@ -314,6 +314,8 @@ SPACER = 1.0
 TRACKS = {"div_edge": 27.86, "div_flag": 28.6, "mode": 29.6, "mode_b": 30.3, "clear_div": 31.5,
           "clear_div_b": 32.2, "clear_ref": 32.9, "clear_ref_b": 33.6, "ref_flag": 35.3, "slow_b": 36.0,
           "ref_out_b": 36.2, "middle_b": 36.7, "ref_edge": 37.5}
+# the mode gates' tracks share heights with tracks that lie right of the flags
+TRACKS.update({"div_busy": 32.2, "ref_busy": 33.6, "busy": 36.2})
 
 
 # met2 spurs over the load rows' supply rails, in um. Each brings its load to
@@ -458,15 +460,18 @@ def draw_amplifier(layout):
     ref = amplifier.path_pins(ref_path, REF_PATH, False)
     div = amplifier.path_pins(div_path, DIV_PATH, True)
 
-    # inputs: receivers and latches in the centre rows, flags beside the complement rows
-    # the receivers and latches sit left of the flags, so that no flag wire crosses their pins
+    # inputs: receivers, the mode latch and its gates in the centre rows, flags beside the complement rows
+    # the receivers, latch and gates sit left of the flags, so that no flag wire crosses their pins
     flag_x = -SPACER - flag.width
-    latch_x = flag_x - SPACER - latch.width
+    idle_x = flag_x - SPACER - clear.width
+    latch_x = idle_x - SPACER - latch.width
     receiver_x = latch_x - receiver.width
     receive_ref = put(receiver, "centre_ref", receiver_x)
     receive_div = put(receiver, "centre_div", receiver_x)
-    mode = put(latch, "centre_ref", latch_x)
-    dummy = put(latch, "centre_div", latch_x)
+    busy = put(clear, "centre_ref", latch_x)
+    mode = put(latch, "centre_div", latch_x)
+    busy_ref = put(clear, "centre_ref", idle_x)
+    busy_div = put(clear, "centre_div", idle_x)
     flag_ref = put(flag, "ref_complement", flag_x)
     flag_div = put(flag, "div_complement", flag_x)
 
@@ -539,9 +544,8 @@ def draw_amplifier(layout):
     amplifier.fill(left, right)
 
     # inputs
-    amplifier.trunk("ref_edge", [receive_ref["out"], mode["clock"], flag_ref["clock"]])
-    amplifier.trunk("div_edge", [receive_div["out"], dummy["clock"], flag_div["clock"]])
-    amplifier.jog(mode["data"], dummy["data"])
+    amplifier.trunk("ref_edge", [receive_ref["out"], flag_ref["clock"]])
+    amplifier.trunk("div_edge", [receive_div["out"], flag_div["clock"]])
     ports = {}
     for net, point in (("ref_in", receive_ref["in"]), ("div_in", receive_div["in"]), ("through", mode["data"])):
         amplifier.rise(point)
@@ -549,8 +553,8 @@ def draw_amplifier(layout):
         ports[net] = ("met3", left + 0.3, point[1])
 
     # flags to the chain starts and the selectors
-    amplifier.trunk("ref_flag", [flag_ref["flag"], ref["flag"], select_ref["bypass"]])
-    amplifier.trunk("div_flag", [flag_div["flag"], div["flag"], select_div["bypass"]])
+    amplifier.trunk("ref_flag", [busy_ref["ref_end_b"], flag_ref["flag"], ref["flag"], select_ref["bypass"]])
+    amplifier.trunk("div_flag", [busy_div["ref_end_b"], flag_div["flag"], div["flag"], select_div["bypass"]])
     for flags, start, y in ((flag_ref, ref["flag_b"], ROWS["ref_true"][0] + 2.9),
                             (flag_div, div["flag_b"], ROWS["div_true"][0] - 2.9)):
         amplifier.vertical(flags["flag_b"], y)
@@ -562,10 +566,14 @@ def draw_amplifier(layout):
     # mode and clear between the two ends
     amplifier.trunk("mode", [mode["q"], select_ref["mode"], select_div["mode"]])
     amplifier.trunk("mode_b", [mode["q_b"], select_ref["mode_b"], select_div["mode_b"]])
-    amplifier.trunk("clear_div", [clearing["clear"], flag_div["clear"]])
+    amplifier.trunk("clear_div", [clearing["clear"], flag_div["clear"], busy_div["div_end_b"]])
     amplifier.trunk("clear_div_b", [clearing["clear_b"], flag_div["clear_b"]])
     hold_in = (hold_origins[0] + IN_PAD, base + mid(IN_BAR))
-    amplifier.trunk("clear_ref", [clearing_ref["clear"], flag_ref["clear"], hold_in])
+    amplifier.trunk("clear_ref", [clearing_ref["clear"], flag_ref["clear"], hold_in, busy_ref["div_end_b"]])
+    # each side busy while its flag or clear is high, the mode latch held while either is
+    amplifier.trunk("ref_busy", [busy_ref["clear_b"], busy["ref_end_b"]])
+    amplifier.trunk("div_busy", [busy_div["clear_b"], busy["div_end_b"]])
+    amplifier.trunk("busy", [busy["clear_b"], mode["clock"]])
     amplifier.trunk("clear_ref_b", [clearing_ref["clear_b"], flag_ref["clear_b"]])
     # hold nets up to the reference chain's second half, on the complement row's rails
     for origin, rail in ((hold_origins[1], SLOW_RAIL), (hold_origins[1] + CELL_PITCH, SLOW_B_RAIL)):

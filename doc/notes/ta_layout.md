@@ -13,8 +13,8 @@ Every part is a row cell 5.48 um high. The vss rail with its substrate tap runs 
 | ref_true | true reference chain, then its end cell, end load, copy buffer and the reference selector |
 | (resistors) | 46 averaging resistors, two per cell pair from the second on |
 | ref_complement | edge flag, complement reference chain, end cell, end load and complement copy buffer |
-| centre_ref | receiver and mode latch, switch buffers under the middle of the reference chain with their dummy cells, the complement copy's chain cell |
-| centre_div | receiver and dummy latch, the complement replica's next cell |
+| centre_ref | receiver, the mode gate that joins both sides and the reference side's mode gate, switch buffers under the middle of the reference chain with their dummy cells, the complement copy's chain cell |
+| centre_div | receiver, mode latch and the divided side's mode gate, the complement replica's next cell |
 | div_complement | edge flag, replica of the complement switch buffer, complement divided chain, end cell, end load, clear stage |
 | (resistors) | 46 averaging resistors |
 | div_true | replica of the switch buffer, true divided chain, end cell, end load and the divided selector |
