@@ -11,10 +11,17 @@ WARM_UP = 1
 # sweeps of the deck in order after warm-up: name, first programmed input, step, cycles
 SWEEPS = (
     ("negative", -2e-9, 0.0, 1),
+    ("negative_knee", -1e-9, 500e-12, 2),
     ("grid", -260e-12, 40e-12, 14),
     ("pass", -40e-12, 80e-12, 2),
+    ("positive_knee", 500e-12, 500e-12, 2),
     ("positive", 2e-9, 0.0, 1),
 )
+AMPLIFIED = ("negative", "negative_knee", "grid", "positive_knee", "positive")
+# saturation_ok needs each of these among the amplified inputs
+SATURATION_POINTS = tuple(sign * point for sign in (-1, 1) for point in (220e-12, 260e-12, 500e-12, 1e-9, 2e-9))
+# output differences printed at these inputs, by name
+KNEE_OUTPUTS = (("minus_1000", -1e-9), ("minus_500", -500e-12), ("plus_500", 500e-12), ("plus_1000", 1e-9))
 # a measured input lies this close to its programmed one, up to the centring's residue and solver scatter
 PLACE = 5e-12
 CENTER = 20e-12
@@ -76,7 +83,8 @@ def sweeps(delta_in):
 def grid_range(delta_in, delta_out, center=CENTER, span=SPAN, tolerance=TOLERANCE):
     """Gain over the grid's middle span and the input half-range over which each span between neighbours keeps
     its slope within tolerance of it. Inputs rise by span within PLACE, and the middle span runs from -center to
-    +center. A side reaches the inner end of its first failing span, or its last point."""
+    +center. A side reaches the inner end of its first failing span, or its last point. With no failing span the
+    range is the grid's end, a lower bound on the amplifier's own range."""
     if delta_in.size < 2 or np.any(np.abs(np.diff(delta_in) - span) > PLACE):
         raise ValueError(f"the grid does not rise in steps of {span * 1e12:g} ps")
     middle = np.flatnonzero(np.abs(np.abs(delta_in) - center) <= PLACE)
@@ -129,9 +137,10 @@ def figures(waves, vdd):
     middle = middle[np.abs(np.abs(delta_in[middle]) - CENTER) <= PLACE]
     _, offset = through(delta_in[middle], delta_out[middle])
     _, delay_zero = through(delta_in[middle], delay[middle])
-    amplify = np.concatenate([np.arange(delta_in.size)[parts[name]] for name in ("negative", "grid", "positive")])
+    amplify = np.concatenate([np.arange(delta_in.size)[parts[name]] for name in AMPLIFIED])
     # the 2 ns points count with their placement
-    saturation = measure.saturation_ok(delta_in[amplify], delta_out[amplify], high=2e-9 + PLACE)
+    saturation = measure.saturation_ok(delta_in[amplify], delta_out[amplify], high=2e-9 + PLACE,
+                                       points=SATURATION_POINTS, slack=PLACE)
     pass_gain, pass_offset = through(delta_in[parts["pass"]], delta_out[parts["pass"]])
 
     result = {
@@ -144,6 +153,9 @@ def figures(waves, vdd):
         "pass_gain": pass_gain,
         "pass_offset_ps": pass_offset * 1e12,
     }
+    for name, point in KNEE_OUTPUTS:
+        nearest = int(np.argmin(np.abs(delta_in[amplify] - point)))
+        result[f"output_{name}_ps"] = delta_out[amplify][nearest] * 1e12
     return result
 
 

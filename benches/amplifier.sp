@@ -11,9 +11,9 @@ vdd vdd 0 {vdd}
 * supply meter of the amplifier alone
 vmeter vdd vdd_ta 0
 
-* One reference edge every 20 ns, the reference period, for 19 cycles. At
+* One reference edge every 20 ns, the reference period, for 23 cycles. At
 * slow the extracted amplifier needs about 14 ns to be armed again.
-vref ref_source 0 pulse(0 {vdd} 3n 0.5n 0.5n 9.5n 20n 19)
+vref ref_source 0 pulse(0 {vdd} 3n 0.5n 0.5n 9.5n 20n 23)
 * reference, 50 ohm with 0.5 ns edges into the pad
 rref_source ref_source ref_in 50
 cref_pad ref_in 0 1p
@@ -24,16 +24,21 @@ cref_pad ref_in 0 1p
 * at tt through the driver below, and shift corrects it at each corner.
 * start: 2 cycles from 0, -300 ps for warm-up, then -2 ns, the negative end
 * of saturation.
-* grid: 14 cycles from 2, -260 to +260 ps in 40 ps, whose spans between
+* negative knee: 2 cycles from 2, -1 ns and -500 ps.
+* grid: 14 cycles from 4, -260 to +260 ps in 40 ps, whose spans between
 * neighbours give the gain (-20 to +20 ps) and the range.
-* pass: 2 cycles from 16, -40 and +40 ps, in pass-through.
-* positive: 1 cycle, the last, +2 ns, the positive end of saturation. At slow
-* the extracted amplifier is not ready again 20 ns after a +2 ns edge, so no
-* cycle follows it. The grid's 220 and 260 ps are the near ends.
-vdiv_start div_source div_grid pulse(0 {vdd} {2.845n + shift} 100p 100p 5n 18.3n 2)
-vdiv_grid div_grid div_pass pulse(0 {vdd} {42.885n + shift} 100p 100p 5n 20.04n 14)
-vdiv_pass div_pass div_positive pulse(0 {vdd} {323.105n + shift} 100p 100p 5n 20.08n 2)
-vdiv_positive div_positive 0 pulse(0 {vdd} {365.145n + shift} 100p 100p 5n 20n 1)
+* pass: 2 cycles from 18, -40 and +40 ps, in pass-through.
+* positive knee: 2 cycles from 20, +500 ps and +1 ns.
+* positive: 1 cycle, the last, +2 ns, the positive end of saturation.
+* At slow the extracted amplifier is not ready again 20 ns after a +2 ns
+* edge, so no cycle follows it. The positive inputs rise from cycle to cycle,
+* so that each divided edge comes later after the one before.
+vdiv_start div_source div_negative pulse(0 {vdd} {2.845n + shift} 100p 100p 5n 18.3n 2)
+vdiv_negative div_negative div_grid pulse(0 {vdd} {42.145n + shift} 100p 100p 5n 20.5n 2)
+vdiv_grid div_grid div_pass pulse(0 {vdd} {82.885n + shift} 100p 100p 5n 20.04n 14)
+vdiv_pass div_pass div_knee pulse(0 {vdd} {363.105n + shift} 100p 100p 5n 20.08n 2)
+vdiv_knee div_knee div_positive pulse(0 {vdd} {403.645n + shift} 100p 100p 5n 20.5n 2)
+vdiv_positive div_positive 0 pulse(0 {vdd} {445.145n + shift} 100p 100p 5n 20n 1)
 
 * divider output stage
 xdriver1_n div_pre div_source 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -44,7 +49,7 @@ xdriver2_p div_in div_pre vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 
 cdiv_counter div_in 0 2f
 
 * pass-through for the pass train, set while the reference is low
-vthrough through 0 pwl(0 0 320n 0 320.1n {vdd} 360n {vdd} 360.1n 0)
+vthrough through 0 pwl(0 0 360n 0 360.1n {vdd} 400n {vdd} 400.1n 0)
 
 xta vdd_ta 0 ref_in div_in through ta_ref ta_div ta
 
@@ -100,12 +105,12 @@ alterparam shift = $&shift_new
 reset
 
 * reltol 1e-3 and a 10 ps maximum step (the amplifier's design note, solver
-* step). 19 cycles of 20 ns from 3 ns, the last cut to 17 ns, which holds
+* step). 23 cycles of 20 ns from 3 ns, the last cut to 17 ns, which holds
 * its output edges (14.4 ns after the reference edge at slow, extracted).
-tran 10p 380n 0 10p
+tran 10p 460n 0 10p
 
 * supply power over the grid's two cycles at -20 and +20 ps
-meas tran ta_current avg i(vmeter) from=163n to=203n
+meas tran ta_current avg i(vmeter) from=203n to=243n
 let ta_power_uw = 1e6 * ta_current * @vdd[dc]
 print ta_power_uw
 

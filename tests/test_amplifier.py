@@ -10,25 +10,34 @@ WARM_INPUTS = (-300e-12,)
 
 def test_programmed_plan():
     wanted = amplifier.programmed() * 1e12
-    assert np.allclose(wanted[0], -2000)
-    assert np.allclose(wanted[1:15], np.arange(-260, 261, 40))
-    assert np.allclose(wanted[15:17], [-40, 40])
-    assert np.allclose(wanted[17], 2000)
+    assert np.allclose(wanted[0:3], [-2000, -1000, -500])
+    assert np.allclose(wanted[3:17], np.arange(-260, 261, 40))
+    assert np.allclose(wanted[17:19], [-40, 40])
+    assert np.allclose(wanted[19:22], [500, 1000, 2000])
+    # the positive inputs rise to the last cycle, which holds the largest
+    positive = wanted[amplifier.sweeps(wanted * 1e-12)["positive_knee"].start:]
+    assert np.all(np.diff(positive) > 0)
 
 
 def test_sweeps_splits_by_count_and_keeps_the_order():
     delta = amplifier.programmed()
     ranges = amplifier.sweeps(delta)
     assert list(ranges) == [sweep[0] for sweep in amplifier.SWEEPS]
-    assert [delta[part].size for part in ranges.values()] == [1, 14, 2, 1]
+    assert [delta[part].size for part in ranges.values()] == [1, 2, 14, 2, 2, 1]
     assert delta[ranges["negative"]] == pytest.approx([-2e-9])
+    assert delta[ranges["negative_knee"]] == pytest.approx([-1e-9, -500e-12])
+    assert delta[ranges["positive_knee"]] == pytest.approx([500e-12, 1e-9])
     assert delta[ranges["positive"]] == pytest.approx([2e-9])
 
 
 def test_sweeps_accepts_a_residual_offset_and_solver_scatter():
     rng = np.random.default_rng(7)
-    delta = amplifier.programmed() - 1.5e-12 + rng.uniform(-1e-12, 1e-12, 18)
-    amplifier.sweeps(delta)
+    delta = amplifier.programmed() - 1.5e-12 + rng.uniform(-1e-12, 1e-12, 22)
+    ranges = amplifier.sweeps(delta)
+    assert [(part.start, part.stop) for part in ranges.values()] == [(0, 1), (1, 3), (3, 17), (17, 19), (19, 21),
+                                                                     (21, 22)]
+    assert delta[ranges["grid"]] * 1e12 == pytest.approx(np.arange(-260, 261, 40), abs=2.5)
+    assert delta[ranges["pass"]] * 1e12 == pytest.approx([-40, 40], abs=2.5)
 
 
 @pytest.mark.parametrize(
@@ -46,7 +55,7 @@ def test_sweeps_refuses_a_misplaced_input(change):
 
 
 def test_sweeps_refuses_a_missing_cycle():
-    with pytest.raises(ValueError, match="17 measured inputs, 18 programmed"):
+    with pytest.raises(ValueError, match="21 measured inputs, 22 programmed"):
         amplifier.sweeps(amplifier.programmed()[:-1])
 
 
@@ -132,6 +141,11 @@ def test_figures_known_answer():
     assert figures["delay_ns"] == pytest.approx(4.0 - 0.05, abs=0.01)
     assert figures["pass_gain"] == pytest.approx(1.0, abs=1e-3)
     assert figures["pass_offset_ps"] == pytest.approx(5, abs=0.2)
+    # unity slope past 150 ps from 6 * 150 ps, less the offset
+    assert figures["output_minus_1000_ps"] == pytest.approx(-1850, abs=1)
+    assert figures["output_minus_500_ps"] == pytest.approx(-1350, abs=1)
+    assert figures["output_plus_500_ps"] == pytest.approx(1150, abs=1)
+    assert figures["output_plus_1000_ps"] == pytest.approx(1650, abs=1)
 
 
 def test_figures_read_the_end_of_the_grid():
@@ -163,13 +177,55 @@ def test_figures_refuse_swapped_inputs():
         amplifier.figures(swapped, 1.8)
 
 
-@pytest.mark.parametrize("point", [-2e-9, -220e-12, 260e-12, 2e-9])
+@pytest.mark.parametrize("point", [-2e-9, -1e-9, -500e-12, -220e-12, 260e-12, 500e-12, 1e-9, 2e-9])
 def test_figures_saturation_sees_one_point(point):
     def transfer(x):
         y = bent(6.0, 0.0, 700e-12, 700e-12)(x)
         return np.where(np.abs(x - point) < 10e-12, -y, y)
 
-    assert amplifier.figures(synthetic_waves(transfer), 1.8)["saturation_ok"] == 0
+    figures = amplifier.figures(synthetic_waves(transfer), 1.8)
+    assert figures["saturation_ok"] == 0
+    assert figures["gain"] == pytest.approx(6.0, rel=1e-3)
+    if abs(point) > 260e-12:
+        assert figures["linear_range_ps"] == pytest.approx(260, abs=1)
+
+
+@pytest.mark.parametrize("point, name, output", [(500e-12, "output_plus_500_ps", -3000),
+                                                 (-1e-9, "output_minus_1000_ps", 4500)])
+def test_figures_fold_at_a_knee_point_alone(point, name, output):
+    def transfer(x):
+        y = bent(6.0, 0.0, 700e-12, 700e-12)(x)
+        return np.where(np.abs(x - point) < 10e-12, -y, y)
+
+    figures = amplifier.figures(synthetic_waves(transfer), 1.8)
+    assert figures["saturation_ok"] == 0
+    assert figures[name] == pytest.approx(output, abs=3)
+
+
+def test_figures_knee_point_missing_or_garbled():
+    waves = synthetic_waves(bent(6.0, 0.0, 700e-12, 700e-12))
+    time = waves["time"]
+    # the +500 ps cycle, the 20th after warm-up, without its divided output edge
+    cycle = amplifier.WARM_UP + 19
+    start = 3.3e-9 + 20e-9 * cycle - amplifier.LEAD
+    lost = dict(waves, **{"v(ta_div)": np.where((time > start) & (time < start + 20e-9), 0.0,
+                                                waves["v(ta_div)"])})
+    with pytest.raises(ValueError, match=f"ta_div has 0 rising edges in cycle {cycle}"):
+        amplifier.figures(lost, 1.8)
+    # the -1 ns cycle's divided edge moved 30 ps off its place
+    cycle = amplifier.WARM_UP + 1
+    reference = 3.3e-9 + 20e-9 * cycle
+    moved = (time > reference - 2e-9) & (time < reference + 4e-9)
+    shifted = dict(waves, **{"v(div_in)": np.where(moved, np.interp(time - 30e-12, time, waves["v(div_in)"]),
+                                                   waves["v(div_in)"])})
+    with pytest.raises(ValueError, match="-1000 ps programmed"):
+        amplifier.figures(shifted, 1.8)
+    # a plan without the knee points
+    short = tuple(sweep for sweep in amplifier.SWEEPS if not sweep[0].endswith("knee"))
+    with pytest.raises(ValueError, match="point"):
+        measure.saturation_ok(np.concatenate([first + step * np.arange(cycles) for _, first, step, cycles in short]),
+                              np.ones(18), high=2e-9 + amplifier.PLACE, points=amplifier.SATURATION_POINTS,
+                              slack=amplifier.PLACE)
 
 
 @pytest.mark.parametrize("positive_end, negative_end", [(100e-12, 220e-12), (220e-12, 100e-12)])
@@ -200,9 +256,14 @@ def test_figures_from_a_waveform_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     measure.run_post("amplifier", "amplifier_waves.txt", amplifier.figures)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["gain"]) == pytest.approx(6.0, rel=1e-3)
-    assert float(printed["linear_range_ps"]) == pytest.approx(260, abs=1)
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    known = {"gain": (6.0, 0.006), "linear_range_ps": (260, 1), "saturation_ok": (1, 0), "offset_ps": (-100, 0.5),
+             "input_offset_ps": (100 / 6, 0.2), "delay_ns": (3.95, 0.01), "pass_gain": (1.0, 1e-3),
+             "pass_offset_ps": (5, 0.2), "output_minus_1000_ps": (-4600, 1), "output_minus_500_ps": (-3100, 3),
+             "output_plus_500_ps": (2900, 3), "output_plus_1000_ps": (4400, 1)}
+    assert set(printed) == set(known)
+    for name, (value, tolerance) in known.items():
+        assert printed[name] == pytest.approx(value, abs=tolerance), name
     lines = (tmp_path / "amplifier_waves.txt").read_text().splitlines()
     (tmp_path / "amplifier_waves.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     with pytest.raises(SystemExit):
