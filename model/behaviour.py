@@ -15,7 +15,7 @@ import fit
 
 BANDS = 16
 NAMES = fit.NAMES
-POSITIVE = ("reference_period", "ta_range_late", "ta_range_early", "tdc_tap", "tdc_taps", "pump_unit", "pump_boost",
+POSITIVE = ("reference_period", "ta_range_late", "ta_range_early", "ta_delay", "divider_delay", "reset_pulse", "tdc_tap", "tdc_taps", "pump_unit", "pump_boost",
             "filter_r", "filter_c1", "filter_c2", "hold_tau", "bias_start", "divider_min") + tuple(f"band_{band}_f0" for band in range(BANDS))
 WHOLE = ("tdc_taps", "divider_min")
 WINDOW = (0.45, 1.25)
@@ -36,8 +36,6 @@ BRIDGE_DELAY = 1e-12
 FLOP_DELAY = 1e-12
 GATE_DELAY = 1e-12
 RAMP = 1e-12
-# reset pulse of the transistor detector (pfd bench, tt), made up of the and gate and the flop reset
-RESET_PULSE = 421.5e-12
 
 SETTLING_WINDOW = 100e-12
 CROSSING_FRACTION = 0.1
@@ -109,10 +107,15 @@ def detector(params, code):
     # code current for the first range of that side and the code current after it, which is the charge of a
     # difference amplified up to the range and passed at unity slope beyond it. Up is the divided edge late.
     gain = params["ta_gain"]
-    reset_and = RESET_PULSE - FLOP_DELAY - FLOP_DELAY
+    # the reset pulse is made up of the and gate and the flop reset
+    reset_and = params["reset_pulse"] - FLOP_DELAY - FLOP_DELAY
     current = code * params["pump_unit"]
+    # both inputs pass the amplifier's delay at zero input, and the divided one the divider's before it
+    divided_delay = params["divider_delay"] + params["ta_delay"]
     return [
-        "abridge [ref_in div] [reference divided] detector_input",
+        "abridge [ref_in osc_div] [reference_in divided_in] detector_input",
+        "aamplifier_ref reference_in reference detector_amplifier",
+        "aamplifier_div divided_in divided detector_divider_amplifier",
         "aone one detector_high",
         "azero zero_level detector_low",
         "aup one reference zero_level reset up up_b detector_flop",
@@ -127,6 +130,8 @@ def detector(params, code):
         "aoutput [single_up single_dn late_up late_dn] [pulse_up pulse_dn late_up_level late_dn_level] detector_output",
         f".model detector_input adc_bridge(in_low = {VDD / 2:g} in_high = {VDD / 2:g} "
         f"rise_delay = {BRIDGE_DELAY:g} fall_delay = {BRIDGE_DELAY:g})",
+        f".model detector_amplifier d_buffer(rise_delay = {params['ta_delay']:.6g} fall_delay = {params['ta_delay']:.6g})",
+        f".model detector_divider_amplifier d_buffer(rise_delay = {divided_delay:.6g} fall_delay = {divided_delay:.6g})",
         ".model detector_high d_pullup(load = 0)",
         ".model detector_low d_pulldown(load = 0)",
         f".model detector_flop d_dff(clk_delay = {FLOP_DELAY:g} set_delay = {FLOP_DELAY:g} "
@@ -152,7 +157,7 @@ def loop_circuit(params, band, code, ratio, control, delay):
         "nfilter vctrl zero 0 filter_model",
         f".model filter_model filter r = {params['filter_r']:.6g} c1 = {params['filter_c1']:.6g} "
         f"c2 = {params['filter_c2']:.6g}",
-        "noscillator vctrl div oscillator_model",
+        "noscillator vctrl osc_div oscillator_model",
         f".model oscillator_model oscillator {terms} v0 = {params['tune_v0']:.6g} ratio = {ratio} "
         f"vhigh = {VDD:g} phase = 0",
         f".ic v(vctrl)={control:.9g} v(zero)={control:.9g}",
@@ -161,7 +166,7 @@ def loop_circuit(params, band, code, ratio, control, delay):
 
 
 def loop_deck(name, circuit, models, stop, step=MAXIMUM_STEP):
-    vectors = "v(ref_in) v(div) v(vctrl) v(zero)"
+    vectors = "v(ref_in) v(osc_div) v(vctrl) v(zero)"
     control = [".control", "set num_threads=1"] + [f"pre_osdi {model}" for model in models] + [
         f"save {vectors}", "set numdgt=12", "option method=trap", f"tran {PRINT_STEP:g} {stop:.9g} 0 {step:.6g}",
         "rusage all", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {vectors}", ".endc", ".end"]
@@ -222,13 +227,18 @@ def settling_error_pct(model_time, transistor_time):
     return 100 * abs(model_time - transistor_time) / transistor_time
 
 
+def divided_edges(table, params):
+    """The divider's output edges: the oscillator model's divided phase crossings, one divider delay later."""
+    return measure.crossings(table["time"], table["v(osc_div)"], VDD / 2) + params["divider_delay"]
+
+
 def first_divided_edge(folder, params, band, ratio, control, name):
     """The first divided edge of the model loop with the pump off, so that the reference can be placed against it."""
     idle = params | {"pump_offset": 0.0}
     divided_period = ratio / frequency(params, band, control)
     circuit = loop_circuit(idle, band, 0, ratio, control, 2 * divided_period)
     table, _ = run_loop(folder, name, circuit, (FIRST_EDGE + 0.5) * divided_period)
-    edges = measure.crossings(table["time"], table["v(div)"], VDD / 2)
+    edges = divided_edges(table, params)
     if edges.size != 1:
         raise SimulationError(f"{name}: {edges.size} divided edges in the first {FIRST_EDGE + 0.5:g} periods, one expected")
     return float(edges[0])
@@ -243,6 +253,7 @@ def phase_step(folder, params, band, code, ratio, initial_error, stop, control=N
     missing = [name for name in NAMES if name not in params]
     if missing:
         raise ValueError(f"the parameters lack {', '.join(missing)}")
+    check_params(params)
     check_loop(params, band, code, ratio)
     if control is None:
         control = lock_voltage(params, band, ratio)
@@ -256,7 +267,7 @@ def phase_step(folder, params, band, code, ratio, initial_error, stop, control=N
     circuit = loop_circuit(params, band, code, ratio, control, delay)
     table, log = run_loop(folder, name, circuit, stop, step)
     reference = measure.crossings(table["time"], table["v(ref_in)"], VDD / 2)
-    divided = measure.crossings(table["time"], table["v(div)"], VDD / 2)
+    divided = divided_edges(table, params)
     # the last reference edge needs a divided edge on both sides to be judged
     reference = reference[reference < divided[-1]]
     errors = measure.phase_errors(reference, divided)

@@ -16,7 +16,7 @@ from spice import SimulationError, logical_lines, printed_values, setting, simul
 
 sys.path.insert(0, str(ROOT / "model"))
 from fit import band_gain, lock_voltage, read_parameters as read_params
-from loop_gain import Loop
+from loop_gain import Loop, loop_delays
 
 BOLTZMANN = 1.380649e-23
 
@@ -73,14 +73,15 @@ SLOW_CHAIN_EDGES = 24
 DETECTOR_EDGES = 4
 # the output buffer's three inverters, after the loop
 BUFFER_EDGES = 3
-# PFD reset pulse at tt (pfd bench, schematic); in lock both pump branches reach vctrl together for this long a cycle
-RESET_PULSE = 421.5e-12
-
-NEEDED = ("reference_period", "ta_gain", "pump_unit", "filter_r", "filter_c1", "filter_c2", "tune_v0")
+NEEDED = ("reference_period", "ta_gain", "pump_unit", "filter_r", "filter_c1", "filter_c2", "tune_v0", "reset_pulse",
+          "ta_delay", "divider_delay")
 
 
 # band, pump code, lock vctrl and Kvco of the loop bench at each corner (schematic, signoff sim of the loop bench)
 LOOP_BENCH = {"tt": (9, 36, 0.863, 641e6), "slow": (13, 41, 0.821, 565e6), "fast": (4, 33, 0.864, 696e6)}
+# amplifier delay at zero input (drawn bench, extracted), divider delay (divider bench) and reset pulse (pfd bench)
+BLOCK_DELAYS = {"tt": (5.37e-9, 508e-12, 421.5e-12), "slow": (7.23e-9, 680e-12, 538e-12),
+                "fast": (4.10e-9, 395e-12, 294e-12)}
 
 
 def nominal_params(corner="tt"):
@@ -89,8 +90,10 @@ def nominal_params(corner="tt"):
         raise ValueError(f"no loop bench figures for corner {corner}")
     band, code, lock, kvco = LOOP_BENCH[corner]
     v0 = 0.85
+    ta_delay, divider_delay, reset = BLOCK_DELAYS[corner]
     params = {"corner": corner, "reference_period": 20e-9, "ta_gain": 6.0, "pump_unit": 0.1e-6,
-              "filter_r": 18e3, "filter_c1": 33e-12, "filter_c2": 1e-12, "tune_v0": v0}
+              "filter_r": 18e3, "filter_c1": 33e-12, "filter_c2": 1e-12, "tune_v0": v0, "ta_delay": ta_delay,
+              "divider_delay": divider_delay, "reset_pulse": reset}
     params |= {f"band_{band}_f0": 1e9 - kvco * (lock - v0), f"band_{band}_k1": kvco,
                f"band_{band}_k2": 0.0, f"band_{band}_k3": 0.0}
     return params, band, code
@@ -130,11 +133,12 @@ def lock_point(params, band, ratio):
 
 def loop(params, code, ratio, kvco):
     r, c1, c2 = (number(params, name) for name in ("filter_r", "filter_c1", "filter_c2"))
-    return Loop(number(params, "ta_gain"), code * number(params, "pump_unit"), r, c1, c2, kvco, ratio)
+    delay, period = loop_delays(params)
+    return Loop(number(params, "ta_gain"), code * number(params, "pump_unit"), r, c1, c2, kvco, ratio, delay, period)
 
 
 def loop_gain(frequency, params, code, ratio, kvco):
-    """Open loop G = A Icp Z Kvco / (N s) of the model, Z = 1/(s C2) parallel to R + 1/(s C1)."""
+    """Open loop G = A Icp Z Kvco / (N s) exp(-s (delay + T/2)) of the model, Z = 1/(s C2) parallel to R + 1/(s C1)."""
     return loop(params, code, ratio, kvco).open_loop(frequency)
 
 
@@ -608,7 +612,7 @@ def jitter(folder, vdd, params, band, code, ratio=20):
     pump_raw, pump_current, _ = pump_noise(folder, vdd, code, vtune)
     # Estimate: the pump's noise reaches vctrl only while both branches are on. Gated white noise keeps the duty
     # share of its density and flicker its square, so the duty share is the larger of the two.
-    duty = RESET_PULSE / period_ref
+    duty = number(params, "reset_pulse") / period_ref
     pump_density = duty * loglog(frequency, pump_raw["frequency"], pump_raw["onoise_spectrum"] ** 2)
     sources["pump"] = pump_density * (period_ref / (gain * current)) ** 2 * low_pass * to_phase
 

@@ -31,6 +31,9 @@ module loop_model #(
     real ta_gain;
     real ta_range_late;
     real ta_range_early;
+    real ta_delay;
+    real divider_delay;
+    real reset_pulse;
     real tdc_tap;
     real tdc_taps;
     real pump_unit;
@@ -92,7 +95,7 @@ module loop_model #(
         string text;
         string field;
         int fields;
-        logic [20:0] named_seen;
+        logic [23:0] named_seen;
         logic [63:0] band_seen;
         int band_index;
         int split;
@@ -139,6 +142,9 @@ module loop_model #(
                 else if (name == "ta_gain") begin ta_gain = read_number(name, text); named_seen[3] = 1'b1; end
                 else if (name == "ta_range_late") begin ta_range_late = read_number(name, text); named_seen[4] = 1'b1; end
                 else if (name == "ta_range_early") begin ta_range_early = read_number(name, text); named_seen[20] = 1'b1; end
+                else if (name == "ta_delay") begin ta_delay = read_number(name, text); named_seen[21] = 1'b1; end
+                else if (name == "divider_delay") begin divider_delay = read_number(name, text); named_seen[22] = 1'b1; end
+                else if (name == "reset_pulse") begin reset_pulse = read_number(name, text); named_seen[23] = 1'b1; end
                 else if (name == "tdc_tap") begin tdc_tap = read_number(name, text); named_seen[5] = 1'b1; end
                 else if (name == "tdc_taps") begin tdc_taps = read_number(name, text); named_seen[6] = 1'b1; end
                 else if (name == "pump_unit") begin pump_unit = read_number(name, text); named_seen[7] = 1'b1; end
@@ -163,6 +169,11 @@ module loop_model #(
         $fclose(file);
         if (named_seen != '1 || band_seen != '1) begin
             $display("loop_model: names missing in %s (%b %b)", path, named_seen, band_seen);
+            $fatal(1);
+        end
+        // the delays are read and checked, and the cycle model does not apply them
+        if (ta_delay < 0.0 || divider_delay < 0.0 || reset_pulse <= 0.0) begin
+            $display("loop_model: negative delay or no reset pulse in %s", path);
             $fatal(1);
         end
         if (tdc_taps != 48.0 || divider_min != 16.0) begin

@@ -123,6 +123,41 @@ def test_pump_folds_the_amplifier_into_its_current():
     assert "ioffset 0 vctrl dc -2.05e-08" in circuit
 
 
+def test_detector_inputs_carry_the_loop_delays():
+    # 3.75 ns of amplifier on both inputs and 0.508 ns of divider before it on the divided one
+    params = behaviour.read_params(PARAMS)
+    circuit = behaviour.loop_circuit(params, 9, 36, 20, 0.86, 10 * NS)
+    assert "abridge [ref_in osc_div] [reference_in divided_in] detector_input" in circuit
+    assert "detector_amplifier d_buffer(rise_delay = 3.75e-09 fall_delay = 3.75e-09)" in circuit
+    assert "detector_divider_amplifier d_buffer(rise_delay = 4.258e-09 fall_delay = 4.258e-09)" in circuit
+    assert "aup one reference zero_level reset up up_b detector_flop" in circuit
+    assert "adn one divided zero_level reset dn dn_b detector_flop" in circuit
+    # the reset gate's rise with the two flop delays gives the file's reset pulse
+    assert "detector_reset d_and(rise_delay = 4.195e-10 " in circuit
+    assert "noscillator vctrl osc_div oscillator_model" in circuit
+    # the divider's output edges follow the oscillator's divided phase by the divider delay
+    time = np.arange(0, 60 * NS, 1 * PS)
+    wave = np.where((time % (20 * NS)) >= 10 * NS, behaviour.VDD, 0.0)
+    edges = behaviour.divided_edges({"time": time, "v(osc_div)": wave}, params)
+    assert edges == pytest.approx([10.508 * NS, 30.508 * NS, 50.508 * NS], abs=1 * PS)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("ta_delay", -1 * NS, "ta_delay must be positive"),
+    ("divider_delay", 0.0, "divider_delay must be positive"),
+    ("reset_pulse", -1 * PS, "reset_pulse must be positive"),
+])
+def test_negative_delay_fails(tmp_path, name, value, message):
+    params = behaviour.read_params(PARAMS) | {name: value}
+    with pytest.raises(ValueError, match=message):
+        behaviour.phase_step(tmp_path, params, 9, 36, 20, 1 * NS, 90 * NS)
+    path = tmp_path / "negative.params"
+    path.write_text("\n".join(f"{name} {value:g}" if line.startswith(f"{name} ") else line
+                              for line in PARAMS.read_text().splitlines()) + "\n")
+    with pytest.raises(ValueError, match=message):
+        behaviour.read_params(path)
+
+
 # model deck
 
 @pytest.mark.ngspice
@@ -131,7 +166,7 @@ def test_divided_period_follows_the_fitted_curve(tmp_path):
     control = 0.7
     circuit = behaviour.loop_circuit(params, 9, 0, 20, control, 200 * NS)
     table, _ = behaviour.run_loop(tmp_path, "period", circuit, 110 * NS)
-    edges = measure.crossings(table["time"], table["v(div)"], behaviour.VDD / 2)
+    edges = measure.crossings(table["time"], table["v(osc_div)"], behaviour.VDD / 2)
     assert edges.size == 5
     period = np.diff(edges[1:]).mean()
     expected = 20 / behaviour.frequency(params, 9, control)

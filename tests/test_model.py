@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
 import fit
 import loop
 import loop_gain
@@ -13,7 +14,7 @@ import loop_gain
 
 def parameter_set():
     values = {"corner": "tt", "temperature": 27.0, "reference_period": 20e-9, "ta_gain": 5.9, "ta_range_late": 6.4e-10, "ta_range_early": 4.1e-10,
-              "tdc_tap": 3.46e-11, "tdc_taps": 48, "pump_unit": 1.012e-7, "pump_boost": 5.94, "pump_offset": -4.5e-9,
+              "ta_delay": 5.4e-9, "divider_delay": 5.08e-10, "reset_pulse": 4.2e-10, "tdc_tap": 3.46e-11, "tdc_taps": 48, "pump_unit": 1.012e-7, "pump_boost": 5.94, "pump_offset": -4.5e-9,
               "filter_r": 18135.0, "filter_c1": 3.2686e-11, "filter_c2": 1.1508e-12, "vtrim_lo": 0.6007,
               "vtrim_mid": 0.849, "vtrim_hi": 1.0973, "hold_tau": 1.37e-7, "bias_start": 1.28e-6, "tune_v0": 0.85,
               "divider_min": 16}
@@ -81,35 +82,99 @@ def test_loop_matches_the_second_order_closed_form():
     case = dict(gain=6, current=5.8e-6, resistance=18e3, integral=33e-12, kvco=600e6, ratio=20)
     crossover, bandwidth, peaking = second_order(**case)
     model = loop_gain.Loop(case["gain"], case["current"], case["resistance"], case["integral"], 0.0, case["kvco"],
-                           case["ratio"])
+                           case["ratio"], 0.0, 0.0)
     assert model.crossover() == pytest.approx(crossover, rel=1e-4)
     assert model.bandwidth() == pytest.approx(bandwidth, rel=1e-4)
     assert model.peaking() == pytest.approx(peaking, abs=0.01)
 
     # twice the pump current or R and C1 swapped in value move the crossover well past the tolerance
-    doubled = loop_gain.Loop(6, 2 * 5.8e-6, 18e3, 33e-12, 0.0, 600e6, 20)
+    doubled = loop_gain.Loop(6, 2 * 5.8e-6, 18e3, 33e-12, 0.0, 600e6, 20, 0.0, 0.0)
     assert doubled.crossover() / crossover > 1.5
-    tau_kept = loop_gain.Loop(6, 5.8e-6, 36e3, 16.5e-12, 0.0, 600e6, 20)
+    tau_kept = loop_gain.Loop(6, 5.8e-6, 36e3, 16.5e-12, 0.0, 600e6, 20, 0.0, 0.0)
     assert abs(tau_kept.crossover() / crossover - 1) > 0.2
 
 
 def test_pole_capacitor_lowers_the_crossover_and_the_margin():
-    bare = loop_gain.Loop(6, 5.8e-6, 18e3, 33e-12, 0.0, 400e6, 20)
-    loaded = loop_gain.Loop(6, 5.8e-6, 18e3, 33e-12, 1e-12, 400e6, 20)
+    bare = loop_gain.Loop(6, 5.8e-6, 18e3, 33e-12, 0.0, 400e6, 20, 0.0, 0.0)
+    loaded = loop_gain.Loop(6, 5.8e-6, 18e3, 33e-12, 1e-12, 400e6, 20, 0.0, 0.0)
     assert loaded.crossover() < bare.crossover()
     assert loaded.phase_margin() < bare.phase_margin()
     assert loaded.peaking() > bare.peaking()
     # the plan's nominal loop, A Icp R = 0.63 V at 400 MHz/V and N = 20, crosses near 1.9 MHz
-    assert 1.8e6 < loop_gain.Loop(6, 0.63 / 18e3 / 6, 18e3, 33e-12, 1e-12, 400e6, 20).crossover() < 2.0e6
+    assert 1.8e6 < loop_gain.Loop(6, 0.63 / 18e3 / 6, 18e3, 33e-12, 1e-12, 400e6, 20, 0.0, 0.0).crossover() < 2.0e6
 
 
 def test_loop_refuses_a_missing_or_negative_value():
     with pytest.raises(ValueError):
-        loop_gain.Loop(6, -5.8e-6, 18e3, 33e-12, 1e-12, 400e6, 20)
+        loop_gain.Loop(6, -5.8e-6, 18e3, 33e-12, 1e-12, 400e6, 20, 0.0, 0.0)
     with pytest.raises(ValueError):
-        loop_gain.Loop(6, 5.8e-6, "18k", 33e-12, 1e-12, 400e6, 20)
+        loop_gain.Loop(6, 5.8e-6, "18k", 33e-12, 1e-12, 400e6, 20, 0.0, 0.0)
     with pytest.raises(ValueError):
-        loop_gain.Loop(6, 5.8e-6, 18e3, 33e-12, float("nan"), 400e6, 20)
+        loop_gain.Loop(6, 5.8e-6, 18e3, 33e-12, float("nan"), 400e6, 20, 0.0, 0.0)
+
+
+def test_pure_delay_turns_the_phase_by_360_f_tau():
+    bare = loop_gain.Loop(6, 5.8e-6, 18e3, 33e-12, 1e-12, 400e6, 20, 0.0, 0.0)
+    delayed = loop_gain.Loop(6, 5.8e-6, 18e3, 33e-12, 1e-12, 400e6, 20, 10e-9, 0.0)
+    # 10 ns at 1 MHz is -3.6 degrees
+    turn = np.degrees(np.angle(delayed.open_loop(1e6) / bare.open_loop(1e6)))
+    assert turn == pytest.approx(-3.6, abs=1e-6)
+    assert delayed.phase(1e6) - bare.phase(1e6) == pytest.approx(-3.6, abs=1e-9)
+    assert abs(delayed.open_loop(1e6)) == pytest.approx(abs(bare.open_loop(1e6)), rel=1e-12)
+    # the crossover stays and the margin falls by 360 fc tau
+    crossover = bare.crossover()
+    assert delayed.crossover() == pytest.approx(crossover, rel=1e-6)
+    assert bare.phase_margin() - delayed.phase_margin() == pytest.approx(360 * crossover * 10e-9, rel=1e-6)
+    assert delayed.peaking() > bare.peaking()
+    # the unwrapped phase agrees with the open loop's angle
+    grid = np.logspace(3, 7.5, 50)
+    assert np.allclose(np.exp(1j * np.radians(delayed.phase(grid))),
+                       delayed.open_loop(grid) / np.abs(delayed.open_loop(grid)), atol=1e-9)
+
+
+def test_sampled_loop_is_the_z_transform_of_its_impulse_response():
+    # Without C2 the loop's response to one charge is K (t - tau + R C1) from tau on, K = A Icp Kvco / (N C1), and
+    # its samples give T K (T z / (z - 1)^2 + (R C1 - tau) / (z - 1)) for a delay tau inside one period T.
+    gain, current, resistance, integral, kvco, ratio, delay, period = 6, 3.5e-6, 18e3, 33e-12, 700e6, 20, 5e-9, 20e-9
+    loop = loop_gain.Loop(gain, current, resistance, integral, 0.0, kvco, ratio, delay, period)
+    k = gain * current * kvco / (ratio * integral)
+    for frequency in (0.3e6, 2e6, 10e6):
+        z = np.exp(2j * np.pi * frequency * period)
+        known = k * period * (period * z / (z - 1) ** 2 + (resistance * integral - delay) / (z - 1))
+        assert loop.open_loop(frequency) == pytest.approx(known, rel=1e-3)
+    # half the period taken as a delay instead is some degrees off at 10 MHz
+    half = loop_gain.Loop(gain, current, resistance, integral, 0.0, kvco, ratio, delay + period / 2, 0.0)
+    assert abs(loop.phase(10e6) - half.phase(10e6)) > 5
+    # the sampled loop ends at half the reference frequency
+    with pytest.raises(ValueError, match="half of 5e\\+07"):
+        loop.open_loop(30e6)
+
+
+def test_loop_refuses_a_negative_or_missing_delay():
+    with pytest.raises(ValueError, match="loop delay"):
+        loop_gain.Loop(6, 5.8e-6, 18e3, 33e-12, 1e-12, 400e6, 20, -1e-9, 20e-9)
+    with pytest.raises(ValueError, match="sampling period"):
+        loop_gain.Loop(6, 5.8e-6, 18e3, 33e-12, 1e-12, 400e6, 20, 1e-9, -20e-9)
+    with pytest.raises(ValueError, match="loop delay"):
+        loop_gain.Loop(6, 5.8e-6, 18e3, 33e-12, 1e-12, 400e6, 20, float("nan"), 20e-9)
+    with pytest.raises(TypeError):
+        loop_gain.Loop(6, 5.8e-6, 18e3, 33e-12, 1e-12, 400e6, 20)
+    values = {"ta_delay": 5e-9, "divider_delay": 0.5e-9, "reference_period": 20e-9}
+    assert loop_gain.loop_delays(values) == pytest.approx((5.5e-9, 20e-9))
+    with pytest.raises(ValueError, match="lack divider_delay"):
+        loop_gain.loop_delays({key: value for key, value in values.items() if key != "divider_delay"})
+    with pytest.raises(ValueError, match="amplifier delay"):
+        loop_gain.loop_delays(values | {"ta_delay": -5e-9})
+
+
+def test_parameter_file_without_the_delays_fails(tmp_path):
+    # a file written before the delays were fitted
+    text = (ROOT / "model/params/tt.params").read_text()
+    old = "\n".join(line for line in text.splitlines()
+                    if line.split()[0] not in ("ta_delay", "divider_delay", "reset_pulse")) + "\n"
+    (tmp_path / "old.params").write_text(old)
+    with pytest.raises(ValueError, match="lacks ta_delay, divider_delay, reset_pulse"):
+        fit.read_parameters(tmp_path / "old.params")
 
 
 def test_worst_picks_both_ends_in_either_order():
@@ -211,7 +276,7 @@ def test_drawn_filter_reads_the_devices_at_the_corner(tmp_path):
     netlist.write_text(".subckt filter vdd vss vctrl vtune\n"
                        "xresistor_a vctrl middle vss sky130_fd_pr__res_high_po_1p41 l=38\n"
                        "xresistor_b middle zero vss sky130_fd_pr__res_high_po_1p41 l=38\n"
-                       "xzero zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=18 m=18\n"
+                       "xzero zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=18\n"
                        "xpole vctrl vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21\n.ends filter\n")
     typical = tmp_path / "typical.spice"
     typical.write_text(".include rescap/res_typical__cap_typical.spice\n")
@@ -276,6 +341,8 @@ def test_amplifier_ranges_of_each_side():
     assert extra["ta_offset"] == pytest.approx(-100e-12, abs=2e-12)
     assert ranges["ta_range_early"] == pytest.approx(400e-12, rel=2e-2)
     assert ranges["ta_range_late"] == pytest.approx(700e-12, rel=2e-2)
+    # both paths' mean delay at zero input: 3 ns on the reference side and 3 ns less 100 ps on the divided side
+    assert extra["ta_delay"] == pytest.approx(2.95e-9, abs=2e-12)
 
 
 def test_amplifier_range_refuses_a_wrong_sign_and_a_missing_edge():
@@ -297,8 +364,9 @@ def test_amplifier_run_holds_one_edge_pair_a_reference_period():
     # a slow amplifier's late output 13 ns after its reference edge is read in its own cycle
     differences = fit.ta_differences(True)
     outputs = [6.0 * d for d in differences[:3]] + [-(6.0 * 400e-12 + 800e-12), 6.0 * 700e-12 + 500e-12]
-    gain, ranges, _ = fit.ta_figures(amplifier_table(differences, outputs, delay=7e-9), differences, 1.8, "slow")
+    gain, ranges, extra = fit.ta_figures(amplifier_table(differences, outputs, delay=7e-9), differences, 1.8, "slow")
     assert gain == pytest.approx(6.0, rel=1e-2)
+    assert extra["ta_delay"] == pytest.approx(7e-9, abs=2e-12)
     assert ranges["ta_range_late"] == pytest.approx(700e-12, rel=2e-2)
 
 
@@ -354,3 +422,49 @@ def test_lowest_crossover_refuses_garbled_values():
         loop.lowest_crossover({"own": -1.0, "trim_cold": 2e6})
     with pytest.raises(ValueError, match="own"):
         loop.lowest_crossover({"own": "2e6", "trim_cold": 2e6})
+
+
+def detector_table(differences, pulse, late_dn=True):
+    """up and dn of the detector behind the amplifier: one sets, the other 6 times the difference later, and both
+    clear pulse after the later one."""
+    time = np.arange(0, fit.TA_LEAD + len(differences) * fit.TA_CYCLE, 1e-12)
+    table = {"time": time, "v(up)": np.zeros_like(time), "v(dn)": np.zeros_like(time)}
+    for index, difference in enumerate(differences):
+        first = fit.TA_LEAD + index * fit.TA_CYCLE + 5e-9
+        second = first + 6 * abs(difference)
+        ends = second + pulse
+        early, late = ("v(up)", "v(dn)") if late_dn else ("v(dn)", "v(up)")
+        for name, start in ((early, first), (late, second)):
+            table[name] = np.where((time >= start) & (time < ends), 1.8, table[name])
+    return table
+
+
+def test_reset_pulse_is_the_overlap_with_either_side_late():
+    differences = fit.ta_differences(False)
+    for late_dn in (True, False):
+        pulse = fit.reset_pulse(detector_table(differences, 400e-12, late_dn), differences, 1.8, "known")
+        assert pulse == pytest.approx(400e-12, abs=2e-12)
+    assert fit.reset_pulse(detector_table(differences, 250e-12), differences, 1.8, "short") == pytest.approx(250e-12,
+                                                                                                          abs=2e-12)
+
+
+def test_reset_pulse_refuses_a_missing_edge_and_no_overlap():
+    differences = fit.ta_differences(False)
+    table = detector_table(differences, 400e-12)
+    table["v(dn)"] = np.where(table["time"] > fit.TA_LEAD + 1.5 * fit.TA_CYCLE, 0.0, table["v(dn)"])
+    with pytest.raises(fit.SimulationError, match="cycle 2: v\\(dn\\) has 0 rise edges"):
+        fit.reset_pulse(table, differences, 1.8, "missing")
+    table = detector_table(differences, 400e-12)
+    table["v(up)"] = np.roll(table["v(up)"], -3000)
+    with pytest.raises(fit.SimulationError, match="never high together"):
+        fit.reset_pulse(table, differences, 1.8, "apart")
+
+
+def test_parameter_file_names_its_amplifier_netlist(tmp_path):
+    merged = fit.MERGED.read_text()
+    (tmp_path / "drawn.spice").write_text("* cells\n" + merged + "\n.subckt pfd a b\n.ends\n")
+    assert "merged extraction, build/layout/ta_merged.spice" in fit.netlist_line(tmp_path / "drawn.spice")
+    assert "is not build/layout/ta_merged.spice" in fit.netlist_line(ROOT / "analog/ta.spice")
+    (tmp_path / "none.spice").write_text(".subckt pfd a b\n.ends\n")
+    with pytest.raises(fit.SimulationError, match="no ta subcircuit"):
+        fit.netlist_line(tmp_path / "none.spice")

@@ -35,17 +35,21 @@ def test_closed_loop_shaping_follows_its_asymptotes():
     gain, current = params["ta_gain"], code * params["pump_unit"]
     c1, c2 = params["filter_c1"], params["filter_c2"]
     low, high = np.array([1e3, 2e3]), np.array([1e9, 2e9])
+    # the sampled loop ends at half the reference frequency, so the far asymptotes take the continuous loop
+    continuous = noise.Loop(gain, current, params["filter_r"], c1, c2, kvco, ratio, 0.0, 0.0).open_loop(high)
+    with pytest.raises(ValueError, match="half of"):
+        noise.loop_gain(high, params, code, ratio, kvco)
 
     # the oscillator sees a high-pass: |1/G|^2 far below the bandwidth, falling 40 dB a decade, and 1 far above
     vco_low = noise.vco_shaping(noise.loop_gain(low, params, code, ratio, kvco))
     asymptote = (ratio * (2 * np.pi * low) ** 2 * (c1 + c2) / (gain * current * kvco)) ** 2
     assert vco_low == pytest.approx(asymptote, rel=0.02)
     assert vco_low[1] / vco_low[0] == pytest.approx(16, rel=0.02)
-    assert noise.vco_shaping(noise.loop_gain(high, params, code, ratio, kvco)) == pytest.approx(1, abs=1e-3)
+    assert noise.vco_shaping(continuous) == pytest.approx(1, abs=1e-3)
 
     # the reference sees a low-pass: 1 far below, and |G|^2 beyond the filter's pole
     assert noise.reference_shaping(noise.loop_gain(low, params, code, ratio, kvco)) == pytest.approx(1, abs=1e-3)
-    reference_high = noise.reference_shaping(noise.loop_gain(high, params, code, ratio, kvco))
+    reference_high = noise.reference_shaping(continuous)
     asymptote = (gain * current * kvco / (ratio * (2 * np.pi * high) ** 2 * c2)) ** 2
     assert reference_high == pytest.approx(asymptote, rel=0.02)
     assert reference_high[0] / reference_high[1] == pytest.approx(16, rel=0.02)
@@ -133,6 +137,13 @@ def test_missing_or_garbled_input_fails():
         noise.jitter("unused", 1.8, params | {"ta_gain": "six"}, 9, 36)
     with pytest.raises(ValueError):
         noise.jitter("unused", 1.8, params, 9, 0)
+    for name in ("reset_pulse", "ta_delay"):
+        with pytest.raises(ValueError, match=f"lack {name}"):
+            noise.jitter("unused", 1.8, {key: value for key, value in params.items() if key != name}, 9, 36)
+    with pytest.raises(ValueError, match="reset_pulse is -4.2e-10"):
+        noise.jitter("unused", 1.8, params | {"reset_pulse": -4.2e-10}, 9, 36)
+    with pytest.raises(ValueError, match="amplifier delay must not be negative"):
+        noise.loop_gain(np.array([1e6]), params | {"ta_delay": -5e-9}, 36, 20, 641e6)
     with pytest.raises(ValueError):
         noise.lock_point(params, 0, 20)
     with pytest.raises(noise.SimulationError):
@@ -154,3 +165,10 @@ def test_lock_point_lies_on_the_band_fit():
     assert kvco == pytest.approx(k1, rel=1e-9)
     # a higher band locks lower in the window
     assert noise.lock_point(params, 10, 20)[0] < vtune
+
+
+def test_nominal_parameters_carry_each_corners_delays():
+    slow, _, _ = noise.nominal_params("slow")
+    fast, _, _ = noise.nominal_params("fast")
+    assert (slow["ta_delay"], slow["divider_delay"], slow["reset_pulse"]) == (7.23e-9, 680e-12, 538e-12)
+    assert (fast["ta_delay"], fast["divider_delay"], fast["reset_pulse"]) == (4.10e-9, 395e-12, 294e-12)

@@ -7,26 +7,28 @@ The model loop (model/behaviour.py) is the PLL in phase-domain form in ngspice. 
 | block | form | equation or behaviour |
 |---|---|---|
 | reference | pulse source, 0.5 ns ramps, 50 Ω into the 1 pF pad | crosses vdd/2 at the source delay plus 0.30 ns |
-| detector | adc_bridge at vdd/2, two d_dff with data high, d_and reset | up on a reference edge, dn on a divided edge, both cleared by the reset once both are set |
+| detector | adc_bridge at vdd/2, a d_buffer on each input, two d_dff with data high, d_and reset | up on a reference edge ta_delay after it crosses, dn on a divided edge divider_delay + ta_delay after the oscillator's divided phase crosses, both cleared by the reset once both are set |
 | amplifier and pump | B source into vctrl, driven through dac_bridge by the detector's single-sided states | i = code·pump_unit·(A·(s_up − s_dn) − (A − 1)·(l_up − l_dn)) + pump_offset |
 | filter | model/filter.va | I(vctrl, zero) = V/R, C1 from zero to vss, C2 from vctrl to vss |
-| oscillator and divider | model/oscillator.va, ratio = N | f(v) = f0 + k1·d + k2·d² + k3·d³, d = v − tune_v0, divided phase advances at f(v)/N |
+| oscillator and divider | model/oscillator.va, ratio = N, out node osc_div | f(v) = f0 + k1·d + k2·d² + k3·d³, d = v − tune_v0, divided phase advances at f(v)/N |
 
 Here s_up is up set while dn is clear, and l_up is s_up while a copy of it delayed by ta_range_late is also set (likewise for dn with ta_range_early). Up is the divided edge late, Δ > 0. The pump therefore gives A times the code current for the first range of a single-sided state and the code current alone after it. The charge of one cycle is code·pump_unit·T_A(Δ), with T_A(Δ) = A·Δ for |Δ| up to the range r of its side and A·r + (|Δ| − r) with the sign of Δ beyond it. This is the amplifier's output difference as the loop parameter file defines it (gain ta_gain, unity slope beyond the range of each side). During the reset overlap both flops are set, so neither state is single-sided and the pump gives no current. pump_offset flows all the time.
 
-The oscillator's out node is the divided clock. Its phase-domain core is a limited quadrature pair whose angular frequency is 2π·f(v)/N, so the divided period at a fixed control voltage is N/f(v) exactly. A short ngspice run of the deck at 0.7 V in band 9 of the tt file gives a divided period 1.7·10⁻⁷ above N/f(v) (tests/test_behaviour.py).
+The oscillator's out node osc_div is the divided phase before the divider's delay. The divider's output edges, which the phase errors are read on as the loop bench reads them on div, are the crossings of osc_div plus divider_delay. Its phase-domain core is a limited quadrature pair whose angular frequency is 2π·f(v)/N, so the divided period at a fixed control voltage is N/f(v) exactly. A short ngspice run of the deck at 0.7 V in band 9 of the tt file gives a divided period 1.7·10⁻⁷ above N/f(v) (tests/test_behaviour.py).
 
 ## Delays
 
-Every XSPICE delay is given. Up and dn pass through the same models, so each delay is common to both sides and cancels in the charge.
+Every XSPICE delay is given. Up and dn pass through the same models, so each delay is common to both sides and cancels in the charge. The loop's own delays come from the parameter file. Both inputs pass the amplifier's delay at zero input (ta_delay), and the divided input also the divider's (divider_delay), in one d_buffer a side. These delay the pump's charge against the phase error, as in the transistor loop. The detector acts on edges, so the loop is sampled once a reference period by its construction and takes no sampling term. Before this the model had only the 1 ps gate delays and the reset pulse, so no delay is counted twice.
 
 | element | delay |
 |---|---|
 | adc_bridge, rise and fall | 1 ps |
+| d_buffer of the reference input, rise and fall | ta_delay |
+| d_buffer of the divided input, rise and fall | divider_delay + ta_delay |
 | d_dff clock, set, reset, rise and fall | 1 ps each |
 | d_and of the single-sided states, rise and fall | 1 ps |
 | d_buffer of each side's range, rise and fall | ta_range_late (up), ta_range_early (dn) |
-| d_and of the reset, rise | 419.5 ps, so that up and dn overlap for the 421.5 ps reset pulse of the detector bench (tt) |
+| d_and of the reset, rise | reset_pulse − 2 ps, so that up and dn overlap for the parameter file's reset pulse |
 | d_and of the reset, fall | 1 ps |
 | dac_bridge ramps | 1 ps |
 
@@ -36,7 +38,7 @@ A run with the flop outputs brought out through the same dac_bridge showed an ov
 
 `phase_step(folder, params, band, code, ratio, initial_error, stop, control=None, step=5e-12, name="phase_step")` runs the model from the loop bench's preset state. params is a parameter dict or the path of a parameter file. The band and pump code are preset, vctrl and the zero node start at control (by default the band's lock voltage from the fitted curve, nearest tune_v0 in 0.45 to 1.25 V) and the reference is placed initial_error ahead of the first divided edge. That edge is found by a first run of the same deck with the pump off. The function returns the reference edges, the phase error at each of them (nearest divided edge minus reference edge, as the loop bench measures it), both settling measures, the first and last error, the largest error of the opposite sign (undershoot), and CPU figures.
 
-The model's first error comes out about 3 ps below initial_error, because its pump starts at the reference edge and speeds the oscillator before the first divided edge. The transistor loop's pump starts after the amplifier's delay (3.75 ns at tt), which the model does not carry.
+The model's first error came out about 3 ps below initial_error while its pump started at the reference edge and sped the oscillator before the first divided edge. The pump now starts after ta_delay, as the transistor loop's does.
 
 ## Settling measures
 
@@ -70,6 +72,8 @@ The tt row with a 1 ns start is `make phase-step`, which runs `python3 model/beh
 
 Halving the model's largest step to 2.5 ps (tt, 1 ns) moved the 10% crossing from 161.909 to 161.932 ns and left the ±100 ps measure at 193.9 ns. The margin of the 20% row at tt is 28.8 − 18.1 = 10.6 ns, so the step is converged.
 
+With the delays (ta_delay 3.75 ns, divider_delay 508 ps and reset_pulse 421.5 ps in tests/cases/behaviour_tt.params) `make phase-step` reads a first error of 1001.1 ps, a 10% crossing of 161.7 ns against 143.8 ns (12.4%), an undershoot of −94.8 ps and a ±100 ps time of 194.4 ns, in 4.4 s of CPU (development run of the same command into a run folder of its own). The table above ran before the delays.
+
 The model agrees within 20% at tt and slow and misses at fast by 41 to 45%. The cause is the first amplifier's gain curve. Its gain is 4.87 at fast near zero input (amplifier bench, ±20 ps), but the charge that the transistor run gave each cycle, counted on the measured capacitances, is 6.1 to 7.5 times the code current for differences of 100 to 600 ps. At tt it is 5.8 to 6.0 between 400 and 600 ps against 5.19 near zero, which is the 11 to 13% at tt, and at slow it follows 5.46 with the 896 ps range closely. A diagnostic run at fast with ta_gain 6.5 and ta_range 537 ps (the chord of the transistor run's first cycles, not a parameter of any file) gave 150.5 ns against 143.6 ns (4.8%) and an undershoot of −116.1 ps against −118.0 ps, so the loop equations hold and the miss lies in describing a non-linear amplifier by its gain near zero. With ta_range 763 ps, which the transistor run's first cycle implies at gain 4.87 (3.90 ns out for 945 ps in), the fast model reads 175.7 ns (22.3%).
 
 ## Calling it from the loop bench
@@ -88,7 +92,7 @@ Here errors are the settling run's phase errors and stop is its end, half a peri
 
 ## Limits of the model
 
-The loop parameter file has no term for the amplifier's output offset or delay. The offset moves the final error and the undershoot by about 25 ps at tt and, through the ±100 ps measure, the settling time from 194 to 534 ns. It enters the tt file above only through pump_offset. The amplifier's gain is constant up to the range of each side. The reset pulse is the tt detector figure at every corner, which does not move the charge.
+The loop parameter file has no term for the amplifier's output offset. The offset moves the final error and the undershoot by about 25 ps at tt and, through the ±100 ps measure, the settling time from 194 to 534 ns. It enters the tt file above only through pump_offset. The amplifier's gain is constant up to the range of each side. The reset pulse is the fit's measure at the corner, which does not move the charge. The tables above ran before the model carried the delays.
 
 The loop bench fits the parameter file at its corner with model/fit.py and runs phase_step itself (doc/notes/model.md).
 

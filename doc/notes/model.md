@@ -8,7 +8,65 @@ The time amplifier multiplies the phase error by A before the detector, so the d
 
 L(s) = A·Icp·Kvco·Z(s) / (N·s), Z(s) = (1 + s·R·C1) / (s·(C1 + C2)·(1 + s·R·C1·C2/(C1 + C2))),
 
-with Icp = code × pump_unit in amplify mode. The bandwidth is the frequency where |L| = 1. The closed loop is L/(1 + L). Its −3 dB frequency is the highest frequency where it falls through 1/√2, and the peaking is its largest magnitude in dB. Every figure is taken at each N from 16 to 24, and the bench prints the smallest and largest crossover and −3 dB frequency and the largest peaking.
+with Icp = code × pump_unit in amplify mode, times the loop's delays (section "Delays"). The bandwidth is the frequency where |L| = 1. The closed loop is L/(1 + L). Its −3 dB frequency is the highest frequency where it falls through 1/√2, and the peaking is its largest magnitude in dB. Every figure is taken at each N from 16 to 24, and the bench prints the smallest and largest crossover and −3 dB frequency and the largest peaking.
+
+## Delays
+
+The loop carries three delays between the phase error and the pump's charge. The amplifier passes both edges 5 to 7 ns late (ta_delay), the divider's edge follows the oscillator's by about half a nanosecond (divider_delay), and the detector samples the error once a reference period T. The amplifier and divider delays are a pure delay, exp(−s·τ) with τ = ta_delay + divider_delay. ta_delay is the fit's own measure at the corner and temperature, from the amplifier run that also gives the gain. divider_delay is the divider bench's figure at the corner, since the fit runs the divider only inside the tuning scans, where its delay is not read, and half a nanosecond is 0.4° at 2.4 MHz.
+
+The detector's sampling is taken in its discrete-time form. The pump gives each cycle's charge in a pulse of a few hundred picoseconds after the amplified edges, which is an impulse on the scale of T, so the sampled loop is L_T(f) = Σ L(f + k/T) over the images k (the z-transform of the loop's response to one charge, exact for a delay inside the period), up to half the reference frequency. model/loop_gain.py sums 400 images on each side. With C2 each image falls as the cube of its order, and without C2 the sum matches the closed form of the z-transform within 10⁻⁴ at 2 MHz (tests/test_model.py). The half-period approximation exp(−s·T/2) is the phase of a zero-order hold, a pump whose charge were spread over the whole period. It takes 360·f·T/2 degrees off the margin, 7.4° at 2.06 MHz, while the sampled loop of the same parameters differs from the continuous one by less than 0.5° at the crossovers of all three corners (table below). C2 and R already round the loop's response to one charge over about one period (R·C1·C2/(C1 + C2) is 19 ns at tt), so the sampling adds little lag at a crossover of a twenty-fifth of the reference. The half-period form would understate the margin by about 7°, so the model does not use it.
+
+| loop at N = 20, the model bench runs of section "Delays at each corner" | continuous, with τ | sampled, with τ | continuous, with τ and exp(−s·T/2) |
+|---|---|---|---|
+| tt, band 9, code 35, 718 MHz/V, τ = 5.89 ns | 64.28° at 2.062 MHz | 64.50° at 2.061 MHz | 56.86° |
+| slow, band 13, code 43, 644 MHz/V, τ = 7.92 ns | 58.46° at 2.288 MHz | 58.93° at 2.283 MHz | 50.22° |
+| fast, band 3, code 31, 743 MHz/V, τ = 4.50 ns | 66.37° at 1.876 MHz | 66.28° at 1.879 MHz | 59.62° |
+
+The behavioural loop is sampled by its own construction, since its detector acts on edges, so it takes the amplifier and divider delays alone (doc/notes/behaviour.md, section "Delays"). A pure delay leaves |L| as it is, so the crossover, the trim's centring constant and the codes do not move with it. The phase margin, the closed-loop −3 dB frequency, the peaking and the jitter estimate do.
+
+A parameter file without ta_delay, divider_delay or reset_pulse fails to read, and a negative delay stops the loop model, the behavioural loop and the jitter estimate.
+
+The behavioural loop, which acts on edges with the same delays, bears the sampled form out. A phase step of 100 ps at slow, N = 24, band 15, code 48 on the slow run's parameters below with pump_offset set to zero (model/behaviour.py's phase_step, development run) gave errors of 42.3, −2.9 and −11.5 ps at the 3rd, 6th and 9th cycle. The sampled form's recursion gives 42.0, −4.3 and −13.2 ps, the continuous loop with τ and exp(−s·T/2) 65.1, −3.0 and −22.7 ps, and the continuous loop with τ alone 54.0, 0.0 and −13.5 ps. The largest undershoot is 11.5% of the step in the behavioural loop, 13.2% in the sampled form and 22.7% in the half-period form.
+
+### Delays at each corner
+
+The runs are `signoff sim model/params/fit.toml model --corner C --out /work/runs/model/C` on the working tree, development runs, one corner at a time, the amplifier as its merged extraction and the other blocks schematic. "Without" is the same run's loop at the same bands and codes without the delays and the sampling, which the bench prints beside each figure (phase_margin_no_delay_nN_deg and the rest).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| ta_delay, the fit's amplifier run | 5.383 ns | 7.236 ns | 4.101 ns |
+| divider_delay, divider bench | 0.508 ns | 0.680 ns | 0.395 ns |
+| reset_pulse, the fit's amplifier run | 416.8 ps | 558.6 ps | 315.1 ps |
+| lowest crossover, N, and its phase margin with and without the delays | 1.989 MHz, N = 16, 64.85° and 68.85° | 2.106 MHz, N = 18, 60.42° and 66.01° | 1.725 MHz, N = 16, 66.36° and 69.23° |
+| highest crossover, N, and its phase margin with and without the delays | 2.104 MHz, N = 24, 64.29° and 68.52° | 2.390 MHz, N = 24, 58.01° and 64.34° | 1.935 MHz, N = 22, 66.22° and 69.44° |
+| the same two margins with exp(−s·T/2) in place of the sampled form, for comparison | 57.47° and 56.49° | 52.40° and 48.88° | 60.24° and 59.36° |
+| peaking, worst N, with and without the delays | 0.934 and 0.881 dB | 0.742 and 0.671 dB | 1.299 and 1.244 dB |
+| closed-loop −3 dB, lowest and highest over N, with the delays | 3.159 and 3.387 MHz | 3.606 and 4.183 MHz | 2.552 and 2.913 MHz |
+| the same without the delays | 2.877 and 3.070 MHz | 3.228 and 3.742 MHz | 2.390 and 2.699 MHz |
+| trim constant that centres N = 20 on 1.91 MHz, with and without the delays | 172.57 and 172.51 | 155.14 and 154.83 | 187.67 and 188.01 |
+| wall time of the command | 4.8 min | 3.7 min | 4.8 min |
+
+The reset pulse is read on the detector that the amplifier drives, with the top netlist's 6 fF of wire and 2.2 fF of pump gate on each output. The pfd bench gives 421.5 ps at tt with 14.5 fF on each output, and 538 and 294 ps at slow and fast in its runs before the clear input was added.
+
+The crossovers, bands, codes and lock times are those of the CI run of commit 23fcb63 within 0.3%, since a pure delay does not change |L| and the sampled form moves it by less than 0.3% at the crossover. The margins fall by 3 to 6°, at slow most, and the worst peaking rises by 0.05 to 0.07 dB. With the half-period approximation the worst peaking would read 1.074, 1.644 and 1.444 dB, and slow would miss the 1.5 dB stretch limit on the approximation alone.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| bandwidth_low, bw_min_mhz | at least 1.3 MHz | 1.989 | 2.106 | 1.725 |
+| bandwidth_high, bw_max_mhz | at most 2.8 MHz | 2.104 | 2.390 | 1.935 |
+| peaking (stretch) | at most 1.5 dB | 0.934 | 0.742 | 1.299 |
+| lock_time | at most 25 µs | 19.04 | 19.40 | 19.16 |
+| jitter, at the lowest trimmed crossover | at most 10 ps | 9.148 (code 31, trim at −40 °C) | 10.30 (missed, code 33, trim at −40 °C) | 7.853 (own code 31) |
+| jitter at the corner's own trim | | 8.614 | 9.202 | 7.853 |
+| jitter_stretch | at most 8 ps | 9.148 (missed) | 10.30 (missed) | 7.853 |
+| bands and codes at N = 16, 20, 24 | | 4/33, 9/35, 12/37 | 9/41, 13/43, 15/48 | 0/27, 3/31, 8/31 |
+| acquisition with the boost mismatch, fast | | | | locked, 18.24 µs |
+
+The jitter estimate at the same band and code without the delays and the sampling is 8.836 ps at tt, 9.843 ps at slow and 7.626 ps at fast (model/noise.py's jitter with the loop's delays set to zero, `signoff sim` of a development configuration that includes signoff/nunta.toml, on the parameter files of the runs above). The delays raise the closed loop's peaking near 2 to 3 MHz, where the oscillator's mirror noise meets the loop, and so take the jitter at slow over the 10 ps limit.
+
+### Parameter file at tt
+
+model/params/tt.params, the logic bench's loop parameters, is the fit at tt on the merged extraction of the drawn amplifier (`signoff sim model/params/fit.toml fit --corner tt`, the command of `make model-params`, into a run folder of its own and copied as the make target copies it). model/params/fit.toml includes signoff/nunta.toml, whose [[cell]] ta entry names build/layout/ta_merged.spice, and the fit writes a comment line that names the amplifier's netlist after comparing the corner netlist's ta subcircuit with that file. Against the file fitted on the schematic amplifier only the amplifier's figures moved: ta_gain 5.493 to 5.951, ta_range_late 638.3 to 594.8 ps, ta_range_early 441.7 to 608.0 ps, and the new ta_delay 5.383 ns, divider_delay 508 ps and reset_pulse 416.8 ps. Every other value came out the same to its last digit. tests/cases/logic_params_boundary.txt and logic_params_unreachable.txt are generated again from it by tests/cases/logic_params.py. `python3 benches/logic.py` then passed all 9 cases with no reset unknowns (cold starts at N = 16, 20 and 24 locked in 18.66, 18.50 and 18.90 µs in bands 4, 9 and 12 with codes 33, 35 and 37, 40 s of CPU). The logic's loop model (tb/loop_model.sv) reads and checks the three new names and does not apply them, since it steps the loop cycle by cycle.
 
 ## Parameters and how each is measured
 
@@ -27,6 +85,9 @@ Every run is a transistor run of the corner's schematic netlist through $SIGNOFF
 | bias_start | the same circuit with enable rising from zero current | time from enable until ibias stays within 0.8 mV (1% of its current) and every tap within 2 mV |
 | ta_gain | amplifier with the reference through 50 Ω, 0.5 ns edges and the 1 pF pad, the divided edge through the divider's output stage, the detector, the TDC's input stages and the pump's switch gates as loads | slope of the output difference over the pin differences near ±20 ps |
 | ta_range_late, ta_range_early | the same run, pin differences of +1.2 ns (divided late) and −1.2 ns (divided early) | (\|output − offset\| − \|input\|)/(A − 1), each side its own |
+| ta_delay | the same run | mean of the reference path's and the divided path's delay, pin to output, at zero input on the line through the ±20 ps points, as the drawn bench reads it |
+| reset_pulse | the same run, the detector behind the amplifier with its wire loads and the pump's switch gates | time that up and dn are high together, from the later rise to the earlier fall, mean over the ±20 ps cycles |
+| divider_delay | divider bench on the schematic at the corner (divider note, section "Results") | osc rising edge to div rising edge at 1 GHz: 508, 680 and 395 ps at tt, slow and fast, the corner's figure at its temperature ends too |
 | tdc_tap | TDC with its code loads, started 3 ns ahead of its stop | (tap 47 crossing − tap 0 crossing)/47 |
 | reference_period, tdc_taps, tune_v0, divider_min | design values | 20 ns, 48, 0.85 V, 16 |
 
@@ -50,6 +111,7 @@ A ratio whose cold start ends without lock or with cal_fail has no loop to judge
 | lock_time_us | longest cold start to the lock flag over N |
 | jitter_ps | random jitter estimate at 1.0 GHz, with each source's share printed beside it |
 | bw_nN_mhz, bw3db_nN_mhz, peaking_nN_db, phase_margin_nN_deg, band_nN, trim_code_nN, vctrl_nN, kvco_nN_mhz_per_v, lock_time_nN_us | each N |
+| phase_margin_no_delay_nN_deg, peaking_no_delay_nN_db, bw3db_no_delay_nN_mhz | each N, the same loop without its delays and sampling, for comparison |
 | trim_k_centre, trim_code_centre | the trim constant and the unrounded code that put the crossover on 1.91 MHz at N = 20 in the band the logic chose |
 | param_*, fit_* | the fitted parameters and the fit's side figures (picked bands, drawn R and C1, C2 above the pole, amplifier offset and range on each side, pump currents) |
 | bw_trim_cold_hot_min_mhz, _max_mhz, peaking_trim_cold_hot_db, trim_cold_hot_ok | trim at −40 °C, loop at 125 °C |
@@ -92,6 +154,10 @@ Without --model the loop bench keeps its settling and transistor runs and fits t
 Both checks ran once at tt on the netlists of an earlier run, before the oscillator's flicker revision (scratch runs in build/model/exp).
 
 ## Design failures
+
+With the amplifier's and divider's delays in the loop the jitter estimate at slow rose from 9.84 to 10.30 ps, over the 10 ps limit of the jitter row, at the code trimmed at −40 °C (N = 20, band 13, code 33, crossover 1.80 MHz). The cause is the 6° of margin that the 7.9 ns of delay takes at slow's crossover, which raises the closed loop's gain where the mirror noise of the oscillator's bias meets the loop. No fix is made yet. The row is open.
+
+A first form of the delay in model/loop_gain.py took exp(−s·T/2) for the detector's sampling, before any bench ran on it. On the slow run's parameters it takes a further 7 to 9° of margin and gives 1.644 dB of peaking, against the 1.5 dB stretch limit, while the behavioural loop's phase step at slow undershot by 11.5% where that form predicts 22.7%. The sampled form, which the loop model now uses, predicts 13.2%.
 
 The first fit read R from the real part of the admittance at 50 MHz and gave 15.2 kΩ against 18.06 kΩ in the filter's own ac check (tt). Above the pole the stray conductance at vctrl is a sixth of 1/R. R is now taken near the crossover, at 2 MHz, where that conductance is negligible.
 

@@ -16,9 +16,9 @@ where the first sum is the noise near the carrier's harmonics (the device's whol
 
 **Tune path.** Replica starvers (copies of `Xnstarve1` and `Xpstarve1` with their drains held at 0.3 V and vdd − 0.3 V) carry the starved current of the held ring. `.noise` of each replica current, input at `vtune`, refers each tune-path device to an equivalent `vtune` noise. The n and p replicas are weighted equally, so a device that moves both currents counts once. The frequency noise is Kvco² S_v(f), with Kvco the slope of the parameter file's fit at the lock voltage, and L = Kvco² S_v / (2 f²). The groups are the tune device, the tune resistor, the floor device and its resistor (oscillator floor), the lvt pfet sum mirror, the nbias mirror (`Xndiode` and `Xncopy`) and the pbias diode.
 
-**Loop sources.** The pump runs with the bias block, code `code`, boost and hold off, both branches on and vctrl held at the lock voltage. Its output current noise S_i reaches vctrl only while the detector's reset pulse holds both branches on, 421.5 ps of each 20 ns cycle (pfd bench, tt). The pump is referred to the amplifier's input as time, S_t = d S_i (T_ref / (A I_cp))². Gate edges use one chain cell of the amplifier held at mid-supply with its input high: its drain current noise and current from `.noise` in fast and slow mode give per edge S_t = S_w τ / (I² f_s) + (τ/I)² S_fl(f), with τ the first cut's cell delay (NUNTA architecture, Time amplifier: 39 ps tt, 56 ps slow, 29 ps fast, and A times that in slow mode) and f_s the rate at which the edge is sampled. The reference receiver's first gate integrates over the pad's 0.5 ns edge. The counts are 12 input edges (receivers and flags of both inputs, the divider's retiming flop), 24 fast chain edges not divided, 24 slow chain edges divided by A, 4 detector edges divided by A, and 3 output buffer edges after the loop. The filter resistor is 4kTR in series with C1, seen at vctrl through C1/(C1 + C2 + sRC1C2).
+**Loop sources.** The pump runs with the bias block, code `code`, boost and hold off, both branches on and vctrl held at the lock voltage. Its output current noise S_i reaches vctrl only while the detector's reset pulse holds both branches on, reset_pulse of each 20 ns cycle. reset_pulse is the parameter file's, which model/fit.py measures at the corner on the detector behind the amplifier in the amplifier run (doc/notes/model.md). Without a parameter file the script takes the detector bench's figure at the corner (421.5, 538 and 294 ps at tt, slow and fast). The pump is referred to the amplifier's input as time, S_t = d S_i (T_ref / (A I_cp))². Gate edges use one chain cell of the amplifier held at mid-supply with its input high: its drain current noise and current from `.noise` in fast and slow mode give per edge S_t = S_w τ / (I² f_s) + (τ/I)² S_fl(f), with τ the first cut's cell delay (NUNTA architecture, Time amplifier: 39 ps tt, 56 ps slow, 29 ps fast, and A times that in slow mode) and f_s the rate at which the edge is sampled. The reference receiver's first gate integrates over the pad's 0.5 ns edge. The counts are 12 input edges (receivers and flags of both inputs, the divider's retiming flop), 24 fast chain edges not divided, 24 slow chain edges divided by A, 4 detector edges divided by A, and 3 output buffer edges after the loop. The filter resistor is 4kTR in series with C1, seen at vctrl through C1/(C1 + C2 + sRC1C2).
 
-**Loop shaping.** The open loop is the model's, G(s) = A I_cp Z(s) Kvco / (N s) with Z = 1/(sC2) in parallel with R + 1/(sC1) (model/loop_gain.py). The oscillator's sources pass |1/(1+G)|², the time sources |G/(1+G)|² and then L = (2π f0)² S_t / 2. The output buffer is not shaped. Jitter is √(2∫L df) / (2π f0) over 10 kHz to 25 MHz.
+**Loop shaping.** The open loop is the model's, G(s) = A I_cp Z(s) Kvco / (N s) exp(−s τ) with Z = 1/(sC2) in parallel with R + 1/(sC1), sampled once a reference period (model/loop_gain.py, and doc/notes/model.md, section "Delays"). τ is the amplifier's delay at zero input and the divider's. The sampled loop ends at half the reference frequency, which is the top of the integration band. The oscillator's sources pass |1/(1+G)|², the time sources |G/(1+G)|² and then L = (2π f0)² S_t / 2. The output buffer is not shaped. Jitter is √(2∫L df) / (2π f0) over 10 kHz to 25 MHz.
 
 | source | simulated or estimated |
 |---|---|
@@ -83,6 +83,20 @@ The specification takes the jitter at the lowest crossover that the corner's tri
 
 `signoff sim` of the model bench at slow on this revision (development run, extracted amplifier) gave 8.664 ps at the corner's own trim (code 43, crossover 2.288 MHz) and 9.836 ps at the code that the logic trims at −40 °C (code 33, 1.801 MHz), where the sum mirror gives 6.49 ps and the nbias mirror 6.08 ps. The figure meets 10 ps with 0.16 ps to spare and misses the 8 ps stretch row. The trim sets its code from the oscillator's counts alone, so the amplifier's gain of 6.44 at slow on this revision, against 5.84 before, raises the crossover at every code.
 
+### With the loop's delays
+
+The loop now carries the amplifier's delay at zero input, the divider's delay and the detector's sampling (doc/notes/model.md, section "Delays"), and the pump's gating takes the reset pulse that the fit measures at the corner. The model bench at each corner (`signoff sim model/params/fit.toml model --corner C`, development runs on the working tree) gives the figures below, and the same budget at the same band and code with the delays set to zero gives the column beside them.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| jitter_ps, at the lowest trimmed crossover | 9.148 ps, code 31 trimmed at −40 °C | 10.30 ps, code 33 trimmed at −40 °C | 7.853 ps, the own code 31 |
+| the same without the delays | 8.836 ps | 9.843 ps | 7.626 ps |
+| jitter at the corner's own trim | 8.614 ps | 9.202 ps | 7.853 ps |
+| sum mirror and nbias mirror (starver_mirror_n) there | 6.01 and 5.69 ps | 6.82 and 6.32 ps | 5.11 and 4.96 ps |
+| reset pulse in the pump's gating | 416.8 ps | 558.6 ps | 315.1 ps |
+
+The delays add 0.3 to 0.5 ps, through the closed loop's peaking, and the estimate at slow misses the 10 ps row. The 8 ps stretch row is missed at tt and slow and met at fast.
+
 The plot is doc/phase_noise.png, generated by `make noise-plot` with model/noise.py on model/params/tt.params at band 9 and code 35, which gives 8.65 ps at tt.
 
 ## Narrower bands
@@ -107,4 +121,4 @@ At tt, 400 steps a cycle in the kick run against 200 moved the ISF rms from 1.97
 
 ## Failure handling
 
-The script fails, with no figures, on a missing or garbled parameter, a band whose fit does not reach the target inside 0.45 to 1.25 V, a ring that gives too few edges, a segment with fewer than three usable edges, kicks of twice the charge that depart by more than 15% of the largest sensitivity, ring2's kicks that depart from ring1's shifted ISF by more than 15%, a noise run without device vectors or with a truncated raw file, a pump deck whose bias did not start, and any ngspice error. tests/test_noise.py holds the known answers: a flat −100 dBc/Hz over 10 kHz to 25 MHz is 11.25 ps at 1 GHz, a 1/f² spectrum integrates to its closed form, the oscillator's shaping falls 40 dB a decade to |1/G|² below the bandwidth and the reference's to |G|² above it, and synthetic edge trains return their kick shifts with sign and order, also under a slow drift of the period.
+The script fails, with no figures, on a missing or garbled parameter, a band whose fit does not reach the target inside 0.45 to 1.25 V, a ring that gives too few edges, a segment with fewer than three usable edges, kicks of twice the charge that depart by more than 15% of the largest sensitivity, ring2's kicks that depart from ring1's shifted ISF by more than 15%, a noise run without device vectors or with a truncated raw file, a pump deck whose bias did not start, and any ngspice error. tests/test_noise.py holds the known answers: a flat −100 dBc/Hz over 10 kHz to 25 MHz is 11.25 ps at 1 GHz, a 1/f² spectrum integrates to its closed form, the oscillator's shaping falls 40 dB a decade to |1/G|² below the bandwidth and the reference's to |G|² above it (on the loop without sampling, since the sampled loop ends at half the reference frequency), and synthetic edge trains return their kick shifts with sign and order, also under a slow drift of the period.
