@@ -554,6 +554,40 @@ def step(standins):
     return f"{largest / STEP_DIVISOR:.6g}"
 
 
+# The amplifier's chains run from its input edges to its output edges 4 to 7 ns later, and in acquisition the
+# divided edge comes up to 1 ns after the reference, so the fine step spans this window about each reference edge.
+FINE_WINDOW = (-1.5e-9, 9e-9)
+FINE_RAMP = 0.1e-9
+# largest step in the window; none leaves the whole run at the largest step
+FINE_STEP = None
+# the clock's rate outside the window, too slow to cut any step
+QUIET_RATE = 1e8
+
+
+def fine_clock(first_edge, cycles, fine_step, window=FINE_WINDOW, period=REFERENCE_PERIOD):
+    """A triangle clock that runs at one cycle a fine step through the window about each reference edge and idles
+    elsewhere. Its corners are temporary breakpoints, onto which ngspice cuts its step without restarting it small
+    as after a source's breakpoint, so the step stays at most the fine step in the window and returns to the
+    largest step in the rest of the cycle."""
+    fine_step = float(fine_step)
+    if not (np.isfinite(fine_step) and 0 < fine_step < window[1] - window[0] < period - 2 * FINE_RAMP):
+        raise SimulationError(f"a fine step of {fine_step!r} s does not fit the window {window}")
+    if first_edge + window[0] - FINE_RAMP <= 0:
+        raise SimulationError(f"the window about the first edge at {first_edge:.4g} s starts before the run")
+    points = ["0 0"]
+    for cycle in range(cycles):
+        start = first_edge + cycle * period + window[0]
+        stop = first_edge + cycle * period + window[1]
+        for time, level in ((start - FINE_RAMP, 0), (start, 1), (stop, 1), (stop + FINE_RAMP, 0)):
+            points.append(f"{time:.12g} {level}")
+    rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return ("vfine_window fine_window 0 pwl(" + "\n+ ".join(rows) + ")\n"
+            "afine fine_window fine_clock fine_clock\n"
+            f".model fine_clock triangle(cntl_array=[0 1] freq_array=[{QUIET_RATE:g} {1 / fine_step:.6e}] "
+            "out_low=0 out_high=1 duty_cycle=0.5)\n"
+            "rfine fine_clock 0 1k\n")
+
+
 def edges_of(table, vdd):
     reference = measure.crossings(table["time"], table["v(ref_in)"], vdd / 2)
     divided = measure.crossings(table["time"], table["v(div)"], vdd / 2)
@@ -580,6 +614,8 @@ def settling(folder, vdd, fit, standins, osdi, cycles, name="settling"):
     delay = lead - INITIAL_ERROR - REFERENCE_LAG
     circuit = bench_circuit(vdd, fit, delay, standins, oscillator)
     stop = settling_stop(delay, cycles)
+    if FINE_STEP is not None:
+        circuit += fine_clock(delay + REFERENCE_LAG, cycles, FINE_STEP / STEP_DIVISOR)
     table, log = transient(folder, name, circuit, stop, ["v(ref_in)", "v(div)", "v(xnunta.vctrl)"], osdi, step(standins),
                            LOOP_OPTIONS)
     reference, divided = edges_of(table, vdd)
@@ -721,15 +757,16 @@ def cold_starts(pool, folder, parameters, label):
     return {ratio: job.result() for ratio, job in jobs.items()}
 
 
-def loop_at(fit, loop_gain, values, band, code, ratio):
-    """The loop at a divide ratio's lock point in a band, with a pump code."""
+def loop_at(fit, loop_gain, values, band, code, ratio, delays=True):
+    """The loop at a divide ratio's lock point in a band, with a pump code, with its delays or without."""
     control = fit.lock_voltage(values, band, ratio)
     if control is None:
         raise SimulationError(f"N = {ratio}: band {band} does not reach {ratio / values['reference_period'] / 1e9:g} GHz "
                               f"inside the window at {values['temperature']:g} C")
     kvco = float(fit.band_gain(values, band, control))
+    delay, period = loop_gain.loop_delays(values) if delays else (0.0, 0.0)
     loop = loop_gain.Loop(values["ta_gain"], code * values["pump_unit"], values["filter_r"], values["filter_c1"],
-                          values["filter_c2"], kvco, ratio)
+                          values["filter_c2"], kvco, ratio, delay, period)
     return loop, control, kvco
 
 
@@ -745,8 +782,11 @@ def bandwidths(fit, loop_gain, values, starts):
         if start["cal_fail"] or not start["locked"]:
             raise SimulationError(f"N = {ratio}: the cold start did not lock (cal_fail {start['cal_fail']})")
         loop, control, kvco = loop_at(fit, loop_gain, values, start["band"], start["trim_code"], ratio)
+        bare, _, _ = loop_at(fit, loop_gain, values, start["band"], start["trim_code"], ratio, delays=False)
         figures[ratio] = {"crossover": loop.crossover(), "bandwidth": loop.bandwidth(), "peaking": loop.peaking(),
-                          "margin": loop.phase_margin(), "control": control, "kvco": kvco}
+                          "margin": loop.phase_margin(), "control": control, "kvco": kvco,
+                          "margin_no_delay": bare.phase_margin(), "peaking_no_delay": bare.peaking(),
+                          "bandwidth_no_delay": bare.bandwidth()}
     return figures
 
 
@@ -822,10 +862,11 @@ def model_bench():
         own = fit.corner_temperature()
         parameters, extra = fit.Fit(folder / "fit", vdd, corner, own).start(pool).finish(pool)
         parameters_path = folder / "loop.params"
-        fit.write_parameters(parameters_path, parameters, command)
+        fit.write_parameters(parameters_path, parameters, command, fit.netlist_line())
         for key, value in extra.items():
             print_figure(f"fit_{key}", value, 6)
-        for key in ("ta_gain", "ta_range_late", "ta_range_early", "tdc_tap", "pump_unit", "pump_boost", "pump_offset", "filter_r",
+        for key in ("ta_gain", "ta_range_late", "ta_range_early", "ta_delay", "divider_delay", "reset_pulse", "tdc_tap",
+                    "pump_unit", "pump_boost", "pump_offset", "filter_r",
                     "filter_c1", "filter_c2", "vtrim_lo", "vtrim_mid", "vtrim_hi", "hold_tau", "bias_start"):
             print_figure(f"param_{key}", parameters[key], 6)
 
@@ -879,6 +920,9 @@ def model_bench():
             print_figure(f"bw3db_n{ratio}_mhz", figure["bandwidth"] / 1e6)
             print_figure(f"peaking_n{ratio}_db", figure["peaking"])
             print_figure(f"phase_margin_n{ratio}_deg", figure["margin"])
+            print_figure(f"phase_margin_no_delay_n{ratio}_deg", figure["margin_no_delay"])
+            print_figure(f"peaking_no_delay_n{ratio}_db", figure["peaking_no_delay"])
+            print_figure(f"bw3db_no_delay_n{ratio}_mhz", figure["bandwidth_no_delay"] / 1e6)
             print_figure(f"vctrl_n{ratio}", figure["control"])
             print_figure(f"kvco_n{ratio}_mhz_per_v", figure["kvco"] / 1e6)
             print_figure(f"lock_time_n{ratio}_us", start["lock_time_us"])
@@ -978,7 +1022,8 @@ def agreement_fit(folder):
 
 
 def model_agreement(folder, parameters_path, band, code, errors, stop):
-    """The behavioural loop's phase step against the settling run, on parameters fitted at this corner."""
+    """The behavioural loop's phase step against the settling run, on parameters fitted at this corner, and the
+    model's errors."""
     model_modules()
     import behaviour
     parameters = behaviour.read_params(parameters_path)
@@ -986,7 +1031,61 @@ def model_agreement(folder, parameters_path, band, code, errors, stop):
     model = result["crossing"]
     transistor = behaviour.crossing_time(errors, REFERENCE_PERIOD)
     return {"model_crossing_ns": model * 1e9, "transistor_crossing_ns": transistor * 1e9,
-            "settling_error_pct": behaviour.settling_error_pct(model, transistor)}
+            "settling_error_pct": behaviour.settling_error_pct(model, transistor)}, result["errors"]
+
+
+# the tail fit takes the cycles inside the lock window for good, at least this many
+TAIL_CYCLES = 10
+
+
+def tail_start(errors, window=100e-12):
+    """The first cycle of the tail: after the undershoot, the largest error after the first zero crossing, and
+    inside the lock window for good."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be two or more finite values")
+    outside = np.flatnonzero(np.abs(errors) > window)
+    start = outside[-1] + 1 if outside.size else 0
+    crossed = np.flatnonzero(np.sign(errors) == -np.sign(errors[0]))
+    if crossed.size:
+        first = crossed[0]
+        start = max(start, first + int(np.argmax(np.abs(errors[first:]))) + 1)
+    return int(start)
+
+
+def tail_figures(errors, window=100e-12, minimum=TAIL_CYCLES):
+    """Final value, time constant and rms residual of an exponential fitted to the errors after the undershoot
+    and inside the lock window for good."""
+    errors = np.asarray(errors, dtype=float)
+    count = errors.size - tail_start(errors, window)
+    fitted = measure.exponential_tail(errors, REFERENCE_PERIOD, int(count), minimum=minimum)
+    return {"final_fit_ps": fitted["final"] * 1e12, "tail_tau_ns": fitted["tau"] * 1e9,
+            "tail_residual_ps": fitted["residual"] * 1e12, "tail_cycles": count}
+
+
+def print_tail(prefix, errors):
+    """The tail figures under a prefix, or the reason on stderr and no figure when the fit is undecided."""
+    try:
+        figures = tail_figures(errors)
+    except ValueError as error:
+        print(f"{prefix} tail fit failed: {error}", file=sys.stderr)
+        return
+    for key, value in figures.items():
+        print(f"{prefix}_{key} = {value:.6g}")
+
+
+# Corners at which halving the settling run's steps moved its lock and agreement figures by less than a tenth of
+# their margins (doc/notes/loop.md, section "Step check on the extraction": none so far). Elsewhere locked and
+# settling_error_pct are not printed, so their rows fail.
+STEP_CHECKED = ()
+STEP_GATED = ("locked", "settling_error_pct")
+
+
+def step_checked(key, corner):
+    if key in STEP_GATED and corner not in STEP_CHECKED:
+        print(f"{key} not printed: the settling run's step is not shown converged at {corner}", file=sys.stderr)
+        return False
+    return True
 
 
 def main():
@@ -999,6 +1098,8 @@ def main():
     parser.add_argument("--skip-transistor", action="store_true")
     parser.add_argument("--skip-settling", action="store_true")
     parser.add_argument("--step-divisor", type=int, default=1)
+    parser.add_argument("--fine-step", type=float, default=None,
+                        help="largest step in ps about each edge pair of the settling run, 0 for none")
     parser.add_argument("--nominal", action="store_true",
                         help="a nominal tuning curve in place of the transistor ring's, for stand-in runs only")
     parser.add_argument("--model", action="store_true", help="the model bench: fit, cold starts and loop figures")
@@ -1006,13 +1107,16 @@ def main():
     if arguments.model:
         model_bench()
         return
-    global STEP_DIVISOR
+    global STEP_DIVISOR, FINE_STEP
     STEP_DIVISOR = arguments.step_divisor
+    if arguments.fine_step is not None:
+        FINE_STEP = arguments.fine_step * 1e-12 if arguments.fine_step > 0 else None
     standins = () if arguments.standin == "none" else tuple(arguments.standin.split(","))
     settle_cycles = arguments.settle_cycles
 
     folder = Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
+    corner = setting("SIGNOFF_CORNER")
     osdi = compile_model(folder)
 
     if arguments.nominal:
@@ -1032,9 +1136,10 @@ def main():
     print(f"fit_residual_pct = {fit['residual'] * 100:.3f}")
 
     # The runs are independent and go two at a time, one ngspice process each. The fit waits for the settling run,
-    # which ends first, so that three loop corners hold six threads (doc/notes/ci.md).
+    # which ends first, so that three loop corners hold six threads (doc/notes/ci.md). Without the transistor run
+    # the fit still waits, so that a run holds one process.
     agreement = not (arguments.skip_settling or arguments.nominal)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=1 if arguments.skip_transistor else 2) as pool:
         settled = None if arguments.skip_settling else pool.submit(
             settling, folder, vdd, fit, standins, osdi, settle_cycles)
         cycles = None if arguments.skip_transistor else pool.submit(transistor_cycles, folder, vdd, fit, osdi)
@@ -1043,15 +1148,21 @@ def main():
             figures, errors, stop = settled.result()
             np.savetxt(folder / "settling_errors.txt", errors)
             for key, value in figures.items():
-                print(f"{key if key == 'locked' else 'settling_' + key} = {value:.6g}")
+                if step_checked(key, corner):
+                    print(f"{key if key == 'locked' else 'settling_' + key} = {value:.6g}")
+            print_tail("settling", errors)
         if cycles is not None:
             for key, value in cycles.result().items():
                 print(f"{key if key in ('count_ok', 'correction_ok', 'power_mw') else 'transistor_' + key} = {value:.6g}")
 
         # the model's agreement needs the settling run; without it the row has no figure and fails
         if agreement:
-            for key, value in model_agreement(folder, fitted.result(), fit["band"], fit["code"], errors, stop).items():
-                print(f"{key} = {value:.6g}")
+            figures, model_errors = model_agreement(folder, fitted.result(), fit["band"], fit["code"], errors, stop)
+            np.savetxt(folder / "model_errors.txt", model_errors)
+            for key, value in figures.items():
+                if step_checked(key, corner):
+                    print(f"{key} = {value:.6g}")
+            print_tail("model", model_errors)
 
 if __name__ == "__main__":
     try:

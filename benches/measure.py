@@ -164,16 +164,26 @@ def gain_and_range(delta_in, delta_out, center=20e-12, span=40e-12, tolerance=0.
     return float(gain), float(min(positive, negative))
 
 
-def saturation_ok(delta_in, delta_out, low=200e-12, high=2e-9):
-    """True when every input of magnitude low to high gives an output of its own sign."""
+def saturation_ok(delta_in, delta_out, low=200e-12, high=2e-9, points=(), slack=0.0):
+    """True when every input of magnitude low to high gives an output of its own sign.
+    Each of points must lie between low and high and be met by exactly one input within slack."""
     delta_in, delta_out = _pair("delta_in", delta_in, "delta_out", delta_out)
     low = _number("low", low, positive=True)
     high = _number("high", high, positive=True)
     if high <= low:
         raise ValueError(f"high {high} is not above low {low}")
+    slack = _number("slack", slack)
+    if slack < 0:
+        raise ValueError(f"slack {slack} is negative")
     band = (np.abs(delta_in) >= low) & (np.abs(delta_in) <= high)
     if not np.any(band & (delta_in > 0)) or not np.any(band & (delta_in < 0)):
         raise ValueError("saturation needs inputs of both signs between low and high")
+    for point in _array("points", points, minimum=0):
+        if not low <= abs(point) <= high:
+            raise ValueError(f"the point {point:.4g} s lies outside {low:.4g} to {high:.4g} s")
+        met = np.count_nonzero(np.abs(delta_in - point) <= slack)
+        if met != 1:
+            raise ValueError(f"{met} inputs within {slack:.4g} s of the point {point:.4g} s, one needed")
     return bool(np.all(np.sign(delta_out[band]) == np.sign(delta_in[band])))
 
 
@@ -263,6 +273,54 @@ def correction_null(errors, charges):
     if slope == 0:
         raise ValueError("the charge does not follow the error")
     return float(-intercept / slope), float(slope)
+
+
+def _tail_sum(tail, cycles, tau):
+    """Least-squares final value and amplitude for one time constant, and the sum of squared residuals."""
+    basis = np.column_stack((np.ones_like(cycles), np.exp(-cycles / tau)))
+    (final, amplitude), *_ = np.linalg.lstsq(basis, tail, rcond=None)
+    residual = tail - basis @ np.array([final, amplitude])
+    return final, amplitude, float(residual @ residual)
+
+
+def exponential_tail(errors, period, count, minimum=10, span=(0.25, 10.0), points=200):
+    """Fit of the last count errors to final + amplitude * exp(-k * period / tau), k counted from the first fitted
+    cycle. tau is searched on a log grid from span[0] periods to span[1] times the fitted length, then refined, with
+    final and amplitude solved at each tau. Returns final, amplitude, tau and the rms residual. A tail that does not
+    change, or whose best tau lies at either end of the search, has no decided time constant and raises."""
+    errors = _array("errors", errors)
+    period = _number("period", period, positive=True)
+    if not isinstance(count, (int, np.integer)) or isinstance(count, bool):
+        raise ValueError(f"count must be a whole number, not {count!r}")
+    if count < max(minimum, 4):
+        raise ValueError(f"a tail of {count} cycles is shorter than the {max(minimum, 4)} needed")
+    if count > errors.size:
+        raise ValueError(f"a tail of {count} cycles from {errors.size} errors")
+    tail = errors[-count:]
+    if np.ptp(tail) <= 1e-9 * np.max(np.abs(tail)):
+        raise ValueError("the tail does not change, so it has no time constant")
+    cycles = np.arange(count, dtype=float)
+    # tau in cycles on the grid, in periods when returned
+    grid = np.geomspace(span[0], span[1] * (count - 1), points)
+    sums = np.array([_tail_sum(tail, cycles, tau)[2] for tau in grid])
+    best = int(np.argmin(sums))
+    if best in (0, grid.size - 1):
+        raise ValueError(f"the best time constant lies at the end of the search, {grid[best]:.4g} periods")
+    low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if _tail_sum(tail, cycles, np.exp(left))[2] <= _tail_sum(tail, cycles, np.exp(right))[2]:
+            high = right
+        else:
+            low = left
+    tau = float(np.exp((low + high) / 2))
+    final, amplitude, total = _tail_sum(tail, cycles, tau)
+    rms = float(np.sqrt(total / count))
+    decay = abs(amplitude) * (1 - np.exp(-(count - 1) / tau))
+    if not decay > rms:
+        raise ValueError(f"the fitted decay of {decay:.4g} over the tail is not above its rms residual {rms:.4g}")
+    return {"final": float(final), "amplitude": float(amplitude), "tau": tau * period, "residual": rms}
 
 
 def run_post(bench, wave_file, figures):

@@ -301,3 +301,65 @@ def test_correction_judged_about_its_null_within_the_static_error():
     # a charge against the error fails
     ok, _, slope = loop.judged_correction(errors, -0.02e3 * errors)
     assert not ok and slope < 0
+
+
+def window_points(text):
+    line = " ".join(part.lstrip("+ ") for part in text.splitlines() if part.startswith(("vfine_window", "+")))
+    fields = line[line.index("pwl(") + 4:line.index(")")].split()
+    return np.array([float(value) for value in fields[0::2]]), np.array([float(value) for value in fields[1::2]])
+
+
+def test_fine_clock_runs_fast_in_the_window_about_each_edge():
+    first = 14.06e-9
+    text = loop.fine_clock(first, 3, 10e-12)
+    times, levels = window_points(text)
+    assert times[0] == 0 and levels[0] == 0
+    assert np.all(np.diff(times) > 0)
+    corners = times[1:].reshape(3, 4)
+    for cycle, corner in enumerate(corners):
+        edge = first + cycle * loop.REFERENCE_PERIOD
+        assert corner[1] == pytest.approx(edge + loop.FINE_WINDOW[0], abs=1e-15)
+        assert corner[2] == pytest.approx(edge + loop.FINE_WINDOW[1], abs=1e-15)
+        assert corner[0] == pytest.approx(corner[1] - loop.FINE_RAMP, abs=1e-15)
+    assert list(levels[1:5]) == [0, 1, 1, 0]
+    # one clock cycle a fine step at the window's level of 1
+    assert "freq_array=[1e+08 1.000000e+11]" in text and "cntl_array=[0 1]" in text
+    assert "freq_array=[1e+08 2.000000e+11]" in loop.fine_clock(first, 3, 5e-12)
+    for step in (0, -10e-12, 12e-9, float("nan")):
+        with pytest.raises(loop.SimulationError):
+            loop.fine_clock(first, 3, step)
+    with pytest.raises(loop.SimulationError):
+        loop.fine_clock(1.5e-9, 3, 10e-12)
+
+
+def test_tail_starts_after_the_undershoot_and_inside_the_window():
+    errors = np.array([900, 600, 300, 120, -40, -130, -90, -60, -40, -30, -25]) * 1e-12
+    # the undershoot at -130 ps leaves the window, so the tail starts after it
+    assert loop.tail_start(errors) == 6
+    # inside the window the undershoot still bounds the start
+    assert loop.tail_start(errors * 0.5) == 6
+    # no zero crossing: the start is the first cycle inside for good
+    assert loop.tail_start(np.array([900, 400, 150, 90, 60, 40, 30]) * 1e-12) == 3
+    with pytest.raises(ValueError):
+        loop.tail_start(np.array([900, np.nan, 30]) * 1e-12)
+
+
+def test_tail_figures_of_a_known_tail_and_a_short_one():
+    settle = np.array([900, 600, 300, 120, -40, -130]) * 1e-12
+    cycles = np.arange(30)
+    errors = np.concatenate((settle, -20e-12 - 80e-12 * np.exp(-cycles * loop.REFERENCE_PERIOD / 590e-9)))
+    figures = loop.tail_figures(errors)
+    assert figures["final_fit_ps"] == pytest.approx(-20, abs=1e-4)
+    assert figures["tail_tau_ns"] == pytest.approx(590, rel=1e-5)
+    assert figures["tail_cycles"] == 30
+    with pytest.raises(ValueError):
+        loop.tail_figures(errors[:6 + loop.TAIL_CYCLES - 1])
+
+
+def test_step_gate_holds_back_the_lock_and_agreement_figures(monkeypatch, capsys):
+    monkeypatch.setattr(loop, "STEP_CHECKED", ("tt",))
+    assert loop.step_checked("locked", "tt") and loop.step_checked("settling_error_pct", "tt")
+    assert not loop.step_checked("locked", "fast")
+    assert not loop.step_checked("settling_error_pct", "slow")
+    assert loop.step_checked("initial_error_ps", "fast")
+    assert "not shown converged at fast" in capsys.readouterr().err

@@ -271,6 +271,35 @@ def test_saturation():
         assert measure.saturation_ok(delta_in, outside)
 
 
+KNEE = np.array([-2000, -1000, -500, -260, -220, 220, 260, 500, 1000, 2000]) * PS
+
+
+def test_saturation_points():
+    delta_out = np.where(np.abs(KNEE) > 250 * PS, 1500 * PS * np.sign(KNEE) + KNEE, 6 * KNEE)
+    assert measure.saturation_ok(KNEE, delta_out, points=KNEE, slack=5 * PS)
+    for fold in (500 * PS, -1 * NS):
+        bad = np.where(KNEE == fold, -delta_out, delta_out)
+        assert not measure.saturation_ok(KNEE, bad, points=KNEE, slack=5 * PS)
+    scattered = KNEE + np.array([1, -2, 3, -1, 2, -3, 1, 2, -2, 1]) * PS
+    assert measure.saturation_ok(scattered, delta_out, points=KNEE, slack=5 * PS)
+
+
+@pytest.mark.parametrize(
+    "delta_in, points",
+    [
+        pytest.param(KNEE[KNEE != 500 * PS], KNEE, id="+500 ps missing"),
+        pytest.param(KNEE[KNEE != -1 * NS], KNEE, id="-1 ns missing"),
+        pytest.param(np.where(KNEE == 1 * NS, 1.01 * NS, KNEE), KNEE, id="+1 ns misplaced"),
+        pytest.param(np.append(KNEE, 502 * PS), KNEE, id="+500 ps twice"),
+        pytest.param(KNEE, np.append(KNEE, 100 * PS), id="point under low"),
+        pytest.param(KNEE, np.array([500 * PS, np.nan]), id="nan point"),
+    ],
+)
+def test_saturation_points_garbled(delta_in, points):
+    with pytest.raises(ValueError):
+        measure.saturation_ok(delta_in, np.sign(delta_in) * 3 * NS, points=points, slack=5 * PS)
+
+
 @pytest.mark.parametrize(
     "delta_in, delta_out",
     [
@@ -457,3 +486,43 @@ def test_run_post_prints_figures_and_refuses_a_nan(tmp_path, monkeypatch, capsys
     assert "bench: top is nan" in capsys.readouterr().err
     with pytest.raises(SystemExit):
         measure.run_post("bench", "missing.txt", lambda waves, vdd: {})
+
+
+def tail(final, amplitude, tau, count=25, period=20 * NS):
+    return final + amplitude * np.exp(-np.arange(count) * period / tau)
+
+
+@pytest.mark.parametrize("final, amplitude, tau", [(-31 * PS, 80 * PS, 590 * NS), (12 * PS, -45 * PS, 300 * NS),
+                                                   (0.5 * PS, 20 * PS, 120 * NS)])
+def test_exponential_tail_recovers_a_known_tail(final, amplitude, tau):
+    # 15 cycles of settling ahead of the fitted 25
+    errors = np.concatenate((np.full(15, 400 * PS), tail(final, amplitude, tau)))
+    fitted = measure.exponential_tail(errors, 20 * NS, 25)
+    assert fitted["final"] == pytest.approx(final, abs=1e-4 * PS)
+    assert fitted["amplitude"] == pytest.approx(amplitude, rel=1e-5)
+    assert fitted["tau"] == pytest.approx(tau, rel=1e-5)
+    assert fitted["residual"] < 1e-6 * PS
+
+
+def test_exponential_tail_with_cycle_to_cycle_scatter():
+    scatter = np.where(np.arange(30) % 2, 1.0, -1.0) * PS
+    fitted = measure.exponential_tail(tail(-20 * PS, 90 * PS, 500 * NS, 30) + scatter, 20 * NS, 30)
+    assert fitted["final"] == pytest.approx(-20 * PS, abs=3 * PS)
+    assert fitted["tau"] == pytest.approx(500 * NS, rel=0.1)
+    assert fitted["residual"] == pytest.approx(1 * PS, rel=0.05)
+
+
+@pytest.mark.parametrize("errors", [np.full(25, 7 * PS), 1.8 * PS * np.arange(25), tail(0, 1 * PS, -200 * NS),
+                                    tail(-5 * PS, 60 * PS, 2 * NS)])
+def test_exponential_tail_refuses_an_undecided_fit(errors):
+    # a constant, a straight drift, a growing tail and a step gone within one cycle have no decided time constant
+    with pytest.raises(ValueError):
+        measure.exponential_tail(errors, 20 * NS, 25)
+
+
+@pytest.mark.parametrize("errors, count", [(tail(-31 * PS, 80 * PS, 590 * NS), 9), (tail(-31 * PS, 80 * PS, 590 * NS), 26),
+                                           (np.where(np.arange(25) == 20, np.nan, tail(0, 80 * PS, 590 * NS)), 25),
+                                           ("garbled", 25), (tail(-31 * PS, 80 * PS, 590 * NS), 20.0)])
+def test_exponential_tail_garbled(errors, count):
+    with pytest.raises(ValueError):
+        measure.exponential_tail(errors, 20 * NS, count)

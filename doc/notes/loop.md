@@ -156,6 +156,54 @@ The check ran again at fast on the run with the tdc stand-in and the detector se
 
 The 25 ps run agreed with the 50 ps run on the lock figure but the 12.5 ps run did not. It pulled the error in more slowly through the cycles in which the amplifier saturates, by up to 58 ps a cycle, and its last 20 cycles came within 9.1 ps of the window. The step cap is coarse against the amplifier's fast cells (56.55 ps at slow and less at the other corners), which the amplifier bench runs at a 10 ps cap. So the settling run at fast is not converged at any of the three caps, its locked and settling_error_pct at fast do not count, and a 12.5 ps cap alone would take 1101 s, past the 15 minutes of one run on the plan's scale.
 
+### Step check on the extraction
+
+The settling run ran again with the amplifier as its merged extraction, at fast with caps of 25, 12.5 and 6.25 ps and at tt with caps of 50 and 25 ps (development runs, signoff sim through a configuration outside signoff/ that includes signoff/nunta.toml and gives the bench as `python3 benches/loop.py --skip-transistor --step-divisor N`, N = 2, 4 and 8 at fast and 1 and 2 at tt). A figure's margin is its distance from the lock window's 100 ps, or from settling_error_pct's 20%, and the move allowed is a tenth of the smaller margin of the pair. The fast run at 12.5 ps lost its agreement figure to a model parameter file of another form, and its settling_error_pct comes from the same model phase step rerun on the 25 ps run's agreement fit, which reproduces that run's own figure to the printed digit.
+
+| figure at fast, extraction | 25 ps cap | 12.5 ps cap | 6.25 ps cap |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| first and final error | 916.7 and −41.6 ps | 915.2 and −34.8 ps | 917.4 and −42.4 ps |
+| undershoot | −137.2 ps | −135.6 ps | −149.4 ps |
+| inside ±100 ps from | 514 ns | 574 ns | 614 ns |
+| largest error of the last 20 cycles | 72.9 ps | 90.8 ps | 97.8 ps |
+| tenth of the first error reached, settling run and model | 121.79 and 152.24 ns | 135.43 and 151.98 ns | 152.83 and 151.98 ns |
+| settling_error_pct | 25.00 | 12.22 | 0.55 |
+| settling_final_fit_ps, settling_tail_tau_ns | −11.0 ps, 418 ns | −2.4 ps, 413 ns | −34.4 ps, 190 ns |
+| settling run CPU, time points | 854 s, 42,705 | 1686 s, 80,909 | 3051 s, 161,209 |
+
+| figure at tt, extraction | 50 ps cap | 25 ps cap | change | allowed |
+|---|---|---|---|---|
+| locked | 1 | 1 | | |
+| first and final error | 983.9 and −39.2 ps | 980.6 and −38.9 ps | | |
+| undershoot | −124.9 ps | −123.1 ps | 1.9 ps | 2.3 ps |
+| inside ±100 ps from | 414 ns | 474 ns | three cycles | |
+| largest error of the last 20 cycles | 75.9 ps | 68.0 ps | 7.9 ps | 2.4 ps |
+| settling_error_pct | 6.49 | 6.55 | 0.06 points | 1.35 points |
+| settling_final_fit_ps, settling_tail_tau_ns | no decided fit (time constant at the search's end) | −38.3 ps, 157 ns | | |
+| settling run CPU, time points | 593 s, 24,529 | 886 s, 41,380 | | |
+
+Attempts and their results:
+
+| attempt | corner | form | result |
+|---|---|---|---|
+| 1 | fast | whole-run cap 25 and 12.5 ps | the last 20 cycles moved by 17.9 ps against 0.9 ps allowed, settling_error_pct by 12.8 points, single cycles by up to 67 ps |
+| 2 | fast | whole-run cap 12.5 and 6.25 ps | the last 20 cycles moved by 7.0 ps against 0.2 ps allowed, settling_error_pct by 11.7 points, single cycles by up to 84 ps |
+| 3 | fast | fine step in a window about each edge pair | measured on a small deck only, not run in the loop (below) |
+| 1 | tt | whole-run cap 50 and 25 ps | settling_error_pct and the undershoot held, the last 20 cycles moved by 7.9 ps against 2.4 ps allowed |
+
+With the schematic amplifier's three caps above, fast has five caps on record and no pair that holds. Each halving pulls the error in more slowly through the cycles in which the amplifier saturates and leaves the last 20 cycles nearer the window: at 6.25 ps the largest of them is 97.8 ps, 2.2 ps inside, and the undershoot −149.4 ps. So the lock at fast has not been shown with margin at any step. The cost doubles with each halving, 3051 s at 6.25 ps against about 700 s of CPU for one run on the plan's scale.
+
+A fine step only in a window about each edge pair (from 1.5 ns before the reference edge to 9 ns after it, past the amplifier's output edges 4 to 7 ns after its inputs) was tried in two forms on a small deck of a sine into an RC with three such windows in 60 ns (ngspice 45 on this machine). A dummy PWL source with a corner every 25 ps made ngspice restart its step at a tenth of the spacing after each corner, so steps in the window ran from 1 to 13 ps and averaged 5.6 ps, four solutions a spacing. An XSPICE triangle clock (model triangle) whose rate a PWL control raises to one cycle a fine step in the window sets temporary breakpoints, which cap the step at 10 ps without the restart, but ngspice first tries the longer step, backs up to the breakpoint and solves again, so the deck took 7,529 solutions for 4,418 points and 15,262 iterations, against 12,012 iterations for a 10 ps cap over the whole run. With the window about half of each period, neither form is cheaper than the cap over the whole run. benches/loop.py keeps the triangle clock (fine_clock, option --fine-step) for a later check, and the bench does not use it.
+
+Slow was not run. tt fails its check at the 50 ps cap on the last 20 cycles and was not run at 12.5 ps. STEP_CHECKED in benches/loop.py lists the corners at which the check held, none so far, and the bench prints neither locked nor settling_error_pct elsewhere, so lock_typical, lock_corners and model_agreement fail at every corner until a step is shown converged.
+
+## Tail of the settling run
+
+The error still drifts in the run's last cycles, since R·C1 of the filter (about 590 ns, 30 reference cycles) sets a slow tail. The bench fits the errors from the cycle after the undershoot, and inside ±100 ps for good, to the run's end (at least 10 cycles) with final + a·exp(−k·T/τ), a search over τ from a quarter period to ten times the fitted length with a linear solve for final and a (measure.exponential_tail). A fit whose τ lies at either end of the search, a tail that does not change or one whose fitted decay is not above its rms residual prints no figure. It prints settling_final_fit_ps, settling_tail_tau_ns, settling_tail_residual_ps and settling_tail_cycles, and the same fit of the model's phase step at that corner as model_final_fit_ps, model_tail_tau_ns and model_tail_residual_ps.
+
+The fit on 50 cycles does not reach the true final value. On the model's stored phase steps of 100 cycles (tests/cases/loop_model_tt.txt, loop_model_slow.txt, loop_model_fast.txt) the fit on the first 50 cycles reads final values of 30.3, 14.2 and 14.4 ps at tt, slow and fast, and on all 100 cycles 3.7, 1.4 and 6.6 ps, because the tail still holds the loop's second-order recovery from the undershoot. The settling run's fits move with the step as its other figures do (fast: −11.0, −2.4 and −34.4 ps at 25, 12.5 and 6.25 ps, τ 418, 413 and 190 ns, residuals 3 to 4 ps; the model's fit on the same runs' starts 18.5 to 21.6 ps and 430 to 447 ns), and at tt the 50 ps run's fit is undecided. The figures are printed beside the rows and judge nothing.
+
 ## Failures
 
 ### Bias off at the operating point
@@ -207,3 +255,18 @@ The transistor run now places one warm-up reference cycle before the ten that it
 ### Amplifier state from a run of its own
 
 A first form of the detector seed also settled the amplifier and the tdc alone, with the reference low and the divided clock held, and started the whole loop from their state. In the settling run at tt the amplifier then let the first divided edge through without its output (the stand-in's divided clock starts high and the seed had held it low), up stayed high for 24 ns, and with the level matched the loop ended 7.5 ns off after 21 cycles (development runs at tt). The amplifier's state after a held input is not the state it has after its own start, so the seed now holds the detector alone. Initial conditions on the tdc alone made the whole loop's operating point slower, not faster, so the tdc is not seeded either.
+
+## Start without an operating point
+
+The transistor run spends about a third of its CPU on the whole loop's operating point. A scratch copy of the loop bench tried once at each corner a start without it, `tran ... uic` with the seeds' node voltages as initial conditions (the bias, pump, filter and oscillator bias from their seed, the ring, divider and output buffer from the divided seed's running state, the detector from its seed, vctrl and the zero node at the corrected vctrl). Plain uic stopped at 0.2 ps with a time step too small at tt, since vdd and the nets that the control sources set started at 0 V. The form that ran also starts vdd and each control net at its source's value. The amplifier and the tdc have no seed and start at 0 V. Each pair ran on this machine through a configuration that includes signoff/nunta.toml, without the settling run (development runs, signoff sim at one corner a run, the amplifier's merged extraction).
+
+| figure | tt, present | tt, uic | slow, present | slow, uic | fast, present | fast, uic |
+|---|---|---|---|---|---|---|
+| count_ok, correction_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| first and last counted error | 62.1 and −44.7 ps | 109.5 and −47.4 ps | 69.8 and −61.9 ps | 129.0 and −64.2 ps | 66.9 and −57.6 ps | 102.7 and −60.1 ps |
+| largest counted error | 62.1 ps | 109.5 ps | 69.8 ps | 133.4 ps | 66.9 ps | 102.7 ps |
+| null of charge against error, and its slope | −8.7 ps, 0.0280 fC/ps | −2.9 ps, 0.0239 fC/ps | 2.1 ps, 0.0177 fC/ps | −4.0 ps, 0.0242 fC/ps | −17.8 ps, 0.0230 fC/ps | −20.3 ps, 0.0219 fC/ps |
+| supply power | 8.462 mW | 8.463 mW | 6.916 mW | 6.922 mW | 10.779 mW | 10.780 mW |
+| transistor run CPU | 716.4 s, 228 s of it the operating point | 517.5 s | 567.4 s | 409.4 s | 675.5 s | 533.8 s |
+
+The uic start saves 21 to 28% of the transistor run's CPU and keeps both rows, the power and the null within a tenth of their margins. It does not match the present start, since its first counted error lies 36 to 59 ps further out at every corner, against a tenth of the 120 ps static phase error, and the slope moves by up to 37%. At tt the present start raises vctrl from 0.8354 to 0.8401 V in the first 3 ns, the rise described in the section "Stand-in tdc and seeds", while the uic start does not show it and lets vctrl fall by 2.8 mV through the warm-up cycle instead, as the amplifier and tdc settle from 0 V. The uic form also fails the rule that a transistor run starts settled, because the amplifier and tdc start from no operating point at all. The bench keeps its present start.

@@ -4,7 +4,7 @@ The time amplifier (ta) sits between the reference and divider inputs and the PF
 
 ## Design
 
-Each input enters through its own receiver (ta_receiver), two inverters with a strong first nfet so that the slow reference ramp is met early. The receivers and their loads are identical. Each receiver clocks an edge flag (ta_flag), a dynamic set-reset stage that is set by the rising edge and armed again while its input is low. The mode latch hangs on the reference receiver, and a dummy latch loads the divided receiver the same way.
+Each input enters through its own receiver (ta_receiver), two inverters with a strong first nfet so that the slow reference ramp is met early. The receivers and their loads are identical. Each receiver clocks an edge flag (ta_flag), a dynamic set-reset stage that is set by the rising edge and armed again while its input is low. Each receiver drives only its flag. The mode latch (ta_latch) takes through only while both sides are idle, so that the selectors never change while an edge or its reset is in either path (section "Mode changes").
 
 A cell (ta_cell) is one always-on stacked inverter in parallel with five switched stacked inverters of the same size. The unit stack is 0.5 µm nfets and 1 µm pfets at minimum length, with the input device at the output and the second device at the rail. In the always-on stack the second devices are tied on, and in the switched stacks they take the switch nets (slow on the pfets, slow_b on the nfets). The five switched stacks are drawn as five fingers of the unit width, so the fast drive is six units against one and the gain A = τs/τf is a device count.
 
@@ -16,16 +16,16 @@ Both chain ends go through a fast end cell pair (xend_ref, xend_div), like the k
 
 With Δ the divided arrival minus the reference arrival, the divided edge has crossed k − Δ/τf cells when the switch nets reach the divided chain. The remaining N − k + Δ/τf cells run at τs, so the outputs differ by A·Δ. The start cells, the k cells, the buffer delay d, the slow half and N all cancel, because d reaches the divided output through the replica and the reference output through the third copy. The linear range runs from −(N − k)·τf to k·τf. Outside it the divided edge leaves its chain before the switch or enters it after, and the difference grows at unity slope with the correct sign.
 
-Each flag has its own clear stage (ta_clear), so that neither side waits for the other. The divided clear stage clears the divided flag once the divided end falls and stops when the end returns. The reference clear stage waits for ref_out_b and for ref_out_b again after six cells (the copy's dummy cell and five cells held slow), clears the reference flag, and stops when ref_out_b returns. The wait lets a divided edge within the linear range leave its chain before the reference chain's reset edge passes its 12th node, where the divided chain returns to fast. While the reference side clears, two fast cells (xhold, xhold_b) switch the reference chain's second half to fast, so that the reset passes it in about a sixth of the time and the reference flag is armed well inside the period. Two multiplexers (ta_select) give ref_out and the divided end in amplify mode and the flags in pass-through mode, through the same gates in both modes. The mode is latched from through while the reference input is low.
+Each flag has its own clear stage (ta_clear), so that neither side waits for the other. The divided clear stage clears the divided flag once the divided end falls and stops when the end returns. The reference clear stage waits for ref_out_b and for ref_out_b again after six cells (the copy's dummy cell and five cells held slow), clears the reference flag, and stops when ref_out_b returns. The wait lets a divided edge within the linear range leave its chain before the reference chain's reset edge passes its 12th node, where the divided chain returns to fast. While the reference side clears, two fast cells (xhold, xhold_b) switch the reference chain's second half to fast, so that the reset passes it in about a sixth of the time and the reference flag is armed well inside the period. Two multiplexers (ta_select) give ref_out and the divided end in amplify mode and the flags in pass-through mode, through the same gates in both modes. The mode latch is held by busy, the OR of ref_busy and div_busy, and each side is busy while its flag or its clear is high. The three OR gates are clear stages (ta_clear), whose clear_b output is the OR of its two inputs. The mode gate of each side loads its flag and its clear alike.
 
-The block holds 117 cells (936 transistors), 178 other transistors and 92 resistors.
+The block holds 117 cells (936 transistors), 192 other transistors and 92 resistors.
 
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | ref_in | input | reference edge, one receiver inverter (1.26/0.42 µm) |
 | div_in | input | divided edge, the same receiver |
-| through | input | 1 selects pass-through, taken while ref_in is low |
+| through | input | 1 selects pass-through, taken while both sides are idle |
 | ta_ref | output | amplified reference edge, 2.5/5 µm driver |
 | ta_div | output | amplified divided edge, 2.5/5 µm driver |
 
@@ -53,18 +53,42 @@ A negative figure at the input means the outputs meet with the divided edge earl
 
 benches/amplifier.sp drives ref_in from a pulse source through 50 Ω with 0.5 ns edges into a 1 pF pad, and div_in through the divider's two-inverter output stage (1.5/4.5 µm) with 2 fF of counter clock pin. The outputs carry the PFD and a copy of the TDC's input stage (a minimum inverter into one of twice its size), with 10 fF of pump gate on each PFD output. The wire loads are cw_ref_in 15 fF, cw_div_in 21 fF, cw_through 15 fF, cw_ta_ref and cw_ta_div 9 fF and 6 fF on each PFD output.
 
-A first 5 ns transient measures the first edge pair at the pins, and the deck moves every divided edge by the difference from its programmed −300 ps (alterparam shift, then reset), so the sweeps are centred on zero at every corner. The second transient runs 19 cycles of the 20 ns reference period in 380 ns, one reference edge a cycle, with the divided edge stepping against it through the difference of the pulse periods. No cycle is shorter than the reference period, because the extracted amplifier at slow needs about 14 ns after an edge to be armed again.
+A first 5 ns transient measures the first edge pair at the pins, and the deck moves every divided edge by the difference from its programmed −300 ps (alterparam shift, then reset), so the sweeps are centred on zero at every corner. The second transient runs 23 cycles of the 20 ns reference period in 460 ns, one reference edge a cycle, with the divided edge stepping against it through the difference of the pulse periods. No cycle is shorter than the reference period, because the extracted amplifier at slow needs about 14 ns after an edge to be armed again.
 
 | train | cycles | programmed input difference | reason |
 |---|---|---|---|
 | start | 1 + 1 | −300 ps, then −2 ns | warm-up, then the negative end of saturation |
+| negative knee | 2 | −1 ns, then −500 ps | the output's sign between the grid and the negative end |
 | grid | 14 | −260 to +260 ps in 40 ps | the span from −20 to +20 ps gives the gain, and the spans between neighbours the range |
 | pass | 2 | −40 and +40 ps, in pass-through | pass-through gain and offset |
+| positive knee | 2 | +500 ps, then +1 ns | the output's sign between the grid and the positive end |
 | positive | 1 | +2 ns | the positive end of saturation |
 
-The warm-up cycle is needed, since its output lies 132 ps off the grid's line at slow and 29 ps at fast on the extraction, while the first grid point lies on it. The +2 ns cycle comes last, because at slow the extracted amplifier is not ready again 20 ns after a +2 ns edge (see the results), and the run stops 17 ns after its reference pulse starts, which holds its outputs (14.4 ns after the reference edge at slow on the extraction). The deck switches to pass-through and back while the reference is low, 3 ns before the reference edge.
+The warm-up cycle is needed, since its output lies 132 ps off the grid's line at slow and 29 ps at fast on the extraction, while the first grid point lies on it. The +2 ns cycle comes last, because at slow the extracted amplifier is not ready again 20 ns after a +2 ns edge (see the results), and the run stops 17 ns after its reference pulse starts, which holds its outputs (14.4 ns after the reference edge at slow on the extraction). The positive inputs rise from cycle to cycle after the pass points, so that the divided edge after a large positive input comes 20.5 or 21 ns after it, more than a whole period. The negative knee points follow the −2 ns cycle, since an early divided edge leaves its chain early, and the grid's first point follows them. The deck switches to pass-through and back while the reference is low, 3 ns before the reference edge.
 
-benches/amplifier.py measures every difference at the pins (vdd/2, rising), splits the cycles by count and checks every measured input against its programmed one to within 5 ps, or the post fails. gain is the slope between the grid points at −20 and +20 ps. linear_range_ps is the input half-range over which every 40 ps span between neighbouring grid points keeps its slope within 10% of that gain. A side reaches the inner end of its first failing span, or its last grid point, so the figure reads at most about 260 ps. saturation_ok needs the output sign to follow the input at every amplified point from 200 ps to 2 ns, which are the grid's 220 and 260 ps and the 2 ns points on each side. offset_ps and delay_ns are read at zero input on the lines through the ±20 ps points, and input_offset_ps is −offset_ps / gain. pass_gain and pass_offset_ps are the line through the two pass points. The deck prints ta_power_uw, the supply power over the grid's two cycles at −20 and +20 ps, one edge pair every 20 ns.
+benches/amplifier.py measures every difference at the pins (vdd/2, rising), splits the cycles by count and checks every measured input against its programmed one to within 5 ps, or the post fails. gain is the slope between the grid points at −20 and +20 ps. linear_range_ps is the input half-range over which every 40 ps span between neighbouring grid points keeps its slope within 10% of that gain. A side reaches the inner end of its first failing span, or its last grid point, so the figure reads at most about 260 ps. When no span fails the figure is the grid's end, a lower bound on the amplifier's linear range and not the range itself. saturation_ok needs the output sign to follow the input at every amplified point from 200 ps to 2 ns, which are the grid's 220 and 260 ps, the knee points at 500 ps and 1 ns and the 2 ns points on each side, and the post fails when one of these ten points is missing or lies more than 5 ps from its place. The post prints the output differences at the knee points as output_minus_1000_ps, output_minus_500_ps, output_plus_500_ps and output_plus_1000_ps. offset_ps and delay_ns are read at zero input on the lines through the ±20 ps points, and input_offset_ps is −offset_ps / gain. pass_gain and pass_offset_ps are the line through the two pass points. The deck prints ta_power_uw, the supply power over the grid's two cycles at −20 and +20 ps, one edge pair every 20 ns.
+
+### Knee points
+
+Development runs of the bench at reltol 1e-3 and a 10 ps maximum step (`signoff sim signoff/nunta.toml amplifier`, one corner a run, merged extraction) gave these figures.
+
+| figure | slow | tt | fast |
+|---|---|---|---|
+| gain | 6.4645 | 6.0042 | 5.5960 |
+| linear_range_ps, the grid's end | 259.91 | 259.93 | 259.84 |
+| saturation_ok | 1 | 1 | 1 |
+| output at −2 ns | −6164.3 ps | −4996.8 ps | −4190.4 ps |
+| output at −1 ns | −5165.4 ps | −3996.9 ps | −3190.3 ps |
+| output at −500 ps | −3239.9 ps | −2955.2 ps | −2614.5 ps |
+| output at +500 ps | 3210.4 ps | 3013.8 ps | 2919.4 ps |
+| output at +1 ns | 5502.0 ps | 4127.0 ps | 3193.2 ps |
+| output at +2 ns | 5754.5 ps | 4288.6 ps | 3371.4 ps |
+| slope from −500 to −260 ps and from +260 to +500 ps | 6.43 and 6.49 | 5.88 and 6.01 | 5.08 and 5.88 |
+| analysis time | 755.6 s | 776.5 s | 552.5 s |
+
+Every knee point keeps the input's sign. At slow the ±500 ps points still lie on the gain's line, and the knee lies between 500 ps and 1 ns on both sides at every corner. At fast the span from −500 to −260 ps reads 9% under the gain. The reference path delay stays the same in every amplified cycle to within 3.2 ps at slow, 2.0 ps at tt and 1.3 ps at fast.
+
+The cycle order was checked at slow only, the corner with the slowest recovery. A three-cycle copy of the deck with +1 ns after +260 ps (development run at slow) gave 5502.0 ps, as the bench's +1 ns after +500 ps does to 0.1 ps. The bench in its 19-cycle form, with +2 ns after the +40 ps pass point (development run at slow on the same extraction), gave 5754.5 ps at +2 ns, as the bench's +2 ns after +1 ns does to 0.1 ps, and the same gain, range and offsets to the printed digits. So at slow neither knee cycle disturbs the cycle after it. The 19-cycle form took 439.4 s of analysis there and the 23-cycle form 755.6 s, but the two ran under different loads of this shared machine, and by its simulated time (460 against 380 ns) the bench costs 21% more.
 
 ## Solver step
 
@@ -177,13 +201,14 @@ The two-path form failed because the start of one path's chain and the other pat
 | The post failed at tt and slow with "a slope needs at least 3 points, the span holds 2". | The mid points sit on a 20 ps grid, and the solver scatters the measured inputs by up to about a picosecond, so a 40 ps span sometimes held only two of them. The post's test had used exact inputs. | measure.gain_and_range takes each span with 5 ps of room on both sides. The post's tests now scatter their inputs. |
 | At −40 °C with tt and ss devices no reference edge passes the amplifier (the model bench's fit at −40 °C). | In each edge flag the arm node is pulled up by two stacked 0.84/0.15 pfets against the keeper xarm_hold_n, 0.42/1. The keeper's current rises at cold while the pfets' falls, and arm stalls at about 0.66 V at tt and 0.52 V at ss, below the keeper inverter's threshold, so neither flag is ever armed. The output rises seen at −40 °C were glitches at power-up, before the first reference edge. A DC point of the flag alone with arm forced between 0.3 and 0.75 V gives a net pull-up of at least −1.4 µA at tt −40 °C, −7.3 µA at ss −40 °C and +5.5 µA at ff −40 °C, against +20.4 µA at tt 27 °C. | The keeper is 0.42/4. A scratch copy of the amplifier with the keeper at 0.42/4 armed within 190 ps of clear at tt −40 °C, passed every cycle at tt, ss and ff −40 °C in a copy of the fit's amplifier run, and left the 27 °C output differences unchanged to 0.1 ps. Its net pull-up is at least +27.9 µA at ss −40 °C. With the keeper in the block, the model bench (signoff sim of a development configuration at tt) finished the fits at −40 °C and 125 °C and both temperature-trim cases. Trimmed at −40 °C and measured at 125 °C the crossover ran from 1.532 to 1.605 MHz with 1.029 dB of peaking, and trimmed at 125 °C and measured at −40 °C it ran from 2.161 to 2.308 MHz with 0.845 dB. The amplifier gain was 5.307 at −40 °C and 5.712 at 125 °C. The model bench (signoff sim of a development configuration at slow) finished them too, with 1.566 to 1.646 MHz and 0.842 dB trimmed cold and measured hot, 2.233 to 2.478 MHz and 0.689 dB trimmed hot and measured cold, and a gain of 5.572 at −40 °C and 5.837 at 125 °C, which is the slow corner's own temperature. At the corner itself both runs gave the figures of the loop model note's section "After the sequencer fix" to the printed digits. At tt the crossover ran from 1.846 to 1.953 MHz with 0.933 dB of peaking, a lock time of 19.04 µs and 8.65 ps of jitter, and at slow from 1.929 to 2.195 MHz with 0.717 dB, 19.34 µs and 9.08 ps. The amplifier bench in its 19 cycle form has since run with the keeper at tt, slow and fast (Results). |
 | The cell run's first version printed no terms ("RHS invalid"). | A vector made before reset does not survive it. | The buffer delay is carried across reset as a control variable. |
+| Leaving pass-through at the falling reference edge gave an extra edge on each output in both cycles that left it, at −150 ps and at +2 ns (drawn bench at slow on the merged extraction, section "Mode changes"). | The mode latch took through whenever the reference input was low. Half a period after the reference edge the flags were already clear while ref_out and the divided end were still high, because the reset of the chains runs past 10 ns at slow, so both selectors switched from a low input to a high one. | The latch is held while either side's flag or clear is high, through three clear stages used as OR gates, and the dummy latch is gone. Every cycle passed at tt, slow and fast. |
 | The drawn amplifier's gain at fast was 5.240, 0.14 above the 5.1 floor (merged extraction), and the nominal is 6. | With six equal units the averaging resistors pull the gain to 5.50 at tt and 5.25 at fast. | Always-on rail devices of 0.21 µm. They gave 6.038, 6.597 and 5.621 at tt, slow and fast on the schematic and 6.018, 6.500 and 5.576 drawn (drawn bench, development runs), with a slow cell at slow 383 against 342 ps. With the joint clear the amplifier bench at slow on that extraction (development configuration) lost the reference edge after its +2 ns input, since the divided chain held slow ran 12% longer and ended after the next reference edge, so they waited for the clear's mend. With a clear for each side (section "Full period", attempt 4 drawn) they gave 6.001, 6.465 and 5.598 drawn, every edge of the full period passed, and the amplifier bench at slow met its rows. |
 
 ## Full period
 
-The drawn bench runs on after its gain sweep with one divided edge in each reference cycle, at 8.75, 6.25, 3.75 and 1.25 ns of lag and as early, first in amplify and then in pass-through, with two cycles at −8.75 ns between them in which through rises. The points keep 1.25 ns from zero and from half the period, where the sign of the difference is undefined. The lags fall from cycle to cycle, so that every lag is followed by a checked cycle and the divided edges come 17.5 to 37.5 ns apart, as from a divider that runs at most 12.5% fast. The bench is one transient of 25 cycles (502 ns) at the gain sweep's 10 ps step. Its gain sweep runs two warm-up cycles and five more at −20 to +20 ps in 10 ps steps. The attempts below ran an earlier form with nine gain points in 5 ps steps and 29 cycles, which the time plan cut by four cycles.
+The drawn bench runs on after its gain sweep with one divided edge in each reference cycle, at 8.75, 6.25, 3.75 and 1.25 ns of lag and as early, first in amplify and then in pass-through, with a cycle at +150 ps between them in which through rises, and ends with the mode changes of the section "Mode changes". The points keep 1.25 ns from zero and from half the period, where the sign of the difference is undefined. The lags fall from cycle to cycle, so that every lag is followed by a checked cycle and the divided edges come 17.5 to 37.5 ns apart, as from a divider that runs at most 12.5% fast. The bench is one transient of 28 cycles (562 ns) at the gain sweep's 10 ps step. The runs of this section and of the sections before "Mode changes" had 25 cycles (502 ns), with two unchecked cycles at −8.75 ns between the sweeps in which through rose. Its gain sweep runs two warm-up cycles and five more at −20 to +20 ps in 10 ps steps. The attempts below ran an earlier form with nine gain points in 5 ps steps and 29 cycles, which the time plan cut by four cycles.
 
-benches/drawn.py takes the divided input of a cycle as the one within half a period of its reference edge, and fails when that edge lies more than 0.5 ns from its programmed place. A ta_ref edge belongs to the last reference edge before it and a ta_div edge to the last divided edge before it, so a saturated output difference may exceed half the period. full_period_ok is 1 when each of the 16 checked cycles has one edge on each output and an output difference of the input's sign. The post also prints the missing and extra edges of each output, the cycles with a wrong sign, lag_recovered_ns (the largest lag whose next cycle passes, with the next cycles of all smaller lags passing too) and early_passed_ns (the largest early divided edge that passes, with all smaller ones), and writes each checked cycle to drawn_cycles.txt beside the waveforms.
+benches/drawn.py takes the divided input of a cycle as the one within half a period of its reference edge, and fails when that edge lies more than 0.5 ns from its programmed place. A ta_ref edge belongs to the last reference edge before it and a ta_div edge to the last divided edge before it, so a saturated output difference may exceed half the period. full_period_ok is 1 when each of the 21 checked cycles has one edge on each output and an output difference of the input's sign. Every checked input must lie at least 100 ps from zero, or the post fails. The post also prints the missing and extra edges of each output, the cycles with a wrong sign, lag_recovered_ns (the largest lag of the sweeps whose next cycle passes, with the next cycles of all smaller lags passing too) and early_passed_ns (the largest early divided edge of the sweeps that passes, with all smaller ones), and writes each checked cycle to drawn_cycles.txt beside the waveforms.
 
 ### The drawn amplifier
 
@@ -287,3 +312,60 @@ With the clear mended the always-on unit's rail devices went to 0.21 µm again, 
 The drawn bench in its 25-cycle form on this revision's extraction (`signoff sim signoff/ta.toml drawn`, development runs, one corner a run) gave a gain of 6.001, 6.465 and 5.598 at tt, slow and fast, full_period_ok 1 with no edge missing or extra and no wrong sign at every corner, and lag_recovered_ns and early_passed_ns of 8.75 everywhere. Its step check ran once at fast, the corner with the least gain margin. A copy of the deck at a 5 ps largest step (`signoff sim` of that copy at fast) gave 5.6067 against 5.5978, a move of 0.0089 against a tenth of the 0.498 margin to 5.1, passed every cycle of the full period alike, and moved the output offset from 55.9 to 55.7 ps. The 10 ps step stands. The runs took 1083 s and 1090 s of analysis at slow and fast at 10 ps, with 7 to 11 simulations on 8 cores. Their first tries stopped at the bench's 12-minute cap, which had been set for the 11-cycle bench, and the cap is now 30 minutes, the most that a bench may take.
 
 The amplifier bench at slow on that extraction (`signoff sim` of a development configuration that is signoff/nunta.toml with this layout) met its rows with a gain of 6.465, a linear range of 259.6 ps and saturation_ok 1, and gave an input offset of 3.85 ps, a pass-through offset of −48.6 ps and 1196.5 µW, in 2079 s of CPU. With the joint clear the same extraction at 0.21 µm had lost the reference edge after the +2 ns input there. This layout is the one of this revision. Its figures at every corner are those of the CI run in the README.
+
+## Mode changes
+
+The logic registers through with the other analog codes on the falling reference edge (Logic, introduction). The mode latch of the earlier drawing was transparent then, since it took through whenever the reference input was low. At slow the extracted outputs come 7.23 ns after the reference edge and the reset of the chains runs past 10 ns, so a change of mode half a period after the edge could meet a selector whose two inputs differ and give the detector an edge that no input made.
+
+### Bench
+
+The drawn bench switches through after the falling reference edge. Its source crosses mid-supply 304 ps after the falling crossing of ref_in with a 150 ps ramp, the order of a falling-edge register's clock to output delay and its wire, at every corner. The post measures that delay in each switch (switch_delay_ps) and fails unless through crosses within 1 ns after the falling crossing in each scheduled cycle, in the scheduled direction, and nowhere else. The points near lock lie 150 ps from zero at the pins, where the sign of the input is clear of the amplifier's offsets: the output offset in amplify is at most 73 ps against about 900 ps, and the pass-through offset 19 to 45 ps against 150 ps (cycle 24 of the runs below). The post fails when any checked input lies within 100 ps of zero.
+
+| cycle | input | mode at the reference edge | through after the falling edge |
+|---|---|---|---|
+| 15 | +150 ps | amplify | rises |
+| 16 to 23 | the pass-through sweep, 8.75 to −8.75 ns | pass-through | |
+| 24 | −150 ps | pass-through | falls |
+| 25 | +2 ns | amplify | rises |
+| 26 | +2 ns | pass-through | falls |
+| 27 | +2 ns | amplify | |
+
+Each switch cycle and the cycle after it are checked, the first sweep cycle of pass-through after cycle 15 and the +2 ns cycles after the others. full_period_ok counts every checked cycle, and mode_changes_ok the switch cycles and those after them alone. lag_recovered_ns and early_passed_ns come from the sweeps alone. The two unchecked cycles at −8.75 ns that stood between the sweeps are gone, so the bench grew from 25 cycles (502 ns) to 28 (562 ns). tests/test_drawn.py judges the schedule on synthetic waveforms, where a missing edge, an extra edge or a wrong sign in any switch cycle or the cycle after it gives full_period_ok 0 and mode_changes_ok 0.
+
+The first runs put the corners of through's source 5 ps off the 10 ps step grid. ngspice then stopped with "Timestep too small" at the next reference edge after a switch, at slow on the merged extraction (503 ns, after the switch at 493.5 ns) and in a short copy of the deck on the extraction and on the schematic. With the corners on the grid the same decks ran to the end.
+
+### Failure and fix
+
+On the amplifier before this section (`signoff sim signoff/ta.toml drawn --corner slow`, merged extraction of the shared build) both cycles that left pass-through gave two edges on each output, and full_period_ok and mode_changes_ok were 0. Entering pass-through passed, and so did every sweep cycle.
+
+| cycle | input | ta_ref, ta_div edges | output difference |
+|---|---|---|---|
+| 15, into pass-through | +150 ps | 1, 1 | 0.937 ns |
+| 24, out of pass-through | −150 ps | 2, 2 | none |
+| 25, into pass-through | +2 ns | 1, 1 | 4.219 ns |
+| 26, out of pass-through | +2 ns | 2, 2 | none |
+| 27, after | +2 ns | 1, 1 | 5.754 ns |
+
+A short copy of the deck at slow on the same extraction with the flags, ends and clears saved (development run in ngspice with the bench's .spiceinit) gave the cause. After a near-lock reference edge the reference flag fell at 10.6 ns and ref_out at 13.0 ns, the divided flag at 9.7 ns and the divided end at 13.8 ns, and the mode changed 11.1 ns after the edge, 0.76 ns after through. Leaving pass-through there switched each selector from its cleared flag to a chain output still high. At +2 ns the divided flag was still high and the divided end still low, so the divided output fell at the switch and rose again when the chain's edge arrived.
+
+The mode latch is now held by busy, the OR of each side's flag and clear, so it takes through only once both flags are clear and both chain ends have returned. A change of through while either side is busy waits for the next idle span, which at slow opens about 15 ns after a near-lock reference edge. With the mode gates in place of the dummy latch each receiver drives its flag alone, and each side's flag and clear carry one gate input. In the layout the receivers and the mode latch move 5.3 um left. The OR gate of the two sides sits beside the reference receiver in centre_ref, the mode latch beside the divided receiver in centre_div, and each side's gate between the latch and the flags, with ref_busy, div_busy and busy on met3 tracks at 33.6, 32.2 and 36.2 um left of the flags. A copy of the tree with the fix (`make layout`, whose load check gave 141.2, 141.1 and 141.1 fF and 152.2, 152.0 and 152.1 fF, then `signoff run signoff/ta.toml --only drc,lvs`) passed DRC and LVS (1222 devices and 7 ports) with ta.area_um2 20531.
+
+`signoff sim signoff/ta.toml drawn` on that copy's merged extraction (development runs, one corner a run) gave these figures.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| gain | 6.007 | 6.469 | 5.597 |
+| output offset | +31.2 ps | −2.4 ps | +73.2 ps |
+| delay at zero input | 5.380 ns | 7.239 ns | 4.104 ns |
+| full_period_ok, mode_changes_ok | 1, 1 | 1, 1 | 1, 1 |
+| edges missing or extra, wrong signs | 0 | 0 | 0 |
+| lag_recovered_ns, early_passed_ns | 8.75, 8.75 | 8.75, 8.75 | 8.75, 8.75 |
+| output difference in cycles 15, 24, 25, 26, 27 | 0.928, −0.185, 4.294, 1.964, 4.294 ns | 0.960, −0.195, 5.761, 1.952, 5.761 ns | 0.912, −0.169, 3.377, 1.980, 3.377 ns |
+| switch_delay_ps | 304.2 | 304.2 | 304.2 |
+| ngspice analysis time | 703 s | 871 s | 693 s |
+
+The gain moved by at most 0.006 from the runs of the section "Attempt 4 drawn", and the output offset by +17 to +23 ps, about 3 ps at the input. In cycles 25 and 27 the output difference is the amplify one, and in cycle 26 the pass-through one, so at +2 ns the mode changed after the cycle's divided output, as the latch now waits. The amplifier before the fix ran the new bench at slow in 819 s of analysis, against 874 s to 503 ns for the first run that stopped. These times come from a shared machine with about eight runs on eight cores.
+
+A copy of the slow run's deck with a 5 ps largest step (ngspice with the bench's .spiceinit, 1127 s of analysis) passed every cycle alike, moved the output differences of cycles 15 and 24 to 27 by at most 1 ps and the output offset from −2.4 to −3.9 ps, and moved the gain from 6.4691 to 6.5128. That move of 0.0437 is just over a tenth of the 0.431 margin to 6.9, so the gain at slow of this drawing does not count as converged at the 10 ps step, and the step was not halved again. The edge counts and signs of the full period, whose margins are nanoseconds, stand.
+
+The 25-cycle bench on the shared extraction took 501.8 s of analysis at tt (`signoff sim` of the bench as it stood before this section, gain 6.001, output offset 11.6 ps, every cycle passed), against 703.4 s for the 28-cycle bench on the mended drawing. The two ran at different loads of the shared machine, so their ratio is not the bench's. At the bench's cost a simulated nanosecond, the three added cycles make the 15.1 minutes of the CI run of commit 23fcb63 about 16.9.
