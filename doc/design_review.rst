@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and each finding below was worked through with the plan's own numbers before it was accepted. R1 to R12 come from the first reading, S1 to S3 from a second reading of the plan and the specification, F1 to F6 from a reading of the first closed loop on transistors, its netlists and its bench runs, T1 and T2 from a reading of the amplifier's replica form before it was built, and D1 to D8 from a reading of the drawn amplifier, its extraction, the loop bench's methods and the bench times. No finding eased a limit. The last column says whether the test or run that covers the finding exists in this repository now.
+The plan was read by reviewers who had only the specification and the plan, and each finding below was worked through with the plan's own numbers before it was accepted. R1 to R12 come from the first reading, S1 to S3 from a second reading of the plan and the specification, F1 to F6 from a reading of the first closed loop on transistors, its netlists and its bench runs, T1 and T2 from a reading of the amplifier's replica form before it was built, D1 to D8 from a reading of the drawn amplifier, its extraction, the loop bench's methods and the bench times, D9 to D11 from a reading of CI's time and a first pass of the logic through the stock flow, and G1 to G10 from a reading of the drawn amplifier in the loop, its settling traces and the time plan. No finding eased a limit. The last column says whether the test or run that covers the finding exists in this repository now.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +199,81 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - Not built. The windows are to be derived again from the measured taps, and a cycle without a new sample counted as out of range.
      - logic bench
      - no
+   * - D9
+     - CI's time is set by the machine and by long runs. The same commit's configuration took 31 minutes on one machine and about twice that on a slower one, the amplifier bench took 24 minutes a corner, every settling run lasted 1.2 µs whatever its corner needed, and the specification still to be built brought the total to about 450 CPU minutes.
+     - CI time-out
+     - A time plan scaled to the speed of the machine by the settling run at slow, runs set by counts, caps of at most 30 minutes, faults on short benches and the two configurations side by side.
+     - time plan in doc/notes/ci.md and the CI wall time; the plan is over its total and stands in signoff/pending as ci_plan
+     - partly
+   * - D10
+     - The logic missed setup at the slow library by 0.23 ns in a first pass of the stock flow, since the Gray synchroniser's falling-edge flops left the decode and the count's adder half of the period.
+     - flow_setup_slow
+     - Not built. The falling-edge sample is to be registered on the rising edge before the decode.
+     - the flow bench's setup slack at slow, not built
+     - no
+   * - D11
+     - With ref_in the only clock in the constraints, the divided-clock counter's registers were unclocked and 29 endpoints unconstrained.
+     - div domain untimed
+     - Not built. A second clock on div, with the crossing declared through the Gray synchroniser.
+     - the flow bench's slack and unconstrained endpoints, not built
+     - no
+   * - G1
+     - The settling run at fast was not shown converged at any step cap, no cap was tried on the extraction, and lock_corners and model_agreement were judged met at fast on the 50 ps cap.
+     - lock_corners, model_agreement
+     - A step check of the settling run on the extraction at fast (25, 12.5 and 6.25 ps) and tt (50 and 25 ps), and a fine step in a window of each cycle tried on a small deck. Neither corner held, so the loop bench prints locked and settling_error_pct at no corner until a converged step is found, and lock_typical, lock_corners and model_agreement stand open in signoff/pending.
+     - loop bench step check, doc/notes/loop.md
+     - partly
+   * - G2
+     - saturation_ok read only the grid's ±220 and ±260 ps and ±2 ns, so nothing between 260 ps and 1.25 ns was simulated, and linear_range_ps printed the grid's end as if measured.
+     - ta_saturation_sign, ta_linear_range
+     - Amplified points at ±500 ps and ±1 ns, all of which saturation_ok needs, and linear_range_ps stated as a lower bound at the grid's end when no span fails.
+     - amplifier bench
+     - yes
+   * - G3
+     - The logic changes through on the falling reference edge while the mode latch is transparent, and no bench switched modes that way, so leaving pass-through could hand the detector a divided edge that no input made.
+     - acquisition, start of tracking
+     - The drawn bench switches through 304 ps after the reference falls, into pass-through and out of it, near lock and at a 2 ns lag. Leaving pass-through gave two edges on each output at slow, so the mode latch now takes the mode only while both sides' flags and clears are low.
+     - drawn bench, row ta_full_period
+     - yes
+   * - G4
+     - The model's loop gain had no delay, while the amplifier alone delays 4.1 to 7.2 ns at zero input, so peaking and the crossover were optimistic by about 16° of phase margin at slow.
+     - bandwidth_low, bandwidth_high, peaking, jitter
+     - The loop gain carries the amplifier's delay at zero input from the fit, the divider's delay and the detector's sampling in its discrete-time form, and the behavioural loop the two delays. The jitter estimate at slow rose to 10.30 ps and stands open in signoff/pending.
+     - model bench
+     - yes
+   * - G5
+     - Jitter had 0.16 ps of margin at slow, with the sum and nbias mirrors' flicker the largest sources and no supply term in the budget.
+     - jitter
+     - Not built. Longer mirror devices and a lower mirror ratio, and a supply-ripple line in the budget.
+     - model bench and tuning bench, not built
+     - no
+   * - G6
+     - The pump's match and charge were characterised at code 58 while the trim sets codes 27 to 48, where the fixed switch charges weigh about 1.6 times more.
+     - static_phase_error, ref_spur
+     - Not built. The offset and spur benches run the pump at the codes that the trim sets.
+     - offset and spur benches, not built
+     - no
+   * - G7
+     - The TDC's even and odd taps are sampled by clocks of different delay, and its code widths alternate at slow.
+     - monitor_lsb
+     - Not built. Matched sampling for even and odd taps, and the wide codes measured after it.
+     - monitor bench, not in signoff/nunta.toml
+     - no
+   * - G8
+     - signoff starts a configuration's runs in the order of its rows, and a trial with the longest rows first made CI slower, because the loop bench's two simulations in each pool slot oversubscribed the cores.
+     - CI wall time
+     - The core split counts the loop and model benches' two processes a slot in the time plan. No other split was measured, so the present one stays.
+     - CI wall time in doc/notes/ci.md
+     - partly
+   * - G9
+     - The settling run still drifted about 1.8 ps a cycle at its end, on the filter's R·C1 tail of about 30 reference cycles, so its last error was not the loop's static error.
+     - model_agreement on the tail
+     - The settling run prints a final value and time constant fitted to its tail, beside the model's. On 50 cycles the fit is biased by the loop's second-order recovery, so the printed tail judges no row.
+     - loop bench
+     - partly
+   * - G10
+     - The logic bench ran on loop parameters fitted on the schematic amplifier, gain 5.49 against 6.00 on the extraction.
+     - logic rows
+     - model/params/tt.params refitted on the extraction by make model-params, naming its netlist, and the logic bench's nine cases pass on it.
+     - logic bench
+     - yes

@@ -72,6 +72,21 @@ Attempt 3 went at the cost of a transistor cycle, which sets the amplifier, draw
 
 The plan's rows are set by counts that the locked rows fix. The amplifier bench needs its 14 grid points for the 40 ps spans of ta_linear_range, the two saturation ends, two pass-through points and a warm-up cycle. The settling runs need their cycles from the model's settling counts at fast, and the offset bench 16 samples at tt. At about 33 s of CPU a cycle of the amplifier bench on the plan's scale (CI run of commit 7ca4029), which the step check does not let fall, the whole specification stays near 380 CPU minutes.
 
+## Core split
+
+A pool slot holds one run, but the loop bench runs two ngspice processes in its slot (the settling run beside the transistor thread, then the model's fit after the settling run), and so does the model bench, so the plan counts processes and not slots. In row order the pool of 6 takes the three tuning runs and the three amplifier runs first. The three loop runs take the tuning runs' slots after 3 to 6 minutes, which makes 3 amplifier processes, 6 loop processes and the drawn bench's 2, 11 on 8 cores. As the amplifier runs end, the logic bench and the model runs take their slots, and while the loop runs last the machine holds up to 6 loop, 4 to 6 model and 2 drawn processes, 12 to 14 on 8 cores. A split that counted processes would give signoff/nunta.toml a pool of 4 while the loop runs, or signoff/ta.toml 3 cores and signoff/nunta.toml 5. Neither was measured in a CI run of this revision, so the present split of 2 and 6 stays, as the rule above asks that only a measured shorter form be kept.
+
+## Cheaper forms of the benches to come
+
+These forms are priced on the plan's scale and are to be tried once where their bench is built.
+
+| form | bench now planned | priced form | CPU minutes, all runs, now and priced | state |
+|---|---|---|---|---|
+| the offset bench's two control voltages as two pump copies, each with its own bias copy, on one detector in one run | 19 runs of 3 minutes | 19 runs of about 2 minutes, one operating point and warm-up for both voltages | 57 and about 38 (estimate) | offset bench not built |
+| the pump fault aimed at the offset bench | 3 reruns of the model bench, 21.2 minutes | 3 reruns of the offset bench | 21.2 and about 6 (estimate) | offset bench not built |
+| the monitor bench as an amplifier-only run and the tdc driven through copies of the amplifier's output stage | 3 runs of 8 minutes (estimate after a cut) | an amplifier run of the codes' cycles and a tdc run on stored edges | 24 and about 15 (estimate) | not tried, the monitor bench waits outside signoff/nunta.toml |
+| the transistor run started from the seeded states without an operating point | 3 transistor runs | the same with `tran ... uic` | CPU of the transistor run 21 to 28% less, measured | tried once at each corner (doc/notes/loop.md, section "Start without an operating point") and not adopted, since its first counted error lay 36 to 59 ps further out and the amplifier and tdc started from no operating point |
+
 ## Budget rules
 
 Every bench's `minutes` is at most three times its planned CPU minutes a run and at most 30, so that a bench that overruns fails with its log inside CI's time. Every run's length is a count of cycles, steps or points, written beside it in its deck or script. A bench that does not fit yet waits as a make target, with its rows in signoff/pending naming its measured minutes. A change of a bench updates its row here.
