@@ -460,8 +460,10 @@ def test_reset_pulse_refuses_a_missing_edge_and_no_overlap():
         fit.reset_pulse(table, differences, 1.8, "apart")
 
 
-def test_parameter_file_names_its_amplifier_netlist(tmp_path):
-    merged = fit.MERGED.read_text()
+def test_parameter_file_names_its_amplifier_netlist(tmp_path, monkeypatch):
+    merged = ".subckt ta vdd vss ref_in div_in through ta_ref ta_div\nc1 ta_ref vss 1f\n.ends\n"
+    monkeypatch.setattr(fit, "MERGED", tmp_path / "ta_merged.spice")
+    fit.MERGED.write_text(merged)
     (tmp_path / "drawn.spice").write_text("* cells\n" + merged + "\n.subckt pfd a b\n.ends\n")
     assert "merged extraction, build/layout/ta_merged.spice" in fit.netlist_line(tmp_path / "drawn.spice")
     assert "is not build/layout/ta_merged.spice" in fit.netlist_line(ROOT / "analog/ta.spice")
