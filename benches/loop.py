@@ -801,7 +801,15 @@ def centring_constant(fit, loop_gain, values, band, ratio=RATIO, target=BANDWIDT
     """The trim constant K whose code, K N / delta count before rounding, puts the crossover on the target."""
     def error(code):
         loop, _, _ = loop_at(fit, loop_gain, values, band, code, ratio)
-        return math.log(loop.crossover() / target)
+        try:
+            return math.log(loop.crossover() / target)
+        except ValueError:
+            # a code whose sampled loop stays above unity up to half the reference frequency crosses over there or
+            # later, which bounds the search from above
+            top = loop.highest() * (1 - 1e-6)
+            if abs(loop.open_loop(top)) > 1:
+                return math.log(top / target)
+            raise
     code = brentq(error, 1.0, 500.0, xtol=1e-6)
     return code * gain_count(fit, values, band) / ratio, code
 

@@ -54,47 +54,49 @@ Every figure below comes from a bench run on transistors, with the amplifier as 
 
 | row | limit | tt | slow | fast | bench and source |
 |---|---|---|---|---|---|
-| tuning_low, lowest band at 0.45 V | at most 0.8 GHz | 0.515 | 0.411 | 0.660 | tuning, schematic, CI run of commit 23fcb63 |
-| tuning_high, highest band at 1.25 V | at least 1.2 GHz | 1.796 | 1.420 | 2.194 | tuning, schematic, CI run of commit 23fcb63 |
-| band_overlap | at least 25 % | 83.9 | 81.7 | 86.3 | tuning, schematic, CI run of commit 23fcb63 |
-| ta_gain | 5.1 to 6.9 | 6.004 | 6.465 | 5.596 | amplifier, extracted, CI run of commit 23fcb63 |
-| ta_linear_range | at least 200 ps | 259.9 | 259.9 | 259.8 | amplifier, extracted, CI run of commit 23fcb63 |
-| ta_saturation_sign | 1 | 1 | 1 | 1 | amplifier, extracted, CI run of commit 23fcb63 |
-| bandwidth_low, crossover after trim, N = 16 to 24 | at least 1.3 MHz | 1.989 | 2.110 | 1.723 | model, CI run of commit 23fcb63 |
-| bandwidth_high, the same | at most 2.8 MHz | 2.104 | 2.396 | 1.931 | model, CI run of commit 23fcb63 |
-| peaking, worst N (stretch) | at most 1.5 dB | 0.88 | 0.67 | 1.24 | model, CI run of commit 23fcb63 |
-| lock_time, cold start, worst N | at most 25 µs | 19.04 | 19.40 | 19.16 | model with the logic, CI run of commit 23fcb63 |
-| jitter, estimate at 1.0 GHz at N = 20, at the lowest trimmed crossover | at most 10 ps | 8.84 | 9.84 | 7.63 | model, estimate, CI run of commit 23fcb63 |
-| jitter_stretch | at most 8 ps | 8.84 | 9.84 | 7.63 | model, estimate, missed at tt and slow, CI run of commit 23fcb63 |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | loop, settling run with fitted oscillator and divider and the tdc as its input load, the amplifier extracted, the rest schematic, CI run of commit 23fcb63 |
-| loop_count | 1 | 1 | 1 | 1 | loop, transistor run, amplifier extracted, CI run of commit 23fcb63 |
-| loop_correction | 1 | 1 | 1 | 1 | loop, transistor run, amplifier extracted, CI run of commit 23fcb63 |
-| power_analog, in lock at 1.0 GHz | at most 20 mW | 8.46 | | | loop, transistor run, amplifier extracted, CI run of commit 23fcb63 |
-| model_agreement, phase-step settling | at most 20 % | 6.81 | 1.30 | 16.73 | loop, model against the settling run, CI run of commit 23fcb63 |
-| logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | 0, 9, 0 | | | logic, RTL in Icarus, CI run of commit 23fcb63 |
+| tuning_low, lowest band at 0.45 V | at most 0.8 GHz | 0.515 | 0.411 | 0.660 | tuning, schematic, CI run of commit d0ae083 |
+| tuning_high, highest band at 1.25 V | at least 1.2 GHz | 1.796 | 1.420 | 2.194 | tuning, schematic, CI run of commit d0ae083 |
+| band_overlap | at least 25 % | 83.9 | 81.7 | 86.3 | tuning, schematic, CI run of commit d0ae083 |
+| ta_gain | 5.1 to 6.9 | 6.010 | 6.470 | 5.595 | amplifier, extracted, CI run of commit d0ae083 |
+| ta_linear_range | at least 200 ps | 260.0 | 259.9 | 260.0 | amplifier, extracted, the grid's end and so a lower bound, CI run of commit d0ae083 |
+| ta_saturation_sign | 1 | 1 | 1 | 1 | amplifier, extracted, ±220 ps to ±2 ns with ±500 ps and ±1 ns, CI run of commit d0ae083 |
+| bandwidth_low, crossover after trim, N = 16 to 24 | at least 1.3 MHz | 1.994 | 2.107 | 1.732 | model with the loop's delays and sampling, CI run of commit d0ae083 |
+| bandwidth_high, the same | at most 2.8 MHz | 2.110 | 2.392 | 1.943 | model with the loop's delays and sampling, CI run of commit d0ae083 |
+| peaking, worst N (stretch) | at most 1.5 dB | 0.93 | 0.74 | 1.29 | model with the loop's delays and sampling, CI run of commit d0ae083 |
+| lock_time, cold start, worst N | at most 25 µs | 19.04 | 19.40 | 19.16 | model with the logic, CI run of commit d0ae083 |
+| jitter, estimate at 1.0 GHz at N = 20, at the lowest trimmed crossover | at most 10 ps | 9.13 | 10.29 | 7.83 | model with the loop's delays, estimate, missed at slow, CI run of commit d0ae083 |
+| jitter_stretch | at most 8 ps | 9.13 | 10.29 | 7.83 | model, estimate, missed at tt and slow, CI run of commit d0ae083 |
+| lock_typical, lock_corners | 1 | not printed | not printed | not printed | loop, settling run, withheld since its step check failed at tt and fast and was not run at slow (signoff/pending), CI run of commit d0ae083 |
+| loop_count | 1 | 1 | 1 | 1 | loop, transistor run, amplifier extracted, CI run of commit d0ae083 |
+| loop_correction | 1 | 1 | 1 | 1 | loop, transistor run, amplifier extracted, CI run of commit d0ae083 |
+| power_analog, in lock at 1.0 GHz | at most 20 mW | 8.48 |  |  | loop, transistor run, amplifier extracted, CI run of commit d0ae083 |
+| model_agreement, phase-step settling | at most 20 % | not printed | not printed | not printed | loop, withheld as lock is (signoff/pending), CI run of commit d0ae083 |
+| logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | 0, 9, 0 | | | logic, RTL in Icarus, CI run of commit d0ae083 |
 
-The tuning rows come from the tuning bench after the oscillator's bias mirrors were revised (doc/notes/vco.md). The model rows come from the model bench, which fits the blocks at its corner, runs the logic's cold start at N = 16 to 24 in Icarus around the fitted loop and takes the trim code that the logic set (doc/notes/model.md). The jitter is an estimate from .noise and the ring's impulse sensitivity, not a noiseless transient (doc/notes/noise.md). Every row that is not met, and every part not built yet, stands in signoff/pending with its reason.
+The tuning rows come from the tuning bench after the oscillator's bias mirrors were revised (doc/notes/vco.md). The model rows come from the model bench, which fits the blocks at its corner, runs the logic's cold start at N = 16 to 24 in Icarus around the fitted loop and takes the trim code that the logic set (doc/notes/model.md). The jitter is an estimate from .noise and the ring's impulse sensitivity, not a noiseless transient (doc/notes/noise.md). ta_linear_range reads the end of the amplifier bench's grid at every corner, since no 40 ps span leaves 10% of the gain, so the figure is a lower bound at 260 ps and not the amplifier's range. Every row that is not met, and every part not built yet, stands in signoff/pending with its reason.
 
 ![Phase noise by source at tt](doc/phase_noise.png)
 
-The plot is doc/phase_noise.png, generated by `make noise-plot` (8.65 ps at tt).
+The plot is doc/phase_noise.png, generated by `make noise-plot` (8.65 ps at tt) on the parameters of an earlier revision, before the loop's delays and the refitted tt parameters, and it has not been generated again.
 
 ### Model bench
 
-The columns come from the CI run of commit 23fcb63, with the amplifier extracted.
+The columns come from the CI run of commit d0ae083, with the amplifier extracted. The loop gain carries the amplifier's delay at zero input from the fit, the divider's delay and the detector's sampling in its discrete-time form (doc/notes/model.md).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band and trim code at N = 16, 20, 24 | 4/33, 9/35, 12/37 | 9/41, 13/43, 15/48 | 0/27, 3/31, 8/31 |
-| closed-loop −3 dB frequency, lowest and highest over N | 2.88 and 3.07 MHz | 3.23 and 3.74 MHz | 2.39 and 2.70 MHz |
-| amplifier gain in the fit's short run | 5.95 | 6.44 | 5.55 |
+| amplifier delay at zero input, divider delay | 5.389 and 0.508 ns | 7.244 and 0.680 ns | 4.109 and 0.395 ns |
+| detector reset pulse in the fit's amplifier run | 416.8 ps | 558.4 ps | 314.5 ps |
+| phase margin at the lowest and highest crossover | 64.8° at N = 16 and 64.2° at N = 24, 68.8° and 68.5° without the delays | 60.4° at N = 18 and 58.0° at N = 24, 66.0° and 64.3° without the delays | 66.4° at N = 16 and 66.2° at N = 22, 69.2° and 69.4° without the delays |
+| closed-loop −3 dB frequency, lowest and highest over N | 3.17 and 3.40 MHz | 3.61 and 4.19 MHz | 2.56 and 2.93 MHz |
+| amplifier gain in the fit's short run | 5.97 | 6.45 | 5.57 |
 | pump unit current | 0.101 µA | 0.081 µA | 0.126 µA |
 | filter R, C1 and C2 | 18.08 kΩ, 32.74 pF, 1.094 pF | 21.65 kΩ, 36.74 pF, 1.209 pF | 15.10 kΩ, 28.96 pF, 0.984 pF |
 | bias start from zero current | 1.28 µs | 1.49 µs | 1.06 µs |
-| jitter at the corner's own trim, crossover at N = 20 | 8.28 ps, 2.06 MHz | 8.66 ps, 2.29 MHz | 7.63 ps, 1.88 MHz |
-| crossover at N = 20 with the code trimmed at −40 °C and at 125 °C | 1.84 and 2.28 MHz | 1.80 MHz and the own trim | the own trim and 2.38 MHz |
-| jitter at the lowest of those, and its code | 8.84 ps, code 31 trimmed at −40 °C | 9.84 ps, code 33 trimmed at −40 °C | 7.63 ps, the own code 31 |
-| largest jitter sources there | sum mirror 5.78 ps, nbias mirror 5.53 ps | 6.49 ps, 6.08 ps | 4.94 ps, 4.84 ps |
+| jitter at the corner's own trim, crossover at N = 20 | 8.60 ps, 2.07 MHz | 9.20 ps, 2.29 MHz | 7.83 ps, 1.89 MHz |
+| jitter at the lowest trimmed crossover, its trim and code | 9.13 ps, trimmed at −40 °C, code 31 | 10.29 ps, trimmed at −40 °C, code 33 | 7.83 ps, the own trim, code 31 |
+| largest jitter sources there, sum and nbias mirrors | 6.00 and 5.68 ps | 6.81 and 6.32 ps | 5.10 and 4.95 ps |
 
 The fast corner also runs the acquisition case with the full undivided pump offset in boost, which locked. Every corner runs the trims at both temperature ends and measures each at the other end and at the corner itself (doc/notes/noise.md, section "Lowest trimmed crossover").
 
@@ -120,19 +122,21 @@ The loop bench (benches/loop.py) scans the transistor ring's bands at 0.85 V, fi
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band, pump code | 9, 33 | 13, 37 | 3, 31 |
-| fitted lock vctrl, Kvco | 0.836 V, 710 MHz/V | 0.819 V, 625 MHz/V | 0.867 V, 746 MHz/V |
-| locked, settling run | 1 | 1 | 1 |
-| first and final error, settling run | 983.9 and −39.2 ps | 1005.3 and −29.8 ps | 916.1 and −33.4 ps |
-| inside ±100 ps from, settling run | 414 ns | 314 ns | 514 ns |
-| tenth of the first error reached, settling run and model | 127.7 and 136.4 ns | 123.8 and 122.2 ns | 129.6 and 151.3 ns |
+| fitted lock vctrl, Kvco | 0.836 V, 710 MHz/V | 0.819 V, 624 MHz/V | 0.867 V, 746 MHz/V |
+| locked, settling run | not printed | not printed | not printed |
+| first and final error, settling run | 984.1 and −41.7 ps | 1005.7 and −29.2 ps | 918.6 and −44.2 ps |
+| inside ±100 ps from, settling run | 414 ns | 374 ns | 534 ns |
+| final value and time constant fitted to the tail, settling run | no decided fit | −3.1 ps, 523 ns | 14.7 ps, 675 ns |
+| the same of the model's phase step | 10.0 ps, 554 ns | −19.5 ps, 355 ns | 15.1 ps, 411 ns |
+| tenth of the first error reached, settling run and model | 128.5 and 136.3 ns | 124.4 and 121.0 ns | 127.9 and 152.8 ns |
 | mean of eight divided periods at the preset vctrl and after one step | 19.9874 and 20.0014 ns | 19.9642 and 20.0010 ns | 19.9883 and 20.0025 ns |
-| first and last counted error, transistor run | 62.1 and −44.7 ps | 69.8 and −61.9 ps | 66.9 and −57.6 ps |
-| null of charge against error, and its slope | −8.7 ps, 0.0280 fC/ps | 2.1 ps, 0.0177 fC/ps | −17.8 ps, 0.0230 fC/ps |
+| first and last counted error, transistor run | 74.6 and −55.5 ps | 67.1 and −46.7 ps | 60.4 and −43.3 ps |
+| null of charge against error, and its slope | −9.5 ps, 0.0188 fC/ps | −0.8 ps, 0.0178 fC/ps | −17.7 ps, 0.0262 fC/ps |
 | oscillator cycles in each divided cycle, transistor run | 20 | 20 | 20 |
-| supply power, transistor run | 8.46 mW | 6.92 mW | 10.78 mW |
-| CPU time, settling and transistor run | 644 s and 758 s | 622 s and 688 s | 720 s and 889 s |
+| supply power, transistor run | 8.48 mW | 6.93 mW | 10.80 mW |
+| CPU time, settling and transistor run | 617 s and 682 s | 634 s and 678 s | 715 s and 863 s |
 
-The columns come from the CI run of commit 23fcb63 on a clean clone (`bash .ci/run`, signoff/nunta.toml, 2029 s of wall time). The settling run at fast is not shown converged at any step cap tried (doc/notes/loop.md, signoff/pending).
+The columns come from the CI run of commit d0ae083 on a clean clone (`bash .ci/run` with an empty HOME). The settling run's step check failed at fast and tt on the extraction and was not run at slow (doc/notes/loop.md, section "Step check on the extraction"), so the bench prints neither locked nor settling_error_pct, and the settling figures above describe the 50 ps cap. The tail fit over the last cycles of 50 is biased by the loop's second-order recovery (doc/notes/loop.md, section "Tail of the settling run"), and a fit that does not decide prints no figure.
 
 ### Whole transistor loop
 
@@ -154,7 +158,7 @@ The columns come from the CI run of commit 23fcb63 on a clean clone (`bash .ci/r
 | pfd | reset pulse | 421.5 ps | | | pfd bench, runs named in doc/notes/pfdtdc.md |
 | tdc | tap delay | 34.79 ps | 45.72 ps | 27.30 ps | tdc bench, runs named in doc/notes/pfdtdc.md |
 | tdc | power at 50 MHz | 132 µW | 122 µW | 153 µW | tdc bench, runs named in doc/notes/pfdtdc.md |
-| ta | power at 50 MHz, ±20 ps input | 1269 µW | 1196 µW | 1375 µW | amplifier bench, extracted, CI run of commit 23fcb63 |
+| ta | power at 50 MHz, ±20 ps input | 1286 µW | 1212 µW | 1394 µW | amplifier bench, extracted, CI run of commit d0ae083 |
 
 Each block's note in doc/notes/ gives its design, ports and the rest of its figures.
 
@@ -170,10 +174,10 @@ layout/ta.py draws the amplifier from the kit's layers, and its parts come from 
 | buffer loads, pfet and nfet enables | 141.2, 141.1 and 141.1 fF, 152.2, 152.0 and 152.1 fF, spread 0.1% | layout/loads.py in `make layout`, CI run of commit 23fcb63 |
 | ta.area_um2 | 20125 µm² (262.45 by 76.32 µm) | signoff/ta.toml, CI run of commit 23fcb63 |
 | layout fault, one resistor head's via left out | caught by LVS | signoff/ta.toml, CI run of commit 23fcb63 |
-| ta_gain_drawn, 5.1 to 6.9 | 6.001 at tt, 6.465 at slow, 5.598 at fast | drawn bench, extracted, CI run of commit 23fcb63 |
-| ta_full_period, 1 | 1 at tt, slow and fast, no edge missing or extra and no wrong sign in amplify or pass-through | drawn bench, extracted, CI run of commit 23fcb63 |
+| ta_gain_drawn, 5.1 to 6.9 | 6.007 at tt, 6.469 at slow, 5.597 at fast | drawn bench, extracted, CI run of commit d0ae083 |
+| ta_full_period, 1 | 1 at tt, slow and fast, no edge missing or extra and no wrong sign in amplify or pass-through, nor in the cycles where through changes 304 ps after the reference falls, into pass-through and out of it, at ±150 ps and at a 2 ns lag | drawn bench, extracted, CI run of commit d0ae083 |
 
-The drawn bench also gives an output offset of 11.6, −25.0 and 55.9 ps and a delay at zero input of 5.37, 7.23 and 4.10 ns at tt, slow and fast. Every bench of signoff/nunta.toml that holds the amplifier simulates the same merged extraction.
+The drawn bench also gives an output offset of 31.2, −2.4 and 73.2 ps and a delay at zero input of 5.38, 7.24 and 4.10 ns at tt, slow and fast (CI run of commit d0ae083). The mode latch takes through only while both sides' flags and clears are low, since leaving pass-through at the falling reference edge gave two edges on each output at slow while the chains' resets still ran (doc/notes/ta.md, section "Mode changes"). Halving the drawn bench's step at slow moved the gain by 0.0437, just over a tenth of its margin, which stands in signoff/pending. Every bench of signoff/nunta.toml that holds the amplifier simulates the same merged extraction.
 
 Magic's extraction gives every finger as its own device. layout/merge.py joins parallel fingers into one device of nf fingers and keeps every capacitor, and signoff/ta.toml and signoff/nunta.toml simulate the merged netlist. On the drawn bench of a first floorplan at tt the merged netlist gave a gain of 3.920 against 3.923 from Magic's own netlist, in 10.2 minutes against 27.4.
 

@@ -72,6 +72,18 @@ Attempt 3 went at the cost of a transistor cycle, which sets the amplifier, draw
 
 The plan's rows are set by counts that the locked rows fix. The amplifier bench needs its 14 grid points for the 40 ps spans of ta_linear_range, the two saturation ends, two pass-through points and a warm-up cycle. The settling runs need their cycles from the model's settling counts at fast, and the offset bench 16 samples at tt. At about 33 s of CPU a cycle of the amplifier bench on the plan's scale (CI run of commit 7ca4029), which the step check does not let fall, the whole specification stays near 380 CPU minutes.
 
+## CI run of commit d0ae083
+
+A clean-clone run of commit d0ae083 (`bash .ci/run` with an empty HOME and the lock beside it) took 1909 s of wall time, signoff/nunta.toml 1885 s and signoff/ta.toml 1717 s. signoff/ta.toml gave SIGNOFF PASS. signoff/nunta.toml failed one check, the pump fault, whose model bench stopped at tt and fast when the trim's centring search met a code whose sampled loop stays above unity up to half the reference frequency; its faults took 280 s. The search now takes such a code as crossing over at half the reference frequency, a bound from below, and the fault's model bench under the patch was run again at tt and fast alone (development runs) but the whole CI was not run again on that change. Its settling run at slow took 634.3 s of CPU, 953.5 s in the form that set the scale, so its figures are multiplied by 900 / 953.5 = 0.944 on the plan's scale. This revision adds four knee cycles to the amplifier bench (23 cycles) and three mode-change cycles to the drawn bench (28 cycles), and the model's loop gain sums the sampled loop's images. The plan's table above keeps the figures of the CI run of commit 23fcb63, and this run's figures stand below.
+
+| bench | CPU seconds at tt, slow and fast | CPU minutes, all runs, on the plan's scale | largest run on the plan's scale |
+|---|---|---|---|
+| tuning | 130, 124 and 193 | 7.0 | 3.0 (fast) |
+| amplifier, 23 cycles | 669, 701 and 618 | 31.3 | 11.0 (slow) |
+| loop, child CPU of its ngspice processes | 1628, 1615 and 1966 | 82.0 | 30.9 (fast, on two threads) |
+| model, ngspice only | 445, 316 and 310 | 16.9 | 7.0 (tt) |
+| drawn, 28 cycles | 862, 859 and 788 | 39.5 | 13.6 (tt) |
+
 ## Core split
 
 A pool slot holds one run, but the loop bench runs two ngspice processes in its slot (the settling run beside the transistor thread, then the model's fit after the settling run), and so does the model bench, so the plan counts processes and not slots. In row order the pool of 6 takes the three tuning runs and the three amplifier runs first. The three loop runs take the tuning runs' slots after 3 to 6 minutes, which makes 3 amplifier processes, 6 loop processes and the drawn bench's 2, 11 on 8 cores. As the amplifier runs end, the logic bench and the model runs take their slots, and while the loop runs last the machine holds up to 6 loop, 4 to 6 model and 2 drawn processes, 12 to 14 on 8 cores. A split that counted processes would give signoff/nunta.toml a pool of 4 while the loop runs, or signoff/ta.toml 3 cores and signoff/nunta.toml 5. Neither was measured in a CI run of this revision, so the present split of 2 and 6 stays, as the rule above asks that only a measured shorter form be kept.
