@@ -74,7 +74,7 @@ The plan's rows are set by counts that the locked rows fix. The amplifier bench 
 
 ## CI run of commit d0ae083
 
-A clean-clone run of commit d0ae083 (`bash .ci/run` with an empty HOME and the lock beside it) took 1909 s of wall time, signoff/nunta.toml 1885 s and signoff/ta.toml 1717 s. signoff/ta.toml gave SIGNOFF PASS. signoff/nunta.toml failed one check, the pump fault, whose model bench stopped at tt and fast when the trim's centring search met a code whose sampled loop stays above unity up to half the reference frequency; its faults took 280 s. The search now takes such a code as crossing over at half the reference frequency, a bound from below, and the fault's model bench under the patch was run again at tt and fast alone (development runs) but the whole CI was not run again on that change. Its settling run at slow took 634.3 s of CPU, 953.5 s in the form that set the scale, so its figures are multiplied by 900 / 953.5 = 0.944 on the plan's scale. This revision adds four knee cycles to the amplifier bench (23 cycles) and three mode-change cycles to the drawn bench (28 cycles), and the model's loop gain sums the sampled loop's images. The plan's table above keeps the figures of the CI run of commit 23fcb63, and this run's figures stand below.
+A clean-clone run of commit d0ae083 (`bash .ci/run` with an empty HOME and the lock beside it) took 1909 s of wall time, signoff/nunta.toml 1885 s and signoff/ta.toml 1717 s. signoff/ta.toml gave SIGNOFF PASS. signoff/nunta.toml failed one check, the pump fault, whose model bench stopped at tt and fast when the trim's centring search met a code whose sampled loop stays above unity up to half the reference frequency; its faults took 280 s. The search now takes such a code as crossing over at half the reference frequency, a bound from below, and the fault's model bench under the patch was run again at tt and fast alone (development runs), where bandwidth_high read 4.431 and 3.913 MHz against its 2.8 MHz, so the fault is caught there, but the whole CI was not run again on that change. Its settling run at slow took 634.3 s of CPU, 953.5 s in the form that set the scale, so its figures are multiplied by 900 / 953.5 = 0.944 on the plan's scale. This revision adds four knee cycles to the amplifier bench (23 cycles) and three mode-change cycles to the drawn bench (28 cycles), and the model's loop gain sums the sampled loop's images. The plan's table above keeps the figures of the CI run of commit 23fcb63, and this run's figures stand below.
 
 | bench | CPU seconds at tt, slow and fast | CPU minutes, all runs, on the plan's scale | largest run on the plan's scale |
 |---|---|---|---|
