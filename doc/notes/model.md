@@ -30,7 +30,7 @@ The behavioural loop, which acts on edges with the same delays, bears the sample
 
 ### Delays at each corner
 
-The runs are `signoff sim model/params/fit.toml model --corner C --out /work/runs/model/C` on the working tree, development runs, one corner at a time, the amplifier as its merged extraction and the other blocks schematic. "Without" is the same run's loop at the same bands and codes without the delays and the sampling, which the bench prints beside each figure (phase_margin_no_delay_nN_deg and the rest).
+The runs are `signoff sim model/params/fit.toml model --corner C --out DIR`, a run folder of its own for each corner, on the working tree, development runs, one corner at a time, the amplifier as its merged extraction and the other blocks schematic. "Without" is the same run's loop at the same bands and codes without the delays and the sampling, which the bench prints beside each figure (phase_margin_no_delay_nN_deg and the rest).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
