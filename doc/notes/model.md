@@ -289,6 +289,8 @@ tests/faults/circuit_pump_legs_wide.patch draws the pump's seven code legs at tw
 
 With the amplifier's fit at the 20 ns period the fault was run again at slow, on a copy of the tree with the patch applied (`signoff sim signoff/nunta.toml model --corner slow`, development run). pump_unit read 0.2034 µA against 0.0815 µA in the clean run, and bw_max_mhz 4.577 MHz against 2.195 MHz, so bandwidth_high was missed. The other rows were met (bw_min_mhz 4.256 MHz, peaking 1.356 dB, lock_time 18.38 µs, jitter 6.255 ps). The command took 169 s of wall time and 327 s of CPU.
 
+With the loop's delays and sampling in the model, the clean-clone CI run of commit d0ae083 did not catch the fault. Under the patch the model bench stopped at tt and fast with "the open-loop gain crosses unity 0 times between 1000 and 2.5e+07 Hz". The trim's centring search tries pump codes up to 500, and with twice the unit current a high code leaves the sampled loop above unity up to half the reference frequency, where the sampled loop ends. The search now takes such a code as crossing over at half the reference frequency, a bound from below that keeps the search's error rising with the code. On a copy of the tree with the patch applied (`signoff sim signoff/nunta.toml model`, development runs at tt and fast) bw_max_mhz read 4.431 and 3.913 MHz, so bandwidth_high was missed at both. The whole CI was not run again on that change.
+
 ### A run without its settings
 
 `make model-params` stopped with "bench 'model' needs a name of its own" once signoff/nunta.toml gained the model bench, because model/params/fit.toml includes that file and also listed a bench of the same name. fit.toml now holds the fit bench alone, and `make model-bench` takes the model bench through the include.
