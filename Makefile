@@ -20,7 +20,7 @@ tuning amplifier:
 
 .PHONY: monitor
 monitor:
-	signoff sim benches/monitor.toml monitor --corner $(CORNER)
+	signoff sim signoff/nunta.toml monitor --corner $(CORNER)
 
 .PHONY: amplifier-cell
 amplifier-cell:

@@ -4,8 +4,8 @@ import measure
 
 TAPS = 48
 WARM_UP = 1
-CYCLES = 28
-PERIOD = 14e-9
+CYCLES = 26
+PERIOD = 20e-9
 # a cycle's window opens this long before its reference edge, which leaves room for a divided edge 2 ns early
 LEAD = 2.5e-9
 # codes are read this long after each reference edge, after the latest sample clock and before the next window
@@ -18,6 +18,9 @@ NEAR = 1.2
 # Samplers of one parity may disagree on the aperture by this share of a tap delay, which then widens its
 # bracket; beyond it the post fails.
 SPREAD = 0.25
+# Near full scale the extracted amplifier's output difference can fall by a fraction of a picosecond between cycles
+# 3 ps apart at its input; a fall up to this share of a tap delay is read as a flat step, a larger one fails.
+REVERSAL = 0.1
 
 
 def _edge(waves, node, direction, starts, ends):
@@ -153,7 +156,7 @@ def side_codes(delta_out, margin, aperture, reach, side):
 
 def edges_and_codes(table, aperture_even, aperture_odd, reach):
     """Measured codes of both sides and the zero code, by signed code, as (lower, upper) output differences,
-    with the full-scale edges and the count of taps found out of order."""
+    with the full-scale edges (None where the sweep does not reach one) and the count of taps found out of order."""
     aperture = np.where(np.arange(TAPS) % 2, aperture_odd, aperture_even)
     codes = {}
     zeros, fulls, crossed = [], [], 0
@@ -167,18 +170,24 @@ def edges_and_codes(table, aperture_even, aperture_odd, reach):
         crossed += out_of_order
     if None in zeros:
         raise ValueError("the sweep does not find both edges of the zero code")
-    if None in fulls:
-        raise ValueError("the sweep does not find the full-scale edge on both sides")
     codes[0] = (zeros[0], zeros[1])
     return codes, (fulls[0], fulls[1]), crossed
 
 
-def referred(delta_in, delta_out, edges):
-    """Output differences taken back to the amplifier input through the run's own transfer."""
+def reversal(delta_in, delta_out):
+    """The largest fall of the output difference from one cycle to the next in the order of their inputs."""
+    outputs = delta_out[np.argsort(delta_in)]
+    return max(0.0, float(np.max(np.maximum.accumulate(outputs) - outputs)))
+
+
+def referred(delta_in, delta_out, edges, tolerance=0.0):
+    """Output differences taken back to the amplifier input through the run's own transfer. A fall of the output
+    up to the tolerance is read as a flat step of the transfer."""
     order = np.argsort(delta_in)
     inputs, outputs = delta_in[order], delta_out[order]
-    if np.any(np.diff(outputs) <= 0):
+    if reversal(inputs, outputs) > tolerance:
         raise ValueError("the amplifier's output difference does not rise with its input")
+    outputs = np.maximum.accumulate(outputs)
     edges = np.asarray(edges, dtype=float)
     if edges.min() < outputs[0] or edges.max() > outputs[-1]:
         raise ValueError("a code edge lies outside the swept output differences")
@@ -217,6 +226,7 @@ def code_figures(table):
         raise ValueError(f"cycle {bad} reads {count[bad]} taps with the wrong sign")
 
     reach = NEAR * np.median(tap)
+    tolerance = REVERSAL * np.median(tap)
     (even_low, even_high), (odd_low, odd_high) = apertures(margin, passed, decided, SPREAD * np.median(tap))
     table = {"delta_out": delta_out, "margin": margin, "sign": sign}
     settings = [(even_low, odd_low), (even_high, odd_high), ((even_low + even_high) / 2, (odd_low + odd_high) / 2)]
@@ -229,7 +239,7 @@ def code_figures(table):
         lower = np.array([codes[name][0] for name in names])
         upper = np.array([codes[name][1] for name in names])
         if to_input:
-            lower, upper = referred(delta_in, delta_out, lower), referred(delta_in, delta_out, upper)
+            lower, upper = (referred(delta_in, delta_out, edges, tolerance) for edges in (lower, upper))
         return lower, upper
 
     widest = {}
@@ -238,22 +248,34 @@ def code_figures(table):
         widest[to_input] = np.maximum(low_upper, high_upper) - np.minimum(low_lower, high_lower)
     middle_lower, middle_upper = bounds(results[2][0], True)
     full = results[2][1]
-    full_in = referred(delta_in, delta_out, full)
     worst = int(np.argmax(widest[True]))
+    # of two neighbouring codes of one side, one is from the wide half of the alternation
+    inner = [name for name in names if 3 <= abs(name) <= TAPS - 2]
+    paired = [index for index, name in enumerate(names) if name in inner and (name - 1 in inner or name + 1 in inner)]
+    if not paired:
+        raise ValueError(f"the sweep measures no two neighbouring codes between ±3 and ±{TAPS - 2}, so the wide half"
+                         " of the alternation is not measured")
+    wide = max(paired, key=lambda index: widest[True][index])
     result = {
         "lsb_ps": widest[True][worst] * 1e12,
         "lsb_code": names[worst],
         "lsb_middle_ps": (middle_upper - middle_lower).max() * 1e12,
+        "wide_code": names[wide],
+        "wide_code_ps": widest[True][wide] * 1e12,
         "output_worst_ps": widest[False].max() * 1e12,
-        "output_mean_ps": (full[1] - full[0]) / (2 * TAPS - 1) * 1e12,
-        "span_ps": (full_in[1] - full_in[0]) * 1e12,
         "codes_measured": len(names),
         "aperture_bracket_ps": max(even_high - even_low, odd_high - odd_low) * 1e12,
         "crossed_taps": results[2][2],
         "bubble_reads": bubbles,
         "undecided_reads": int(np.count_nonzero(~decided)),
         "gain": np.polyfit(delta_in, delta_out, 1)[0],
+        "transfer_reversal_ps": reversal(delta_in, delta_out) * 1e12,
     }
+    # the span and mean code come only from a sweep that reaches full scale on both sides
+    if None not in full:
+        full_in = referred(delta_in, delta_out, full, tolerance)
+        result["output_mean_ps"] = (full[1] - full[0]) / (2 * TAPS - 1) * 1e12
+        result["span_ps"] = (full_in[1] - full_in[0]) * 1e12
     return result
 
 

@@ -4,57 +4,59 @@ monitor bench
 .include analog/pfd.spice
 
 * trtol=1 and a 100 ps step limit in place of the amplifier bench's 10 ps limit, which alone would take
-* about twice the 25 minutes a corner that this bench may use; the step check is in the monitor note
+* about twice the time; the step check is in the monitor note
 .options method=trap reltol=1e-3 trtol=1 klu
+* At slow and tt the default ten gmin steps fail and the pseudo-transient operating point ran past
+* 25 minutes; a hundred steps find the operating point in under a minute.
+.options gminsteps=100
 
 * probe=1 for the first transient, which finds the output zero, the gain and the tap delay
 .param probe=1
 .param zero=0
 .param tap=8p
-.param period=14n
+.param period=20n
 .func edge(cycle, delta, test) {3.119n + cycle*period + zero + (1 - probe)*delta + probe*test}
 
 vdd vdd 0 {vdd}
 
 * reference, 50 ohm with 0.5 ns edges into the pad
-vref_source ref_source 0 pulse(0 {vdd} 3n 0.5n 0.5n 5.5n {period} 29)
+vref_source ref_source 0 pulse(0 {vdd} 3n 0.5n 0.5n 5.5n {period} 27)
 rref_source ref_source ref_in 50
 cref_pad ref_in 0 1p
 
 * One input difference a cycle, the first a warm-up, placed in taps at the input from the zero. A tap
 * far from its sample clock switches under other sampler loads than at its threshold, so each
-* threshold is taken between cycles within a tap of it, in clusters at the zero code (the widest at
-* the slow corner), half scale and full scale on both sides.
+* threshold is taken between cycles within a tap of it. Nine cycles 0.6 tap apart on each side span
+* codes 43 to 47, where the codes alternate widest, and four on each side span the zero code, the
+* widest at the slow corner on the schematic (monitor note).
 vdiv_source div_source 0 pwl(0 0
 + {edge(0, 0, 0)} 0 {edge(0, 0, 0) + 100p} {vdd} {edge(0, 0, 0) + 5.1n} {vdd} {edge(0, 0, 0) + 5.2n} 0
-+ {edge(1, tap*-49.2, 0)} 0 {edge(1, tap*-49.2, 0) + 100p} {vdd} {edge(1, tap*-49.2, 0) + 5.1n} {vdd} {edge(1, tap*-49.2, 0) + 5.2n} 0
-+ {edge(2, tap*-48.5, 50p)} 0 {edge(2, tap*-48.5, 50p) + 100p} {vdd} {edge(2, tap*-48.5, 50p) + 5.1n} {vdd} {edge(2, tap*-48.5, 50p) + 5.2n} 0
-+ {edge(3, tap*-47.8, 0)} 0 {edge(3, tap*-47.8, 0) + 100p} {vdd} {edge(3, tap*-47.8, 0) + 5.1n} {vdd} {edge(3, tap*-47.8, 0) + 5.2n} 0
-+ {edge(4, tap*-47.1, 0)} 0 {edge(4, tap*-47.1, 0) + 100p} {vdd} {edge(4, tap*-47.1, 0) + 5.1n} {vdd} {edge(4, tap*-47.1, 0) + 5.2n} 0
-+ {edge(5, tap*-24.6, 0)} 0 {edge(5, tap*-24.6, 0) + 100p} {vdd} {edge(5, tap*-24.6, 0) + 5.1n} {vdd} {edge(5, tap*-24.6, 0) + 5.2n} 0
-+ {edge(6, tap*-23.9, 0)} 0 {edge(6, tap*-23.9, 0) + 100p} {vdd} {edge(6, tap*-23.9, 0) + 5.1n} {vdd} {edge(6, tap*-23.9, 0) + 5.2n} 0
-+ {edge(7, tap*-23.2, 0)} 0 {edge(7, tap*-23.2, 0) + 100p} {vdd} {edge(7, tap*-23.2, 0) + 5.1n} {vdd} {edge(7, tap*-23.2, 0) + 5.2n} 0
-+ {edge(8, tap*-2.4, 0)} 0 {edge(8, tap*-2.4, 0) + 100p} {vdd} {edge(8, tap*-2.4, 0) + 5.1n} {vdd} {edge(8, tap*-2.4, 0) + 5.2n} 0
-+ {edge(9, tap*-1.9, 0)} 0 {edge(9, tap*-1.9, 0) + 100p} {vdd} {edge(9, tap*-1.9, 0) + 5.1n} {vdd} {edge(9, tap*-1.9, 0) + 5.2n} 0
-+ {edge(10, tap*-1.4, 0)} 0 {edge(10, tap*-1.4, 0) + 100p} {vdd} {edge(10, tap*-1.4, 0) + 5.1n} {vdd} {edge(10, tap*-1.4, 0) + 5.2n} 0
-+ {edge(11, tap*-1.15, 0)} 0 {edge(11, tap*-1.15, 0) + 100p} {vdd} {edge(11, tap*-1.15, 0) + 5.1n} {vdd} {edge(11, tap*-1.15, 0) + 5.2n} 0
-+ {edge(12, tap*-0.9, 0)} 0 {edge(12, tap*-0.9, 0) + 100p} {vdd} {edge(12, tap*-0.9, 0) + 5.1n} {vdd} {edge(12, tap*-0.9, 0) + 5.2n} 0
-+ {edge(13, tap*-0.65, 0)} 0 {edge(13, tap*-0.65, 0) + 100p} {vdd} {edge(13, tap*-0.65, 0) + 5.1n} {vdd} {edge(13, tap*-0.65, 0) + 5.2n} 0
-+ {edge(14, tap*-0.4, 0)} 0 {edge(14, tap*-0.4, 0) + 100p} {vdd} {edge(14, tap*-0.4, 0) + 5.1n} {vdd} {edge(14, tap*-0.4, 0) + 5.2n} 0
-+ {edge(15, tap*0.4, 0)} 0 {edge(15, tap*0.4, 0) + 100p} {vdd} {edge(15, tap*0.4, 0) + 5.1n} {vdd} {edge(15, tap*0.4, 0) + 5.2n} 0
-+ {edge(16, tap*0.65, 0)} 0 {edge(16, tap*0.65, 0) + 100p} {vdd} {edge(16, tap*0.65, 0) + 5.1n} {vdd} {edge(16, tap*0.65, 0) + 5.2n} 0
-+ {edge(17, tap*0.9, 0)} 0 {edge(17, tap*0.9, 0) + 100p} {vdd} {edge(17, tap*0.9, 0) + 5.1n} {vdd} {edge(17, tap*0.9, 0) + 5.2n} 0
-+ {edge(18, tap*1.15, 0)} 0 {edge(18, tap*1.15, 0) + 100p} {vdd} {edge(18, tap*1.15, 0) + 5.1n} {vdd} {edge(18, tap*1.15, 0) + 5.2n} 0
-+ {edge(19, tap*1.4, 0)} 0 {edge(19, tap*1.4, 0) + 100p} {vdd} {edge(19, tap*1.4, 0) + 5.1n} {vdd} {edge(19, tap*1.4, 0) + 5.2n} 0
-+ {edge(20, tap*1.9, 0)} 0 {edge(20, tap*1.9, 0) + 100p} {vdd} {edge(20, tap*1.9, 0) + 5.1n} {vdd} {edge(20, tap*1.9, 0) + 5.2n} 0
-+ {edge(21, tap*2.4, 0)} 0 {edge(21, tap*2.4, 0) + 100p} {vdd} {edge(21, tap*2.4, 0) + 5.1n} {vdd} {edge(21, tap*2.4, 0) + 5.2n} 0
-+ {edge(22, tap*23.2, 0)} 0 {edge(22, tap*23.2, 0) + 100p} {vdd} {edge(22, tap*23.2, 0) + 5.1n} {vdd} {edge(22, tap*23.2, 0) + 5.2n} 0
-+ {edge(23, tap*23.9, 0)} 0 {edge(23, tap*23.9, 0) + 100p} {vdd} {edge(23, tap*23.9, 0) + 5.1n} {vdd} {edge(23, tap*23.9, 0) + 5.2n} 0
-+ {edge(24, tap*24.6, 0)} 0 {edge(24, tap*24.6, 0) + 100p} {vdd} {edge(24, tap*24.6, 0) + 5.1n} {vdd} {edge(24, tap*24.6, 0) + 5.2n} 0
-+ {edge(25, tap*47.1, 0)} 0 {edge(25, tap*47.1, 0) + 100p} {vdd} {edge(25, tap*47.1, 0) + 5.1n} {vdd} {edge(25, tap*47.1, 0) + 5.2n} 0
-+ {edge(26, tap*47.8, 0)} 0 {edge(26, tap*47.8, 0) + 100p} {vdd} {edge(26, tap*47.8, 0) + 5.1n} {vdd} {edge(26, tap*47.8, 0) + 5.2n} 0
-+ {edge(27, tap*48.5, 0)} 0 {edge(27, tap*48.5, 0) + 100p} {vdd} {edge(27, tap*48.5, 0) + 5.1n} {vdd} {edge(27, tap*48.5, 0) + 5.2n} 0
-+ {edge(28, tap*49.2, 0)} 0 {edge(28, tap*49.2, 0) + 100p} {vdd} {edge(28, tap*49.2, 0) + 5.1n} {vdd} {edge(28, tap*49.2, 0) + 5.2n} 0
++ {edge(1, tap*-48, 0)} 0 {edge(1, tap*-48, 0) + 100p} {vdd} {edge(1, tap*-48, 0) + 5.1n} {vdd} {edge(1, tap*-48, 0) + 5.2n} 0
++ {edge(2, tap*-47.4, 50p)} 0 {edge(2, tap*-47.4, 50p) + 100p} {vdd} {edge(2, tap*-47.4, 50p) + 5.1n} {vdd} {edge(2, tap*-47.4, 50p) + 5.2n} 0
++ {edge(3, tap*-46.8, 0)} 0 {edge(3, tap*-46.8, 0) + 100p} {vdd} {edge(3, tap*-46.8, 0) + 5.1n} {vdd} {edge(3, tap*-46.8, 0) + 5.2n} 0
++ {edge(4, tap*-46.2, 0)} 0 {edge(4, tap*-46.2, 0) + 100p} {vdd} {edge(4, tap*-46.2, 0) + 5.1n} {vdd} {edge(4, tap*-46.2, 0) + 5.2n} 0
++ {edge(5, tap*-45.6, 0)} 0 {edge(5, tap*-45.6, 0) + 100p} {vdd} {edge(5, tap*-45.6, 0) + 5.1n} {vdd} {edge(5, tap*-45.6, 0) + 5.2n} 0
++ {edge(6, tap*-45, 0)} 0 {edge(6, tap*-45, 0) + 100p} {vdd} {edge(6, tap*-45, 0) + 5.1n} {vdd} {edge(6, tap*-45, 0) + 5.2n} 0
++ {edge(7, tap*-44.4, 0)} 0 {edge(7, tap*-44.4, 0) + 100p} {vdd} {edge(7, tap*-44.4, 0) + 5.1n} {vdd} {edge(7, tap*-44.4, 0) + 5.2n} 0
++ {edge(8, tap*-43.8, 0)} 0 {edge(8, tap*-43.8, 0) + 100p} {vdd} {edge(8, tap*-43.8, 0) + 5.1n} {vdd} {edge(8, tap*-43.8, 0) + 5.2n} 0
++ {edge(9, tap*-43.2, 0)} 0 {edge(9, tap*-43.2, 0) + 100p} {vdd} {edge(9, tap*-43.2, 0) + 5.1n} {vdd} {edge(9, tap*-43.2, 0) + 5.2n} 0
++ {edge(10, tap*-1.6, 0)} 0 {edge(10, tap*-1.6, 0) + 100p} {vdd} {edge(10, tap*-1.6, 0) + 5.1n} {vdd} {edge(10, tap*-1.6, 0) + 5.2n} 0
++ {edge(11, tap*-1.1, 0)} 0 {edge(11, tap*-1.1, 0) + 100p} {vdd} {edge(11, tap*-1.1, 0) + 5.1n} {vdd} {edge(11, tap*-1.1, 0) + 5.2n} 0
++ {edge(12, tap*-0.7, 0)} 0 {edge(12, tap*-0.7, 0) + 100p} {vdd} {edge(12, tap*-0.7, 0) + 5.1n} {vdd} {edge(12, tap*-0.7, 0) + 5.2n} 0
++ {edge(13, tap*-0.3, 0)} 0 {edge(13, tap*-0.3, 0) + 100p} {vdd} {edge(13, tap*-0.3, 0) + 5.1n} {vdd} {edge(13, tap*-0.3, 0) + 5.2n} 0
++ {edge(14, tap*0.3, 0)} 0 {edge(14, tap*0.3, 0) + 100p} {vdd} {edge(14, tap*0.3, 0) + 5.1n} {vdd} {edge(14, tap*0.3, 0) + 5.2n} 0
++ {edge(15, tap*0.7, 0)} 0 {edge(15, tap*0.7, 0) + 100p} {vdd} {edge(15, tap*0.7, 0) + 5.1n} {vdd} {edge(15, tap*0.7, 0) + 5.2n} 0
++ {edge(16, tap*1.1, 0)} 0 {edge(16, tap*1.1, 0) + 100p} {vdd} {edge(16, tap*1.1, 0) + 5.1n} {vdd} {edge(16, tap*1.1, 0) + 5.2n} 0
++ {edge(17, tap*1.6, 0)} 0 {edge(17, tap*1.6, 0) + 100p} {vdd} {edge(17, tap*1.6, 0) + 5.1n} {vdd} {edge(17, tap*1.6, 0) + 5.2n} 0
++ {edge(18, tap*43.2, 0)} 0 {edge(18, tap*43.2, 0) + 100p} {vdd} {edge(18, tap*43.2, 0) + 5.1n} {vdd} {edge(18, tap*43.2, 0) + 5.2n} 0
++ {edge(19, tap*43.8, 0)} 0 {edge(19, tap*43.8, 0) + 100p} {vdd} {edge(19, tap*43.8, 0) + 5.1n} {vdd} {edge(19, tap*43.8, 0) + 5.2n} 0
++ {edge(20, tap*44.4, 0)} 0 {edge(20, tap*44.4, 0) + 100p} {vdd} {edge(20, tap*44.4, 0) + 5.1n} {vdd} {edge(20, tap*44.4, 0) + 5.2n} 0
++ {edge(21, tap*45, 0)} 0 {edge(21, tap*45, 0) + 100p} {vdd} {edge(21, tap*45, 0) + 5.1n} {vdd} {edge(21, tap*45, 0) + 5.2n} 0
++ {edge(22, tap*45.6, 0)} 0 {edge(22, tap*45.6, 0) + 100p} {vdd} {edge(22, tap*45.6, 0) + 5.1n} {vdd} {edge(22, tap*45.6, 0) + 5.2n} 0
++ {edge(23, tap*46.2, 0)} 0 {edge(23, tap*46.2, 0) + 100p} {vdd} {edge(23, tap*46.2, 0) + 5.1n} {vdd} {edge(23, tap*46.2, 0) + 5.2n} 0
++ {edge(24, tap*46.8, 0)} 0 {edge(24, tap*46.8, 0) + 100p} {vdd} {edge(24, tap*46.8, 0) + 5.1n} {vdd} {edge(24, tap*46.8, 0) + 5.2n} 0
++ {edge(25, tap*47.4, 0)} 0 {edge(25, tap*47.4, 0) + 100p} {vdd} {edge(25, tap*47.4, 0) + 5.1n} {vdd} {edge(25, tap*47.4, 0) + 5.2n} 0
++ {edge(26, tap*48, 0)} 0 {edge(26, tap*48, 0) + 100p} {vdd} {edge(26, tap*48, 0) + 5.1n} {vdd} {edge(26, tap*48, 0) + 5.2n} 0
 
 * divider output stage
 xdriver1_n div_pre div_source 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -191,7 +193,7 @@ set wr_vecnames
 save v(ref_in) v(div_in) v(ta_ref) v(ta_div) v(xtdc.clock_odd) v(xtdc.clock_even) v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(xtdc.tap17) v(xtdc.tap18) v(xtdc.tap19) v(xtdc.tap20) v(xtdc.tap21) v(xtdc.tap22) v(xtdc.tap23) v(xtdc.tap24) v(xtdc.tap25) v(xtdc.tap26) v(xtdc.tap27) v(xtdc.tap28) v(xtdc.tap29) v(xtdc.tap30) v(xtdc.tap31) v(xtdc.tap32) v(xtdc.tap33) v(xtdc.tap34) v(xtdc.tap35) v(xtdc.tap36) v(xtdc.tap37) v(xtdc.tap38) v(xtdc.tap39) v(xtdc.tap40) v(xtdc.tap41) v(xtdc.tap42) v(xtdc.tap43) v(xtdc.tap44) v(xtdc.tap45) v(xtdc.tap46) v(xtdc.tap47) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25) v(code26) v(code27) v(code28) v(code29) v(code30) v(code31) v(code32) v(code33) v(code34) v(code35) v(code36) v(code37) v(code38) v(code39) v(code40) v(code41) v(code42) v(code43) v(code44) v(code45) v(code46) v(code47) v(sign)
 
 * three cycles, a warm-up and two at the programmed zero and 50 ps after it
-tran 10p 43n 0 100p
+tran 10p 55n 0 100p
 let half = @vdd[dc] / 2
 meas tran ref_one when v(ref_in)=$&half rise=2
 meas tran div_one when v(div_in)=$&half rise=2
@@ -232,7 +234,10 @@ alterparam tap = $&tap_new
 alterparam probe = 0
 reset
 
-tran 10p 407.5n 0 100p
+* a warm-up and 26 measured cycles, each read 11 ns after its reference edge
+tran 10p 536n 0 100p
 wrdata monitor_waves.txt v(ref_in) v(div_in) v(ta_ref) v(ta_div) v(xtdc.clock_odd) v(xtdc.clock_even) v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(xtdc.tap17) v(xtdc.tap18) v(xtdc.tap19) v(xtdc.tap20) v(xtdc.tap21) v(xtdc.tap22) v(xtdc.tap23) v(xtdc.tap24) v(xtdc.tap25) v(xtdc.tap26) v(xtdc.tap27) v(xtdc.tap28) v(xtdc.tap29) v(xtdc.tap30) v(xtdc.tap31) v(xtdc.tap32) v(xtdc.tap33) v(xtdc.tap34) v(xtdc.tap35) v(xtdc.tap36) v(xtdc.tap37) v(xtdc.tap38) v(xtdc.tap39) v(xtdc.tap40) v(xtdc.tap41) v(xtdc.tap42) v(xtdc.tap43) v(xtdc.tap44) v(xtdc.tap45) v(xtdc.tap46) v(xtdc.tap47) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25) v(code26) v(code27) v(code28) v(code29) v(code30) v(code31) v(code32) v(code33) v(code34) v(code35) v(code36) v(code37) v(code38) v(code39) v(code40) v(code41) v(code42) v(code43) v(code44) v(code45) v(code46) v(code47) v(sign)
+* run's own cpu for the time plan
+rusage time
 .endc
 .end

@@ -256,9 +256,9 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - G7
      - The TDC's even and odd taps are sampled by clocks of different delay, and its code widths alternate at slow.
      - monitor_lsb
-     - Not built. Matched sampling for even and odd taps, and the wide codes measured after it.
-     - monitor bench, not in signoff/nunta.toml
-     - no
+     - The monitor bench measures the wide codes. It runs in signoff/nunta.toml on the extraction with 20 ns cycles and clusters around codes 42 to 46 of each side and the zero code, and the widest measured code is 14.56 ps at slow, code −43 (doc/notes/monitor.md). Matched sampling for even and odd taps is not built.
+     - monitor bench at every corner
+     - partly
    * - G8
      - signoff starts a configuration's runs in the order of its rows, and a trial with the longest rows first made CI slower, because the loop bench's two simulations in each pool slot oversubscribed the cores.
      - CI wall time

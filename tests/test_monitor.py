@@ -19,7 +19,7 @@ def thresholds(widths, first=20 * PS, wide=None):
 
 
 def sweep_table(widths=(28 * PS, 63 * PS), gain=6.0, zero=30 * PS, positive=None, negative=None, count=700,
-                reach=430 * PS, inputs=None):
+                reach=430 * PS, inputs=None, fall=0.0):
     """Cycles of an ideal amplifier and tdc whose samplers pass a tap when its margin is under the aperture."""
     positive = thresholds(widths) if positive is None else positive
     negative = thresholds(widths) if negative is None else negative
@@ -29,6 +29,8 @@ def sweep_table(widths=(28 * PS, 63 * PS), gain=6.0, zero=30 * PS, positive=None
     else:
         delta_in = zero + np.asarray(inputs)
     delta_out = gain * (delta_in - zero)
+    # the transfer drops by fall at an output of 1.2 ns
+    delta_out = delta_out - fall * (delta_out > 1.2e-9)
     sign = delta_out > 0
     edges = np.where(sign[:, None], positive[None, :], negative[None, :])
     aperture = np.array([APERTURES[tap % 2] for tap in range(monitor.TAPS)])
@@ -40,9 +42,9 @@ def sweep_table(widths=(28 * PS, 63 * PS), gain=6.0, zero=30 * PS, positive=None
 
 
 def clusters(positive, negative, tap=40 * PS, gain=6.0):
-    """Inputs in clusters of 13 around the zero code's edges, code 24 and tap 47 of each side, dense enough
+    """Inputs in clusters of 19 around the zero code's edges, code 24 and tap 47 of each side, dense enough
     to pin the apertures."""
-    steps = (np.linspace(-1.2, 1.2, 13) + np.random.default_rng(5).uniform(-0.05, 0.05, 13)) * tap
+    steps = (np.linspace(-1.8, 1.8, 19) + np.random.default_rng(5).uniform(-0.05, 0.05, 19)) * tap
     places = []
     for side, edges in ((1, positive), (-1, negative)):
         middle = (edges[23] + edges[24]) / 2
@@ -69,6 +71,28 @@ def test_the_wide_width_is_found_in_either_parity():
     figures = monitor.code_figures(sweep_table(widths=(63 * PS, 28 * PS)))
     assert figures["lsb_ps"] == pytest.approx(63 / 6, abs=0.3)
     assert figures["lsb_code"] % 2 == 0 and figures["lsb_code"] != 0
+    assert figures["wide_code_ps"] == pytest.approx(63 / 6, abs=0.3)
+    assert figures["wide_code"] % 2 == 0
+    figures = monitor.code_figures(sweep_table(widths=(28 * PS, 63 * PS)))
+    assert figures["wide_code_ps"] == pytest.approx(63 / 6, abs=0.3)
+    assert figures["wide_code"] % 2 == 1
+
+
+def test_a_sweep_without_neighbouring_inner_codes_fails():
+    edges = thresholds((40 * PS, 40 * PS))
+    places = []
+    for side in (1, -1):
+        places += [side * (edges[0] + np.array([-16, -6, 6, 16]) * PS),
+                   side * (edges[45] + np.arange(-20, 101, 10) * PS)]
+    inputs = np.sort(np.concatenate(places)) / 6.0
+    with pytest.raises(ValueError, match="neighbouring codes"):
+        monitor.code_figures(sweep_table(widths=(40 * PS, 40 * PS), inputs=inputs))
+    # the same sweep begun a tap lower measures codes 45 and 46 as well
+    figures = monitor.code_figures(sweep_table(widths=(40 * PS, 40 * PS), inputs=np.concatenate(
+        [inputs, (edges[44] + np.array([-20, -10, 0]) * PS) / 6.0, -(edges[44] + np.array([-20, -10, 0]) * PS) / 6.0])))
+    assert abs(figures["wide_code"]) in (45, 46)
+    # the bound widens the code by at most its two aperture brackets
+    assert 40 / 6 - 0.1 <= figures["wide_code_ps"] <= (40 + figures["aperture_bracket_ps"]) / 6 + 0.1 < 10
 
 
 def test_the_gain_divides_the_width():
@@ -150,9 +174,21 @@ def test_a_small_disagreement_widens_the_bracket():
     assert exact["lsb_ps"] <= figures["lsb_ps"] <= exact["lsb_ps"] + 1.5
 
 
-def test_a_sweep_short_of_full_scale_fails():
-    with pytest.raises(ValueError, match="full-scale"):
-        monitor.code_figures(sweep_table(reach=300 * PS))
+def test_a_sweep_short_of_full_scale_gives_codes_but_no_span():
+    figures = monitor.code_figures(sweep_table(reach=300 * PS))
+    assert figures["lsb_ps"] == pytest.approx(63 / 6, abs=0.3)
+    assert "span_ps" not in figures and "output_mean_ps" not in figures
+
+
+def test_a_small_fall_of_the_transfer_is_a_flat_step_and_a_large_one_fails():
+    exact = monitor.code_figures(sweep_table())
+    assert exact["transfer_reversal_ps"] == 0
+    # a tenth of the 40 ps tap is tolerated
+    figures = monitor.code_figures(sweep_table(fall=3 * PS, inputs=np.linspace(-430, 430, 3001) * PS))
+    assert 1 < figures["transfer_reversal_ps"] <= 3
+    assert figures["lsb_ps"] == pytest.approx(exact["lsb_ps"], abs=0.6)
+    with pytest.raises(ValueError, match="does not rise"):
+        monitor.code_figures(sweep_table(fall=8 * PS, inputs=np.linspace(-430, 430, 3001) * PS))
 
 
 def test_missing_or_garbled_tables_fail():
@@ -251,7 +287,7 @@ def test_cycle_table_marks_a_code_between_the_rails():
     waves = cycle_waves(*ARGUMENTS)
     waves["v(code3)"][waves["time"] > 40e-9] = VDD / 2
     table = monitor.cycle_table(waves, VDD, cycles=3)
-    # read at 28.3, 42.3 and 56.3 ns
+    # read at 34.3, 54.3 and 74.3 ns
     assert list(table["decided"][:, 3]) == [True, False, False]
     assert np.count_nonzero(~table["decided"]) == 2
 
@@ -269,7 +305,7 @@ def test_cycle_table_refuses_missing_and_garbled_waves():
     with pytest.raises(ValueError, match="between the rails"):
         monitor.cycle_table(waves, VDD, cycles=3)
     waves = cycle_waves(*ARGUMENTS)
-    glitch = ramp(waves["time"], [15.5e-9, 16e-9], rising_first=True)
+    glitch = ramp(waves["time"], [21.5e-9, 22e-9], rising_first=True)
     waves["v(ta_div)"] = np.maximum(waves["v(ta_div)"], glitch)
     with pytest.raises(ValueError, match="ta_div"):
         monitor.cycle_table(waves, VDD, cycles=3)

@@ -24,7 +24,7 @@ Built benches take their figures from the clean-clone CI run of commit 23fcb63 (
 | logic fault (Gray bit order) | nunta | 1 rerun of logic | 1 | 1.2 | 1.2 | | as the logic bench |
 | pump fault (pump legs wide) | nunta | 3 reruns of model | 2 | 8.7 | 21.2 | | as the model bench |
 | layout fault (resistor via) | ta | 1 rerun of LVS | 1 | 0.1 (wall) | 0.1 | | CI run |
-| monitor | make target | 3 corners | 1 | 8 (estimate after a cut, 24 to 26 measured before) | 24 | | estimate |
+| monitor, amplifier extracted | nunta | 3 corners | 1 | 15.3 (fast, wall time of a development run with four runs side by side) | 41.8 | 30 | development runs of attempt 6 in doc/notes/monitor.md |
 | spur | not built | 3 corners | 1 | 3 (estimate, an operating point and four reference cycles at the amplifier bench's 33 s a cycle) | 9 | | estimate |
 | offset | not built | 3 corners and 16 samples at tt | 1 | 3 (estimate, a warm-up cycle and two input differences at each of two vctrl) | 57 | | estimate |
 | flow | not built | 1 | 3 | 17 (trial of the stock flow) | 17 | | estimate |

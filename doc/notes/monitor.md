@@ -4,72 +4,74 @@ The monitor bench judges the phase-error LSB of the monitor, referred to the amp
 
 ## Bench
 
-benches/monitor.sp holds the amplifier (ta), the TDC (tdc) and the PFD (pfd) as in the top netlist. The reference is driven from 50 Ω with 0.5 ns edges into a 1 pF pad, and the divided input through the divider's two-inverter output stage with 2 fF of counter clock pin, as in the amplifier bench. The PFD's clear is tied low and its outputs carry 10 fF of pump gate. Each TDC code and the sign carry 3 fF of wire and 2 fF of logic input. The other wire loads are those of the top netlist (15 fF on ref_in, 21 fF on div_in, 9 fF on ta_ref and ta_div, 6 fF on each PFD output).
+benches/monitor.sp holds the amplifier (ta), the TDC (tdc) and the PFD (pfd) as in the top netlist. Through signoff/nunta.toml the amplifier is its merged extraction. The reference is driven from 50 Ω with 0.5 ns edges into a 1 pF pad, and the divided input through the divider's two-inverter output stage with 2 fF of counter clock pin, as in the amplifier bench. The PFD's clear is tied low and its outputs carry 10 fF of pump gate. Each TDC code and the sign carry 3 fF of wire and 2 fF of logic input. The other wire loads are those of the top netlist (15 fF on ref_in, 21 fF on div_in, 9 fF on ta_ref and ta_div, 6 fF on each PFD output).
 
-Each cycle is 14 ns long and holds one input difference. A first transient of three cycles (a warm-up, then the programmed zero and 50 ps after it) measures the output difference, the amplifier gain and the tap line's delay at the corner. The deck then moves every divided edge so that the output difference is zero at the programmed zero (alterparam, then reset) and runs the second transient of 29 cycles, a warm-up and 28 measured ones, placed in tap delays referred to the input.
+Each cycle is one 20 ns reference period and holds one input difference. A first transient of three cycles (a warm-up, then the programmed zero and 50 ps after it) measures the output difference, the amplifier gain and the tap line's delay at the corner. The deck then moves every divided edge so that the output difference is zero at the programmed zero (alterparam, then reset) and runs the second transient of 27 cycles, a warm-up and 26 measured ones, placed in tap delays referred to the input through the probe's gain, so that the clusters follow the corner.
 
-| cluster | position from the zero, in tap delays over the gain | codes it measures |
+| cluster | position from the zero, in tap delays at the input | codes it measures |
 |---|---|---|
-| full scale, each side | ±47.1, ±47.8, ±48.5, ±49.2 | the full-scale edge and the last codes |
-| half scale, each side | ±23.2, ±23.9, ±24.6 | codes near 24 |
-| zero | ±0.4, ±0.65, ±0.9, ±1.15, ±1.4, ±1.9, ±2.4 | the zero code and codes ±1 and ±2 |
+| far, each side | ±43.2 to ±48.0 in steps of 0.6 | codes 42 to 46, the wide half of the alternation and its narrow neighbours |
+| zero, each side | ±0.3, ±0.7, ±1.1, ±1.6 | the zero code and codes ±1 where their edges fall inside |
 
-The solver runs trap integration at reltol 1e-3 with trtol=1 and a 100 ps step limit. The amplifier bench's 10 ps limit alone would take about twice the 25 minutes of CPU that this bench may take at the slow corner (a three-cycle run cost 260 s at 10 ps and 163 s with these settings).
+The far clusters sit where the alternation of code widths is largest (attempt 1), and their 0.6 tap steps keep neighbouring cycles within the 1.2 taps at the TDC input that a threshold may be taken across, with room for the amplifier's local gain, which varies by about a half from cycle to cycle near full scale. They do not reach the full-scale edge at every corner, so span_ps and output_mean_ps are printed only where both full-scale edges fall inside.
 
-The deck writes ref_in, div_in, ta_ref, ta_div, both sample clocks, the 48 taps, the 48 codes and the sign to monitor_waves.txt.
+The solver runs trap integration at reltol 1e-3 with trtol=1 and a 100 ps step limit. The amplifier bench's 10 ps limit alone would take about twice the time. At slow and tt the operating point fails the default ten gmin steps, and the pseudo-transient operating point that ngspice then starts ran for more than 25 minutes of CPU without finishing, so the deck sets a hundred gmin steps (option gminsteps), which find the operating point at slow and tt in under a minute. At fast the hundred steps fail and the pseudo-transient operating point finishes in about a minute.
+
+The deck writes ref_in, div_in, ta_ref, ta_div, both sample clocks, the 48 taps, the 48 codes and the sign to monitor_waves.txt, and prints its own CPU time.
 
 ## Measurement
 
 benches/monitor.py reads, in each measured cycle, the input difference at the pins, the output difference at ta_ref and ta_div, each tap's crossing less its own sample clock's (the margin), and the codes and sign 11 ns after the reference edge. Even taps fall and odd taps rise when passed, so an even tap counts as passed when its code reads 0.
 
-A sampler passes its tap when the margin lies below an aperture of its own parity. Every decision of the run bounds that aperture from one side, and the post fails when no single aperture per parity explains all of them. A tap's threshold is the output difference at which its margin meets the aperture, interpolated between two cycles of the same sign at most 1.2 tap delays apart. The reading counts the taps passed (as the logic does), so code n lies between the n-th and the (n+1)-th threshold in order along its side, and the zero code between the first thresholds of the two sides. The thresholds are referred to the input through the run's own transfer from input to output difference, which must rise monotonically.
+A sampler passes its tap when the margin lies below an aperture of its own parity. Every decision of the run bounds that aperture from one side, and the post fails when no single aperture per parity explains all of them. A tap's threshold is the output difference at which its margin meets the aperture, interpolated between two cycles of the same sign at most 1.2 tap delays apart. The reading counts the taps passed (as the logic does), so code n lies between the n-th and the (n+1)-th threshold in order along its side, and the zero code between the first thresholds of the two sides. The thresholds are referred to the input through the run's own transfer from input to output difference, interpolated between cycles. Near full scale the extracted amplifier's transfer is a smoothed staircase, and in one run at fast its output fell by 0.7 ps between cycles 3 ps apart at the input. A fall of up to a tenth of a tap delay is read as a flat step, and a larger one fails the post. transfer_reversal_ps prints the largest fall.
 
-lsb_ps is the widest input-referred code among the codes whose two edges the sweep finds, each taken with the apertures at the ends of their brackets that make it widest. lsb_middle_ps takes the middle of the brackets. output_worst_ps is the same bound at the TDC input, output_mean_ps is the full-scale output span over the 95 bounded codes, and span_ps is the input span between the full-scale edges. codes_measured, crossed_taps (a tap that passes before the one ahead of it), bubble_reads, aperture_bracket_ps and gain are printed beside them.
+lsb_ps is the widest input-referred code among the codes whose two edges the sweep finds, each taken with the apertures at the ends of their brackets that make it widest. lsb_middle_ps takes the middle of the brackets. output_worst_ps is the same bound at the TDC input, wide_code_ps is the widest of the measured codes between ±3 and ±46 that has a measured neighbour on its side, so that one of the two is from the wide half of the alternation, and the post fails when the sweep measures no such pair. Where the sweep reaches both full-scale edges, output_mean_ps is the full-scale output span over the 95 bounded codes and span_ps the input span between those edges. codes_measured, crossed_taps (a tap that passes before the one ahead of it), bubble_reads, aperture_bracket_ps, gain and transfer_reversal_ps are printed beside them.
 
-The bench does not read every code. A tap far from its sample clock switches under other sampler loads than at its threshold (a sampler's clock pfet is off once it is clocked), so a threshold taken from a cycle many taps away is biased, and one cycle a code does not fit in the run time allowed at the slow corner. The clusters measure the codes at the zero, at half scale and at full scale on both sides.
+The bench does not read every code. A tap far from its sample clock switches under other sampler loads than at its threshold (a sampler's clock pfet is off once it is clocked), so a threshold taken from a cycle many taps away is biased, and one cycle a code does not fit in the bench's time. The clusters measure the zero code and the codes near full scale on both sides, where the alternation is widest. Codes between them are not read.
 
 ## Attempts
 
-Every run below is `signoff sim build/monitor/dev.toml monitor --corner slow` through a configuration that includes signoff/nunta.toml under the name monitordev, on the schematic, with the step check through a copy of the deck at a 50 ps step limit (bench monitor_half in the same configuration). CPU times are for one thread on a shared machine.
+Attempts 1 to 3 ran at slow through a configuration that included signoff/nunta.toml under the name monitordev, on the schematic amplifier with 14 ns cycles, with the step check through a copy of the deck at a 50 ps step limit (bench monitor_half in the same configuration). Attempts 4 to 6 ran on the merged extraction with 20 ns cycles at each corner, attempts 4 and 5 through that configuration and attempt 6 as `signoff sim signoff/nunta.toml monitor --corner CORNER`, with the step check at slow through monitor_half. CPU times are for one thread on a shared machine, and for attempts 4 to 6 they are wall times with four runs side by side on 8 cores.
 
 | attempt | plan | result | CPU |
 |---|---|---|---|
 | 1 | 16 cycles over ±1.15 of full scale with irregular steps and 8 around the zero, each threshold taken between the two nearest cycles of its side, up to 7 taps away | code widths alternated more and more along the line, from 39 and 50 ps at the TDC input near the zero to 0.3 and 91 ps near tap 38, with taps crossing beyond; worst 16.1 ps at the input at the middle of the aperture brackets and 20.5 ps at their ends (16.5 and 18.5 ps at the 50 ps limit) | 22.4 min |
 | 2 | clusters of four, 0.75 tap apart, at the zero, half scale and full scale, each threshold taken between cycles at most 1.2 taps apart | the post refused the run because the odd samplers' decisions disagreed by 2.9 ps on the aperture; with a tolerance of a quarter tap the zero code was the widest measured code, 79.8 ps at the TDC input and 14.6 ps at the input, but only 5 codes were measured, and at the 50 ps limit the even aperture's bracket was 27 ps wide against 1.1 ps and the zero code read 93.7 ps | 21.6 min |
-| 3 | a denser zero cluster of 14 cycles, half-scale clusters of three | 14.54 ps at the input at slow (the zero code), see the results | 24.4 min |
+| 3 | a denser zero cluster of 14 cycles, half-scale clusters of three | 14.54 ps at the input at slow (the zero code), see the results of that plan below | 24.4 min |
+| 4 | 20 ns cycles on the extraction, six cycles 0.9 tap apart from ±44.2 to ±48.7 and four at the zero | at slow and tt the operating point fell to ngspice's pseudo-transient method after gmin and source stepping failed, and had not finished after 25 minutes; at fast the full-scale edge on the positive side lay between cycles 37.6 ps apart at the TDC input, past the 33 ps that a threshold may be taken across, because the amplifier's local gain near full scale varied by about a half between cycles | 13 min at fast |
+| 5 | a hundred gmin steps, eight cycles 0.6 tap apart from ±44.4 to ±48.6 | the operating point took under a minute at slow and tt; no corner reached the full-scale edge on both sides, and at tt and fast the clusters began above the thresholds of codes 44 and 45, so no two neighbouring codes below 47 were measured; at fast the output fell by 0.7 ps between two cycles; at slow, with the full-scale edge made optional, 13.95 ps at code 45 | 19 min at slow |
+| 6 | nine cycles 0.6 tap apart from ±43.2 to ±48.0, the full-scale edge optional, a fall of the transfer up to a tenth of a tap read as a flat step | 14.56, 13.20 and 8.23 ps at slow, tt and fast, each with codes 44 and 45 or 45 and 46 on some side; see the results | 13.3, 13.2 and 15.3 min at slow, tt and fast |
 
 Attempt 1 showed why a threshold must be taken near its own sample clock. A sampler's data input loads its tap differently before and after its clock edge, so the line runs at another pace past the point where it is sampled, and a margin measured several taps from the clock does not predict where the tap passes. Attempt 2 showed that the aperture brackets, not the solver step, set the spread of the figure, and that the widest code at the slow corner is the zero code, whose two edges are the first tap's thresholds on the two sides. The arbiter resolves late near a tie and holds the start back, so the zero code is about twice a tap wide.
 
+Attempts 4 to 6 showed that near full scale the codes come in pairs of one about two taps wide and one of under a quarter tap at slow and tt (codes 43 and 45 against 42, 44 and 46), and that the counts step by two between cycles there. The extracted amplifier's local gain near full scale varies by about a half from cycle to cycle, so the far clusters need steps of 0.6 tap at the input to keep each threshold inside 1.2 taps at the TDC input.
+
 ## Step check
 
-The step check halves the step limit to 50 ps in a copy of the deck. With trtol=1 the truncation error sets most steps, and the halved limit added 6% of time points. At full scale it moved the output difference of single cycles by up to 17 ps out of 2.1 ns and single margins by up to 17 ps (attempt 1). In attempt 2 it moved the zero code from 79.8 to 93.7 ps at the TDC input, but the even aperture's bracket also widened from 1.1 to 27 ps in that run, so the two figures differ mostly by where the cycles fell against the apertures. The step check of attempt 3 has not been run.
+The step check halves the step limit to 50 ps in a copy of the deck (monitor_half, attempt 6 at slow). lsb_ps moved from 14.562 to 14.679 ps, 0.12 ps against a tenth of its 5.44 ps margin, 0.54 ps. The widest code changed from −43 to the zero code, because in the halved run code −43's edges fell outside the cycle brackets at one end of the aperture brackets, so that code dropped out of the bound. At the middle of the aperture brackets single codes moved by up to 3.3 ps at the input (code 46 from 2.10 to 5.38 ps, code −43 from 13.77 to 15.77 ps, the zero code from 12.52 to 13.90 ps) and by up to 6.5 ps at the TDC input. The probe's gain and tap delay differ between the two runs by 0.7% and 0.5%, so the measured cycles fall at slightly other places on the amplifier's staircase transfer, and part of the moves comes from those places and not from the step. The figure passes the step check, and the single codes do not, so the check is open in signoff/pending as monitor_step_slow.
 
 ## Results
 
-All figures come from the bench as it stands (attempt 3) on the schematic, one run a corner through the monitordev configuration (`signoff sim build/monitor/dev.toml monitor --corner CORNER`, with `--out build/monitor/out_CORNER` for tt and fast). Widths at the TDC input are output differences, widths at the input are referred through the run's own transfer.
+Attempt 6, one run a corner (`signoff sim signoff/nunta.toml monitor --corner CORNER`), amplifier extracted. Widths at the TDC input are output differences, widths at the input are referred through the run's own transfer.
 
 | figure | slow | tt | fast |
 |---|---|---|---|
-| lsb_ps, bound at the bracket ends | 14.54 | no figure, see below | |
-| lsb_code | 0 | | |
-| lsb_middle_ps | 14.14 | | |
-| output_worst_ps | 83.4 | | |
-| output_mean_ps | 46.69 | | |
-| span_ps | 754.1 | | |
-| codes_measured | 5 (−24, −2, −1, 0, 1) | 3 | |
-| aperture_bracket_ps | 4.7 | | |
-| crossed_taps, bubble_reads, undecided_reads | 0, 0, 0 | | |
-| gain, line through all cycles | 5.883 | | |
-| probe gain, zero and tap delay at the input | 5.816, 28.3 ps, 7.92 ps | 5.603, 44.6 ps, 6.26 ps | 5.314, 51.3 ps, 5.18 ps |
-| CPU time, one thread | 24.4 min | 25.5 min | |
+| lsb_ps, bound at the bracket ends | 14.56 | 13.20 | 8.23 |
+| lsb_code | −43 | 45 | 0 |
+| lsb_middle_ps | 13.77 | 13.11 | 7.55 |
+| wide_code, wide_code_ps | −43, 14.56 | 45, 13.20 | −45, 7.51 |
+| output_worst_ps | 92.0 | 75.1 | 53.1 |
+| codes_measured | 8 | 8 | 7 |
+| aperture_bracket_ps | 8.2 | 3.6 | 8.1 |
+| crossed_taps, bubble_reads, undecided_reads | 4, 2, 0 | 2, 0, 1 | 3, 1, 0 |
+| gain, line through all cycles | 6.456 | 6.000 | 5.602 |
+| probe gain, zero and tap delay at the input | 6.701, −1.2 ps, 6.91 ps | 6.067, 19.0 ps, 5.80 ps | 5.599, 32.9 ps, 4.92 ps |
+| tap delay at the TDC input | 46.2 ps | 35.1 ps | 27.5 ps |
 
-At slow the measured codes are 21.9 ps wide at −24, 42.1 and 33.2 ps at −2 and −1, 81.1 ps at 0 and 34.7 ps at +1, at the TDC input with the apertures at the middle of their brackets. The zero code is the widest, because the arbiter holds the start back near a tie. No code of the wide half of the alternation between ±3 and ±46 was measured, and attempt 1 suggests that those grow toward full scale (near 90 ps at the TDC input, about 15.5 ps at the input). The limit of 20 ps at the input is 117 ps at the TDC input at the slow gain.
+At the middle of the aperture brackets the measured codes at slow are 81.5 ps wide at the TDC input for the zero code, 82.7, 87.3, 78.8 ps for codes −45, −43 and 45, and 7.7 to 13.3 ps for codes −44, −42, 44 and 46. At tt the zero code is 74.5 ps and codes ±45 are 65 and 67 ps, and at fast the zero code is 48.7 ps and code −45 45.4 ps. The limit of 20 ps at the input is 134 ps at the TDC input at the slow probe gain.
 
-At tt the post refused the run, because only three codes were measured with every aperture setting (−1, 0 and +1; at the middle of the brackets also −47 at 71.9 ps). Read from the same waveforms outside the bench, the zero code is 71.3 ps and code −47 is 71.9 ps at the TDC input, about 12.7 and 12.8 ps at the input at the probe gain of 5.60. The half-scale and full-scale clusters missed their code pairs, since the tap delays and the first threshold move with the corner.
+Attempt 3 on the schematic amplifier with 14 ns cycles gave 14.54 ps at slow from five codes (−24, −2, −1, 0, 1), with the zero code the widest, and its post refused the tt run with three codes measured.
 
 ## Open points
 
-The bench runs through `make monitor` (benches/monitor.toml) and is not yet in signoff/nunta.toml. Its 14 ns cycles must also move to the 20 ns reference period, because the extracted amplifier at slow needs about 14 ns to be armed again (doc/notes/ta.md).
-
-
-The bench measures few codes, and the wide codes of the alternation are not among them at slow. A cluster must straddle a narrow and a wide code at every corner, which needs either more cycles a cluster or clusters placed from the first threshold that the probe measures. The step check of attempt 3 has not been run. The tt run overran the 25 minutes of CPU by half a minute on a shared machine. The fast run had not finished when these figures were written, so its column holds only the probe.
+The bench reads the zero code and codes 42 to 46 of each side, not the codes between, and attempt 1 on the schematic suggests that the alternation grows along the line toward full scale, so the far codes are taken as the widest. The full-scale edge is reached at fast on one side only, so the TDC's span is not printed. The codes come in pairs of a wide and a narrow one because the even and odd samplers have clocks of different delay (design review, G7); matched sampling is not built. The step check moves single codes by more than a tenth of the margin (monitor_step_slow).
