@@ -15,7 +15,7 @@ Each cycle is one 20 ns reference period and holds one input difference. A first
 
 The far clusters sit where the alternation of code widths is largest (attempt 1), and their 0.6 tap steps keep neighbouring cycles within the 1.2 taps at the TDC input that a threshold may be taken across, with room for the amplifier's local gain, which varies by about a half from cycle to cycle near full scale. They do not reach the full-scale edge at every corner, so span_ps and output_mean_ps are printed only where both full-scale edges fall inside.
 
-The solver runs trap integration at reltol 1e-3 with trtol=1 and a 100 ps step limit. The amplifier bench's 10 ps limit alone would take about twice the time. At slow and tt the operating point fails the default ten gmin steps, and the pseudo-transient operating point that ngspice then starts ran for more than 25 minutes of CPU without finishing, so the deck sets a hundred gmin steps (option gminsteps), which find the operating point at slow and tt in under a minute. At fast the hundred steps fail and the pseudo-transient operating point finishes in about a minute.
+The solver runs trap integration at reltol 1e-3 with trtol=1 and a 100 ps step limit. The amplifier bench's 10 ps limit alone would take about twice the time. At slow and tt the operating point fails the default ten gmin steps, and the pseudo-transient operating point that ngspice then starts ran for more than 25 minutes of CPU without finishing, so the deck sets a hundred gmin steps (option gminsteps), which find the operating point at slow and tt in under a minute. At fast the hundred steps fail and the pseudo-transient operating point finishes in under a minute, ending in a converged solution at DC, and signoff prints a note that the bench's operating point came from that fallback. At fast the default dynamic and true gmin stepping find the point, but they fail at slow and tt. Operating-point runs of the deck at fast with 30, 50, 200 and 1000 gmin steps, with gminfactor 2 and 3, with itl1 at 1000 and 5000 and with 100 and 400 source steps all ended in the same fallback or in true gmin stepping, and no one setting found the point by stepping at all three corners. The deck keeps a single setting for every corner rather than one chosen by the corner.
 
 The deck writes ref_in, div_in, ta_ref, ta_div, both sample clocks, the 48 taps, the 48 codes and the sign to monitor_waves.txt, and prints its own CPU time.
 
@@ -52,7 +52,7 @@ The step check halves the step limit to 50 ps in a copy of the deck (monitor_hal
 
 ## Results
 
-Attempt 6, one run a corner (`signoff sim signoff/nunta.toml monitor --corner CORNER`), amplifier extracted. Widths at the TDC input are output differences, widths at the input are referred through the run's own transfer.
+Attempt 6, one run a corner (`signoff sim signoff/nunta.toml monitor --corner CORNER`), amplifier extracted. The clean-clone CI run of commit 4e583c2 printed the same figures to the last digit, in 869, 823 and 914 s of analysis at tt, slow and fast. Widths at the TDC input are output differences, widths at the input are referred through the run's own transfer.
 
 | figure | slow | tt | fast |
 |---|---|---|---|
