@@ -21,6 +21,8 @@ SPREAD = 0.25
 # Near full scale the extracted amplifier's output difference can fall by a fraction of a picosecond between cycles
 # 3 ps apart at its input; a fall up to this share of a tap delay is read as a flat step, a larger one fails.
 REVERSAL = 0.1
+# cycles farther apart than this many tap delays at the TDC input belong to different clusters
+CLUSTER_GAP = 4
 
 
 def _edge(waves, node, direction, starts, ends):
@@ -180,18 +182,28 @@ def reversal(delta_in, delta_out):
     return max(0.0, float(np.max(np.maximum.accumulate(outputs) - outputs)))
 
 
-def referred(delta_in, delta_out, edges, tolerance=0.0):
-    """Output differences taken back to the amplifier input through the run's own transfer. A fall of the output
-    up to the tolerance is read as a flat step of the transfer."""
+def referred(delta_in, delta_out, edges, tolerance=0.0, gap=np.inf):
+    """Output differences taken back to the amplifier input through the run's own transfer: a straight line fitted
+    to the cycles of the cluster that holds each edge, a cluster being a run of cycles whose outputs lie less than gap
+    apart. The line averages the small steps of the extracted amplifier's transfer near full scale, which move from
+    cycle to cycle with the solver step. A fall of the output up to the tolerance is taken as such a step."""
     order = np.argsort(delta_in)
     inputs, outputs = delta_in[order], delta_out[order]
     if reversal(inputs, outputs) > tolerance:
         raise ValueError("the amplifier's output difference does not rise with its input")
-    outputs = np.maximum.accumulate(outputs)
     edges = np.asarray(edges, dtype=float)
-    if edges.min() < outputs[0] or edges.max() > outputs[-1]:
+    result = np.full(edges.shape, np.nan)
+    for members in np.split(np.arange(outputs.size), np.flatnonzero(np.diff(outputs) > gap) + 1):
+        inside = (edges >= outputs[members].min()) & (edges <= outputs[members].max())
+        if not inside.any():
+            continue
+        if members.size < 3:
+            raise ValueError("a code edge lies in a cluster of fewer than three cycles")
+        slope, intercept = np.polyfit(outputs[members], inputs[members], 1)
+        result[inside] = intercept + slope * edges[inside]
+    if np.isnan(result).any():
         raise ValueError("a code edge lies outside the swept output differences")
-    return np.interp(edges, outputs, inputs)
+    return result
 
 
 def code_figures(table):
@@ -227,43 +239,51 @@ def code_figures(table):
 
     reach = NEAR * np.median(tap)
     tolerance = REVERSAL * np.median(tap)
+    gap = CLUSTER_GAP * np.median(tap)
     (even_low, even_high), (odd_low, odd_high) = apertures(margin, passed, decided, SPREAD * np.median(tap))
     table = {"delta_out": delta_out, "margin": margin, "sign": sign}
     settings = [(even_low, odd_low), (even_high, odd_high), ((even_low + even_high) / 2, (odd_low + odd_high) / 2)]
     results = [edges_and_codes(table, even, odd, reach) for even, odd in settings]
-    names = sorted(set(results[0][0]) & set(results[1][0]) & set(results[2][0]))
-    if len(names) < 5:
-        raise ValueError(f"the sweep measures {len(names)} codes, at least 5 needed")
+    bounded = sorted(set(results[0][0]) & set(results[1][0]) & set(results[2][0]))
+    # A code that the middle apertures find but an end does not has an edge past its cycles there. Its middle
+    # width stands for it, so that a wide code is not left out of the worst.
+    unbounded = sorted(set(results[2][0]) - set(bounded))
 
-    def bounds(codes, to_input):
+    def edges(codes, names, to_input):
         lower = np.array([codes[name][0] for name in names])
         upper = np.array([codes[name][1] for name in names])
-        if to_input:
-            lower, upper = (referred(delta_in, delta_out, edges, tolerance) for edges in (lower, upper))
+        if to_input and len(names):
+            lower, upper = (referred(delta_in, delta_out, ends, tolerance, gap) for ends in (lower, upper))
         return lower, upper
 
-    widest = {}
+    widths = {}
     for to_input in (False, True):
-        (low_lower, low_upper), (high_lower, high_upper) = (bounds(codes, to_input) for codes, _, _ in results[:2])
-        widest[to_input] = np.maximum(low_upper, high_upper) - np.minimum(low_lower, high_lower)
-    middle_lower, middle_upper = bounds(results[2][0], True)
+        (low_lower, low_upper), (high_lower, high_upper) = (edges(codes, bounded, to_input) for codes, _, _ in results[:2])
+        middle_lower, middle_upper = edges(results[2][0], unbounded, to_input)
+        widths[to_input] = dict(zip(bounded + unbounded, np.concatenate(
+            [np.maximum(low_upper, high_upper) - np.minimum(low_lower, high_lower), middle_upper - middle_lower])))
+    names = bounded + unbounded
+    if len(names) < 5:
+        raise ValueError(f"the sweep measures {len(names)} codes, at least 5 needed")
+    middle_lower, middle_upper = edges(results[2][0], names, True)
     full = results[2][1]
-    worst = int(np.argmax(widest[True]))
+    worst = max(names, key=lambda name: widths[True][name])
     # of two neighbouring codes of one side, one is from the wide half of the alternation
     inner = [name for name in names if 3 <= abs(name) <= TAPS - 2]
-    paired = [index for index, name in enumerate(names) if name in inner and (name - 1 in inner or name + 1 in inner)]
+    paired = [name for name in inner if name - 1 in inner or name + 1 in inner]
     if not paired:
         raise ValueError(f"the sweep measures no two neighbouring codes between ±3 and ±{TAPS - 2}, so the wide half"
                          " of the alternation is not measured")
-    wide = max(paired, key=lambda index: widest[True][index])
+    wide = max(paired, key=lambda name: widths[True][name])
     result = {
-        "lsb_ps": widest[True][worst] * 1e12,
-        "lsb_code": names[worst],
+        "lsb_ps": widths[True][worst] * 1e12,
+        "lsb_code": worst,
         "lsb_middle_ps": (middle_upper - middle_lower).max() * 1e12,
-        "wide_code": names[wide],
-        "wide_code_ps": widest[True][wide] * 1e12,
-        "output_worst_ps": widest[False].max() * 1e12,
+        "wide_code": wide,
+        "wide_code_ps": widths[True][wide] * 1e12,
+        "output_worst_ps": max(widths[False].values()) * 1e12,
         "codes_measured": len(names),
+        "codes_unbounded": len(unbounded),
         "aperture_bracket_ps": max(even_high - even_low, odd_high - odd_low) * 1e12,
         "crossed_taps": results[2][2],
         "bubble_reads": bubbles,
@@ -273,7 +293,7 @@ def code_figures(table):
     }
     # the span and mean code come only from a sweep that reaches full scale on both sides
     if None not in full:
-        full_in = referred(delta_in, delta_out, full, tolerance)
+        full_in = referred(delta_in, delta_out, full, tolerance, gap)
         result["output_mean_ps"] = (full[1] - full[0]) / (2 * TAPS - 1) * 1e12
         result["span_ps"] = (full_in[1] - full_in[0]) * 1e12
     return result

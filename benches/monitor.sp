@@ -3,8 +3,8 @@ monitor bench
 .include analog/tdc.spice
 .include analog/pfd.spice
 
-* trtol=1 and a 100 ps step limit in place of the amplifier bench's 10 ps limit, which alone would take
-* about twice the time; the step check is in the monitor note
+* trtol=1 and a 25 ps step limit in place of the amplifier bench's 10 ps limit; at 50 and 100 ps the
+* amplifier's output scattered by 3 to 8 ps rms about its transfer near full scale (monitor note)
 .options method=trap reltol=1e-3 trtol=1 klu
 * At slow and tt the default ten gmin steps fail and the pseudo-transient operating point ran past
 * 25 minutes; a hundred steps find the operating point in under a minute.
@@ -193,7 +193,7 @@ set wr_vecnames
 save v(ref_in) v(div_in) v(ta_ref) v(ta_div) v(xtdc.clock_odd) v(xtdc.clock_even) v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(xtdc.tap17) v(xtdc.tap18) v(xtdc.tap19) v(xtdc.tap20) v(xtdc.tap21) v(xtdc.tap22) v(xtdc.tap23) v(xtdc.tap24) v(xtdc.tap25) v(xtdc.tap26) v(xtdc.tap27) v(xtdc.tap28) v(xtdc.tap29) v(xtdc.tap30) v(xtdc.tap31) v(xtdc.tap32) v(xtdc.tap33) v(xtdc.tap34) v(xtdc.tap35) v(xtdc.tap36) v(xtdc.tap37) v(xtdc.tap38) v(xtdc.tap39) v(xtdc.tap40) v(xtdc.tap41) v(xtdc.tap42) v(xtdc.tap43) v(xtdc.tap44) v(xtdc.tap45) v(xtdc.tap46) v(xtdc.tap47) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25) v(code26) v(code27) v(code28) v(code29) v(code30) v(code31) v(code32) v(code33) v(code34) v(code35) v(code36) v(code37) v(code38) v(code39) v(code40) v(code41) v(code42) v(code43) v(code44) v(code45) v(code46) v(code47) v(sign)
 
 * three cycles, a warm-up and two at the programmed zero and 50 ps after it
-tran 10p 55n 0 100p
+tran 10p 55n 0 25p
 let half = @vdd[dc] / 2
 meas tran ref_one when v(ref_in)=$&half rise=2
 meas tran div_one when v(div_in)=$&half rise=2
@@ -235,7 +235,7 @@ alterparam probe = 0
 reset
 
 * a warm-up and 26 measured cycles, each read 11 ns after its reference edge
-tran 10p 536n 0 100p
+tran 10p 536n 0 25p
 wrdata monitor_waves.txt v(ref_in) v(div_in) v(ta_ref) v(ta_div) v(xtdc.clock_odd) v(xtdc.clock_even) v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(xtdc.tap17) v(xtdc.tap18) v(xtdc.tap19) v(xtdc.tap20) v(xtdc.tap21) v(xtdc.tap22) v(xtdc.tap23) v(xtdc.tap24) v(xtdc.tap25) v(xtdc.tap26) v(xtdc.tap27) v(xtdc.tap28) v(xtdc.tap29) v(xtdc.tap30) v(xtdc.tap31) v(xtdc.tap32) v(xtdc.tap33) v(xtdc.tap34) v(xtdc.tap35) v(xtdc.tap36) v(xtdc.tap37) v(xtdc.tap38) v(xtdc.tap39) v(xtdc.tap40) v(xtdc.tap41) v(xtdc.tap42) v(xtdc.tap43) v(xtdc.tap44) v(xtdc.tap45) v(xtdc.tap46) v(xtdc.tap47) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12) v(code13) v(code14) v(code15) v(code16) v(code17) v(code18) v(code19) v(code20) v(code21) v(code22) v(code23) v(code24) v(code25) v(code26) v(code27) v(code28) v(code29) v(code30) v(code31) v(code32) v(code33) v(code34) v(code35) v(code36) v(code37) v(code38) v(code39) v(code40) v(code41) v(code42) v(code43) v(code44) v(code45) v(code46) v(code47) v(sign)
 * run's own cpu for the time plan
 rusage time

@@ -256,7 +256,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - G7
      - The TDC's even and odd taps are sampled by clocks of different delay, and its code widths alternate at slow.
      - monitor_lsb
-     - The monitor bench measures the wide codes. It runs in signoff/nunta.toml on the extraction with 20 ns cycles and clusters around codes 42 to 46 of each side and the zero code, and the widest measured code is 14.56 ps at slow, code −43 (doc/notes/monitor.md). Matched sampling for even and odd taps is not built.
+     - The monitor bench measures the wide codes. It runs in signoff/nunta.toml on the extraction with 20 ns cycles and clusters around codes 42 to 46 of each side and the zero code, and the widest measured code is 14.89 ps at slow, the zero code, with the wide codes of the alternation 14.63 ps (doc/notes/monitor.md). Matched sampling for even and odd taps is not built.
      - monitor bench at every corner
      - partly
    * - G8

@@ -19,7 +19,7 @@ def thresholds(widths, first=20 * PS, wide=None):
 
 
 def sweep_table(widths=(28 * PS, 63 * PS), gain=6.0, zero=30 * PS, positive=None, negative=None, count=700,
-                reach=430 * PS, inputs=None, fall=0.0):
+                reach=430 * PS, inputs=None, fall=0.0, ripple=0.0):
     """Cycles of an ideal amplifier and tdc whose samplers pass a tap when its margin is under the aperture."""
     positive = thresholds(widths) if positive is None else positive
     negative = thresholds(widths) if negative is None else negative
@@ -31,6 +31,8 @@ def sweep_table(widths=(28 * PS, 63 * PS), gain=6.0, zero=30 * PS, positive=None
     delta_out = gain * (delta_in - zero)
     # the transfer drops by fall at an output of 1.2 ns
     delta_out = delta_out - fall * (delta_out > 1.2e-9)
+    # a staircase of the amplifier smoothed to a ripple of 11 ps period at the output
+    delta_out = delta_out + ripple * np.sin(2 * np.pi * delta_out / (11 * PS))
     sign = delta_out > 0
     edges = np.where(sign[:, None], positive[None, :], negative[None, :])
     aperture = np.array([APERTURES[tap % 2] for tap in range(monitor.TAPS)])
@@ -316,3 +318,49 @@ def test_a_garbled_waveform_file_fails(tmp_path):
     path.write_text("time v(ref_in)\n0 0\n1e-9 zero\n")
     with pytest.raises(ValueError, match="parse"):
         measure.read_wrdata(path)
+
+
+def test_a_code_that_only_the_middle_apertures_find_still_counts():
+    # cycles 16 ps either side of each threshold near full scale leave the aperture brackets wide, so the ends of
+    # the brackets push some edges past their cycles
+    edges = thresholds((40 * PS, 40 * PS), wide=(45, 90 * PS))
+    places = []
+    for side in (1, -1):
+        places += [side * (edges[0] + np.array([-16, -6, 6, 16]) * PS)]
+        places += [side * (edges[number] + np.array([-16, 16]) * PS) for number in (43, 44, 45, 46)]
+        places += [side * np.array([edges[44] + 45 * PS])]
+    inputs = np.sort(np.concatenate(places)) / 6.0
+    figures = monitor.code_figures(sweep_table(widths=(40 * PS, 40 * PS), positive=edges, negative=edges, inputs=inputs))
+    assert figures["codes_unbounded"] > 0
+    assert abs(figures["lsb_code"]) == 45
+    assert 90 / 6 - 0.1 <= figures["lsb_ps"] <= (90 + figures["aperture_bracket_ps"]) / 6 + 0.1
+
+
+def test_each_cluster_refers_its_codes_through_its_own_line():
+    even = thresholds((40 * PS, 40 * PS))
+    wide = thresholds((40 * PS, 40 * PS), wide=(24, 70 * PS))
+    inputs = clusters(wide, even)
+    plain = monitor.code_figures(sweep_table(widths=(40 * PS, 40 * PS), positive=wide, inputs=inputs))
+    # a ripple of 1.5 ps on the output leaves the referred widths as they were
+    rippled = monitor.code_figures(sweep_table(widths=(40 * PS, 40 * PS), positive=wide, inputs=inputs, ripple=1.5 * PS))
+    assert rippled["lsb_code"] == plain["lsb_code"] == 24
+    assert rippled["lsb_middle_ps"] == pytest.approx(70 / 6, abs=0.3)
+    assert rippled["lsb_middle_ps"] == pytest.approx(plain["lsb_middle_ps"], abs=0.3)
+    # the line of a cluster at a gain of 3 refers its codes at that gain, not at the other clusters' 6
+    steep = inputs.copy()
+    far = np.abs(steep) > 100 * PS
+    steep[far] = np.sign(steep[far]) * (100 * PS + (np.abs(steep[far]) - 100 * PS) * 2)
+    delta_in = 30 * PS + steep
+    table = sweep_table(widths=(40 * PS, 40 * PS), positive=wide, inputs=inputs)
+    table["delta_in"] = delta_in
+    figures = monitor.code_figures(table)
+    assert figures["lsb_code"] == 24
+    assert figures["lsb_middle_ps"] == pytest.approx(70 / 3, abs=0.6)
+
+
+def test_a_code_edge_in_a_cluster_of_two_cycles_fails():
+    with pytest.raises(ValueError, match="fewer than three"):
+        monitor.referred(np.array([0, 1, 2, 10, 11]) * PS, np.array([0, 6, 12, 600, 606]) * PS, [603 * PS], gap=100 * PS)
+    referred = monitor.referred(np.array([0, 1, 2, 10, 11, 12]) * PS, np.array([0, 6, 12, 600, 606, 612]) * PS,
+                                [3 * PS, 603 * PS], gap=100 * PS)
+    assert referred == pytest.approx([0.5 * PS, 10.5 * PS], abs=1e-3 * PS)
