@@ -71,7 +71,7 @@ Every figure below comes from a bench run on transistors, with the amplifier as 
 | loop_correction | 1 | 1 | 1 | 1 | loop, transistor run, amplifier extracted, CI run of commit d0ae083 |
 | power_analog, in lock at 1.0 GHz | at most 20 mW | 8.48 |  |  | loop, transistor run, amplifier extracted, CI run of commit d0ae083 |
 | model_agreement, phase-step settling | at most 20 % | not printed | not printed | not printed | loop, withheld as lock is (signoff/pending), CI run of commit d0ae083 |
-| monitor_lsb, phase-error LSB at the amplifier input, widest measured code | at most 20 ps | 12.32 | 14.89 | 10.05 | monitor, amplifier extracted, zero code and codes 42 to 46 of each side, development runs of attempt 8 in doc/notes/monitor.md |
+| monitor_lsb, phase-error LSB at the amplifier input, widest measured code | at most 20 ps | 12.32 | 14.89 | 10.05 | monitor, amplifier extracted, zero code and codes 42 to 46 of each side, CI run of commit 7ac1440 |
 | logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | 0, 9, 0 | | | logic, RTL in Icarus, CI run of commit d0ae083 |
 
 The tuning rows come from the tuning bench after the oscillator's bias mirrors were revised (doc/notes/vco.md). The model rows come from the model bench, which fits the blocks at its corner, runs the logic's cold start at N = 16 to 24 in Icarus around the fitted loop and takes the trim code that the logic set (doc/notes/model.md). The jitter is an estimate from .noise and the ring's impulse sensitivity, not a noiseless transient (doc/notes/noise.md). ta_linear_range reads the end of the amplifier bench's grid at every corner, since no 40 ps span leaves 10% of the gain, so the figure is a lower bound at 260 ps and not the amplifier's range. Every row that is not met, and every part not built yet, stands in signoff/pending with its reason.

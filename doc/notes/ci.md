@@ -24,7 +24,7 @@ Built benches take their figures from the clean-clone CI run of commit 23fcb63 (
 | logic fault (Gray bit order) | nunta | 1 rerun of logic | 1 | 1.2 | 1.2 | | as the logic bench |
 | pump fault (pump legs wide) | nunta | 3 reruns of model | 2 | 8.7 | 21.2 | | as the model bench |
 | layout fault (resistor via) | ta | 1 rerun of LVS | 1 | 0.1 (wall) | 0.1 | | CI run |
-| monitor, amplifier extracted | nunta | 3 corners | 1 | 17.6 (fast) | 50.2 | 30 | CI run of commit 4e583c2 |
+| monitor, amplifier extracted | nunta | 3 corners | 1 | 18.9 (fast) | 50.0 | 30 | CI run of commit 7ac1440 |
 | spur | not built | 3 corners | 1 | 3 (estimate, an operating point and four reference cycles at the amplifier bench's 33 s a cycle) | 9 | | estimate |
 | offset | not built | 3 corners and 16 samples at tt | 1 | 3 (estimate, a warm-up cycle and two input differences at each of two vctrl) | 57 | | estimate |
 | flow | not built | 1 | 3 | 17 (trial of the stock flow) | 17 | | estimate |
@@ -33,9 +33,9 @@ Built benches take their figures from the clean-clone CI run of commit 23fcb63 (
 
 | total | CPU minutes |
 |---|---|
-| built benches and faults | 266.7 |
+| built benches and faults | 266.5 |
 | benches, parts and faults not built yet | 136.4 |
-| whole specification | 403.1 |
+| whole specification | 402.9 |
 
 The drawn bench now holds the full-period sweep that the plan of the CI run of commit 7ca4029 estimated at 35 minutes, in 25 cycles with its gain sweep cut from nine points to five. The amplifier, loop and model benches simulate the amplifier's merged extraction, which the plan of that run had not counted. The 40 cycles of each added settling run come from the model's phase steps at fast and tt on the agreement fits of development runs: the error stays within a tenth of the step around its final value from the 25th, 26th and 25th cycle at fast for steps of +1 ns, −1 ns and +150 ps, and from the 8th, 9th and 21st at tt, and 40 cycles hold 15 more.
 
@@ -58,7 +58,7 @@ The longest run is the loop bench at fast, 1180 s of wall time in the CI run (18
 
 ## Over the plan
 
-The plan misses its bounds. The whole specification comes to about 403 CPU minutes against 280, with the monitor bench at its measured 50.2 minutes in place of the 24 estimated before. The largest parts not built are the offset bench's 19 runs and the two added settling runs of the loop bench, and the largest built one is the loop bench. Single runs pass 15 minutes: the loop bench at fast takes 18.9 minutes of wall time, set by its transistor thread, the drawn bench at tt 15.1 minutes of CPU, and the monitor bench at fast 17.6 (CI run of commit 4e583c2). The amplifier bench takes 11.9 minutes a corner on the extraction against the 8 that it may take, and the model bench 8.7 at tt against the 8 of a bench whose row a fault reruns. These misses stand in signoff/pending as ci_plan.
+The plan misses its bounds. The whole specification comes to about 403 CPU minutes against 280, with the monitor bench at its measured 50.0 minutes in place of the 24 estimated before. The largest parts not built are the offset bench's 19 runs and the two added settling runs of the loop bench, and the largest built one is the loop bench. Single runs pass 15 minutes: the loop bench at fast takes 18.9 minutes of wall time, set by its transistor thread, the drawn bench at tt 15.1 minutes of CPU, and the monitor bench at fast 18.9 (CI run of commit 7ac1440). The amplifier bench takes 11.9 minutes a corner on the extraction against the 8 that it may take, and the model bench 8.7 at tt against the 8 of a bench whose row a fault reruns. These misses stand in signoff/pending as ci_plan.
 
 ## Attempts
 
@@ -86,7 +86,7 @@ A clean-clone run of commit d0ae083 (`bash .ci/run` with an empty HOME and the l
 
 ## CI run of commit 4e583c2
 
-A clean-clone run of commit 4e583c2 (`bash .ci/run` with an empty HOME and the lock beside it) took 2381 s of wall time, signoff/nunta.toml 2357 s (its faults 310 s) and signoff/ta.toml 1676 s, and gave SIGNOFF PASS for signoff/ta.toml and SIGNOFF OPEN for signoff/nunta.toml with both faults caught. It is the first run with the monitor bench in signoff/nunta.toml. Its settling run at slow took 517.7 s of CPU, 778.5 s in the form that set the scale, so its figures are multiplied by 900 / 778.5 = 1.156 on the plan's scale, and its wall time there is 45.9 minutes, over the plan's 40. The monitor row in the plan's table above takes this run's figures, and the other rows keep those of the CI run of commit 23fcb63. The scale rests on one run's CPU, and this run's settling run took 18% less CPU than that of the CI run of commit d0ae083 while its amplifier and drawn benches took 1 to 6% more, so the scale moves by more than the benches do between runs.
+A clean-clone run of commit 4e583c2 (`bash .ci/run` with an empty HOME and the lock beside it) took 2381 s of wall time, signoff/nunta.toml 2357 s (its faults 310 s) and signoff/ta.toml 1676 s, and gave SIGNOFF PASS for signoff/ta.toml and SIGNOFF OPEN for signoff/nunta.toml with both faults caught. It is the first run with the monitor bench in signoff/nunta.toml. Its settling run at slow took 517.7 s of CPU, 778.5 s in the form that set the scale, so its figures are multiplied by 900 / 778.5 = 1.156 on the plan's scale, and its wall time there is 45.9 minutes, over the plan's 40. The other rows of the plan's table keep the figures of the CI run of commit 23fcb63. The scale rests on one run's CPU, and this run's settling run took 18% less CPU than that of the CI run of commit d0ae083 while its amplifier and drawn benches took 1 to 6% more, so the scale moves by more than the benches do between runs.
 
 | bench | CPU seconds at tt, slow and fast | CPU minutes, all runs, on the plan's scale | largest run on the plan's scale |
 |---|---|---|---|
@@ -98,6 +98,19 @@ A clean-clone run of commit 4e583c2 (`bash .ci/run` with an empty HOME and the l
 | drawn, 28 cycles | 914, 873 and 736 | 48.6 | 17.6 (tt) |
 
 The monitor bench's three runs add about 43 minutes of CPU in the machine's own seconds to signoff/nunta.toml, and its wall time rose from 1885 s in the CI run of commit d0ae083 to 2357 s. A monitor run at fast takes 17.6 minutes on the plan's scale, over the 15 minutes that a single run may take and over the 8 that the plan gave it. Its 26 measured cycles are the fewest that measured the zero code and two neighbouring far codes at every corner (doc/notes/monitor.md, attempts 4 to 6).
+
+## CI run of commit 7ac1440
+
+A clean-clone run of commit 7ac1440 (`bash .ci/run` with an empty HOME and the lock beside it) took 2560 s of wall time, signoff/nunta.toml 2537 s (its faults 347 s) and signoff/ta.toml 1779 s, and gave SIGNOFF PASS for signoff/ta.toml and SIGNOFF OPEN for signoff/nunta.toml with both faults caught. Its monitor bench runs at a 25 ps step with each code referred through its cluster's line (doc/notes/monitor.md, attempt 8). Its settling run at slow took 624.4 s of CPU, 939.0 s in the form that set the scale, so its figures are multiplied by 900 / 939.0 = 0.959 on the plan's scale, and its wall time there is 40.9 minutes, over the plan's 40. The monitor row in the plan's table takes this run's figures.
+
+| bench | CPU seconds at tt, slow and fast | CPU minutes, all runs, on the plan's scale | largest run on the plan's scale |
+|---|---|---|---|
+| tuning | 130, 124 and 186 | 7.0 | 3.0 (fast) |
+| amplifier, 23 cycles | 642, 655 and 597 | 30.2 | 10.5 (slow) |
+| monitor, 30 cycles and two operating points | 1043, 905 and 1184 | 50.0 | 18.9 (fast) |
+| loop, child CPU of its ngspice processes | 1691, 1658 and 2045 | 86.2 | 32.7 (fast, on two threads) |
+| model, ngspice only | 549, 396 and 402 | 21.5 | 8.8 (tt) |
+| drawn, 28 cycles | 855, 872 and 863 | 41.4 | 13.9 (slow) |
 
 ## Core split
 

@@ -56,7 +56,7 @@ On attempt 6's form (100 ps, codes referred between neighbouring cycles) the hal
 
 ## Results
 
-Attempt 8, one run a corner (`signoff sim signoff/nunta.toml monitor --corner CORNER`, development runs side by side with the step check), amplifier extracted. Widths at the TDC input are output differences, widths at the input are referred through each cluster's line.
+Attempt 8, one run a corner (`signoff sim signoff/nunta.toml monitor --corner CORNER`, development runs side by side with the step check), amplifier extracted. The clean-clone CI run of commit 7ac1440 printed the same figures to the last digit, in 1043, 905 and 1184 s of analysis at tt, slow and fast. Widths at the TDC input are output differences, widths at the input are referred through each cluster's line.
 
 | figure | slow | tt | fast |
 |---|---|---|---|
