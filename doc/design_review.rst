@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and each finding below was worked through with the plan's own numbers before it was accepted. R1 to R12 come from the first reading, S1 to S3 from a second reading of the plan and the specification, F1 to F6 from a reading of the first closed loop on transistors, its netlists and its bench runs, T1 and T2 from a reading of the amplifier's replica form before it was built, D1 to D8 from a reading of the drawn amplifier, its extraction, the loop bench's methods and the bench times, D9 to D11 from a reading of CI's time and a first pass of the logic through the stock flow, and G1 to G10 from a reading of the drawn amplifier in the loop, its settling traces and the time plan. No finding eased a limit. The last column says whether the test or run that covers the finding exists in this repository now.
+The plan was read by reviewers who had only the specification and the plan, and each finding below was worked through with the plan's own numbers before it was accepted. R1 to R12 come from the first reading, S1 to S3 from a second reading of the plan and the specification, F1 to F6 from a reading of the first closed loop on transistors, its netlists and its bench runs, T1 and T2 from a reading of the amplifier's replica form before it was built, D1 to D8 from a reading of the drawn amplifier, its extraction, the loop bench's methods and the bench times, D9 to D11 from a reading of CI's time and a first pass of the logic through the stock flow, G1 to G10 from a reading of the drawn amplifier in the loop, its settling traces and the time plan, and H1 from the amplifier's recovery case at slow. No finding eased a limit. The last column says whether the test or run that covers the finding exists in this repository now.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,9 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - model/params/tt.params refitted on the extraction by make model-params, naming its netlist, and the logic bench's nine cases pass on it.
      - logic bench
      - yes
+   * - H1
+     - Extracted at slow, a −2 ns divided edge 16 ns after +2 ns takes the wrong sign, and −5 ns 10 ns after +5 ns is lost.
+     - ta_recovery_slow
+     - Not built.
+     - not built
+     - no

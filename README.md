@@ -165,7 +165,7 @@ Each block's note in doc/notes/ gives its design, ports and the rest of its figu
 
 ### Drawn amplifier
 
-layout/ta.py draws the amplifier from the kit's layers, and its parts come from layout/ta_input.py, layout/ta_buffer.py and layout/ta_output.py, which take their shared helpers from layout/draw.py (doc/notes/ta_layout.md). The two paths are mirrored about the centre rows, each with its true and complement chains facing across 46 averaging resistors. The switch buffers sit under the reference chain's middle. Their replicas and the third copies drive 48 load cells each, drawn as the chain cell's switched stacks with rails and a spur that match the switch nets, and layout/loads.py stops `make layout` when the three nets of a polarity differ by more than 5% in extracted capacitance. Each edge flag clears on its own side, and the reference side switches its chain's second half fast while it clears, so every edge passes wherever the divided edge falls in the period (doc/notes/ta.md, section "Full period").
+layout/ta.py draws the amplifier from the kit's layers, and its parts come from layout/ta_input.py, layout/ta_buffer.py and layout/ta_output.py, which take their shared helpers from layout/draw.py (doc/notes/ta_layout.md). The two paths are mirrored about the centre rows, each with its true and complement chains facing across 46 averaging resistors. The switch buffers sit under the reference chain's middle. Their replicas and the third copies drive 48 load cells each, drawn as the chain cell's switched stacks with rails and a spur that match the switch nets, and layout/loads.py stops `make layout` when the three nets of a polarity differ by more than 5% in extracted capacitance. Each edge flag clears on its own side, and the reference side switches its chain's second half fast while it clears, so in the drawn bench every edge passes wherever the divided edge falls in the period, with divided edges 17.5 to 37.5 ns apart (doc/notes/ta.md, section "Full period"). At slow a divided edge that comes less than 17.5 ns after one lagging by 2 ns or more can be lost or take the wrong sign (ta_recovery_slow).
 
 | check | result | run |
 |---|---|---|

@@ -309,7 +309,7 @@ With the clear mended the always-on unit's rail devices went to 0.21 µm again, 
 | delay at zero input | 5.37 ns | 7.23 ns | 4.10 ns |
 | user CPU of the whole run | 1868 s | 1892 s | 1860 s |
 
-The drawn bench in its 25-cycle form on this revision's extraction (`signoff sim signoff/ta.toml drawn`, development runs, one corner a run) gave a gain of 6.001, 6.465 and 5.598 at tt, slow and fast, full_period_ok 1 with no edge missing or extra and no wrong sign at every corner, and lag_recovered_ns and early_passed_ns of 8.75 everywhere. Its step check ran once at fast, the corner with the least gain margin. A copy of the deck at a 5 ps largest step (`signoff sim` of that copy at fast) gave 5.6067 against 5.5978, a move of 0.0089 against a tenth of the 0.498 margin to 5.1, passed every cycle of the full period alike, and moved the output offset from 55.9 to 55.7 ps. The 10 ps step stands. The runs took 1083 s and 1090 s of analysis at slow and fast at 10 ps, with 7 to 11 simulations on 8 cores. Their first tries stopped at the bench's 12-minute cap, which had been set for the 11-cycle bench, and the cap is now 30 minutes, the most that a bench may take.
+The drawn bench in its 25-cycle form on this revision's extraction (`signoff sim signoff/ta.toml drawn`, development runs, one corner a run) gave a gain of 6.001, 6.465 and 5.598 at tt, slow and fast, full_period_ok 1 with no edge missing or extra and no wrong sign at every corner, and lag_recovered_ns and early_passed_ns of 8.75 everywhere. This holds for the bench's spacing of divided edges 17.5 to 37.5 ns apart, and on this revision a −2 ns divided edge 16 ns after a +2 ns one fails at slow on the extraction, coming out with the wrong sign (ta_recovery_slow in signoff/pending). Its step check ran once at fast, the corner with the least gain margin. A copy of the deck at a 5 ps largest step (`signoff sim` of that copy at fast) gave 5.6067 against 5.5978, a move of 0.0089 against a tenth of the 0.498 margin to 5.1, passed every cycle of the full period alike, and moved the output offset from 55.9 to 55.7 ps. The 10 ps step stands. The runs took 1083 s and 1090 s of analysis at slow and fast at 10 ps, with 7 to 11 simulations on 8 cores. Their first tries stopped at the bench's 12-minute cap, which had been set for the 11-cycle bench, and the cap is now 30 minutes, the most that a bench may take.
 
 The amplifier bench at slow on that extraction (`signoff sim` of a development configuration that is signoff/nunta.toml with this layout) met its rows with a gain of 6.465, a linear range of 259.6 ps and saturation_ok 1, and gave an input offset of 3.85 ps, a pass-through offset of −48.6 ps and 1196.5 µW, in 2079 s of CPU. With the joint clear the same extraction at 0.21 µm had lost the reference edge after the +2 ns input there. This layout is the one of this revision. Its figures at every corner are those of the CI run in the README.
 
